@@ -1,0 +1,206 @@
+namespace eval acorn {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable drives {1 2}
+    variable inverter {wn 0.65 wp 1.0}
+    namespace eval gates {}
+}
+
+foreach part {rules network place wire} {
+    source [file join $acorn::root tcl $part.tcl]
+}
+
+proc acorn::gate_names {} {
+    variable root
+    lsort [lmap path [glob -nocomplain -directory [file join $root tcl gates] *.tcl] {
+        file rootname [file tail $path]
+    }]
+}
+
+proc acorn::check_kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "acorn: PDK_ROOT is not set"
+    }
+    set kit sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne "" && $::env(PDK) ne $kit} {
+        error "acorn: kit '$::env(PDK)' is not $kit"
+    }
+    if {![file isdirectory [file join $::env(PDK_ROOT) $kit libs.tech magic]]} {
+        error "acorn: no $kit kit under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    if {[info commands ::magic::gencell_makecell] eq "" || [tech name] ne $kit} {
+        error "acorn: Magic must be started with the $kit startup file"
+    }
+}
+
+proc acorn::options {arguments allowed} {
+    variable root
+    set options [dict create -out $root]
+    foreach {key value} $arguments {
+        if {$key ni $allowed} {
+            error "acorn: unknown option '$key'"
+        }
+        if {$value eq ""} {
+            error "acorn: option '$key' needs a value"
+        }
+        dict set options $key $value
+    }
+    if {[llength $arguments] % 2} {
+        error "acorn: option '[lindex $arguments end]' needs a value"
+    }
+    return $options
+}
+
+# the gate's definition, with its networks and drive
+proc acorn::definition {gate drive} {
+    variable root
+    variable drives
+    variable inverter
+    if {$gate ni [gate_names]} {
+        error "acorn: unknown gate '$gate'"
+    }
+    if {$drive ni $drives} {
+        error "acorn: unknown drive '$drive' for $gate (drives: [join $drives {, }])"
+    }
+    uplevel #0 [list source [file join $root tcl gates $gate.tcl]]
+    set definition [gates::$gate]
+    set networks [network::build $definition]
+    dict set definition drive $drive
+    dict set definition cell ${gate}_$drive
+    dict set definition wn_inv [dict get $inverter wn]
+    dict set definition wp_inv [dict get $inverter wp]
+    dict set definition n_devices [concat [dict get $networks set] [dict get $networks hold1]]
+    dict set definition p_devices [concat [dict get $networks reset] [dict get $networks hold0]]
+    foreach key {wn wp} limit {nrow_wmax prow_wmax} {
+        set w [dict get $definition $key]
+        if {$w < [rules::get wmin] || $w > [rules::get $limit]} {
+            error "acorn: $gate $key $w um is outside [rules::get wmin] to [rules::get $limit] um"
+        }
+    }
+    return $definition
+}
+
+# order, place and route; the first order that routes is kept
+proc acorn::plan {definition} {
+    set pinNets [list {*}[dict get $definition pins] Z]
+    foreach order [place::ranked [place::orders [dict get $definition n_devices] [dict get $definition p_devices]]] {
+        set geometry [place::geometry $definition $order]
+        set routing [wire::route $geometry $pinNets]
+        if {$routing ne ""} {
+            return [dict create order $order geometry $geometry routing $routing]
+        }
+    }
+    error "acorn: [dict get $definition cell] does not route in the slice template"
+}
+
+proc acorn::gate {gate args} {
+    set options [options [lassign $args] {-drive -out}]
+    if {![dict exists $options -drive]} {
+        error "acorn: gate $gate needs -drive"
+    }
+    check_kit
+    set definition [definition $gate [dict get $options -drive]]
+    set plan [plan $definition]
+    set cell [dict get $definition cell]
+    set work [scratch $cell]
+    draw $definition $plan
+    set files [write_cell $cell $work]
+    publish $files [file join [dict get $options -out] mag]
+    return $cell
+}
+
+proc acorn::scratch {cell} {
+    variable root
+    set work [file join $root build work $cell]
+    file delete -force $work
+    file mkdir $work
+    return $work
+}
+
+proc acorn::draw {definition plan} {
+    set cell [dict get $definition cell]
+    set geometry [dict get $plan geometry]
+    set routing [dict get $plan routing]
+    set width [dict get $geometry width]
+    set height [rules::iu [rules::height]]
+
+    units internal
+    snap internal
+    if {[cellname list exists $cell] ne "" && [cellname list exists $cell] != 0} {
+        cellname delete $cell
+    }
+    cellname create $cell
+    load $cell
+    place::draw_frame $width
+    place::draw_devices $geometry
+    load $cell
+    wire::draw [wire::rail_stubs $geometry]
+    wire::draw [wire::poly_columns $geometry [dict get $routing levels]]
+    wire::draw [dict get $routing shapes]
+    set pins [wire::pin_shapes $routing]
+    wire::draw $pins
+
+    # ports in the order of the schematic: inputs, Z, VPWR, VGND
+    set index 0
+    foreach net [list {*}[dict get $definition pins] Z] {
+        foreach pin $pins {
+            lassign $pin layer pinNet x1 y1 x2 y2
+            if {$pinNet ne $net} continue
+            set class [expr {$net eq "Z" ? "output" : "input"}]
+            wire::label_port $net metal2 $x1 $y1 $x2 $y2 [incr index] $class signal
+        }
+    }
+    set rail [expr {[rules::iu [rules::get rail_width]] / 2}]
+    wire::label_port VPWR metal1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] [incr index] inout power
+    wire::label_port VGND metal1 0 [expr {-$rail}] $width $rail [incr index] inout ground
+
+    # Zb is named for benches on the feed-through
+    set feed [dict get $geometry feed]
+    set y [wire::track_y [dict get $routing tracks Zb,g]]
+    set labelY [expr {$y + [rules::iu [rules::get m1_pitch]] / 2}]
+    box values $feed $labelY $feed $labelY
+    label Zb c locali
+
+    property FIXED_BBOX "0 0 $width $height"
+    property LEFclass BLOCK
+    property LEFsymmetry "X Y"
+    box values 0 0 0 0
+}
+
+# save the cell and its device cells, with timestamps made constant
+proc acorn::write_cell {cell work} {
+    set files {}
+    set here [pwd]
+    cd $work
+    load $cell
+    foreach child [lsort -unique [cellname list children $cell]] {
+        load $child
+        save $child
+        lappend files [file join $work $child.mag]
+    }
+    load $cell
+    save $cell
+    lappend files [file join $work $cell.mag]
+    cd $here
+    foreach path $files {
+        normalise $path
+    }
+    return $files
+}
+
+proc acorn::normalise {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# move finished files into place last, so a failure leaves nothing half written
+proc acorn::publish {files folder} {
+    file mkdir $folder
+    foreach path $files {
+        file rename -force $path [file join $folder [file tail $path]]
+    }
+}

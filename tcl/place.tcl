@@ -1,0 +1,358 @@
+namespace eval acorn::place {
+    variable search_limit 200000
+    variable keep_orders 40
+}
+
+# A column is one poly line carrying an nfet below and a pfet above with the
+# same gate. A chain is a run of columns whose neighbours share diffusion in
+# both rows. Orders are searched depth first for the fewest chains.
+proc acorn::place::orders {nDevices pDevices} {
+    variable search_limit
+    variable keep_orders
+    set count [llength $nDevices]
+    if {$count != [llength $pDevices]} {
+        error "acorn: the n and p networks have [llength $nDevices] and [llength $pDevices] devices"
+    }
+    set nGates [lsort [lmap device $nDevices {dict get $device gate}]]
+    set pGates [lsort [lmap device $pDevices {dict get $device gate}]]
+    if {$nGates ne $pGates} {
+        error "acorn: the n and p networks have different gate inputs"
+    }
+
+    set found {}
+    for {set chains 1} {$chains <= $count && [llength $found] == 0} {incr chains} {
+        set state [dict create steps 0 found {} limit $chains]
+        Extend $nDevices $pDevices [lsearch -all $nDevices *] [lsearch -all $pDevices *] {} {} {} state
+        set found [dict get $state found]
+    }
+    if {[llength $found] == 0} {
+        error "acorn: no device order found within $search_limit steps"
+    }
+    return $found
+}
+
+proc acorn::place::Extend {nDevices pDevices nLeft pLeft chain chains nodes stateVar} {
+    variable search_limit
+    variable keep_orders
+    upvar 1 $stateVar state
+    if {[dict get $state steps] >= $search_limit || [llength [dict get $state found]] >= $keep_orders} {
+        return
+    }
+    dict incr state steps
+    if {[llength $nLeft] == 0} {
+        dict lappend state found [list {*}$chains $chain]
+        return
+    }
+
+    # continue the chain
+    if {[llength $chain] > 0} {
+        lassign $nodes nNode pNode
+        foreach ni $nLeft {
+            set nDevice [lindex $nDevices $ni]
+            set nNext [Other $nDevice $nNode]
+            if {$nNext eq ""} continue
+            foreach pi $pLeft {
+                set pDevice [lindex $pDevices $pi]
+                if {[dict get $pDevice gate] ne [dict get $nDevice gate]} continue
+                set pNext [Other $pDevice $pNode]
+                if {$pNext eq ""} continue
+                set column [list $ni $nNode $nNext $pi $pNode $pNext]
+                Extend $nDevices $pDevices [Remove $nLeft $ni] [Remove $pLeft $pi] \
+                    [list {*}$chain $column] $chains [list $nNext $pNext] state
+            }
+        }
+    }
+
+    # or start a new chain
+    set used [expr {[llength $chains] + ([llength $chain] > 0)}]
+    if {$used >= [dict get $state limit]} {
+        return
+    }
+    set closed $chains
+    if {[llength $chain] > 0} {
+        lappend closed $chain
+    }
+    foreach ni $nLeft {
+        set nDevice [lindex $nDevices $ni]
+        foreach pi $pLeft {
+            set pDevice [lindex $pDevices $pi]
+            if {[dict get $pDevice gate] ne [dict get $nDevice gate]} continue
+            foreach nFlip {0 1} {
+                foreach pFlip {0 1} {
+                    set nEnds [Ends $nDevice $nFlip]
+                    set pEnds [Ends $pDevice $pFlip]
+                    set column [list $ni {*}$nEnds $pi {*}$pEnds]
+                    Extend $nDevices $pDevices [Remove $nLeft $ni] [Remove $pLeft $pi] \
+                        [list $column] $closed [list [lindex $nEnds 1] [lindex $pEnds 1]] state
+                }
+            }
+        }
+    }
+}
+
+proc acorn::place::Other {device node} {
+    if {[dict get $device upper] eq $node} {
+        return [dict get $device lower]
+    }
+    if {[dict get $device lower] eq $node} {
+        return [dict get $device upper]
+    }
+    return ""
+}
+
+proc acorn::place::Ends {device flip} {
+    if {$flip} {
+        return [list [dict get $device lower] [dict get $device upper]]
+    }
+    return [list [dict get $device upper] [dict get $device lower]]
+}
+
+proc acorn::place::Remove {items item} {
+    set index [lsearch -exact $items $item]
+    lreplace $items $index $index
+}
+
+# contact nodes of one row along a chain list, one entry for each contact
+proc acorn::place::row_contacts {order row} {
+    set offset [expr {$row eq "n" ? 1 : 4}]
+    set result {}
+    foreach chain $order {
+        set nodes [list [lindex $chain 0 $offset]]
+        foreach column $chain {
+            lappend nodes [lindex $column [expr {$offset + 1}]]
+        }
+        lappend result $nodes
+    }
+    return $result
+}
+
+# how many wiring tracks an order needs: nets met more than once in a row
+proc acorn::place::demand {order} {
+    set total 0
+    set peak 0
+    foreach row {n p} {
+        set spans [dict create]
+        set position 0
+        foreach nodes [row_contacts $order $row] {
+            foreach node $nodes {
+                if {$node ni {VGND VPWR}} {
+                    if {[dict exists $spans $node]} {
+                        dict set spans $node [list [lindex [dict get $spans $node] 0] $position]
+                    } else {
+                        dict set spans $node [list $position $position]
+                    }
+                }
+                incr position 2
+            }
+            incr position 2
+        }
+        # Zb always leaves the row at the right end
+        if {[dict exists $spans Zb]} {
+            dict set spans Zb [list [lindex [dict get $spans Zb] 0] $position]
+        }
+        set events {}
+        dict for {node span} $spans {
+            lassign $span first last
+            if {$first == $last} continue
+            incr total [expr {$last - $first}]
+            lappend events [list $first 1] [list [expr {$last + 1}] -1]
+        }
+        set depth 0
+        foreach event [lsort -integer -index 0 $events] {
+            incr depth [lindex $event 1]
+            if {$depth > $peak} {set peak $depth}
+        }
+    }
+    list $peak $total
+}
+
+proc acorn::place::R {key} {
+    acorn::rules::iu [acorn::rules::get $key]
+}
+
+# score orders by wiring demand, fewest tracks first
+proc acorn::place::ranked {order_list} {
+    set scored {}
+    set index 0
+    foreach order $order_list {
+        lappend scored [list {*}[demand $order] $index $order]
+        incr index
+    }
+    lmap item [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $scored]]] {
+        lindex $item 3
+    }
+}
+
+# Geometry of one gate cell in internal units. Network devices come in
+# columns from the chosen order, then the output inverter with Zb fed
+# through the gap in front of it.
+proc acorn::place::geometry {definition order} {
+    set step [R contact_step]
+    set pitch [expr {2 * $step}]
+    set diffEnd [R diff_end]
+    set edge [R edge_diff]
+    set nBottom [R nrow_bottom]
+    set pTop [R prow_top]
+    set wn [acorn::rules::iu [dict get $definition wn]]
+    set wp [acorn::rules::iu [dict get $definition wp]]
+    set drive [dict get $definition drive]
+    set wnInv [acorn::rules::iu [dict get $definition wn_inv]]
+    set wpInv [acorn::rules::iu [dict get $definition wp_inv]]
+    set nDevices [dict get $definition n_devices]
+    set pDevices [dict get $definition p_devices]
+
+    set x [expr {$edge + $diffEnd}]
+    set columns {}
+    set contacts {}
+    set devices {}
+    set chainIndex 0
+    foreach chain $order {
+        if {$chainIndex > 0} {
+            incr x [R break_plain]
+        }
+        set first 1
+        set parity 0
+        foreach column $chain {
+            lassign $column ni nLeft nRight pi pLeft pRight
+            set nDevice [lindex $nDevices $ni]
+            set pDevice [lindex $pDevices $pi]
+            if {$first} {
+                lappend contacts [list n $x $nLeft $wn] [list p $x $pLeft $wp]
+                set first 0
+            }
+            set gateX [expr {$x + $step}]
+            lappend columns [dict create x $gateX net [dict get $nDevice gate] parity $parity \
+                                 chain $chainIndex wn $wn wp $wp]
+            lappend devices [dict create type n name [dict get $nDevice name] x $gateX w $wn nf 1 \
+                                 left $nLeft right $nRight gate [dict get $nDevice gate]]
+            lappend devices [dict create type p name [dict get $pDevice name] x $gateX w $wp nf 1 \
+                                 left $pLeft right $pRight gate [dict get $pDevice gate]]
+            incr x $pitch
+            lappend contacts [list n $x $nRight $wn] [list p $x $pRight $wp]
+            set parity [expr {1 - $parity}]
+        }
+        incr chainIndex
+    }
+
+    # output inverter, drive fingers, with a feed-through column for Zb
+    set feedX [expr {$x + $pitch}]
+    incr x [R break_feed]
+    set inverterLeft $x
+    set parity 0
+    for {set finger 0} {$finger < $drive} {incr finger} {
+        set nLeft [expr {$finger % 2 ? "Z" : "VGND"}]
+        set pLeft [expr {$finger % 2 ? "Z" : "VPWR"}]
+        if {$finger == 0} {
+            lappend contacts [list n $x $nLeft $wnInv] [list p $x $pLeft $wpInv]
+        }
+        lappend columns [dict create x [expr {$x + $step}] net Zb parity $parity \
+                             chain $chainIndex wn $wnInv wp $wpInv]
+        incr x $pitch
+        set nRight [expr {$finger % 2 ? "VGND" : "Z"}]
+        set pRight [expr {$finger % 2 ? "VPWR" : "Z"}]
+        lappend contacts [list n $x $nRight $wnInv] [list p $x $pRight $wpInv]
+        set parity [expr {1 - $parity}]
+    }
+    set inverterCentre [expr {($inverterLeft + $x) / 2}]
+    lappend devices [dict create type n name inv_n x $inverterCentre w $wnInv nf $drive \
+                         left VGND right Z gate Zb]
+    lappend devices [dict create type p name inv_p x $inverterCentre w $wpInv nf $drive \
+                         left VPWR right Z gate Zb]
+
+    set m2 [R m2_pitch]
+    set needed [expr {$x + $diffEnd + $edge}]
+    set width [expr {(($needed + $m2 - 1) / $m2) * $m2}]
+
+    # contacts: row x node li_bottom li_top (gencell li runs 0.02 um past the diffusion)
+    set contactList {}
+    foreach contact $contacts {
+        lassign $contact row cx node w
+        if {$row eq "n"} {
+            set bottom [expr {$nBottom - 4}]
+            set top [expr {$nBottom + $w + 4}]
+        } else {
+            set bottom [expr {$pTop - $w - 4}]
+            set top [expr {$pTop + 4}]
+        }
+        lappend contactList [dict create row $row x $cx node $node bottom $bottom top $top]
+    }
+    dict create width $width columns $columns contacts [MergeContacts $contactList] \
+        devices $devices feed $feedX wn $wn wp $wp wn_inv $wnInv wp_inv $wpInv
+}
+
+# a contact shared by two devices of different widths keeps the larger li
+proc acorn::place::MergeContacts {contactList} {
+    set merged [dict create]
+    foreach contact $contactList {
+        set key [dict get $contact row],[dict get $contact x]
+        if {[dict exists $merged $key]} {
+            set old [dict get $merged $key]
+            if {[dict get $old node] ne [dict get $contact node]} {
+                error "acorn: contact at $key joins [dict get $old node] and [dict get $contact node]"
+            }
+            dict set old bottom [expr {min([dict get $old bottom], [dict get $contact bottom])}]
+            dict set old top [expr {max([dict get $old top], [dict get $contact top])}]
+            dict set merged $key $old
+        } else {
+            dict set merged $key $contact
+        }
+    }
+    dict values $merged
+}
+
+# Magic drawing; the box is in internal units throughout
+proc acorn::place::paint_box {type x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $type
+}
+
+# rails, taps and well, all centred on the cell edges
+proc acorn::place::draw_frame {width} {
+    set height [acorn::rules::iu [acorn::rules::height]]
+    set rail [expr {[R rail_width] / 2}]
+    set tap [expr {[R tap_height] / 2}]
+    set cut [expr {[acorn::rules::iu [acorn::rules::get mcon_size]] / 2}]
+    set nwellTop [expr {$height + $tap + [R nwell_over_tap]}]
+
+    set wellOver [R nwell_over_tap]
+    paint_box nwell [expr {-$wellOver}] [R nwell_bottom] [expr {$width + $wellOver}] $nwellTop
+    paint_box psubdiff 0 [expr {-$tap}] $width $tap
+    paint_box nsubdiff 0 [expr {$height - $tap}] $width [expr {$height + $tap}]
+    foreach y [list 0 $height] {
+        paint_box locali 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
+        paint_box metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
+    }
+    for {set x [R tap_cut_offset]} {$x < $width} {incr x [R tap_cut_pitch]} {
+        foreach {y contact} [list 0 psubdiffcont $height nsubdiffcont] {
+            paint_box $contact [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+            paint_box mcon [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+        }
+    }
+}
+
+# one gencell for each device; the options keep guard rings, vias and gate
+# contacts out, so the cell draws its own
+proc acorn::place::draw_devices {geometry} {
+    set nBottom [R nrow_bottom]
+    set pTop [R prow_top]
+    set top [cellname list self]
+    foreach device [dict get $geometry devices] {
+        set w [dict get $device w]
+        set type [dict get $device type]
+        set generator sky130::sky130_fd_pr__${type}fet_01v8
+        set parameters [list w [format %.3f [expr {$w * 0.005}]] l [acorn::rules::get gate_length] \
+                            nf [dict get $device nf] m 1 {*}[acorn::rules::get gencell_opts]]
+        set cell [magic::gencell_makecell $generator {*}$parameters]
+        load $top
+        if {$type eq "n"} {
+            set y [expr {$nBottom + $w / 2}]
+        } else {
+            set y [expr {$pTop - $w / 2}]
+        }
+        set x [dict get $device x]
+        box values $x $y $x $y
+        getcell $cell child 0 0 parent $x $y
+        identify [dict get $device name]
+        select clear
+    }
+}

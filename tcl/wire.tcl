@@ -1,0 +1,404 @@
+namespace eval acorn::wire {
+    variable route_limit 20000
+    # spacing between shapes of one layer, internal units
+    variable space
+}
+
+proc acorn::wire::R {key} {
+    acorn::rules::iu [acorn::rules::get $key]
+}
+
+proc acorn::wire::init_space {} {
+    variable space
+    array set space [list \
+        li [R li_space] met1 [R m1_space] poly [R poly_space] \
+        mcon [R mcon_space] via1 12 met2 [R m1_space] pc [R li_space]]
+}
+
+proc acorn::wire::track_y {index} {
+    acorn::rules::iu [acorn::rules::m1_track $index]
+}
+
+# Shapes are {layer net x1 y1 x2 y2}. Two shapes clash when they overlap on
+# different nets, or when they are apart by less than the layer's spacing in
+# both x and y.
+proc acorn::wire::clash {a b} {
+    variable space
+    lassign $a layer netA ax1 ay1 ax2 ay2
+    lassign $b layerB netB bx1 by1 bx2 by2
+    if {$layer ne $layerB} {
+        return 0
+    }
+    set gapX [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set gapY [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    if {$gapX <= 0 && $gapY <= 0} {
+        return [expr {$netA ne $netB}]
+    }
+    set limit $space($layer)
+    expr {$gapX < $limit && $gapY < $limit}
+}
+
+proc acorn::wire::fits {shapes placed width} {
+    variable space
+    foreach shape $shapes {
+        lassign $shape layer net x1 y1 x2 y2
+        set half [expr {$space($layer) / 2}]
+        if {$x1 < $half || $x2 > $width - $half} {
+            return 0
+        }
+        foreach other $placed {
+            if {[clash $shape $other]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# shapes at a mcon on a track
+proc acorn::wire::mcon_at {net x y} {
+    set half [expr {[R mcon_size] / 2}]
+    set long [expr {$half + [R mcon_m1_long]}]
+    set short [expr {$half + [R mcon_m1_short]}]
+    list \
+        [list mcon $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]] \
+        [list met1 $net [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]]
+}
+
+proc acorn::wire::via1_at {net x y} {
+    set half [expr {[R via1_size] / 2}]
+    set long [expr {$half + [R via1_m1_long]}]
+    list \
+        [list via1 $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]] \
+        [list met1 $net [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]]
+}
+
+proc acorn::wire::li_bar {net x y1 y2} {
+    set half [expr {[R li_width] / 2}]
+    list li $net [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# fixed shapes: rails, contact li, poly lines and gate contacts
+proc acorn::wire::fixed {geometry levels} {
+    set width [dict get $geometry width]
+    set height [acorn::rules::iu [acorn::rules::height]]
+    set rail [expr {[R rail_width] / 2}]
+    set shapes {}
+    foreach {net y} [list VGND 0 VPWR $height] {
+        foreach layer {li met1} {
+            lappend shapes [list $layer $net 0 [expr {$y - $rail}] $width [expr {$y + $rail}]]
+        }
+    }
+    foreach contact [dict get $geometry contacts] {
+        lappend shapes [li_bar [dict get $contact node] [dict get $contact x] \
+                            [dict get $contact bottom] [dict get $contact top]]
+    }
+    lappend shapes {*}[rail_stubs $geometry]
+    set polyLow [expr {[R nrow_bottom] - [R poly_ext]}]
+    set polyHigh [expr {[R prow_top] + [R poly_ext]}]
+    set halfGate [expr {[R gate_length] / 2}]
+    set halfPc [expr {[R pc_size] / 2}]
+    set padX [expr {$halfPc + [R pc_poly_x]}]
+    set padY [expr {$halfPc + [R pc_poly_y]}]
+    set liY [expr {$halfPc + [R li_over_cut]}]
+    foreach column [dict get $geometry columns] level $levels {
+        set x [dict get $column x]
+        set net [dict get $column net]
+        lappend shapes [list poly $net [expr {$x - $halfGate}] $polyLow [expr {$x + $halfGate}] $polyHigh]
+        lappend shapes [list poly $net [expr {$x - $padX}] [expr {$level - $padY}] [expr {$x + $padX}] [expr {$level + $padY}]]
+        lappend shapes [list pc $net [expr {$x - $halfPc}] [expr {$level - $halfPc}] [expr {$x + $halfPc}] [expr {$level + $halfPc}]]
+        lappend shapes [li_bar $net $x [expr {$level - $liY}] [expr {$level + $liY}]]
+    }
+    return $shapes
+}
+
+# li from each rail contact into its rail
+proc acorn::wire::rail_stubs {geometry} {
+    set height [acorn::rules::iu [acorn::rules::height]]
+    set shapes {}
+    foreach contact [dict get $geometry contacts] {
+        set node [dict get $contact node]
+        set x [dict get $contact x]
+        if {$node eq "VGND"} {
+            lappend shapes [li_bar $node $x 0 [dict get $contact top]]
+        } elseif {$node eq "VPWR"} {
+            lappend shapes [li_bar $node $x [dict get $contact bottom] $height]
+        }
+    }
+    return $shapes
+}
+
+# what has to be wired: one segment for each net in each band
+proc acorn::wire::segments {geometry levels pinNets} {
+    set segments {}
+    foreach row {n p} {
+        set nodes [dict create]
+        foreach contact [dict get $geometry contacts] {
+            if {[dict get $contact row] ne $row} continue
+            set node [dict get $contact node]
+            if {$node in {VGND VPWR}} continue
+            dict lappend nodes $node $contact
+        }
+        dict for {node list} $nodes {
+            set exits {}
+            if {$node eq "Zb"} {
+                set exits [list feed]
+            } elseif {$node in $pinNets} {
+                set exits [list pin]
+            } elseif {[llength $list] < 2} {
+                continue
+            }
+            set terminals {}
+            foreach contact $list {
+                lappend terminals [list contact [dict get $contact x] [dict get $contact bottom] [dict get $contact top]]
+            }
+            lappend segments [dict create band $row net $node terminals $terminals exits $exits]
+        }
+    }
+    set gates [dict create]
+    foreach column [dict get $geometry columns] level $levels {
+        dict lappend gates [dict get $column net] [list gate [dict get $column x] $level]
+    }
+    dict for {net terminals} $gates {
+        if {$net eq "Zb"} {
+            set exits [list feed]
+        } else {
+            set exits [list pin]
+        }
+        lappend segments [dict create band g net $net terminals $terminals exits $exits]
+    }
+    return $segments
+}
+
+proc acorn::wire::segment_shapes {segment track pinX feedX} {
+    set y [track_y $track]
+    set net [dict get $segment net]
+    set halfMcon [expr {[R mcon_size] / 2}]
+    set halfLi [expr {[R pc_size] / 2 + [R li_over_cut]}]
+    set shapes {}
+    set xs {}
+    foreach terminal [dict get $segment terminals] {
+        set x [lindex $terminal 1]
+        lappend xs $x
+        lappend shapes {*}[mcon_at $net $x $y]
+        if {[lindex $terminal 0] eq "contact"} {
+            lassign $terminal kind x bottom top
+            lappend shapes [li_bar $net $x [expr {min($bottom, $y - $halfMcon)}] [expr {max($top, $y + $halfMcon)}]]
+        } else {
+            set level [lindex $terminal 2]
+            lappend shapes [li_bar $net $x [expr {min($level - $halfLi, $y - $halfMcon)}] \
+                                [expr {max($level + $halfLi, $y + $halfMcon)}]]
+        }
+    }
+    foreach exit [dict get $segment exits] {
+        if {$exit eq "pin"} {
+            lappend xs $pinX
+            lappend shapes {*}[via1_at $net $pinX $y]
+        } else {
+            lappend xs $feedX
+            lappend shapes {*}[mcon_at $net $feedX $y]
+        }
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set half [expr {[R m1_width] / 2}]
+    lappend shapes [list met1 $net $low [expr {$y - $half}] $high [expr {$y + $half}]]
+    return $shapes
+}
+
+proc acorn::wire::band_tracks {band} {
+    switch -- $band {
+        n {return [acorn::rules::get tracks_n]}
+        p {return [lreverse [acorn::rules::get tracks_p]]}
+        g {return [acorn::rules::get tracks_gate]}
+    }
+}
+
+# met2 tracks ordered by distance from the middle of a segment
+proc acorn::wire::pin_candidates {segment width} {
+    set xs [lmap terminal [dict get $segment terminals] {lindex $terminal 1}]
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set pitch [R m2_pitch]
+    set offset [R m2_offset]
+    set candidates {}
+    for {set x $offset} {$x <= $width - $offset} {incr x $pitch} {
+        lappend candidates [list [expr {abs($x - $middle)}] $x]
+    }
+    lmap item [lsort -real -index 0 $candidates] {lindex $item 1}
+}
+
+# Route a cell: gate contact levels alternate along each chain; every segment
+# takes a track of its band, every pin a met2 track, depth first.
+proc acorn::wire::route {geometry pinNets} {
+    variable route_limit
+    init_space
+    set levelsAt [lmap value [acorn::rules::get pc_levels] {acorn::rules::iu $value}]
+    set chainCount [expr {[lindex [dict get $geometry columns] end] eq "" ? 0 :
+                          [dict get [lindex [dict get $geometry columns] end] chain] + 1}]
+    for {set flips 0} {$flips < (1 << $chainCount)} {incr flips} {
+        set levels {}
+        foreach column [dict get $geometry columns] {
+            set flip [expr {($flips >> [dict get $column chain]) & 1}]
+            lappend levels [lindex $levelsAt [expr {[dict get $column parity] ^ $flip}]]
+        }
+        set placed [fixed $geometry $levels]
+        set fixedCount [llength $placed]
+        set segments [Ordered [segments $geometry $levels $pinNets]]
+        set state [dict create steps 0 result {}]
+        Assign $geometry $segments 0 $placed {} {} state
+        if {[dict get $state result] ne ""} {
+            lassign [dict get $state result] placed tracks pins
+            set added [lrange $placed $fixedCount end]
+            return [dict create levels $levels shapes $added tracks $tracks pins $pins \
+                        segments $segments steps [dict get $state steps]]
+        }
+    }
+    return {}
+}
+
+proc acorn::wire::Ordered {segments} {
+    set keyed {}
+    foreach segment $segments {
+        set net [dict get $segment net]
+        set band [dict get $segment band]
+        set rank [expr {$net eq "Zb" && $band ne "g" ? 0 : ($net eq "Z" ? 1 : ($band eq "g" ? 3 : 2))}]
+        set xs [lmap terminal [dict get $segment terminals] {lindex $terminal 1}]
+        lappend keyed [list $rank [tcl::mathfunc::min {*}$xs] $segment]
+    }
+    lmap item [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] {lindex $item 2}
+}
+
+proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar} {
+    variable route_limit
+    upvar 1 $stateVar state
+    if {[dict get $state result] ne "" || [dict get $state steps] >= $route_limit} {
+        return
+    }
+    dict incr state steps
+    set width [dict get $geometry width]
+    set feedX [dict get $geometry feed]
+    if {$index == [llength $segments]} {
+        dict set state result [list $placed $tracks $pins]
+        return
+    }
+    set segment [lindex $segments $index]
+    set net [dict get $segment net]
+    set band [dict get $segment band]
+
+    # the Zb feed-through joins its row tracks once both are known
+    if {$net eq "Zb" && $band eq "p" && [dict exists $tracks Zb,n]} {
+        set feedLow [track_y [dict get $tracks Zb,n]]
+    }
+
+    if {"pin" in [dict get $segment exits]} {
+        if {[dict exists $pins $net]} {
+            set pinChoices [list [dict get $pins $net]]
+        } else {
+            set taken [dict values $pins]
+            set pinChoices {}
+            foreach x [pin_candidates $segment $width] {
+                if {$x ni $taken} {lappend pinChoices $x}
+            }
+        }
+    } else {
+        set pinChoices [list {}]
+    }
+
+    foreach track [band_tracks $band] {
+        foreach pinX $pinChoices {
+            set shapes [segment_shapes $segment $track $pinX $feedX]
+            if {$net eq "Zb" && $band eq "p" && [info exists feedLow]} {
+                lappend shapes [li_bar Zb $feedX [expr {$feedLow - [R mcon_size] / 2}] \
+                                    [expr {[track_y $track] + [R mcon_size] / 2}]]
+            }
+            if {![fits $shapes $placed $width]} continue
+            set nextPins $pins
+            if {$pinX ne ""} {dict set nextPins $net $pinX}
+            Assign $geometry $segments [expr {$index + 1}] [list {*}$placed {*}$shapes] \
+                [dict replace $tracks $net,$band $track] $nextPins state
+            if {[dict get $state result] ne ""} return
+        }
+    }
+}
+
+proc acorn::wire::magic_type {layer} {
+    dict get {li locali met1 metal1 met2 metal2 poly poly mcon mcon via1 via1 pc pc} $layer
+}
+
+# wires first, then contacts, so a later wire never paints over a cut
+proc acorn::wire::draw {shapes} {
+    foreach pass {{poly li met1 met2} {pc mcon via1}} {
+        foreach shape $shapes {
+            lassign $shape layer net x1 y1 x2 y2
+            if {$layer ni $pass} continue
+            box values $x1 $y1 $x2 $y2
+            paint [magic_type $layer]
+        }
+    }
+}
+
+# parent poly joins the gencell poly ends across the channel, clear of diffusion
+proc acorn::wire::poly_columns {geometry levels} {
+    set shapes {}
+    set nBottom [R nrow_bottom]
+    set pTop [R prow_top]
+    set halfGate [expr {[R gate_length] / 2}]
+    set overlap [expr {[R poly_ext] / 2}]
+    set halfPc [expr {[R pc_size] / 2}]
+    set padX [expr {$halfPc + [R pc_poly_x]}]
+    set padY [expr {$halfPc + [R pc_poly_y]}]
+    set liY [expr {$halfPc + [R li_over_cut]}]
+    foreach column [dict get $geometry columns] level $levels {
+        set x [dict get $column x]
+        set net [dict get $column net]
+        set low [expr {$nBottom + [dict get $column wn] + $overlap}]
+        set high [expr {$pTop - [dict get $column wp] - $overlap}]
+        lappend shapes [list poly $net [expr {$x - $halfGate}] $low [expr {$x + $halfGate}] $high]
+        lappend shapes [list poly $net [expr {$x - $padX}] [expr {$level - $padY}] [expr {$x + $padX}] [expr {$level + $padY}]]
+        lappend shapes [list pc $net [expr {$x - $halfPc}] [expr {$level - $halfPc}] [expr {$x + $halfPc}] [expr {$level + $halfPc}]]
+        lappend shapes [li_bar $net $x [expr {$level - $liY}] [expr {$level + $liY}]]
+    }
+    return $shapes
+}
+
+# met2 pins: each covers its vias and crosses two met3 tracks
+proc acorn::wire::pin_shapes {routing} {
+    set height [acorn::rules::iu [acorn::rules::height]]
+    set half [expr {[R pin_width] / 2}]
+    set viaHalf [expr {[R via1_size] / 2 + [R via1_m1_long]}]
+    set crossing [lmap index {2 3} {
+        set y [acorn::rules::iu [acorn::rules::m3_track $index]]
+        list [expr {$y - 30}] [expr {$y + 30}]
+    }]
+    set low [lindex $crossing 0 0]
+    set high [lindex $crossing 1 1]
+    set result {}
+    dict for {net x} [dict get $routing pins] {
+        set pinLow $low
+        set pinHigh $high
+        dict for {key track} [dict get $routing tracks] {
+            lassign [split $key ,] trackNet band
+            if {$trackNet ne $net} continue
+            set y [track_y $track]
+            set pinLow [expr {min($pinLow, $y - $viaHalf)}]
+            set pinHigh [expr {max($pinHigh, $y + $viaHalf)}]
+        }
+        set edge [R pin_edge]
+        if {$pinLow < $edge || $pinHigh > $height - $edge} {
+            error "acorn: pin $net comes closer than [acorn::rules::get pin_edge] um to the slice edge"
+        }
+        lappend result [list met2 $net [expr {$x - $half}] $pinLow [expr {$x + $half}] $pinHigh]
+    }
+    return $result
+}
+
+proc acorn::wire::label_port {text layer x1 y1 x2 y2 index class use} {
+    box values $x1 $y1 $x2 $y2
+    label $text c $layer
+    select clear
+    select area label
+    port make $index
+    port class $class
+    port use $use
+    select clear
+}
