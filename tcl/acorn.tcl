@@ -5,7 +5,7 @@ namespace eval acorn {
     namespace eval gates {}
 }
 
-foreach part {rules network place wire} {
+foreach part {rules network place wire abut} {
     source [file join $acorn::root tcl $part.tcl]
 }
 
@@ -192,6 +192,7 @@ proc acorn::normalise {path} {
     set text [read $handle]
     close $handle
     regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    regsub -all -line {^use (\S+) +(\S+) .*$} $text {use \1  \2} text
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
@@ -203,4 +204,156 @@ proc acorn::publish {files folder} {
     foreach path $files {
         file rename -force $path [file join $folder [file tail $path]]
     }
+}
+
+# LEF and extracted SPICE of a drawn cell
+proc acorn::views {cell args} {
+    variable root
+    set options [options $args {-out}]
+    check_kit
+    set out [dict get $options -out]
+    set magFolder [file join $out mag]
+    if {![file exists [file join $magFolder $cell.mag]]} {
+        error "acorn: no layout of '$cell' in $magFolder"
+    }
+    set work [scratch $cell.views]
+    units internal
+    snap internal
+    addpath $magFolder
+    load $cell -silent
+    set folder [file join $work lef]
+    file mkdir $folder
+    lef write [file join $folder $cell.lef] -pinonly
+    set lef [file join $folder $cell.lef]
+    lef_pins $lef
+
+    set pex [file join $work pex]
+    file mkdir $pex
+    set here [pwd]
+    cd $pex
+    extract path $pex
+    extract do all
+    extract all
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice format ngspice
+    ext2spice -o [file join $pex $cell.spice] $cell
+    cd $here
+    foreach path [glob -nocomplain -directory $pex *.ext] {
+        file delete $path
+    }
+
+    publish [list $lef] [file join $out lef]
+    publish [list [file join $pex $cell.spice]] [file join $root build pex]
+    return $cell
+}
+
+# Magic writes every layer under a port label as PIN: keep signal pins on
+# met2 and power pins on met1, and put the rest under OBS
+proc acorn::lef_pins {path} {
+    set handle [open $path r]
+    set lines [split [read -nonewline $handle] \n]
+    close $handle
+
+    set output {}
+    set moved {}
+    set pin ""
+    set use ""
+    set layer ""
+    set inObs 0
+    foreach line $lines {
+        set trimmed [string trim $line]
+        if {[regexp {^PIN (\S+)} $trimmed -> pin]} {
+            set use SIGNAL
+        } elseif {$pin ne "" && [regexp {^USE (\S+) ;} $trimmed -> use]} {
+        } elseif {$pin ne "" && [regexp {^END (\S+)$} $trimmed -> name] && $name eq $pin} {
+            set pin ""
+            set layer ""
+        } elseif {$pin ne "" && [regexp {^LAYER (\S+) ;} $trimmed -> layer]} {
+            set keep [expr {$use eq "SIGNAL" ? "met2" : "met1"}]
+            if {$layer ne $keep} {
+                continue
+            }
+        } elseif {$pin ne "" && $layer ne "" && [regexp {^RECT } $trimmed]} {
+            set keep [expr {$use eq "SIGNAL" ? "met2" : "met1"}]
+            if {$layer ne $keep} {
+                dict lappend moved $layer $trimmed
+                continue
+            }
+        } elseif {$trimmed eq "OBS"} {
+            set inObs 1
+            lappend output $line
+            dict for {movedLayer rects} $moved {
+                lappend output "      LAYER $movedLayer ;"
+                foreach rect $rects {
+                    lappend output "        $rect"
+                }
+            }
+            set moved {}
+            continue
+        }
+        lappend output $line
+    }
+    if {[dict size $moved] > 0} {
+        error "acorn: $path has pin geometry to move but no OBS section"
+    }
+    set handle [open $path w]
+    puts $handle [join $output \n]
+    close $handle
+}
+
+# the abutment array of the given cells, drawn from their layouts under -out
+proc acorn::abut_array {cells args} {
+    set options [options $args {-out}]
+    check_kit
+    set magFolder [file join [dict get $options -out] mag]
+    units internal
+    snap internal
+    addpath $magFolder
+    set widths [dict create]
+    foreach cell $cells {
+        if {![file exists [file join $magFolder $cell.mag]]} {
+            error "acorn: no layout of '$cell' in $magFolder"
+        }
+        load $cell -silent
+        lassign [property FIXED_BBOX] x1 y1 x2 y2
+        dict set widths $cell [expr {($x2 - $x1) * 0.005}]
+    }
+    set height [rules::height]
+    set work [scratch abut_all]
+    if {[cellname list exists abut_all] ne "" && [cellname list exists abut_all] != 0} {
+        cellname delete abut_all
+    }
+    cellname create abut_all
+    load abut_all
+    set rail [expr {[rules::iu [rules::get rail_width]] / 2}]
+    set h [rules::iu $height]
+    foreach instance [abut::plan $cells $widths $height] {
+        lassign $instance name cell orientation x y
+        set px [rules::iu $x]
+        set py [rules::iu $y]
+        set w [rules::iu [dict get $widths $cell]]
+        switch -- $orientation {
+            R0 {getcell $cell child 0 0 parent $px $py}
+            MY {getcell $cell h child $w 0 parent $px $py}
+            MX {getcell $cell v child 0 $h parent $px $py}
+        }
+        identify $name
+        select clear
+
+        # supply labels on every rail piece; the pieces are joined above
+        set vgnd [expr {$orientation eq "MX" ? $py + $h : $py}]
+        set vpwr [expr {$orientation eq "MX" ? $py : $py + $h}]
+        wire::label_port VPWR metal1 $px [expr {$vpwr - $rail}] [expr {$px + $w}] [expr {$vpwr + $rail}] 1 inout power
+        wire::label_port VGND metal1 $px [expr {$vgnd - $rail}] [expr {$px + $w}] [expr {$vgnd + $rail}] 2 inout ground
+    }
+    box values 0 0 0 0
+    set here [pwd]
+    cd $work
+    save abut_all
+    cd $here
+    set path [file join $work abut_all.mag]
+    normalise $path
+    publish [list $path] $magFolder
+    return abut_all
 }

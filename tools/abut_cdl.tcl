@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+# writes cdl/abut_all.cdl from the cells' hand-written CDL; usage: abut_cdl.tcl OUT CELL...
+set root [file dirname [file dirname [file normalize [info script]]]]
+namespace eval acorn {}
+source [file join $root tcl rules.tcl]
+source [file join $root tcl abut.tcl]
+
+lassign $argv out
+set cells [lrange $argv 1 end]
+if {$out eq "" || [llength $cells] == 0} {
+    puts stderr "abut_cdl: usage: abut_cdl.tcl OUT CELL..."
+    exit 2
+}
+set ports [dict create]
+set widths [dict create]
+foreach cell $cells {
+    set path [file join $root cdl $cell.cdl]
+    if {![file exists $path]} {
+        puts stderr "abut_cdl: no schematic cdl/$cell.cdl"
+        exit 1
+    }
+    dict set ports $cell [acorn::abut::cdl_ports $path $cell]
+    dict set widths $cell 1.0
+}
+set text [acorn::abut::cdl [acorn::abut::plan $cells $widths [acorn::rules::height]] $ports]
+set work [file join $root build work abut_cdl]
+file mkdir $work
+set handle [open [file join $work abut_all.cdl] w]
+puts $handle $text
+close $handle
+file mkdir [file join $out cdl]
+file rename -force [file join $work abut_all.cdl] [file join $out cdl abut_all.cdl]
