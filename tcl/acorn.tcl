@@ -1,5 +1,10 @@
 namespace eval acorn {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable release {
+        th22_1 th23_1 th34w2_1 thand0_1 th24comp_1
+        th12_1 th13_1 th33_1 th23w2_1 th24w2_1 thxor0_1 th24w2_2
+    }
+    variable drawn {th22_1}
     variable drives {1 2}
     variable inverter {wn 0.65 wp 1.0}
     namespace eval gates {}
@@ -82,7 +87,8 @@ proc acorn::definition {gate drive} {
 # order, place and route; the first order that routes is kept
 proc acorn::plan {definition} {
     set pinNets [list {*}[dict get $definition pins] Z]
-    foreach order [place::ranked [place::orders [dict get $definition n_devices] [dict get $definition p_devices]]] {
+    set nDevices [dict get $definition n_devices]
+    foreach order [place::ranked [place::orders $nDevices [dict get $definition p_devices]] $nDevices] {
         set geometry [place::geometry $definition $order]
         set routing [wire::route $geometry $pinNets]
         if {$routing ne ""} {

@@ -1,14 +1,17 @@
 namespace eval acorn::place {
-    variable search_limit 200000
-    variable keep_orders 40
+    variable search_limit 400000
+    variable keep_orders 400
+    variable extra_chains 3
 }
 
 # A column is one poly line carrying an nfet below and a pfet above with the
 # same gate. A chain is a run of columns whose neighbours share diffusion in
-# both rows. Orders are searched depth first for the fewest chains.
+# both rows. Orders are searched depth first, from the fewest chains up,
+# trying the gate of the previous column first so that inputs cluster.
 proc acorn::place::orders {nDevices pDevices} {
     variable search_limit
     variable keep_orders
+    variable extra_chains
     set count [llength $nDevices]
     if {$count != [llength $pDevices]} {
         error "acorn: the n and p networks have [llength $nDevices] and [llength $pDevices] devices"
@@ -20,10 +23,16 @@ proc acorn::place::orders {nDevices pDevices} {
     }
 
     set found {}
-    for {set chains 1} {$chains <= $count && [llength $found] == 0} {incr chains} {
+    set fewest 0
+    for {set chains 1} {$chains <= $count} {incr chains} {
         set state [dict create steps 0 found {} limit $chains]
         Extend $nDevices $pDevices [lsearch -all $nDevices *] [lsearch -all $pDevices *] {} {} {} state
-        set found [dict get $state found]
+        set more [dict get $state found]
+        if {[llength $more] > 0 && $fewest == 0} {
+            set fewest $chains
+        }
+        lappend found {*}$more
+        if {$fewest > 0 && $chains >= $fewest + $extra_chains} break
     }
     if {[llength $found] == 0} {
         error "acorn: no device order found within $search_limit steps"
@@ -40,13 +49,17 @@ proc acorn::place::Extend {nDevices pDevices nLeft pLeft chain chains nodes stat
     }
     dict incr state steps
     if {[llength $nLeft] == 0} {
-        dict lappend state found [list {*}$chains $chain]
+        if {[llength $chains] + 1 == [dict get $state limit]} {
+            dict lappend state found [list {*}$chains $chain]
+        }
         return
     }
 
-    # continue the chain
+    # continue the chain, the previous column's gate first
     if {[llength $chain] > 0} {
         lassign $nodes nNode pNode
+        set previous [dict get [lindex $nDevices [lindex $chain end 0]] gate]
+        set moves {}
         foreach ni $nLeft {
             set nDevice [lindex $nDevices $ni]
             set nNext [Other $nDevice $nNode]
@@ -56,10 +69,15 @@ proc acorn::place::Extend {nDevices pDevices nLeft pLeft chain chains nodes stat
                 if {[dict get $pDevice gate] ne [dict get $nDevice gate]} continue
                 set pNext [Other $pDevice $pNode]
                 if {$pNext eq ""} continue
-                set column [list $ni $nNode $nNext $pi $pNode $pNext]
-                Extend $nDevices $pDevices [Remove $nLeft $ni] [Remove $pLeft $pi] \
-                    [list {*}$chain $column] $chains [list $nNext $pNext] state
+                set rank [expr {[dict get $nDevice gate] eq $previous ? 0 : 1}]
+                lappend moves [list $rank $ni $pi $nNext $pNext]
             }
+        }
+        foreach move [lsort -integer -index 0 $moves] {
+            lassign $move rank ni pi nNext pNext
+            set column [list $ni $nNode $nNext $pi $pNode $pNext]
+            Extend $nDevices $pDevices [Remove $nLeft $ni] [Remove $pLeft $pi] \
+                [list {*}$chain $column] $chains [list $nNext $pNext] state
         }
     }
 
@@ -126,61 +144,102 @@ proc acorn::place::row_contacts {order row} {
     return $result
 }
 
-# how many wiring tracks an order needs: nets met more than once in a row
-proc acorn::place::demand {order} {
+# Wiring an order needs: the most nets side by side in the n row, the p row
+# and the channel, and the wire length in contact steps. Zb leaves both rows
+# at the right end; consecutive columns of one gate share a contact.
+proc acorn::place::demand {order gates} {
+    set densities {}
     set total 0
-    set peak 0
     foreach row {n p} {
         set spans [dict create]
         set position 0
         foreach nodes [row_contacts $order $row] {
             foreach node $nodes {
                 if {$node ni {VGND VPWR}} {
-                    if {[dict exists $spans $node]} {
-                        dict set spans $node [list [lindex [dict get $spans $node] 0] $position]
-                    } else {
-                        dict set spans $node [list $position $position]
-                    }
+                    Stretch spans $node $position
                 }
                 incr position 2
             }
             incr position 2
         }
-        # Zb always leaves the row at the right end
         if {[dict exists $spans Zb]} {
-            dict set spans Zb [list [lindex [dict get $spans Zb] 0] $position]
+            Stretch spans Zb $position
         }
-        set events {}
-        dict for {node span} $spans {
-            lassign $span first last
-            if {$first == $last} continue
-            incr total [expr {$last - $first}]
-            lappend events [list $first 1] [list [expr {$last + 1}] -1]
-        }
-        set depth 0
-        foreach event [lsort -integer -index 0 $events] {
-            incr depth [lindex $event 1]
-            if {$depth > $peak} {set peak $depth}
-        }
+        lassign [Density $spans] peak length
+        lappend densities $peak
+        incr total $length
     }
-    list $peak $total
+    set spans [dict create]
+    set position 1
+    foreach chain $order {
+        foreach column $chain {
+            Stretch spans [dict get [lindex $gates [lindex $column 0]] gate] $position
+            incr position 2
+        }
+        incr position 2
+    }
+    # Z also reaches the inverter at the right end
+    Stretch spans Z $position
+    lassign [Density $spans] peak length
+    lappend densities $peak
+    incr total $length
+    list {*}$densities $total
+}
+
+proc acorn::place::Stretch {spansVar node position} {
+    upvar 1 $spansVar spans
+    if {[dict exists $spans $node]} {
+        dict set spans $node [list [lindex [dict get $spans $node] 0] $position]
+    } else {
+        dict set spans $node [list $position $position]
+    }
+}
+
+proc acorn::place::Density {spans} {
+    set events {}
+    set length 0
+    dict for {node span} $spans {
+        lassign $span first last
+        if {$first == $last} continue
+        incr length [expr {$last - $first}]
+        lappend events [list $first 1] [list [expr {$last + 1}] -1]
+    }
+    set depth 0
+    set peak 0
+    foreach event [lsort -integer -index 0 [lsort -integer -index 1 $events]] {
+        incr depth [lindex $event 1]
+        if {$depth > $peak} {set peak $depth}
+    }
+    list $peak $length
 }
 
 proc acorn::place::R {key} {
     acorn::rules::iu [acorn::rules::get $key]
 }
 
-# score orders by wiring demand, fewest tracks first
-proc acorn::place::ranked {order_list} {
+# Orders by what they ask of the template: nets past the tracks of each band
+# first, then chains, then the densest band, then wire length.
+proc acorn::place::ranked {order_list gates} {
+    set capacity [list [llength [acorn::rules::get tracks_n]] \
+                      [llength [acorn::rules::get tracks_p]] \
+                      [llength [acorn::rules::get tracks_gate]]]
     set scored {}
     set index 0
     foreach order $order_list {
-        lappend scored [list {*}[demand $order] $index $order]
+        lassign [demand $order $gates] nPeak pPeak gPeak total
+        set over 0
+        foreach peak [list $nPeak $pPeak $gPeak] limit $capacity {
+            incr over [expr {max(0, $peak - $limit + 1)}]
+        }
+        set peak [expr {max($nPeak, $pPeak, $gPeak)}]
+        lappend scored [list $over [llength $order] $peak $total $index $order]
         incr index
     }
-    lmap item [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $scored]]] {
-        lindex $item 3
+    set sorted $scored
+    foreach key {4 3 2 1 0} {
+        set sorted [lsort -integer -index $key $sorted]
     }
+    lmap item $sorted {lindex $item 5}
 }
 
 # Geometry of one gate cell in internal units. Network devices come in
@@ -201,6 +260,12 @@ proc acorn::place::geometry {definition order} {
     set nDevices [dict get $definition n_devices]
     set pDevices [dict get $definition p_devices]
 
+    # network contacts stay clear of the gate contacts in the channel
+    set nSpan [ContactSpan n $wn [R ncontact_top]]
+    set pSpan [ContactSpan p $wp [R pcontact_bottom]]
+    set nInvSpan [ContactSpan n $wnInv {}]
+    set pInvSpan [ContactSpan p $wpInv {}]
+
     set x [expr {$edge + $diffEnd}]
     set columns {}
     set contacts {}
@@ -211,25 +276,25 @@ proc acorn::place::geometry {definition order} {
             incr x [R break_plain]
         }
         set first 1
-        set parity 0
         foreach column $chain {
             lassign $column ni nLeft nRight pi pLeft pRight
             set nDevice [lindex $nDevices $ni]
             set pDevice [lindex $pDevices $pi]
             if {$first} {
-                lappend contacts [list n $x $nLeft $wn] [list p $x $pLeft $wp]
+                lappend contacts [list n $x $nLeft $nSpan] [list p $x $pLeft $pSpan]
                 set first 0
             }
             set gateX [expr {$x + $step}]
-            lappend columns [dict create x $gateX net [dict get $nDevice gate] parity $parity \
+            lappend columns [dict create x $gateX net [dict get $nDevice gate] \
                                  chain $chainIndex wn $wn wp $wp]
             lappend devices [dict create type n name [dict get $nDevice name] x $gateX w $wn nf 1 \
-                                 left $nLeft right $nRight gate [dict get $nDevice gate]]
+                                 left $nLeft right $nRight gate [dict get $nDevice gate] \
+                                 diffcov [lindex $nSpan 2]]
             lappend devices [dict create type p name [dict get $pDevice name] x $gateX w $wp nf 1 \
-                                 left $pLeft right $pRight gate [dict get $pDevice gate]]
+                                 left $pLeft right $pRight gate [dict get $pDevice gate] \
+                                 diffcov [lindex $pSpan 2]]
             incr x $pitch
-            lappend contacts [list n $x $nRight $wn] [list p $x $pRight $wp]
-            set parity [expr {1 - $parity}]
+            lappend contacts [list n $x $nRight $nSpan] [list p $x $pRight $pSpan]
         }
         incr chainIndex
     }
@@ -238,46 +303,89 @@ proc acorn::place::geometry {definition order} {
     set feedX [expr {$x + $pitch}]
     incr x [R break_feed]
     set inverterLeft $x
-    set parity 0
     for {set finger 0} {$finger < $drive} {incr finger} {
         set nLeft [expr {$finger % 2 ? "Z" : "VGND"}]
         set pLeft [expr {$finger % 2 ? "Z" : "VPWR"}]
         if {$finger == 0} {
-            lappend contacts [list n $x $nLeft $wnInv] [list p $x $pLeft $wpInv]
+            lappend contacts [list n $x $nLeft $nInvSpan] [list p $x $pLeft $pInvSpan]
         }
-        lappend columns [dict create x [expr {$x + $step}] net Zb parity $parity \
+        lappend columns [dict create x [expr {$x + $step}] net Zb \
                              chain $chainIndex wn $wnInv wp $wpInv]
         incr x $pitch
         set nRight [expr {$finger % 2 ? "VGND" : "Z"}]
         set pRight [expr {$finger % 2 ? "VPWR" : "Z"}]
-        lappend contacts [list n $x $nRight $wnInv] [list p $x $pRight $wpInv]
-        set parity [expr {1 - $parity}]
+        lappend contacts [list n $x $nRight $nInvSpan] [list p $x $pRight $pInvSpan]
     }
     set inverterCentre [expr {($inverterLeft + $x) / 2}]
     lappend devices [dict create type n name inv_n x $inverterCentre w $wnInv nf $drive \
-                         left VGND right Z gate Zb]
+                         left VGND right Z gate Zb diffcov [lindex $nInvSpan 2]]
     lappend devices [dict create type p name inv_p x $inverterCentre w $wpInv nf $drive \
-                         left VPWR right Z gate Zb]
+                         left VPWR right Z gate Zb diffcov [lindex $pInvSpan 2]]
 
     set m2 [R m2_pitch]
     set needed [expr {$x + $diffEnd + $edge}]
     set width [expr {(($needed + $m2 - 1) / $m2) * $m2}]
 
-    # contacts: row x node li_bottom li_top (gencell li runs 0.02 um past the diffusion)
+    # contacts: row x node and the li over the contact
+    set overCut [R li_over_cut]
     set contactList {}
     foreach contact $contacts {
-        lassign $contact row cx node w
-        if {$row eq "n"} {
-            set bottom [expr {$nBottom - 4}]
-            set top [expr {$nBottom + $w + 4}]
-        } else {
-            set bottom [expr {$pTop - $w - 4}]
-            set top [expr {$pTop + 4}]
-        }
-        lappend contactList [dict create row $row x $cx node $node bottom $bottom top $top]
+        lassign $contact row cx node span
+        lassign $span low high
+        lappend contactList [dict create row $row x $cx node $node \
+                                 bottom [expr {$low - $overCut}] top [expr {$high + $overCut}]]
     }
-    dict create width $width columns $columns contacts [MergeContacts $contactList] \
+    dict create width $width columns [Groups $columns] contacts [MergeContacts $contactList] \
         devices $devices feed $feedX wn $wn wp $wp wn_inv $wnInv wp_inv $wpInv
+}
+
+# The diffusion contact of a device: gencell centres it on the device, inset
+# by the diffusion's enclosure, and shrinks it by diffcov. A limit keeps the
+# contact's li out of the channel. Returns {low high diffcov}.
+proc acorn::place::ContactSpan {row w limit} {
+    set nBottom [R nrow_bottom]
+    set pTop [R prow_top]
+    set inset [R diff_over_contact]
+    if {$row eq "n"} {
+        set centre [expr {$nBottom + $w / 2}]
+    } else {
+        set centre [expr {$pTop - $w / 2}]
+    }
+    set full [expr {$w / 2 - $inset}]
+    set half $full
+    if {$limit ne ""} {
+        set room [expr {$row eq "n" ? $limit - $centre : $centre - $limit}]
+        set half [expr {min($full, $room)}]
+    }
+    if {2 * $half < [R licon_size]} {
+        error "acorn: a [expr {$w * 0.005}] um device has no room for a contact below the channel"
+    }
+    set diffcov [format %.6f [expr {100.0 * $half / $full}]]
+    list [expr {$centre - $half}] [expr {$centre + $half}] $diffcov
+}
+
+# neighbouring columns of one gate in a chain share a gate contact; the
+# groups of a chain alternate between the two contact levels
+proc acorn::place::Groups {columns} {
+    set result {}
+    set group -1
+    set previous {}
+    foreach column $columns {
+        set key [list [dict get $column chain] [dict get $column net]]
+        if {$key ne $previous} {
+            incr group
+            if {[lindex $key 0] ne [lindex $previous 0]} {
+                set parity 0
+            } else {
+                set parity [expr {1 - $parity}]
+            }
+            set previous $key
+        }
+        dict set column group $group
+        dict set column parity $parity
+        lappend result $column
+    }
+    return $result
 }
 
 # a contact shared by two devices of different widths keeps the larger li
@@ -341,7 +449,8 @@ proc acorn::place::draw_devices {geometry} {
         set type [dict get $device type]
         set generator sky130::sky130_fd_pr__${type}fet_01v8
         set parameters [list w [format %.3f [expr {$w * 0.005}]] l [acorn::rules::get gate_length] \
-                            nf [dict get $device nf] m 1 {*}[acorn::rules::get gencell_opts]]
+                            nf [dict get $device nf] m 1 diffcov [dict get $device diffcov] \
+                            {*}[acorn::rules::get gencell_opts]]
         set cell [magic::gencell_makecell $generator {*}$parameters]
         load $top
         if {$type eq "n"} {

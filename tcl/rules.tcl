@@ -36,6 +36,8 @@ namespace eval acorn::rules {
     dict set table wmin          0.42
     dict set table gate_length   0.15
     dict set table pc_levels     {1.53 2.21}
+    dict set table ncontact_top    0.855
+    dict set table pcontact_bottom 2.885
     dict set table tracks_n      {1 2 3}
     dict set table tracks_gate   {3 4 5 6 7}
     dict set table tracks_p      {7 8 9 10}
@@ -44,6 +46,8 @@ namespace eval acorn::rules {
     # drawn sizes and clearances kept by the router (sky130 rules)
     dict set table contact_step  0.22
     dict set table diff_end      0.145
+    dict set table diff_over_contact 0.06
+    dict set table licon_size    0.17
     dict set table break_plain   0.66
     dict set table break_feed    0.88
     dict set table li_width      0.17

@@ -1,5 +1,8 @@
 namespace eval acorn::wire {
-    variable route_limit 20000
+    # candidate placements tried for one cell and one set of contact levels
+    variable route_limit 4000
+    variable pin_choices 10
+    variable trace 0
     # spacing between shapes of one layer, internal units
     variable space
 }
@@ -20,8 +23,9 @@ proc acorn::wire::track_y {index} {
 }
 
 # Shapes are {layer net x1 y1 x2 y2}. Two shapes clash when they overlap on
-# different nets, or when they are apart by less than the layer's spacing in
-# both x and y.
+# different nets, or when they are apart by less than the layer's spacing,
+# measured corner to corner where they do not face each other (as Magic and
+# the kit's deck measure it).
 proc acorn::wire::clash {a b} {
     variable space
     lassign $a layer netA ax1 ay1 ax2 ay2
@@ -35,24 +39,70 @@ proc acorn::wire::clash {a b} {
         return [expr {$netA ne $netB}]
     }
     set limit $space($layer)
+    if {$gapX > 0 && $gapY > 0} {
+        return [expr {$gapX * $gapX + $gapY * $gapY < $limit * $limit}]
+    }
     expr {$gapX < $limit && $gapY < $limit}
+}
+
+# Placed shapes are kept in a dict keyed by layer and a 0.44 um wide bucket
+# of x, each shape under every bucket that it reaches within its spacing.
+proc acorn::wire::bucket_keys {layer x1 x2} {
+    variable space
+    set size 88
+    set keys {}
+    for {set bucket [expr {($x1 - $space($layer)) / $size}]} {$bucket <= ($x2 + $space($layer)) / $size} {incr bucket} {
+        lappend keys $layer,$bucket
+    }
+    return $keys
 }
 
 proc acorn::wire::fits {shapes placed width} {
     variable space
+    variable last_clash
+    set own {}
     foreach shape $shapes {
+        foreach other $own {
+            if {[clash $shape $other]} {
+                set last_clash [list $shape $other]
+                return 0
+            }
+        }
+        lappend own $shape
         lassign $shape layer net x1 y1 x2 y2
-        set half [expr {$space($layer) / 2}]
+        set limit $space($layer)
+        set half [expr {$limit / 2}]
         if {$x1 < $half || $x2 > $width - $half} {
+            set last_clash [list $shape edge]
             return 0
         }
-        foreach other $placed {
-            if {[clash $shape $other]} {
+        set size 88
+        for {set bucket [expr {$x1 / $size}]} {$bucket <= $x2 / $size} {incr bucket} {
+            if {![dict exists $placed $layer,$bucket]} continue
+            foreach other [dict get $placed $layer,$bucket] {
+                lassign $other otherLayer otherNet bx1 by1 bx2 by2
+                set gapX [expr {max($bx1 - $x2, $x1 - $bx2)}]
+                if {$gapX >= $limit} continue
+                set gapY [expr {max($by1 - $y2, $y1 - $by2)}]
+                if {$gapY >= $limit} continue
+                if {$gapX <= 0 && $gapY <= 0 && $net eq $otherNet} continue
+                if {$gapX > 0 && $gapY > 0 && $gapX * $gapX + $gapY * $gapY >= $limit * $limit} continue
+                set last_clash [list $shape $other]
                 return 0
             }
         }
     }
     return 1
+}
+
+proc acorn::wire::add_shapes {placed shapes} {
+    foreach shape $shapes {
+        lassign $shape layer net x1 y1 x2 y2
+        foreach key [bucket_keys $layer $x1 $x2] {
+            dict lappend placed $key $shape
+        }
+    }
+    return $placed
 }
 
 # shapes at a mcon on a track
@@ -97,19 +147,45 @@ proc acorn::wire::fixed {geometry levels} {
     set polyLow [expr {[R nrow_bottom] - [R poly_ext]}]
     set polyHigh [expr {[R prow_top] + [R poly_ext]}]
     set halfGate [expr {[R gate_length] / 2}]
+    foreach column [dict get $geometry columns] {
+        set x [dict get $column x]
+        lappend shapes [list poly [dict get $column net] [expr {$x - $halfGate}] $polyLow [expr {$x + $halfGate}] $polyHigh]
+    }
+    lappend shapes {*}[gate_contacts $geometry $levels]
+    return $shapes
+}
+
+# one contact for each group of columns, on its first column, and a poly bar
+# across the group
+proc acorn::wire::gate_contacts {geometry levels} {
     set halfPc [expr {[R pc_size] / 2}]
     set padX [expr {$halfPc + [R pc_poly_x]}]
     set padY [expr {$halfPc + [R pc_poly_y]}]
     set liY [expr {$halfPc + [R li_over_cut]}]
-    foreach column [dict get $geometry columns] level $levels {
-        set x [dict get $column x]
-        set net [dict get $column net]
-        lappend shapes [list poly $net [expr {$x - $halfGate}] $polyLow [expr {$x + $halfGate}] $polyHigh]
-        lappend shapes [list poly $net [expr {$x - $padX}] [expr {$level - $padY}] [expr {$x + $padX}] [expr {$level + $padY}]]
-        lappend shapes [list pc $net [expr {$x - $halfPc}] [expr {$level - $halfPc}] [expr {$x + $halfPc}] [expr {$level + $halfPc}]]
-        lappend shapes [li_bar $net $x [expr {$level - $liY}] [expr {$level + $liY}]]
+    set shapes {}
+    foreach group [groups $geometry $levels] {
+        lassign $group net level first last
+        lappend shapes [list poly $net [expr {$first - $padX}] [expr {$level - $padY}] [expr {$last + $padX}] [expr {$level + $padY}]]
+        lappend shapes [list pc $net [expr {$first - $halfPc}] [expr {$level - $halfPc}] [expr {$first + $halfPc}] [expr {$level + $halfPc}]]
+        lappend shapes [li_bar $net $first [expr {$level - $liY}] [expr {$level + $liY}]]
     }
     return $shapes
+}
+
+# groups as {net level first_x last_x}
+proc acorn::wire::groups {geometry levels} {
+    set result {}
+    set current -1
+    foreach column [dict get $geometry columns] level $levels {
+        set group [dict get $column group]
+        if {$group != $current} {
+            lappend result [list [dict get $column net] $level [dict get $column x] [dict get $column x]]
+            set current $group
+        } else {
+            lset result end 3 [dict get $column x]
+        }
+    }
+    return $result
 }
 
 # li from each rail contact into its rail
@@ -156,8 +232,9 @@ proc acorn::wire::segments {geometry levels pinNets} {
         }
     }
     set gates [dict create]
-    foreach column [dict get $geometry columns] level $levels {
-        dict lappend gates [dict get $column net] [list gate [dict get $column x] $level]
+    foreach group [groups $geometry $levels] {
+        lassign $group net level first
+        dict lappend gates $net [list gate $first $level]
     }
     dict for {net terminals} $gates {
         if {$net eq "Zb"} {
@@ -203,7 +280,24 @@ proc acorn::wire::segment_shapes {segment track pinX feedX} {
     set high [tcl::mathfunc::max {*}$xs]
     set half [expr {[R m1_width] / 2}]
     lappend shapes [list met1 $net $low [expr {$y - $half}] $high [expr {$y + $half}]]
-    return $shapes
+
+    # a pad that ends closer to the next than the met1 spacing is stretched
+    # to meet it, to leave no notch
+    set others [lsearch -all -inline -not -index 0 $shapes met1]
+    set pads [lsort -integer -index 2 [lsearch -all -inline -index 0 $shapes met1]]
+    set kept {}
+    foreach pad $pads {
+        set index 0
+        foreach earlier $kept {
+            set gap [expr {[lindex $pad 2] - [lindex $earlier 4]}]
+            if {$gap > 0 && $gap < [R m1_space]} {
+                lset kept $index 4 [lindex $pad 2]
+            }
+            incr index
+        }
+        lappend kept $pad
+    }
+    concat $others $kept
 }
 
 proc acorn::wire::band_tracks {band} {
@@ -214,17 +308,27 @@ proc acorn::wire::band_tracks {band} {
     }
 }
 
-# met2 tracks ordered by distance from the middle of a segment
-proc acorn::wire::pin_candidates {segment width} {
-    set xs [lmap terminal [dict get $segment terminals] {lindex $terminal 1}]
-    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+# met2 tracks for a pin, cheapest first: the wire each band's segment
+# would add to reach the pin
+proc acorn::wire::pin_candidates {segments net width} {
+    set spans {}
+    foreach segment $segments {
+        if {[dict get $segment net] ne $net} continue
+        set xs [lmap terminal [dict get $segment terminals] {lindex $terminal 1}]
+        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
     set pitch [R m2_pitch]
     set offset [R m2_offset]
     set candidates {}
     for {set x $offset} {$x <= $width - $offset} {incr x $pitch} {
-        lappend candidates [list [expr {abs($x - $middle)}] $x]
+        set cost 0
+        foreach span $spans {
+            lassign $span low high
+            incr cost [expr {max(0, $low - $x) + max(0, $x - $high)}]
+        }
+        lappend candidates [list $cost $x]
     }
-    lmap item [lsort -real -index 0 $candidates] {lindex $item 1}
+    lmap item [lsort -integer -index 0 $candidates] {lindex $item 1}
 }
 
 # Route a cell: gate contact levels alternate along each chain; every segment
@@ -241,14 +345,13 @@ proc acorn::wire::route {geometry pinNets} {
             set flip [expr {($flips >> [dict get $column chain]) & 1}]
             lappend levels [lindex $levelsAt [expr {[dict get $column parity] ^ $flip}]]
         }
-        set placed [fixed $geometry $levels]
-        set fixedCount [llength $placed]
+        set placed [add_shapes {} [fixed $geometry $levels]]
         set segments [Ordered [segments $geometry $levels $pinNets]]
-        set state [dict create steps 0 result {}]
+        set state [dict create steps 0 tries 0 result {} deepest 0 failures {} busy {}]
         Assign $geometry $segments 0 $placed {} {} state
+        variable last_state $state
         if {[dict get $state result] ne ""} {
-            lassign [dict get $state result] placed tracks pins
-            set added [lrange $placed $fixedCount end]
+            lassign [dict get $state result] added tracks pins
             return [dict create levels $levels shapes $added tracks $tracks pins $pins \
                         segments $segments steps [dict get $state steps]]
         }
@@ -261,24 +364,38 @@ proc acorn::wire::Ordered {segments} {
     foreach segment $segments {
         set net [dict get $segment net]
         set band [dict get $segment band]
-        set rank [expr {$net eq "Zb" && $band ne "g" ? 0 : ($net eq "Z" ? 1 : ($band eq "g" ? 3 : 2))}]
+        if {$band eq "g"} {
+            set rank 3
+        } elseif {$net eq "Zb"} {
+            set rank 0
+        } elseif {$net eq "Z"} {
+            set rank 1
+        } else {
+            set rank 2
+        }
         set xs [lmap terminal [dict get $segment terminals] {lindex $terminal 1}]
         lappend keyed [list $rank [tcl::mathfunc::min {*}$xs] $segment]
     }
     lmap item [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] {lindex $item 2}
 }
 
-proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar} {
+proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar {added {}}} {
     variable route_limit
+    variable pin_choices
+    variable last_clash
+    variable trace
     upvar 1 $stateVar state
-    if {[dict get $state result] ne "" || [dict get $state steps] >= $route_limit} {
+    if {[dict get $state result] ne "" || [dict get $state tries] >= $route_limit} {
         return
     }
     dict incr state steps
+    if {$index > [dict get $state deepest]} {
+        dict set state deepest $index
+    }
     set width [dict get $geometry width]
     set feedX [dict get $geometry feed]
     if {$index == [llength $segments]} {
-        dict set state result [list $placed $tracks $pins]
+        dict set state result [list $added $tracks $pins]
         return
     }
     set segment [lindex $segments $index]
@@ -286,8 +403,11 @@ proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar} {
     set band [dict get $segment band]
 
     # the Zb feed-through joins its row tracks once both are known
+    set feedOther {}
     if {$net eq "Zb" && $band eq "p" && [dict exists $tracks Zb,n]} {
-        set feedLow [track_y [dict get $tracks Zb,n]]
+        set feedOther [track_y [dict get $tracks Zb,n]]
+    } elseif {$net eq "Zb" && $band eq "n" && [dict exists $tracks Zb,p]} {
+        set feedOther [track_y [dict get $tracks Zb,p]]
     }
 
     if {"pin" in [dict get $segment exits]} {
@@ -296,27 +416,63 @@ proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar} {
         } else {
             set taken [dict values $pins]
             set pinChoices {}
-            foreach x [pin_candidates $segment $width] {
+            foreach x [pin_candidates $segments $net $width] {
                 if {$x ni $taken} {lappend pinChoices $x}
+                if {[llength $pinChoices] == $pin_choices} break
             }
         }
     } else {
         set pinChoices [list {}]
     }
 
+    set xs [lmap terminal [dict get $segment terminals] {lindex $terminal 1}]
+    if {"feed" in [dict get $segment exits]} {
+        lappend xs $feedX
+    }
+    set reach [expr {[R via1_size] / 2 + [R via1_m1_long]}]
+    set gap [R m1_space]
     foreach track [band_tracks $band] {
+        set taken {}
+        if {[dict exists $state busy $track]} {
+            set taken [dict get $state busy $track]
+        }
         foreach pinX $pinChoices {
-            set shapes [segment_shapes $segment $track $pinX $feedX]
-            if {$net eq "Zb" && $band eq "p" && [info exists feedLow]} {
-                lappend shapes [li_bar Zb $feedX [expr {$feedLow - [R mcon_size] / 2}] \
-                                    [expr {[track_y $track] + [R mcon_size] / 2}]]
+            set low [tcl::mathfunc::min {*}$xs {*}$pinX]
+            set high [tcl::mathfunc::max {*}$xs {*}$pinX]
+            set free 1
+            foreach interval $taken {
+                lassign $interval otherLow otherHigh otherNet
+                if {$otherNet ne $net && $low - $reach < $otherHigh + $reach + $gap && $otherLow - $reach < $high + $reach + $gap} {
+                    set free 0
+                    break
+                }
             }
-            if {![fits $shapes $placed $width]} continue
+            if {!$free} continue
+            dict incr state tries
+            if {[dict get $state tries] > $route_limit} return
+            set shapes [segment_shapes $segment $track $pinX $feedX]
+            if {$feedOther ne ""} {
+                set y [track_y $track]
+                set halfCut [expr {[R mcon_size] / 2}]
+                lappend shapes [li_bar Zb $feedX [expr {min($y, $feedOther) - $halfCut}] \
+                                    [expr {max($y, $feedOther) + $halfCut}]]
+            }
+            if {![fits $shapes $placed $width]} {
+                if {$trace} {
+                    dict lappend state failures [list $index $net $band $track $pinX $last_clash]
+                }
+                continue
+            }
             set nextPins $pins
             if {$pinX ne ""} {dict set nextPins $net $pinX}
-            Assign $geometry $segments [expr {$index + 1}] [list {*}$placed {*}$shapes] \
-                [dict replace $tracks $net,$band $track] $nextPins state
+            set saved [dict get $state busy]
+            set busy $saved
+            dict lappend busy $track [list $low $high $net]
+            dict set state busy $busy
+            Assign $geometry $segments [expr {$index + 1}] [add_shapes $placed $shapes] \
+                [dict replace $tracks $net,$band $track] $nextPins state [list {*}$added {*}$shapes]
             if {[dict get $state result] ne ""} return
+            dict set state busy $saved
         }
     }
 }
@@ -344,20 +500,13 @@ proc acorn::wire::poly_columns {geometry levels} {
     set pTop [R prow_top]
     set halfGate [expr {[R gate_length] / 2}]
     set overlap [expr {[R poly_ext] / 2}]
-    set halfPc [expr {[R pc_size] / 2}]
-    set padX [expr {$halfPc + [R pc_poly_x]}]
-    set padY [expr {$halfPc + [R pc_poly_y]}]
-    set liY [expr {$halfPc + [R li_over_cut]}]
-    foreach column [dict get $geometry columns] level $levels {
+    foreach column [dict get $geometry columns] {
         set x [dict get $column x]
-        set net [dict get $column net]
         set low [expr {$nBottom + [dict get $column wn] + $overlap}]
         set high [expr {$pTop - [dict get $column wp] - $overlap}]
-        lappend shapes [list poly $net [expr {$x - $halfGate}] $low [expr {$x + $halfGate}] $high]
-        lappend shapes [list poly $net [expr {$x - $padX}] [expr {$level - $padY}] [expr {$x + $padX}] [expr {$level + $padY}]]
-        lappend shapes [list pc $net [expr {$x - $halfPc}] [expr {$level - $halfPc}] [expr {$x + $halfPc}] [expr {$level + $halfPc}]]
-        lappend shapes [li_bar $net $x [expr {$level - $liY}] [expr {$level + $liY}]]
+        lappend shapes [list poly [dict get $column net] [expr {$x - $halfGate}] $low [expr {$x + $halfGate}] $high]
     }
+    lappend shapes {*}[gate_contacts $geometry $levels]
     return $shapes
 }
 

@@ -1,0 +1,30 @@
+# run inside Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> tools/build.tcl
+# ACORN_OUT names the output root, ACORN_CELLS the cells (default: every drawn cell)
+set status 0
+if {[catch {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] tcl acorn.tcl]
+    set out $acorn::root
+    if {[info exists ::env(ACORN_OUT)] && $::env(ACORN_OUT) ne ""} {
+        set out [file normalize $::env(ACORN_OUT)]
+    }
+    set cells $acorn::drawn
+    if {[info exists ::env(ACORN_CELLS)] && $::env(ACORN_CELLS) ne ""} {
+        set cells $::env(ACORN_CELLS)
+    }
+    foreach cell $cells {
+        if {$cell eq "abut_all"} {
+            acorn::abut_array $acorn::drawn -out $out
+            continue
+        }
+        if {![regexp {^(.+)_([0-9]+)$} $cell -> gate drive]} {
+            error "acorn: '$cell' is not a cell name of the form gate_drive"
+        }
+        acorn::gate $gate -drive $drive -out $out
+        acorn::views $cell -out $out
+        puts "built $cell"
+    }
+} message]} {
+    puts stderr $message
+    set status 1
+}
+exit $status
