@@ -12,8 +12,10 @@ check-env:
 	@test -n "$(PDK_ROOT)" || { echo "acorn: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "acorn: no sky130A kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
-# each drawn cell: layout, LEF and extracted SPICE
+# each drawn cell: layout, LEF and extracted SPICE; device cells are
+# written afresh, so none is left over from an earlier sizing
 cells:
+	rm -f $(OUT)/mag/sky130_fd_pr__*.mag
 	ACORN_OUT=$(OUT) ACORN_CELLS="$(DRAWN)" $(MAGIC) tools/build.tcl </dev/null
 
 abut: cells

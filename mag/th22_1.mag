@@ -105,13 +105,13 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
 rect 0 768 828 799
-rect 39 663 73 730
-rect 39 554 73 629
-rect 127 554 161 697
-rect 303 554 337 768
-rect 391 663 425 730
-rect 391 554 425 629
-rect 479 554 513 697
+rect 39 663 73 723
+rect 39 561 73 629
+rect 127 561 161 697
+rect 303 561 337 768
+rect 391 663 425 723
+rect 391 561 425 629
+rect 479 561 513 697
 rect 259 459 293 475
 rect 435 459 469 475
 rect 83 323 117 339
@@ -341,51 +341,51 @@ rect 296 274 348 280
 rect 756 468 808 688
 rect 756 128 808 416
 rect 756 70 808 76
-use sky130_fd_pr__pfet_01v8_J8T5JT  hold0_1
+use sky130_fd_pr__pfet_01v8_FQ63HB  hold0_1
 timestamp 0
 transform 1 0 100 0 1 642
 box -109 -146 109 146
-use sky130_fd_pr__pfet_01v8_J8T5JT  hold0_2
+use sky130_fd_pr__pfet_01v8_FQ63HB  hold0_2
 timestamp 0
 transform 1 0 452 0 1 642
 box -109 -146 109 146
-use sky130_fd_pr__pfet_01v8_J8T5JT  hold0_z
+use sky130_fd_pr__pfet_01v8_FQ63HB  hold0_z
 timestamp 0
 transform 1 0 364 0 1 642
 box -109 -146 109 146
-use sky130_fd_pr__nfet_01v8_3644HR  hold1_1
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
 timestamp 0
 transform 1 0 100 0 1 132
 box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_3644HR  hold1_2
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
 timestamp 0
 transform 1 0 452 0 1 132
 box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_3644HR  hold1_z
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
 transform 1 0 364 0 1 132
 box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_5PZ3ZQ  inv_n
+use sky130_fd_pr__nfet_01v8_35GADX  inv_n
 timestamp 0
 transform 1 0 716 0 1 155
 box -73 -91 73 91
-use sky130_fd_pr__pfet_01v8_J8XCDR  inv_p
+use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
 timestamp 0
 transform 1 0 716 0 1 626
 box -109 -162 109 162
-use sky130_fd_pr__pfet_01v8_J8T5JT  reset1
+use sky130_fd_pr__pfet_01v8_FQ63HB  reset1
 timestamp 0
 transform 1 0 188 0 1 642
 box -109 -146 109 146
-use sky130_fd_pr__pfet_01v8_J8T5JT  reset2
+use sky130_fd_pr__pfet_01v8_FQ63HB  reset2
 timestamp 0
 transform 1 0 276 0 1 642
 box -109 -146 109 146
-use sky130_fd_pr__nfet_01v8_3644HR  set1
+use sky130_fd_pr__nfet_01v8_BCBAZS  set1
 timestamp 0
 transform 1 0 188 0 1 132
 box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_3644HR  set2
+use sky130_fd_pr__nfet_01v8_BCBAZS  set2
 timestamp 0
 transform 1 0 276 0 1 132
 box -73 -68 73 68

@@ -1,79 +1,82 @@
 namespace eval acorn::rules {
+    variable table [dict create]
+    variable entries {}
+    variable reason [dict create]
+}
+
+# one rule: key, value in um (or a list), group and what it means
+proc acorn::rules::rule {key value group text} {
     variable table
-    variable reason
+    variable entries
+    dict set table $key $value
+    lappend entries [list $key $value $group $text]
+}
 
-    # template
-    set table {
-        grid           0.005
-        m1_pitch       0.34
-        m1_offset      0.17
-        m2_pitch       0.46
-        m2_offset      0.23
-        m3_pitch       0.68
-        m3_offset      0.34
-        bit_tracks     12
-        height         4.08
-        rail_width     0.48
-        tap_height     0.29
-        tap_cut_pitch  0.46
-        tap_cut_offset 0.23
-        nwell_bottom   2.00
-        nwell_over_tap 0.18
-        edge_diff      0.135
-        pin_width      0.26
-        pin_edge       0.07
-        pin_met3_cross 2
-        tiler_met3     {1 2 3 4}
-        stack_even     R0
-        stack_odd      MX
-    }
+namespace eval acorn::rules {
+    rule grid           0.005 template "manufacturing grid"
+    rule m1_pitch       0.34  template "met1 track pitch"
+    rule m1_offset      0.17  template "first met1 track, so tracks lie at y = 0.17 + 0.34 j"
+    rule m2_pitch       0.46  template "met2 track pitch; every cell is a whole number of these wide"
+    rule m2_offset      0.23  template "first met2 track, so tracks lie at x = 0.23 + 0.46 k"
+    rule m3_pitch       0.68  template "met3 track pitch"
+    rule m3_offset      0.34  template "first met3 track, so tracks lie at y = 0.34 + 0.68 j"
+    rule bit_tracks     12    template "met1 tracks in the bit pitch P, the slice height"
+    rule rail_width     0.48  template "VGND and VPWR rails, met1 over li1, centred on the bottom and top edges"
+    rule tap_height     0.29  template "ptap and ntap strips, full width, centred on the bottom and top edges"
+    rule tap_cut_offset 0.23  template "first tap and rail contact; the cuts sit on the met2 grid"
+    rule tap_cut_pitch  0.46  template "tap and rail contact pitch"
+    rule nwell_bottom   2.00  template "lower edge of the full-width nwell"
+    rule nwell_over_tap 0.18  template "nwell past the ntap strip, above the top edge and past the side edges"
+    rule edge_diff      0.135 template "device diffusion from the left and right edges, half the diffusion spacing"
+    rule pin_width      0.26  template "met2 signal pins, centred on a met2 track, one pin per track"
+    rule pin_edge       0.07  template "least distance of a pin from the top and bottom edges"
+    rule pin_met3       {2 3} template "met3 tracks that every pin crosses"
+    rule tiler_met3     {1 2 3 4} template "met3 tracks of a bit that the tiler may use inside it"
+    rule stack_even     R0    template "orientation of even bits"
+    rule stack_odd      MX    template "orientation of odd bits"
 
-    # device rows and gate contacts
-    dict set table nrow_bottom   0.45
-    dict set table prow_top      3.63
-    dict set table nrow_wmax     0.80
-    dict set table prow_wmax     1.10
-    dict set table wmin          0.42
-    dict set table gate_length   0.15
-    dict set table pc_levels     {1.53 2.21}
-    dict set table ncontact_top    0.855
-    dict set table pcontact_bottom 2.885
-    dict set table tracks_n      {1 2 3}
-    dict set table tracks_gate   {3 4 5 6 7}
-    dict set table tracks_p      {7 8 9 10}
-    dict set table gencell_opts  {guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0}
+    rule gencell_opts   {guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0} devices \
+        "gencell options: no guard ring, no vias and no gate contacts, which the cell draws itself"
+    rule wmin           0.42  devices "least transistor width (areaid.standardc is never drawn)"
+    rule gate_length    0.15  devices "gate length"
+    rule nrow_bottom    0.45  devices "lower edge of every nfet"
+    rule prow_top       3.63  devices "upper edge of every pfet"
+    rule nrow_wmax      0.80  devices "widest nfet"
+    rule prow_wmax      1.10  devices "widest pfet"
+    rule ncontact_top   0.855 devices "highest edge of a network nfet's diffusion contact"
+    rule pcontact_bottom 2.885 devices "lowest edge of a network pfet's diffusion contact"
+    rule contact_step   0.22  devices "diffusion contact to gate, centre to centre"
+    rule diff_end       0.145 devices "diffusion past the centre of its last contact"
+    rule diff_over_contact 0.06 devices "diffusion past a diffusion contact"
+    rule break_plain    0.66  devices "contact to contact across a break in the diffusion"
+    rule break_feed     0.88  devices "the same across the break that carries the Zb feed-through"
 
-    # drawn sizes and clearances kept by the router (sky130 rules)
-    dict set table contact_step  0.22
-    dict set table diff_end      0.145
-    dict set table diff_over_contact 0.06
-    dict set table licon_size    0.17
-    dict set table break_plain   0.66
-    dict set table break_feed    0.88
-    dict set table li_width      0.17
-    dict set table li_space      0.17
-    dict set table li_over_cut   0.08
-    dict set table m1_width      0.14
-    dict set table m1_space      0.14
-    dict set table m1_min_area   0.083
-    dict set table mcon_size     0.17
-    dict set table mcon_space    0.19
-    dict set table mcon_m1_long  0.06
-    dict set table mcon_m1_short 0.03
-    dict set table via1_size     0.26
-    dict set table via1_m1_long  0.03
-    dict set table poly_space    0.21
-    dict set table pc_size       0.17
-    dict set table pc_poly_x     0.05
-    dict set table pc_poly_y     0.08
-    dict set table poly_ext      0.13
+    rule pc_levels      {1.53 2.21} wiring "the two heights of gate contacts (tracks 4 and 6)"
+    rule tracks_n       {1 2 3}     wiring "met1 tracks of the nfet row"
+    rule tracks_gate    {3 4 5 6 7} wiring "met1 tracks of the gate nets"
+    rule tracks_p       {7 8 9 10}  wiring "met1 tracks of the pfet row"
+    rule poly_ext       0.13  wiring "poly past the diffusion"
+    rule pc_size        0.17  wiring "poly contact cut"
+    rule pc_poly_x      0.05  wiring "poly past a poly contact, across the gate"
+    rule pc_poly_y      0.08  wiring "poly past a poly contact, along the gate"
+    rule licon_size     0.17  wiring "diffusion contact cut"
+    rule li_width       0.17  wiring "li1 width"
+    rule li_space       0.17  wiring "li1 spacing"
+    rule li_over_cut    0.08  wiring "li1 past a contact cut, along the wire"
+    rule m1_width       0.14  wiring "met1 track width"
+    rule m1_space       0.14  wiring "met1 spacing"
+    rule mcon_size      0.17  wiring "mcon cut"
+    rule mcon_space     0.19  wiring "mcon spacing"
+    rule mcon_m1_long   0.06  wiring "met1 past an mcon, along the track"
+    rule mcon_m1_short  0.03  wiring "met1 past an mcon, across the track"
+    rule via1_size      0.26  wiring "via1 with its 0.055 um enclosures, as Magic draws it"
+    rule via1_m1_long   0.03  wiring "further met1 past a via1, along the track"
+    rule poly_space     0.21  wiring "poly spacing"
 
-    set reason {
-        height       "12 met1 tracks; TH34w2 with its wiring on li1 and met1 fits"
-        tap_height   "one 0.17 um licon with 0.06 um of tap above and below; the strip is continuous, so the 0.12 um enclosure holds along x"
-        nwell_bottom "0.34 um above the tallest nfet row and 0.18 um below the lowest pfet"
-        pc_levels    "gate contacts alternate between tracks 4 and 6, so the poly pads of neighbouring gates stay 0.21 um apart"
-    }
+    dict set reason tap_height "one 0.17 um licon with 0.06 um of tap above and below; the strip is continuous, so the 0.12 um enclosure holds along x"
+    dict set reason nwell_over_tap "the nwell also overhangs the side edges, because a lone cell's ntap strip needs the 0.18 um enclosure there too (diff/tap.10)"
+    dict set reason pcontact_bottom "a gate contact's mcon on track 7 then keeps 0.17 um of li1 spacing to the network pfets' contacts"
+    dict set reason pc_levels "gate contacts of neighbouring gates alternate between the two heights, so their poly pads keep 0.21 um apart"
 }
 
 proc acorn::rules::get {key} {

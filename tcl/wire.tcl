@@ -515,7 +515,7 @@ proc acorn::wire::pin_shapes {routing} {
     set height [acorn::rules::iu [acorn::rules::height]]
     set half [expr {[R pin_width] / 2}]
     set viaHalf [expr {[R via1_size] / 2 + [R via1_m1_long]}]
-    set crossing [lmap index {2 3} {
+    set crossing [lmap index [acorn::rules::get pin_met3] {
         set y [acorn::rules::iu [acorn::rules::m3_track $index]]
         list [expr {$y - 30}] [expr {$y + 30}]
     }]

@@ -1,0 +1,51 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+namespace eval acorn { namespace eval gates {} }
+foreach part {rules network place wire abut} {
+    source [file join $root tcl $part.tcl]
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc scratch_dir {name} {
+    set path [file join $::root build tests $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# a Magic batch run of a Tcl script; returns {exit-code output}
+proc run_magic {script {environment {}}} {
+    set path [file join [scratch_dir magic-[incr ::magic_runs]] run.tcl]
+    write_file $path "$script\nexit 0\n"
+    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set command [list env {*}$environment magic -dnull -noconsole -rcfile $rc $path]
+    set status [catch {exec {*}$command </dev/null 2>@1} output]
+    list $status $output
+}
+
+# the lines a Magic run printed that start with a tag
+proc tagged {output tag} {
+    lmap line [split $output \n] {
+        if {![string match "$tag*" $line]} continue
+        string range $line [string length $tag] end
+    }
+}
+
+proc gate_definition {gate} {
+    source [file join $::root tcl gates $gate.tcl]
+    acorn::gates::$gate
+}

@@ -1,0 +1,75 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root tcl acorn.tcl]
+
+test lef-1 {signal pins keep met2, power pins met1, the rest moves under OBS} {
+    set path [file join [scratch_dir lef] x_1.lef]
+    file copy -force [file join $cases pins_with_obs.lef] $path
+    acorn::lef_pins $path
+    set text [read_file $path]
+    list [regexp {PIN A\s+DIRECTION INPUT ;\s+USE SIGNAL ;\s+PORT\s+LAYER met2 ;} $text] \
+        [regexp {PIN VPWR\s+DIRECTION INOUT ;\s+USE POWER ;\s+PORT\s+LAYER met1 ;} $text] \
+        [regexp {OBS\s+LAYER li1 ;\s+RECT 0.100 1.550 0.360 2.530 ;\s+RECT 0.000 4.080 4.140 4.320 ;} $text]
+} {1 1 1}
+
+test lef-2 {a LEF with pin geometry to move and no OBS section fails} -body {
+    set path [file join [scratch_dir lef] x_1.lef]
+    file copy -force [file join $cases pins_without_obs.lef] $path
+    acorn::lef_pins $path
+} -returnCodes error -match glob -result {acorn: * has pin geometry to move but no OBS section}
+
+test abut-1 {each ordered pair of cells has seven arrangements of two instances} {
+    set instances [acorn::abut::plan {a_1 b_1} {a_1 2.3 b_1 4.6} 4.08]
+    list [llength $instances] [lsort -unique [lmap instance $instances {lindex $instance 2}]]
+} {56 {MX MY R0}}
+
+test abut-2 {a stack shifted by one met2 pitch puts the upper cell 0.46 um right} {
+    set instances [acorn::abut::plan {a_1} {a_1 2.3} 4.08]
+    set lower [lsearch -inline -index 0 $instances p0_r0_mx_shift_a]
+    set upper [lsearch -inline -index 0 $instances p0_r0_mx_shift_b]
+    list [format %.3f [expr {[lindex $upper 3] - [lindex $lower 3]}]] [format %.3f [expr {[lindex $upper 4] - [lindex $lower 4]}]]
+} {0.460 4.080}
+
+test abut-3 {side by side, the second cell starts where the first ends, whichever is wider} {
+    set instances [acorn::abut::plan {a_1 b_1} {a_1 2.3 b_1 4.6} 4.08]
+    set ab [lsearch -inline -index 0 $instances p1_r0_r0_b]
+    set ba [lsearch -inline -index 0 $instances p2_r0_r0_b]
+    list [expr {[lindex $ab 3] - [lindex [lsearch -inline -index 0 $instances p1_r0_r0_a] 3]}] \
+        [expr {[lindex $ba 3] - [lindex [lsearch -inline -index 0 $instances p2_r0_r0_a] 3]}]
+} {2.3 4.6}
+
+test abut-4 {the array's schematic gives every instance its own signals and the shared supplies} {
+    set instances [acorn::abut::plan {a_1} {a_1 2.3} 4.08]
+    set text [acorn::abut::cdl [lrange $instances 0 1] {a_1 {A Z VPWR VGND}}]
+    lrange [split $text \n] 1 end
+} {{.subckt abut_all VPWR VGND} {Xp0_r0_r0_a p0_r0_r0_a_A p0_r0_r0_a_Z VPWR VGND a_1} {Xp0_r0_r0_b p0_r0_r0_b_A p0_r0_r0_b_Z VPWR VGND a_1} {.ends abut_all}}
+
+test abut-5 {a schematic without the named subcircuit fails} -body {
+    acorn::abut::cdl_ports [file join $cases no_subckt.cdl] th22_1
+} -returnCodes error -match glob -result {acorn: * has no subcircuit th22_1}
+
+test abut-6 {the array's schematic writer stops on a cell with no schematic} -body {
+    exec tclsh [file join $root tools abut_cdl.tcl] [scratch_dir abut] th99_1 2>@1
+} -returnCodes error -match glob -result {abut_cdl: no schematic cdl/th99_1.cdl*}
+
+test cells-1 {the cell lists are read from the package} {
+    list [exec tclsh [file join $root tools cells.tcl] drawn] [llength [exec tclsh [file join $root tools cells.tcl] release]]
+} [list $acorn::drawn 12]
+
+test cells-2 {an unknown list name fails} -body {
+    exec tclsh [file join $root tools cells.tcl] built 2>@1
+} -returnCodes error -match glob -result {cells: usage: cells.tcl drawn|release*}
+
+test template-1 {the committed template page is what its generator writes from the rule table} {
+    set path [file join [scratch_dir template] template.rst]
+    exec tclsh [file join $root tools template_doc.tcl] $path
+    expr {[read_file $path] eq [read_file [file join $root doc template.rst]]}
+} 1
+
+test corners-1 {sign-off corners are named tt and ss, and the Liberty files keep the full names} {
+    set limits [read_file [file join $root signoff acorn.limits.toml]]
+    set config [read_file [file join $root signoff acorn.toml]]
+    list [regexp -all -inline {name = "(?:tt|ss)"} $limits] \
+        [regexp -all -inline {acorn_(?:tt_025C_1v80|ss_100C_1v60)\.lib} $config]
+} {{{name = "tt"} {name = "ss"}} {acorn_tt_025C_1v80.lib acorn_ss_100C_1v60.lib}}
+
+cleanupTests
