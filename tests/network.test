@@ -23,23 +23,23 @@ test parse-1 {a factored form parses into and/or trees} {
 } {or {and {var A} {or {var B} {var C}}} {and {var B} {var C}}}
 
 test parse-2 {a garbled set expression stops with one line} -body {
-    acorn::network::check [read_file [file join $cases garbled_expression.def]]
+    acorn::network::check [read_file [file join $cases garbled_expression.gate]]
 } -returnCodes error -match glob -result {acorn: set expression 'A\*(B+' ends early}
 
 test check-1 {a set expression one term short of TH23 is refused} -body {
-    acorn::network::check [read_file [file join $cases th23_short.def]]
+    acorn::network::check [read_file [file join $cases th23_short.gate]]
 } -returnCodes error -result {acorn: th23 set expression 'A*B+B*C' gives 0 at A=1 B=0 C=1, the gate's function gives 1}
 
 test check-2 {a set expression one term short of TH34w2 is refused} -body {
-    acorn::network::check [read_file [file join $cases th34w2_short.def]]
+    acorn::network::check [read_file [file join $cases th34w2_short.gate]]
 } -returnCodes error -match glob -result {acorn: th34w2 set expression 'A\*(B+C)+B\*C\*D' gives 0 at A=1 B=0 C=0 D=1,*}
 
 test check-3 {weights must name every pin} -body {
-    acorn::network::check [read_file [file join $cases th22_weights_missing.def]]
+    acorn::network::check [read_file [file join $cases th22_weights_missing.gate]]
 } -returnCodes error -result {acorn: th22 weights must name every pin once}
 
 test check-4 {a set form that differs from the thesis equation is refused} -body {
-    acorn::network::check [read_file [file join $cases thand0_wrong.def]]
+    acorn::network::check [read_file [file join $cases thand0_wrong.gate]]
 } -returnCodes error -match glob -result {acorn: thand0 set expression *}
 
 test check-5 {TH34w2's weighted input A is first and carries weight 2} -body {
