@@ -55,8 +55,10 @@ second review of the plan follow in their own table.
      - One series-order rule: the first factor of a product next to Zb, the Z-gated devices
        next to their rails, the reset chain A to D from Zb to VPWR. The network code and
        every CDL follow it.
-     - ``tests/network.test`` (order-1, order-2, dual-1); the ``lvs`` check of
-       ``signoff run`` on every drawn cell.
+     - ``tests/network.test`` (order-1, order-2, dual-1, and complement-* over every input
+       vector and feedback state); the ``lvs`` check of ``signoff run`` on every drawn cell
+       (th22_1, th23_1 and th34w2_1 against their hand-written CDL); the planted fault
+       ``th23_hold1_cut``, caught by ``lvs:th23_1``.
    * - R6
      - ``make sim CORNER=tt`` named a corner that the plan called ``tt_025C_1v80``.
      - costs hours

@@ -54,9 +54,9 @@ rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
 << poly >>
-rect 85 339 115 545
-rect 173 339 203 545
-rect 261 475 291 545
+rect 85 339 115 513
+rect 173 339 203 513
+rect 261 475 291 513
 rect 249 459 303 475
 rect 249 425 259 459
 rect 293 425 303 459
@@ -65,11 +65,11 @@ rect 73 323 215 339
 rect 73 289 83 323
 rect 117 289 215 323
 rect 73 273 215 289
-rect 85 187 115 273
-rect 173 187 203 273
-rect 261 187 291 409
-rect 349 339 379 545
-rect 437 475 467 545
+rect 85 203 115 273
+rect 173 203 203 273
+rect 261 203 291 409
+rect 349 339 379 513
+rect 437 475 467 513
 rect 425 459 479 475
 rect 425 425 435 459
 rect 469 425 479 459
@@ -78,8 +78,8 @@ rect 337 323 391 339
 rect 337 289 347 323
 rect 381 289 391 323
 rect 337 273 391 289
-rect 349 187 379 273
-rect 437 187 467 409
+rect 349 203 379 273
+rect 437 203 467 409
 rect 701 339 731 513
 rect 689 323 743 339
 rect 689 289 699 323
@@ -105,11 +105,11 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
 rect 0 768 828 799
-rect 39 663 73 723
+rect 39 663 73 691
 rect 39 561 73 629
 rect 127 561 161 697
 rect 303 561 337 768
-rect 391 663 425 723
+rect 391 663 425 691
 rect 391 561 425 629
 rect 479 561 513 697
 rect 259 459 293 475
@@ -123,11 +123,11 @@ rect 655 522 689 768
 rect 743 522 777 697
 rect 83 273 117 289
 rect 347 273 381 289
-rect 39 86 73 153
-rect 127 119 161 178
-rect 303 48 337 178
-rect 391 86 425 153
-rect 479 119 513 178
+rect 39 93 73 153
+rect 127 119 161 187
+rect 303 48 337 187
+rect 391 93 425 153
+rect 479 119 513 187
 rect 567 119 601 289
 rect 699 323 733 339
 rect 699 273 733 289
@@ -155,10 +155,10 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 39 629 73 663
 rect 127 697 161 731
-rect 391 629 425 663
+rect 39 629 73 663
 rect 479 697 513 731
+rect 391 629 425 663
 rect 567 697 601 731
 rect 83 289 117 323
 rect 259 289 293 323
@@ -341,30 +341,30 @@ rect 296 274 348 280
 rect 756 468 808 688
 rect 756 128 808 416
 rect 756 70 808 76
-use sky130_fd_pr__pfet_01v8_FQ63HB  hold0_1
+use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_1
 timestamp 0
-transform 1 0 100 0 1 642
-box -109 -146 109 146
-use sky130_fd_pr__pfet_01v8_FQ63HB  hold0_2
+transform 1 0 100 0 1 626
+box -109 -162 109 162
+use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_2
 timestamp 0
-transform 1 0 452 0 1 642
-box -109 -146 109 146
-use sky130_fd_pr__pfet_01v8_FQ63HB  hold0_z
+transform 1 0 452 0 1 626
+box -109 -162 109 162
+use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_z
 timestamp 0
-transform 1 0 364 0 1 642
-box -109 -146 109 146
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
+transform 1 0 364 0 1 626
+box -109 -162 109 162
+use sky130_fd_pr__nfet_01v8_9VGL7C  hold1_1
 timestamp 0
-transform 1 0 100 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
+transform 1 0 100 0 1 140
+box -73 -76 73 76
+use sky130_fd_pr__nfet_01v8_9VGL7C  hold1_2
 timestamp 0
-transform 1 0 452 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
+transform 1 0 452 0 1 140
+box -73 -76 73 76
+use sky130_fd_pr__nfet_01v8_9VGL7C  hold1_z
 timestamp 0
-transform 1 0 364 0 1 132
-box -73 -68 73 68
+transform 1 0 364 0 1 140
+box -73 -76 73 76
 use sky130_fd_pr__nfet_01v8_35GADX  inv_n
 timestamp 0
 transform 1 0 716 0 1 155
@@ -373,22 +373,22 @@ use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
 timestamp 0
 transform 1 0 716 0 1 626
 box -109 -162 109 162
-use sky130_fd_pr__pfet_01v8_FQ63HB  reset1
+use sky130_fd_pr__pfet_01v8_CASE8Q  reset1
 timestamp 0
-transform 1 0 188 0 1 642
-box -109 -146 109 146
-use sky130_fd_pr__pfet_01v8_FQ63HB  reset2
+transform 1 0 188 0 1 626
+box -109 -162 109 162
+use sky130_fd_pr__pfet_01v8_CASE8Q  reset2
 timestamp 0
-transform 1 0 276 0 1 642
-box -109 -146 109 146
-use sky130_fd_pr__nfet_01v8_BCBAZS  set1
+transform 1 0 276 0 1 626
+box -109 -162 109 162
+use sky130_fd_pr__nfet_01v8_9VGL7C  set1
 timestamp 0
-transform 1 0 188 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set2
+transform 1 0 188 0 1 140
+box -73 -76 73 76
+use sky130_fd_pr__nfet_01v8_9VGL7C  set2
 timestamp 0
-transform 1 0 276 0 1 132
-box -73 -68 73 68
+transform 1 0 276 0 1 140
+box -73 -76 73 76
 << labels >>
 rlabel metal2 112 274 164 506 0 A
 port 1 nsew signal input

@@ -1,0 +1,137 @@
+Network sizing
+==============
+
+Each gate's networks are sized by a sweep on the schematic, before the cell is drawn. All
+network nfets of a gate share one width wn and all network pfets one width wp; the output
+inverter is fixed at 0.65 um and 1.0 um for drive 1. The slice is 4.08 um tall whatever the
+widths, and a cell's width follows from its count of devices, so the area of a gate is the
+same for every point of the sweep. Wider devices load the inputs more, which the choice below
+weighs.
+
+Method
+------
+
+``tools/sizing.tcl GATE CORNER WN WP`` builds the gate from its networks with the given widths
+and simulates it in ngspice 45 with the kit's models (``libs.tech/combined``), one thread, at
+0.1 ns input slew (20 % to 80 %) and 5 fF on Z. For each input it finds the side state with
+the fewest other inputs that the input completes, and then raises the side inputs, raises the
+input (the DATA arc, Z rising), lowers the side inputs (Z holds) and lowers the input (the
+NULL arc, Z falling). Delay is measured from 50 % of the input to 50 % of Z, and the run
+fails unless Z sits within 10 % of the expected rail before each measured edge. A row gives
+the slowest DATA and NULL arc over all inputs. Corners are tt (1.80 V, 25 C) and ss
+(1.60 V, 100 C).
+
+The grid is wn in {0.42, 0.50, 0.60} um with wp in {0.64, 0.84, 1.00} um, and wn in
+{0.42, 0.50} um with wp = 1.10 um, the widest pfet of the template. The chosen point is the
+smallest wn + wp whose worst ss delay lies within 3 % of the fastest point of the grid. The
+chosen widths are written in the gate procedure (``tcl/gates/``) and in the hand-written CDL.
+
+The tables below come from the run of ``tools/sizing.tcl`` at commit 8479a34 over this grid,
+on 2026-12-19. The measurement was compared with a hand calculation (RC ln 2 on a rising and
+a falling step) and with a second simulation of TH22's A arcs by ``WHEN``; both agree within
+2 % (``tests/sizing.test``).
+
+The NULL arc is the slow one of the four-input gates at ss, because the reset chain holds four
+pfets in series; it is what drives wp to the template's widest pfet for TH34w2, THand0 and
+TH24comp.
+
+TH22
+----
+
+.. csv-table:: TH22 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 145.1, 179.3, 212.9, 257.1, 257.1
+   0.42, 0.84, 150.4, 164.7, 221.9, 233.1, 233.1
+   0.42, 1.00, 154.5, 158.3, 229.0, 222.8, 229.0
+   0.42, 1.10, 156.9, 154.5, 233.1, 217.1, 233.1
+   0.50, 0.64, 139.4, 182.8, 197.4, 262.3, 262.3
+   0.50, 0.84, 144.2, 167.6, 205.1, 237.3, 237.3
+   **0.50**, **1.00**, 147.9, 160.8, 211.1, 226.4, **226.4**
+   0.50, 1.10, 150.1, 156.8, 214.6, 220.4, 220.4
+   0.60, 0.64, 133.0, 187.5, 185.9, 268.9, 268.9
+   0.60, 0.84, 137.3, 171.0, 192.5, 242.5, 242.5
+   0.60, 1.00, 140.7, 163.9, 197.7, 230.9, 230.9
+
+The chosen sizes are wn = 0.50 um and wp = 1.00 um (in bold).
+
+TH23
+----
+
+.. csv-table:: TH23 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 182.2, 258.9, 281.4, 390.9, 390.9
+   0.42, 0.84, 197.2, 233.5, 310.0, 350.8, 350.8
+   **0.42**, **1.00**, 209.0, 222.3, 332.8, 333.2, **333.2**
+   0.42, 1.10, 216.2, 216.1, 346.3, 323.4, 346.3
+   0.50, 0.64, 171.8, 267.5, 252.9, 404.0, 404.0
+   0.50, 0.84, 184.6, 239.4, 275.8, 359.8, 359.8
+   0.50, 1.00, 194.7, 227.5, 294.0, 341.0, 341.0
+   0.50, 1.10, 200.9, 220.9, 304.9, 330.6, 330.6
+   0.60, 0.64, 161.0, 277.8, 231.7, 420.4, 420.4
+   0.60, 0.84, 171.7, 247.4, 250.4, 371.2, 371.2
+   0.60, 1.00, 180.1, 233.8, 265.2, 350.7, 350.7
+
+The chosen sizes are wn = 0.42 um and wp = 1.00 um (in bold).
+
+TH34w2
+------
+
+.. csv-table:: TH34w2 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 172.0, 334.3, 262.5, 514.8, 514.8
+   0.42, 0.84, 183.4, 299.9, 282.4, 459.9, 459.9
+   0.42, 1.00, 192.3, 283.7, 299.1, 434.6, 434.6
+   **0.42**, **1.10**, 197.9, 274.8, 309.2, 420.5, **420.5**
+   0.50, 0.64, 163.6, 345.4, 238.9, 532.2, 532.2
+   0.50, 0.84, 173.4, 308.6, 255.0, 473.4, 473.4
+   0.50, 1.00, 181.1, 291.3, 268.3, 446.4, 446.4
+   0.50, 1.10, 185.9, 281.8, 276.5, 431.3, 431.3
+   0.60, 0.64, 154.8, 359.2, 222.2, 554.0, 554.0
+   0.60, 0.84, 163.0, 319.4, 235.4, 490.3, 490.3
+   0.60, 1.00, 169.5, 300.7, 245.9, 460.9, 460.9
+
+The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+
+THand0
+------
+
+.. csv-table:: THand0 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 194.7, 336.6, 303.2, 512.9, 512.9
+   0.42, 0.84, 211.5, 300.2, 335.3, 454.4, 454.4
+   0.42, 1.00, 224.8, 283.1, 360.9, 427.8, 427.8
+   **0.42**, **1.10**, 233.2, 273.7, 376.2, 413.0, **413.0**
+   0.50, 0.64, 183.7, 349.1, 272.6, 532.5, 532.5
+   0.50, 0.84, 197.9, 310.0, 298.2, 469.5, 469.5
+   0.50, 1.00, 209.2, 291.6, 318.6, 440.8, 440.8
+   0.50, 1.10, 216.3, 281.5, 330.9, 424.9, 424.9
+   0.60, 0.64, 172.2, 364.5, 250.3, 556.9, 556.9
+   0.60, 0.84, 184.0, 322.1, 270.9, 488.3, 488.3
+   0.60, 1.00, 193.3, 302.1, 287.4, 457.0, 457.0
+
+The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+
+TH24comp
+--------
+
+.. csv-table:: TH24comp network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 185.8, 333.0, 287.0, 507.5, 507.5
+   0.42, 0.84, 201.4, 298.5, 316.3, 451.8, 451.8
+   0.42, 1.00, 213.6, 282.3, 339.6, 426.7, 426.7
+   **0.42**, **1.10**, 221.2, 273.3, 353.5, 412.4, **412.4**
+   0.50, 0.64, 175.2, 344.0, 258.1, 524.7, 524.7
+   0.50, 0.84, 188.5, 307.1, 281.6, 465.2, 465.2
+   0.50, 1.00, 199.0, 289.9, 300.3, 438.2, 438.2
+   0.50, 1.10, 205.5, 280.3, 311.5, 423.0, 423.0
+   0.60, 0.64, 164.3, 357.7, 236.8, 546.3, 546.3
+   0.60, 0.84, 175.4, 317.9, 256.0, 481.8, 481.8
+   0.60, 1.00, 184.1, 299.2, 271.2, 452.5, 452.5
+
+The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+

@@ -1,0 +1,751 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< checkpaint >>
+rect -1296 -860 2860 2141
+rect -1260 -1308 2824 -860
+<< nwell >>
+rect -36 400 1600 881
+<< psubdiff >>
+rect 0 17 1564 29
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -29 1564 -17
+<< nsubdiff >>
+rect 0 833 1564 845
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 305 833
+rect 339 799 397 833
+rect 431 799 489 833
+rect 523 799 581 833
+rect 615 799 673 833
+rect 707 799 765 833
+rect 799 799 857 833
+rect 891 799 949 833
+rect 983 799 1041 833
+rect 1075 799 1133 833
+rect 1167 799 1225 833
+rect 1259 799 1317 833
+rect 1351 799 1409 833
+rect 1443 799 1501 833
+rect 1535 799 1564 833
+rect 0 787 1564 799
+<< psubdiffcont >>
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+<< nsubdiffcont >>
+rect 29 799 63 833
+rect 121 799 155 833
+rect 213 799 247 833
+rect 305 799 339 833
+rect 397 799 431 833
+rect 489 799 523 833
+rect 581 799 615 833
+rect 673 799 707 833
+rect 765 799 799 833
+rect 857 799 891 833
+rect 949 799 983 833
+rect 1041 799 1075 833
+rect 1133 799 1167 833
+rect 1225 799 1259 833
+rect 1317 799 1351 833
+rect 1409 799 1443 833
+rect 1501 799 1535 833
+<< poly >>
+rect 85 339 115 493
+rect 173 475 203 493
+rect 161 459 215 475
+rect 161 425 171 459
+rect 205 425 215 459
+rect 161 409 215 425
+rect 73 323 127 339
+rect 73 289 83 323
+rect 117 289 127 323
+rect 73 273 127 289
+rect 85 187 115 273
+rect 173 187 203 409
+rect 261 339 291 493
+rect 349 475 379 493
+rect 437 475 467 493
+rect 337 459 479 475
+rect 337 425 347 459
+rect 381 425 479 459
+rect 337 409 479 425
+rect 249 323 303 339
+rect 249 289 259 323
+rect 293 289 303 323
+rect 249 273 303 289
+rect 261 187 291 273
+rect 349 187 379 409
+rect 437 187 467 409
+rect 525 339 555 493
+rect 613 475 643 493
+rect 601 459 655 475
+rect 601 425 611 459
+rect 645 425 655 459
+rect 601 409 655 425
+rect 513 323 567 339
+rect 513 289 523 323
+rect 557 289 567 323
+rect 513 273 567 289
+rect 525 187 555 273
+rect 613 187 643 409
+rect 833 339 863 493
+rect 921 475 951 493
+rect 909 459 963 475
+rect 909 425 919 459
+rect 953 425 963 459
+rect 909 409 963 425
+rect 821 323 875 339
+rect 821 289 831 323
+rect 865 289 875 323
+rect 821 273 875 289
+rect 833 187 863 273
+rect 921 187 951 409
+rect 1009 339 1039 493
+rect 1097 475 1127 493
+rect 1085 459 1139 475
+rect 1085 425 1095 459
+rect 1129 425 1139 459
+rect 1085 409 1139 425
+rect 997 323 1051 339
+rect 997 289 1007 323
+rect 1041 289 1051 323
+rect 997 273 1051 289
+rect 1009 187 1039 273
+rect 1097 187 1127 409
+rect 1185 339 1215 493
+rect 1449 339 1479 513
+rect 1173 323 1227 339
+rect 1173 289 1183 323
+rect 1217 289 1227 323
+rect 1173 273 1227 289
+rect 1437 323 1491 339
+rect 1437 289 1447 323
+rect 1481 289 1491 323
+rect 1437 273 1491 289
+rect 1185 187 1215 273
+rect 1449 233 1479 273
+<< polycont >>
+rect 171 425 205 459
+rect 83 289 117 323
+rect 347 425 381 459
+rect 259 289 293 323
+rect 611 425 645 459
+rect 523 289 557 323
+rect 919 425 953 459
+rect 831 289 865 323
+rect 1095 425 1129 459
+rect 1007 289 1041 323
+rect 1183 289 1217 323
+rect 1447 289 1481 323
+<< locali >>
+rect 0 833 1564 864
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 305 833
+rect 339 799 397 833
+rect 431 799 489 833
+rect 523 799 581 833
+rect 615 799 673 833
+rect 707 799 765 833
+rect 799 799 857 833
+rect 891 799 949 833
+rect 983 799 1041 833
+rect 1075 799 1133 833
+rect 1167 799 1225 833
+rect 1259 799 1317 833
+rect 1351 799 1409 833
+rect 1443 799 1501 833
+rect 1535 799 1564 833
+rect 0 768 1564 799
+rect 39 663 73 671
+rect 39 561 73 629
+rect 127 561 161 697
+rect 391 663 425 671
+rect 391 561 425 629
+rect 479 595 513 671
+rect 567 663 601 671
+rect 567 561 601 629
+rect 655 595 689 671
+rect 787 561 821 697
+rect 1139 561 1173 768
+rect 1227 595 1261 671
+rect 171 459 205 475
+rect 171 409 205 425
+rect 347 459 381 493
+rect 347 409 381 425
+rect 611 459 645 475
+rect 611 409 645 425
+rect 919 459 953 475
+rect 919 409 953 425
+rect 1095 459 1129 493
+rect 1095 409 1129 425
+rect 1315 459 1349 697
+rect 1403 522 1437 768
+rect 1491 522 1525 697
+rect 83 323 117 339
+rect 83 273 117 289
+rect 259 323 293 357
+rect 259 273 293 289
+rect 523 323 557 357
+rect 523 273 557 289
+rect 831 323 865 339
+rect 831 273 865 289
+rect 1007 323 1041 357
+rect 1007 273 1041 289
+rect 1183 323 1217 339
+rect 1183 273 1217 289
+rect 39 119 73 178
+rect 127 86 161 153
+rect 215 48 249 178
+rect 303 86 337 153
+rect 391 48 425 178
+rect 655 119 689 178
+rect 787 86 821 153
+rect 875 119 909 178
+rect 963 86 997 153
+rect 1051 119 1085 178
+rect 1139 86 1173 153
+rect 1227 48 1261 178
+rect 1315 119 1349 425
+rect 1447 323 1481 425
+rect 1447 273 1481 289
+rect 1403 48 1437 224
+rect 1491 119 1525 224
+rect 0 17 1564 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -48 1564 -17
+<< viali >>
+rect 29 799 63 833
+rect 121 799 155 833
+rect 213 799 247 833
+rect 305 799 339 833
+rect 397 799 431 833
+rect 489 799 523 833
+rect 581 799 615 833
+rect 673 799 707 833
+rect 765 799 799 833
+rect 857 799 891 833
+rect 949 799 983 833
+rect 1041 799 1075 833
+rect 1133 799 1167 833
+rect 1225 799 1259 833
+rect 1317 799 1351 833
+rect 1409 799 1443 833
+rect 1501 799 1535 833
+rect 127 697 161 731
+rect 39 629 73 663
+rect 787 697 821 731
+rect 391 629 425 663
+rect 479 561 513 595
+rect 567 629 601 663
+rect 655 561 689 595
+rect 1315 697 1349 731
+rect 1227 561 1261 595
+rect 347 493 381 527
+rect 171 425 205 459
+rect 1095 493 1129 527
+rect 611 425 645 459
+rect 919 425 953 459
+rect 1491 697 1525 731
+rect 1315 425 1349 459
+rect 259 357 293 391
+rect 83 289 117 323
+rect 523 357 557 391
+rect 1007 357 1041 391
+rect 831 289 865 323
+rect 1183 289 1217 323
+rect 39 85 73 119
+rect 127 153 161 187
+rect 303 153 337 187
+rect 655 85 689 119
+rect 787 153 821 187
+rect 875 85 909 119
+rect 963 153 997 187
+rect 1051 85 1085 119
+rect 1139 153 1173 187
+rect 1447 425 1481 459
+rect 1315 85 1349 119
+rect 1491 85 1525 119
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+<< metal1 >>
+rect 0 833 1564 864
+rect 0 799 29 833
+rect 63 799 121 833
+rect 155 799 213 833
+rect 247 799 305 833
+rect 339 799 397 833
+rect 431 799 489 833
+rect 523 799 581 833
+rect 615 799 673 833
+rect 707 799 765 833
+rect 799 799 857 833
+rect 891 799 949 833
+rect 983 799 1041 833
+rect 1075 799 1133 833
+rect 1167 799 1225 833
+rect 1259 799 1317 833
+rect 1351 799 1409 833
+rect 1443 799 1501 833
+rect 1535 799 1564 833
+rect 0 768 1564 799
+rect 1486 737 1492 740
+rect 115 731 173 737
+rect 115 697 127 731
+rect 161 728 173 731
+rect 775 731 833 737
+rect 775 728 787 731
+rect 161 700 787 728
+rect 161 697 173 700
+rect 115 691 173 697
+rect 775 697 787 700
+rect 821 728 833 731
+rect 1303 731 1361 737
+rect 1303 728 1315 731
+rect 821 700 1315 728
+rect 821 697 833 700
+rect 775 691 833 697
+rect 1303 697 1315 700
+rect 1349 697 1361 731
+rect 1303 691 1361 697
+rect 1479 731 1492 737
+rect 1479 697 1491 731
+rect 1479 691 1492 697
+rect 1486 688 1492 691
+rect 1544 688 1550 740
+rect 27 663 85 669
+rect 27 629 39 663
+rect 73 660 85 663
+rect 379 663 437 669
+rect 379 660 391 663
+rect 73 632 391 660
+rect 73 629 85 632
+rect 27 623 85 629
+rect 379 629 391 632
+rect 425 660 437 663
+rect 555 663 613 669
+rect 555 660 567 663
+rect 425 632 567 660
+rect 425 629 437 632
+rect 379 623 437 629
+rect 555 629 567 632
+rect 601 629 613 663
+rect 555 623 613 629
+rect 467 595 525 601
+rect 467 561 479 595
+rect 513 592 525 595
+rect 643 595 701 601
+rect 643 592 655 595
+rect 513 564 655 592
+rect 513 561 525 564
+rect 467 555 525 561
+rect 643 561 655 564
+rect 689 592 701 595
+rect 1215 595 1273 601
+rect 1215 592 1227 595
+rect 689 564 1227 592
+rect 689 561 701 564
+rect 643 555 701 561
+rect 1215 561 1227 564
+rect 1261 561 1273 595
+rect 1215 555 1273 561
+rect 382 533 388 536
+rect 335 527 388 533
+rect 335 493 347 527
+rect 381 493 388 527
+rect 335 487 388 493
+rect 382 484 388 487
+rect 440 524 446 536
+rect 1083 527 1141 533
+rect 1083 524 1095 527
+rect 440 496 1095 524
+rect 440 484 446 496
+rect 1083 493 1095 496
+rect 1129 493 1141 527
+rect 1083 487 1141 493
+rect 658 465 664 468
+rect 159 459 217 465
+rect 159 425 171 459
+rect 205 456 217 459
+rect 599 459 664 465
+rect 599 456 611 459
+rect 205 428 611 456
+rect 205 425 217 428
+rect 159 419 217 425
+rect 599 425 611 428
+rect 645 425 664 459
+rect 599 419 664 425
+rect 658 416 664 419
+rect 716 456 722 468
+rect 907 459 965 465
+rect 907 456 919 459
+rect 716 428 919 456
+rect 716 416 722 428
+rect 907 425 919 428
+rect 953 425 965 459
+rect 907 419 965 425
+rect 1303 459 1361 465
+rect 1303 425 1315 459
+rect 1349 456 1361 459
+rect 1435 459 1493 465
+rect 1435 456 1447 459
+rect 1349 428 1447 456
+rect 1349 425 1361 428
+rect 1303 419 1361 425
+rect 1435 425 1447 428
+rect 1481 425 1493 459
+rect 1435 419 1493 425
+rect 290 397 296 400
+rect 247 391 296 397
+rect 247 357 259 391
+rect 293 357 296 391
+rect 247 351 296 357
+rect 290 348 296 351
+rect 348 388 354 400
+rect 511 391 569 397
+rect 511 388 523 391
+rect 348 360 523 388
+rect 348 348 354 360
+rect 511 357 523 360
+rect 557 388 569 391
+rect 995 391 1053 397
+rect 995 388 1007 391
+rect 557 360 1007 388
+rect 557 357 569 360
+rect 511 351 569 357
+rect 995 357 1007 360
+rect 1041 357 1053 391
+rect 995 351 1053 357
+rect 106 329 112 332
+rect 71 323 112 329
+rect 71 289 83 323
+rect 164 320 170 332
+rect 819 323 877 329
+rect 819 320 831 323
+rect 164 292 831 320
+rect 71 283 112 289
+rect 106 280 112 283
+rect 164 280 170 292
+rect 819 289 831 292
+rect 865 289 877 323
+rect 819 283 877 289
+rect 1171 323 1229 329
+rect 1171 289 1183 323
+rect 1217 320 1229 323
+rect 1486 320 1492 332
+rect 1217 292 1492 320
+rect 1217 289 1229 292
+rect 1171 283 1229 289
+rect 1486 280 1492 292
+rect 1544 280 1550 332
+rect 115 187 173 193
+rect 115 153 127 187
+rect 161 184 173 187
+rect 291 187 349 193
+rect 291 184 303 187
+rect 161 156 303 184
+rect 161 153 173 156
+rect 115 147 173 153
+rect 291 153 303 156
+rect 337 153 349 187
+rect 291 147 349 153
+rect 775 187 833 193
+rect 775 153 787 187
+rect 821 184 833 187
+rect 951 187 1009 193
+rect 951 184 963 187
+rect 821 156 963 184
+rect 821 153 833 156
+rect 775 147 833 153
+rect 951 153 963 156
+rect 997 184 1009 187
+rect 1127 187 1185 193
+rect 1127 184 1139 187
+rect 997 156 1139 184
+rect 997 153 1009 156
+rect 951 147 1009 153
+rect 1127 153 1139 156
+rect 1173 153 1185 187
+rect 1127 147 1185 153
+rect 1486 125 1492 128
+rect 27 119 85 125
+rect 27 85 39 119
+rect 73 116 85 119
+rect 643 119 701 125
+rect 643 116 655 119
+rect 73 88 655 116
+rect 73 85 85 88
+rect 27 79 85 85
+rect 643 85 655 88
+rect 689 116 701 119
+rect 863 119 921 125
+rect 863 116 875 119
+rect 689 88 875 116
+rect 689 85 701 88
+rect 643 79 701 85
+rect 863 85 875 88
+rect 909 116 921 119
+rect 1039 119 1097 125
+rect 1039 116 1051 119
+rect 909 88 1051 116
+rect 909 85 921 88
+rect 863 79 921 85
+rect 1039 85 1051 88
+rect 1085 116 1097 119
+rect 1303 119 1361 125
+rect 1303 116 1315 119
+rect 1085 88 1315 116
+rect 1085 85 1097 88
+rect 1039 79 1097 85
+rect 1303 85 1315 88
+rect 1349 85 1361 119
+rect 1303 79 1361 85
+rect 1479 119 1492 125
+rect 1479 85 1491 119
+rect 1479 79 1492 85
+rect 1486 76 1492 79
+rect 1544 76 1550 128
+rect 0 17 1564 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -48 1564 -17
+<< via1 >>
+rect 1492 731 1544 740
+rect 1492 697 1525 731
+rect 1525 697 1544 731
+rect 1492 688 1544 697
+rect 388 484 440 536
+rect 664 416 716 468
+rect 296 348 348 400
+rect 112 323 164 332
+rect 112 289 117 323
+rect 117 289 164 323
+rect 112 280 164 289
+rect 1492 280 1544 332
+rect 1492 119 1544 128
+rect 1492 85 1525 119
+rect 1525 85 1544 119
+rect 1492 76 1544 85
+<< metal2 >>
+rect 1492 740 1544 746
+rect 388 536 440 542
+rect 112 332 164 506
+rect 296 400 348 506
+rect 296 310 348 348
+rect 388 310 440 484
+rect 664 468 716 506
+rect 664 310 716 416
+rect 1492 332 1544 688
+rect 112 274 164 280
+rect 1492 128 1544 280
+rect 1492 70 1544 76
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_1
+timestamp 0
+transform 1 0 100 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_2
+timestamp 0
+transform 1 0 188 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_3
+timestamp 0
+transform 1 0 276 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_4
+timestamp 0
+transform 1 0 364 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_5
+timestamp 0
+transform 1 0 628 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_6
+timestamp 0
+transform 1 0 540 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_7
+timestamp 0
+transform 1 0 452 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  hold0_z
+timestamp 0
+transform 1 0 1200 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
+timestamp 0
+transform 1 0 848 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
+timestamp 0
+transform 1 0 936 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_3
+timestamp 0
+transform 1 0 1024 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_4
+timestamp 0
+transform 1 0 1112 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
+timestamp 0
+transform 1 0 1200 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_35GADX  inv_n
+timestamp 0
+transform 1 0 1464 0 1 155
+box -73 -91 73 91
+use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
+timestamp 0
+transform 1 0 1464 0 1 626
+box -109 -162 109 162
+use sky130_fd_pr__pfet_01v8_W84D6D  reset1
+timestamp 0
+transform 1 0 848 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  reset2
+timestamp 0
+transform 1 0 936 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  reset3
+timestamp 0
+transform 1 0 1024 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__pfet_01v8_W84D6D  reset4
+timestamp 0
+transform 1 0 1112 0 1 616
+box -109 -172 109 172
+use sky130_fd_pr__nfet_01v8_BCBAZS  set1
+timestamp 0
+transform 1 0 100 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  set2
+timestamp 0
+transform 1 0 188 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  set3
+timestamp 0
+transform 1 0 276 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  set4
+timestamp 0
+transform 1 0 364 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  set5
+timestamp 0
+transform 1 0 628 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  set6
+timestamp 0
+transform 1 0 540 0 1 132
+box -73 -68 73 68
+use sky130_fd_pr__nfet_01v8_BCBAZS  set7
+timestamp 0
+transform 1 0 452 0 1 132
+box -73 -68 73 68
+<< labels >>
+rlabel metal2 112 274 164 506 0 A
+port 1 nsew signal input
+rlabel metal2 664 310 716 506 0 B
+port 2 nsew signal input
+rlabel metal2 296 310 348 506 0 C
+port 3 nsew signal input
+rlabel metal2 388 310 440 542 0 D
+port 4 nsew signal input
+rlabel metal2 1492 70 1544 746 0 Z
+port 5 nsew signal output
+rlabel metal1 0 768 1564 864 0 VPWR
+port 6 nsew power bidirectional
+rlabel metal1 0 -48 1564 48 0 VGND
+port 7 nsew ground bidirectional
+rlabel locali 1332 476 1332 476 0 Zb
+<< properties >>
+string FIXED_BBOX 0 0 1564 816
+string LEFclass BLOCK
+string LEFsymmetry X Y
+<< end >>
