@@ -88,7 +88,8 @@ second review of the plan follow in their own table.
      - ``abut_all`` holds every ordered pair of drawn cells side by side (R0|R0, R0|MY,
        MY|R0) and stacked both R0 under MX and MX under R0, and grows with each drawn cell.
        A pin closer than 0.07 um to the top or bottom edge stops the generator.
-     - The ``drc`` and ``lvs`` checks of ``signoff run`` on ``abut_all``;
+     - The ``drc`` and ``lvs`` checks of ``signoff run`` on ``abut_all``, which holds the five
+       core cells (th22_1, th23_1, th34w2_1, thand0_1, th24comp_1) in 175 arrangements;
        ``tests/views.test`` (abut-1 to abut-5); ``tests/wire.test`` (pins-2).
    * - R10
      - CI did not fit 60 minutes with drive 2 of every gate at three corners.

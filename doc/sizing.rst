@@ -101,19 +101,21 @@ THand0
 .. csv-table:: THand0 network sizes, slowest DATA and NULL arc in ps
    :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
 
-   0.42, 0.64, 194.7, 336.6, 303.2, 512.9, 512.9
-   0.42, 0.84, 211.5, 300.2, 335.3, 454.4, 454.4
-   0.42, 1.00, 224.8, 283.1, 360.9, 427.8, 427.8
-   **0.42**, **1.10**, 233.2, 273.7, 376.2, 413.0, **413.0**
-   0.50, 0.64, 183.7, 349.1, 272.6, 532.5, 532.5
-   0.50, 0.84, 197.9, 310.0, 298.2, 469.5, 469.5
-   0.50, 1.00, 209.2, 291.6, 318.6, 440.8, 440.8
-   0.50, 1.10, 216.3, 281.5, 330.9, 424.9, 424.9
-   0.60, 0.64, 172.2, 364.5, 250.3, 556.9, 556.9
-   0.60, 0.84, 184.0, 322.1, 270.9, 488.3, 488.3
-   0.60, 1.00, 193.3, 302.1, 287.4, 457.0, 457.0
+   0.42, 0.64, 195.0, 334.9, 305.5, 511.5, 511.5
+   0.42, 0.84, 213.4, 300.3, 340.8, 456.0, 456.0
+   0.42, 1.00, 228.0, 284.2, 368.9, 430.8, 430.8
+   **0.42**, **1.10**, 237.1, 275.2, 385.7, 416.6, **416.6**
+   0.50, 0.64, 182.8, 346.0, 272.5, 528.8, 528.8
+   0.50, 0.84, 198.5, 309.1, 300.6, 469.5, 469.5
+   0.50, 1.00, 210.9, 291.8, 323.1, 442.4, 442.4
+   0.50, 1.10, 218.6, 282.2, 336.5, 427.3, 427.3
+   0.60, 0.64, 170.4, 359.7, 248.0, 550.4, 550.4
+   0.60, 0.84, 183.4, 319.8, 270.8, 486.2, 486.2
+   0.60, 1.00, 193.7, 301.1, 289.0, 456.8, 456.8
 
-The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold). This table is a second run
+of the same tool on 2026-12-19, made when THand0 took the factored set form
+``A*(B+D)+B*C`` that it is drawn with; the run at commit 8479a34 had the unfactored form.
 
 TH24comp
 --------
