@@ -7,7 +7,6 @@ namespace eval acorn {
     variable drawn {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1}
     variable drives {1 2}
     variable inverter {wn 0.65 wp 1.0}
-    namespace eval gates {}
 }
 
 foreach part {rules network place wire abut} {
@@ -66,8 +65,7 @@ proc acorn::definition {gate drive} {
     if {$drive ni $drives} {
         error "acorn: unknown drive '$drive' for $gate (drives: [join $drives {, }])"
     }
-    uplevel #0 [list source [file join $root tcl gates $gate.tcl]]
-    set definition [gates::$gate]
+    set definition [network::definition $root $gate]
     set networks [network::build $definition]
     dict set definition drive $drive
     dict set definition cell ${gate}_$drive
@@ -99,7 +97,7 @@ proc acorn::plan {definition} {
 }
 
 proc acorn::gate {gate args} {
-    set options [options [lassign $args] {-drive -out}]
+    set options [options $args {-drive -out}]
     if {![dict exists $options -drive]} {
         error "acorn: gate $gate needs -drive"
     }

@@ -1,4 +1,15 @@
 namespace eval acorn::network {}
+namespace eval acorn::gates {}
+
+# a gate's definition, from tcl/gates/GATE.tcl under the project root
+proc acorn::network::definition {root gate} {
+    set path [file join $root tcl gates $gate.tcl]
+    if {![file exists $path]} {
+        error "acorn: unknown gate '$gate'"
+    }
+    uplevel #0 [list source $path]
+    ::acorn::gates::$gate
+}
 
 # parse a factored series-parallel form such as A*(B+C)+B*C
 proc acorn::network::parse {text} {

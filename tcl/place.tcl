@@ -250,8 +250,6 @@ proc acorn::place::geometry {definition order} {
     set pitch [expr {2 * $step}]
     set diffEnd [R diff_end]
     set edge [R edge_diff]
-    set nBottom [R nrow_bottom]
-    set pTop [R prow_top]
     set wn [acorn::rules::iu [dict get $definition wn]]
     set wp [acorn::rules::iu [dict get $definition wp]]
     set drive [dict get $definition drive]
@@ -336,7 +334,7 @@ proc acorn::place::geometry {definition order} {
                                  bottom [expr {$low - $overCut}] top [expr {$high + $overCut}]]
     }
     dict create width $width columns [Groups $columns] contacts [MergeContacts $contactList] \
-        devices $devices feed $feedX wn $wn wp $wp wn_inv $wnInv wp_inv $wpInv
+        devices $devices feed $feedX
 }
 
 # The diffusion contact of a device: gencell centres it on the device, inset

@@ -60,6 +60,7 @@ namespace eval acorn::rules {
     rule pc_poly_x      0.05  wiring "poly past a poly contact, across the gate"
     rule pc_poly_y      0.08  wiring "poly past a poly contact, along the gate"
     rule licon_size     0.17  wiring "diffusion contact cut"
+    rule licon_space    0.17  wiring "contact cut spacing"
     rule li_width       0.17  wiring "li1 width"
     rule li_space       0.17  wiring "li1 spacing"
     rule li_over_cut    0.08  wiring "li1 past a contact cut, along the wire"
@@ -71,6 +72,7 @@ namespace eval acorn::rules {
     rule mcon_m1_short  0.03  wiring "met1 past an mcon, across the track"
     rule via1_size      0.26  wiring "via1 with its 0.055 um enclosures, as Magic draws it"
     rule via1_m1_long   0.03  wiring "further met1 past a via1, along the track"
+    rule via1_space     0.06  wiring "spacing of two via1 as Magic draws them (0.17 um between cuts)"
     rule poly_space     0.21  wiring "poly spacing"
 
     dict set reason tap_height "one 0.17 um licon with 0.06 um of tap above and below; the strip is continuous, so the 0.12 um enclosure holds along x"

@@ -2,7 +2,6 @@ namespace eval acorn::wire {
     # candidate placements tried for one cell and one set of contact levels
     variable route_limit 4000
     variable pin_choices 10
-    variable trace 0
     # spacing between shapes of one layer, internal units
     variable space
 }
@@ -15,7 +14,7 @@ proc acorn::wire::init_space {} {
     variable space
     array set space [list \
         li [R li_space] met1 [R m1_space] poly [R poly_space] \
-        mcon [R mcon_space] via1 12 met2 [R m1_space] pc [R li_space]]
+        mcon [R mcon_space] via1 [R via1_space] met2 [R m1_space] pc [R licon_space]]
 }
 
 proc acorn::wire::track_y {index} {
@@ -59,12 +58,10 @@ proc acorn::wire::bucket_keys {layer x1 x2} {
 
 proc acorn::wire::fits {shapes placed width} {
     variable space
-    variable last_clash
     set own {}
     foreach shape $shapes {
         foreach other $own {
             if {[clash $shape $other]} {
-                set last_clash [list $shape $other]
                 return 0
             }
         }
@@ -73,7 +70,6 @@ proc acorn::wire::fits {shapes placed width} {
         set limit $space($layer)
         set half [expr {$limit / 2}]
         if {$x1 < $half || $x2 > $width - $half} {
-            set last_clash [list $shape edge]
             return 0
         }
         set size 88
@@ -87,7 +83,6 @@ proc acorn::wire::fits {shapes placed width} {
                 if {$gapY >= $limit} continue
                 if {$gapX <= 0 && $gapY <= 0 && $net eq $otherNet} continue
                 if {$gapX > 0 && $gapY > 0 && $gapX * $gapX + $gapY * $gapY >= $limit * $limit} continue
-                set last_clash [list $shape $other]
                 return 0
             }
         }
@@ -347,13 +342,11 @@ proc acorn::wire::route {geometry pinNets} {
         }
         set placed [add_shapes {} [fixed $geometry $levels]]
         set segments [Ordered [segments $geometry $levels $pinNets]]
-        set state [dict create steps 0 tries 0 result {} deepest 0 failures {} busy {}]
+        set state [dict create tries 0 result {} busy {}]
         Assign $geometry $segments 0 $placed {} {} state
-        variable last_state $state
         if {[dict get $state result] ne ""} {
             lassign [dict get $state result] added tracks pins
-            return [dict create levels $levels shapes $added tracks $tracks pins $pins \
-                        segments $segments steps [dict get $state steps]]
+            return [dict create levels $levels shapes $added tracks $tracks pins $pins]
         }
     }
     return {}
@@ -382,15 +375,9 @@ proc acorn::wire::Ordered {segments} {
 proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar {added {}}} {
     variable route_limit
     variable pin_choices
-    variable last_clash
-    variable trace
     upvar 1 $stateVar state
     if {[dict get $state result] ne "" || [dict get $state tries] >= $route_limit} {
         return
-    }
-    dict incr state steps
-    if {$index > [dict get $state deepest]} {
-        dict set state deepest $index
     }
     set width [dict get $geometry width]
     set feedX [dict get $geometry feed]
@@ -457,12 +444,7 @@ proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar {a
                 lappend shapes [li_bar Zb $feedX [expr {min($y, $feedOther) - $halfCut}] \
                                     [expr {max($y, $feedOther) + $halfCut}]]
             }
-            if {![fits $shapes $placed $width]} {
-                if {$trace} {
-                    dict lappend state failures [list $index $net $band $track $pinX $last_clash]
-                }
-                continue
-            }
+            if {![fits $shapes $placed $width]} continue
             set nextPins $pins
             if {$pinX ne ""} {dict set nextPins $net $pinX}
             set saved [dict get $state busy]

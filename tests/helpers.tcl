@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-namespace eval acorn { namespace eval gates {} }
+namespace eval acorn {}
 foreach part {rules network place wire abut} {
     source [file join $root tcl $part.tcl]
 }
@@ -46,6 +46,5 @@ proc tagged {output tag} {
 }
 
 proc gate_definition {gate} {
-    source [file join $::root tcl gates $gate.tcl]
-    acorn::gates::$gate
+    acorn::network::definition $::root $gate
 }

@@ -53,9 +53,10 @@ test fits-2 {placed shapes are found in their buckets, far and near} {
 
 test pads-1 {pads of one track closer than the met1 spacing are joined} {
     set segment {band g net A terminals {{gate 100 306}} exits pin}
-    set shapes [acorn::wire::segment_shapes $segment 6 154 0]
-    acorn::wire::fits $shapes {} 4000
-} 1
+    set shapes [acorn::wire::segment_shapes $segment 6 180 0]
+    list [lsearch -inline -index 0 [lsearch -all -inline -index 2 $shapes 71] met1] \
+        [acorn::wire::fits $shapes {} 4000]
+} {{met1 A 71 419 148 465} 1}
 
 test pins-1 {the cheapest met2 track is chosen, whichever side the wire lies} {
     set left {{band g net A terminals {{gate 100 306} {gate 188 442}} exits pin}}

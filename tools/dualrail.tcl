@@ -2,20 +2,11 @@
 # Gate-level check of a dual-rail function built from threshold gates with
 # hysteresis, against a truth table of rails; usage: dualrail.tcl CASE...
 set root [file dirname [file dirname [file normalize [info script]]]]
-namespace eval acorn { namespace eval gates {} }
+namespace eval acorn {}
 source [file join $root tcl rules.tcl]
 source [file join $root tcl network.tcl]
 
 namespace eval dualrail {}
-
-proc dualrail::definition {gate} {
-    set path [file join $::root tcl gates $gate.tcl]
-    if {![file exists $path]} {
-        error "dualrail: unknown gate '$gate'"
-    }
-    uplevel #0 [list source $path]
-    acorn::gates::$gate
-}
 
 # next output of a gate: set when its function is true, reset when every
 # input is NULL, otherwise held
@@ -36,7 +27,7 @@ proc dualrail::outputs {case rails state} {
     set next {}
     dict for {output built} [dict get $case outputs] {
         lassign $built gate mapping
-        set definition [definition $gate]
+        set definition [acorn::network::definition $::root $gate]
         set inputs {}
         foreach pin [dict get $definition pins] {
             if {![dict exists $mapping $pin]} {

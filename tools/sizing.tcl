@@ -3,7 +3,7 @@
 # 0.1 ns input slew and 5 fF load.
 # usage: sizing.tcl GATE CORNER WN WP   prints one result line
 set root [file dirname [file dirname [file normalize [info script]]]]
-namespace eval acorn { namespace eval gates {} }
+namespace eval acorn {}
 foreach part {tcl/rules.tcl tcl/network.tcl char/spice.tcl} {
     source [file join $root $part]
 }
@@ -13,15 +13,6 @@ namespace eval sizing {
     variable load 5e-15
     variable period 2e-9
     variable inverter {wn 0.65 wp 1.0}
-}
-
-proc sizing::definition {gate} {
-    set path [file join $::root tcl gates $gate.tcl]
-    if {![file exists $path]} {
-        error "sizing: unknown gate '$gate'"
-    }
-    uplevel #0 [list source $path]
-    acorn::gates::$gate
 }
 
 # the gate as a subcircuit from its networks, with the given network widths
@@ -143,7 +134,7 @@ proc sizing::collect {values arcs vdd where} {
 }
 
 proc sizing::run {gate corner wn wp} {
-    set definition [definition $gate]
+    set definition [acorn::network::definition $::root $gate]
     lassign [deck $definition $corner $wn $wp] deck arcs
     set folder [file join $::root build sizing $gate-$corner-$wn-$wp]
     set values [acorn::spice::run $folder $deck]
