@@ -25,30 +25,28 @@ proc acorn::network::parse {text} {
     return $tree
 }
 
+# a sum of products, or a product of factors: parts joined by one operator
 proc acorn::network::ParseSum {tokens positionVar text} {
     upvar 1 $positionVar position
-    set terms [list [ParseProduct $tokens position $text]]
-    while {[lindex $tokens $position] eq "+"} {
-        incr position
-        lappend terms [ParseProduct $tokens position $text]
-    }
-    if {[llength $terms] == 1} {
-        return [lindex $terms 0]
-    }
-    return [list or {*}$terms]
+    ParseJoined or + ParseProduct $tokens position $text
 }
 
 proc acorn::network::ParseProduct {tokens positionVar text} {
     upvar 1 $positionVar position
-    set factors [list [ParseFactor $tokens position $text]]
-    while {[lindex $tokens $position] eq "*"} {
+    ParseJoined and * ParseFactor $tokens position $text
+}
+
+proc acorn::network::ParseJoined {kind operator part tokens positionVar text} {
+    upvar 1 $positionVar position
+    set parts [list [$part $tokens position $text]]
+    while {[lindex $tokens $position] eq $operator} {
         incr position
-        lappend factors [ParseFactor $tokens position $text]
+        lappend parts [$part $tokens position $text]
     }
-    if {[llength $factors] == 1} {
-        return [lindex $factors 0]
+    if {[llength $parts] == 1} {
+        return [lindex $parts 0]
     }
-    return [list and {*}$factors]
+    return [list $kind {*}$parts]
 }
 
 proc acorn::network::ParseFactor {tokens positionVar text} {

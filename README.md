@@ -23,7 +23,7 @@ root. `make signoff` runs `signoff run signoff/acorn.toml`.
 | Magic 8.3 | layout generation, extraction, LEF | the machine image (`/usr/local`); Debian serves no Magic package |
 | Netgen 1.5 and ngspice 45 | LVS and simulation, inside `signoff` | the machine image; Debian's netgen 1.5.133 and ngspice 44 are older and are not used |
 | KLayout | the kit's DRC deck, inside `signoff` | the machine image |
-| Tcl 8.6 with tcltest and tcllib | the package, the tests and the tools | Debian (`tcl`, `tcllib`), installed by `.ci/run` when missing |
+| Tcl 8.6 with tcltest | the package, the tests and the tools | Debian (`tcl`), installed by `.ci/run` when missing |
 | `signoff` | the project's sign-off | the machine image |
 
 `signoff` is a tool the project needs. It judges what `make lib` has built: DRC in Magic and
