@@ -22,7 +22,8 @@ second review of the plan follow in their own table.
      - During every hold step the wavefront bench drives 2 uA into Zb against the held level.
        Zb is a named net in every CDL and a label on the feed-through in every layout.
      - Not built: the wavefront bench is pending (``acorn:spec:wavefront_match``). The Zb
-       label is placed by ``acorn::draw`` and LVS matches the named net.
+       label is placed by ``acorn::draw``; ``tests/gate.test`` (geometry-2) finds Zb as a
+       named net in every extracted cell.
    * - R2
      - fa4's per-bit pins share met2 tracks with the same pin of every other bit, so none of
        them is reachable by the met2 rule.

@@ -400,7 +400,7 @@ rlabel metal1 0 768 828 864 0 VPWR
 port 4 nsew power bidirectional
 rlabel metal1 0 -48 828 48 0 VGND
 port 5 nsew ground bidirectional
-rlabel locali 584 340 584 340 0 Zb
+rlabel locali 584 136 584 136 0 Zb
 << properties >>
 string FIXED_BBOX 0 0 828 816
 string LEFclass BLOCK

@@ -585,7 +585,7 @@ rlabel metal1 0 768 1196 864 0 VPWR
 port 5 nsew power bidirectional
 rlabel metal1 0 -48 1196 48 0 VGND
 port 6 nsew ground bidirectional
-rlabel locali 936 340 936 340 0 Zb
+rlabel locali 936 136 936 136 0 Zb
 << properties >>
 string FIXED_BBOX 0 0 1196 816
 string LEFclass BLOCK

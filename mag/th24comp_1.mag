@@ -625,7 +625,7 @@ rlabel metal1 0 768 1380 864 0 VPWR
 port 6 nsew power bidirectional
 rlabel metal1 0 -48 1380 48 0 VGND
 port 7 nsew ground bidirectional
-rlabel locali 1068 340 1068 340 0 Zb
+rlabel locali 1068 136 1068 136 0 Zb
 << properties >>
 string FIXED_BBOX 0 0 1380 816
 string LEFclass BLOCK

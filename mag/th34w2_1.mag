@@ -743,7 +743,7 @@ rlabel metal1 0 768 1564 864 0 VPWR
 port 6 nsew power bidirectional
 rlabel metal1 0 -48 1564 48 0 VGND
 port 7 nsew ground bidirectional
-rlabel locali 1332 476 1332 476 0 Zb
+rlabel locali 1332 136 1332 136 0 Zb
 << properties >>
 string FIXED_BBOX 0 0 1564 816
 string LEFclass BLOCK

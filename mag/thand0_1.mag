@@ -664,7 +664,7 @@ rlabel metal1 0 768 1472 864 0 VPWR
 port 6 nsew power bidirectional
 rlabel metal1 0 -48 1472 48 0 VGND
 port 7 nsew ground bidirectional
-rlabel locali 1156 476 1156 476 0 Zb
+rlabel locali 1156 136 1156 136 0 Zb
 << properties >>
 string FIXED_BBOX 0 0 1472 816
 string LEFclass BLOCK

@@ -157,9 +157,10 @@ proc acorn::draw {definition plan} {
     wire::label_port VPWR metal1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] [incr index] inout power
     wire::label_port VGND metal1 0 [expr {-$rail}] $width $rail [incr index] inout ground
 
-    # Zb is named for benches on the feed-through
+    # Zb is named for benches on the feed-through, half a track above its
+    # n-row track, where the bar runs between two mcons
     set feed [dict get $geometry feed]
-    set y [wire::track_y [dict get $routing tracks Zb,g]]
+    set y [wire::track_y [dict get $routing tracks Zb,n]]
     set labelY [expr {$y + [rules::iu [rules::get m1_pitch]] / 2}]
     box values $feed $labelY $feed $labelY
     label Zb c locali
@@ -175,16 +176,19 @@ proc acorn::write_cell {cell work} {
     set files {}
     set here [pwd]
     cd $work
-    load $cell
-    foreach child [lsort -unique [cellname list children $cell]] {
-        load $child
-        save $child
-        lappend files [file join $work $child.mag]
+    try {
+        load $cell
+        foreach child [lsort -unique [cellname list children $cell]] {
+            load $child
+            save $child
+            lappend files [file join $work $child.mag]
+        }
+        load $cell
+        save $cell
+        lappend files [file join $work $cell.mag]
+    } finally {
+        cd $here
     }
-    load $cell
-    save $cell
-    lappend files [file join $work $cell.mag]
-    cd $here
     foreach path $files {
         normalise $path
     }
@@ -235,14 +239,17 @@ proc acorn::views {cell args} {
     file mkdir $pex
     set here [pwd]
     cd $pex
-    extract path $pex
-    extract do all
-    extract all
-    ext2spice cthresh 0
-    ext2spice subcircuit top on
-    ext2spice format ngspice
-    ext2spice -o [file join $pex $cell.spice] $cell
-    cd $here
+    try {
+        extract path $pex
+        extract do all
+        extract all
+        ext2spice cthresh 0
+        ext2spice subcircuit top on
+        ext2spice format ngspice
+        ext2spice -o [file join $pex $cell.spice] $cell
+    } finally {
+        cd $here
+    }
     foreach path [glob -nocomplain -directory $pex *.ext] {
         file delete $path
     }
@@ -354,8 +361,11 @@ proc acorn::abut_array {cells args} {
     box values 0 0 0 0
     set here [pwd]
     cd $work
-    save abut_all
-    cd $here
+    try {
+        save abut_all
+    } finally {
+        cd $here
+    }
     set path [file join $work abut_all.mag]
     normalise $path
     publish [list $path] $magFolder

@@ -108,4 +108,15 @@ test geometry-1 {every cell is 4.08 um tall and a whole number of met2 pitches w
     set wrong
 } {}
 
+test geometry-2 {Zb is a named net of every extracted cell, for the benches} {
+    set missing {}
+    foreach cell $acorn::drawn {
+        set netlist [read_file [file join $root build pex $cell.spice]]
+        if {![regexp {\sZb\s} $netlist]} {
+            lappend missing $cell
+        }
+    }
+    set missing
+} {}
+
 cleanupTests
