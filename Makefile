@@ -1,10 +1,9 @@
-# acorn-slice: NCL threshold gates for sky130A
 OUT ?= .
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 DRAWN := $(shell tclsh tools/cells.tcl drawn)
 
-.PHONY: lib cells abut test signoff check-env clean
+.PHONY: lib cells abut test sizing signoff check-env clean
 
 lib: check-env cells abut
 
@@ -12,8 +11,7 @@ check-env:
 	@test -n "$(PDK_ROOT)" || { echo "acorn: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "acorn: no sky130A kit under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
-# each drawn cell: layout, LEF and extracted SPICE; device cells are
-# written afresh, so none is left over from an earlier sizing
+# device cells are written afresh, so none is left over from an earlier sizing
 cells:
 	rm -f $(OUT)/mag/sky130_fd_pr__*.mag
 	ACORN_OUT=$(OUT) ACORN_CELLS="$(DRAWN)" $(MAGIC) tools/build.tcl </dev/null
@@ -24,6 +22,19 @@ abut: cells
 
 test:
 	tclsh tests/all.tcl
+
+# network sizing sweep: one ngspice run for each gate, corner and size,
+# as many at once as make -j allows
+SIZING_POINTS = $(shell tclsh tools/sizing.tcl grid)
+
+sizing: check-env
+	@$(MAKE) --no-print-directory $(addprefix build/sizing/,$(addsuffix .row,$(SIZING_POINTS)))
+	tclsh tools/sizing.tcl table build/sizing
+
+build/sizing/%.row:
+	@mkdir -p build/sizing
+	tclsh tools/sizing.tcl $(subst _, ,$*) > $@.tmp
+	mv $@.tmp $@
 
 signoff:
 	signoff run signoff/acorn.toml

@@ -31,14 +31,18 @@ namespace eval acorn::rules {
     rule pin_width      0.26  template "met2 signal pins, centred on a met2 track, one pin per track"
     rule pin_edge       0.07  template "least distance of a pin from the top and bottom edges"
     rule pin_met3       {2 3} template "met3 tracks that every pin crosses"
+    rule pin_met3_reach 0.15  template "met2 pin past the centre of each met3 track that it crosses"
     rule tiler_met3     {1 2 3 4} template "met3 tracks of a bit that the tiler may use inside it"
     rule stack_even     R0    template "orientation of even bits"
     rule stack_odd      MX    template "orientation of odd bits"
+    rule abut_gap       3.0   template "space between the arrangements of the abutment array"
 
     rule gencell_opts   {guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0} devices \
         "gencell options: no guard ring, no vias and no gate contacts, which the cell draws itself"
     rule wmin           0.42  devices "least transistor width (areaid.standardc is never drawn)"
     rule gate_length    0.15  devices "gate length"
+    rule inv_wn         0.65  devices "output inverter nfet of drive 1; drive k has k fingers of it"
+    rule inv_wp         1.00  devices "output inverter pfet of drive 1; drive k has k fingers of it"
     rule nrow_bottom    0.45  devices "lower edge of every nfet"
     rule prow_top       3.63  devices "upper edge of every pfet"
     rule nrow_wmax      0.80  devices "widest nfet"
@@ -66,6 +70,7 @@ namespace eval acorn::rules {
     rule li_over_cut    0.08  wiring "li1 past a contact cut, along the wire"
     rule m1_width       0.14  wiring "met1 track width"
     rule m1_space       0.14  wiring "met1 spacing"
+    rule m2_space       0.14  wiring "met2 spacing"
     rule mcon_size      0.17  wiring "mcon cut"
     rule mcon_space     0.19  wiring "mcon spacing"
     rule mcon_m1_long   0.06  wiring "met1 past an mcon, along the track"
@@ -74,6 +79,7 @@ namespace eval acorn::rules {
     rule via1_m1_long   0.03  wiring "further met1 past a via1, along the track"
     rule via1_space     0.06  wiring "spacing of two via1 as Magic draws them (0.17 um between cuts)"
     rule poly_space     0.21  wiring "poly spacing"
+    rule route_bucket   0.44  wiring "width of the router's search buckets along x"
 
     dict set reason tap_height "one 0.17 um licon with 0.06 um of tap above and below; the strip is continuous, so the 0.12 um enclosure holds along x"
     dict set reason nwell_over_tap "the nwell also overhangs the side edges, because a lone cell's ntap strip needs the 0.18 um enclosure there too (diff/tap.10)"
@@ -89,13 +95,18 @@ proc acorn::rules::get {key} {
     dict get $table $key
 }
 
-# um to Magic internal units (0.005 um)
+# um to Magic internal units, one unit for each grid step
 proc acorn::rules::iu {um} {
-    set value [expr {round($um / 0.005)}]
-    if {abs($value * 0.005 - $um) > 1e-6} {
-        error "acorn: $um um is off the 0.005 um grid"
+    set grid [get grid]
+    set value [expr {round($um / $grid)}]
+    if {abs($value * $grid - $um) > 1e-6} {
+        error "acorn: $um um is off the $grid um grid"
     }
     return $value
+}
+
+proc acorn::rules::um {units} {
+    expr {$units * [get grid]}
 }
 
 proc acorn::rules::height {} {
