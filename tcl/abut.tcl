@@ -1,6 +1,4 @@
-namespace eval acorn::abut {
-    variable gap 3.0
-}
+namespace eval acorn::abut {}
 
 # Every ordered pair of cells: side by side as R0|R0, R0|MY and MY|R0, and
 # stacked R0 under MX and MX under R0, each stack also with the upper cell
@@ -18,7 +16,7 @@ proc acorn::abut::arrangements {} {
 
 # instances as {name cell orientation x y} in um, lower left of the slice
 proc acorn::abut::plan {cells widths height} {
-    variable gap
+    set gap [acorn::rules::get abut_gap]
     set pitch [acorn::rules::get m2_pitch]
     set widest [tcl::mathfunc::max {*}[dict values $widths]]
     set slotWidth [expr {2 * $widest + $pitch + $gap}]

@@ -6,7 +6,6 @@ namespace eval acorn {
     }
     variable drawn {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1}
     variable drives {1 2}
-    variable inverter {wn 0.65 wp 1.0}
 }
 
 foreach part {rules network place wire abut} {
@@ -15,12 +14,11 @@ foreach part {rules network place wire abut} {
 
 proc acorn::gate_names {} {
     variable root
-    lsort [lmap path [glob -nocomplain -directory [file join $root tcl gates] *.tcl] {
-        file rootname [file tail $path]
-    }]
+    network::names $root
 }
 
-proc acorn::check_kit {} {
+# the kit's folder, from PDK_ROOT and PDK
+proc acorn::kit_folder {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "acorn: PDK_ROOT is not set"
     }
@@ -28,12 +26,30 @@ proc acorn::check_kit {} {
     if {[info exists ::env(PDK)] && $::env(PDK) ne "" && $::env(PDK) ne $kit} {
         error "acorn: kit '$::env(PDK)' is not $kit"
     }
-    if {![file isdirectory [file join $::env(PDK_ROOT) $kit libs.tech magic]]} {
+    set folder [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory [file join $folder libs.tech magic]]} {
         error "acorn: no $kit kit under PDK_ROOT ($::env(PDK_ROOT))"
     }
-    if {[info commands ::magic::gencell_makecell] eq "" || [tech name] ne $kit} {
-        error "acorn: Magic must be started with the $kit startup file"
+    return $folder
+}
+
+proc acorn::magicrc {} {
+    file join [kit_folder] libs.tech magic sky130A.magicrc
+}
+
+proc acorn::check_kit {} {
+    kit_folder
+    if {[info commands ::magic::gencell_makecell] eq "" || [tech name] ne "sky130A"} {
+        error "acorn: Magic must be started with the sky130A startup file"
     }
+}
+
+# the output root, made if it is not there yet
+proc acorn::output_root {out} {
+    if {[catch {file mkdir $out}] || ![file isdirectory $out] || ![file writable $out]} {
+        error "acorn: cannot write the output root '$out'"
+    }
+    file normalize $out
 }
 
 proc acorn::options {arguments allowed} {
@@ -58,7 +74,6 @@ proc acorn::options {arguments allowed} {
 proc acorn::definition {gate drive} {
     variable root
     variable drives
-    variable inverter
     if {$gate ni [gate_names]} {
         error "acorn: unknown gate '$gate'"
     }
@@ -69,8 +84,8 @@ proc acorn::definition {gate drive} {
     set networks [network::build $definition]
     dict set definition drive $drive
     dict set definition cell ${gate}_$drive
-    dict set definition wn_inv [dict get $inverter wn]
-    dict set definition wp_inv [dict get $inverter wp]
+    dict set definition wn_inv [rules::get inv_wn]
+    dict set definition wp_inv [rules::get inv_wp]
     dict set definition n_devices [concat [dict get $networks set] [dict get $networks hold1]]
     dict set definition p_devices [concat [dict get $networks reset] [dict get $networks hold0]]
     foreach key {wn wp} limit {nrow_wmax prow_wmax} {
@@ -105,16 +120,21 @@ proc acorn::gate {gate args} {
     set definition [definition $gate [dict get $options -drive]]
     set plan [plan $definition]
     set cell [dict get $definition cell]
-    set work [scratch $cell]
-    draw $definition $plan
-    set files [write_cell $cell $work]
-    publish $files [file join [dict get $options -out] mag]
+    set out [output_root [dict get $options -out]]
+    set work [scratch $out $cell]
+    try {
+        draw $definition $plan
+        set files [write_cell $cell $work]
+        publish $files [file join $out mag]
+    } finally {
+        file delete -force $work
+    }
     return $cell
 }
 
-proc acorn::scratch {cell} {
-    variable root
-    set work [file join $root build work $cell]
+# a fresh work folder under the output root
+proc acorn::scratch {out name} {
+    set work [file join $out build work $name]
     file delete -force $work
     file mkdir $work
     return $work
@@ -216,15 +236,23 @@ proc acorn::publish {files folder} {
 
 # LEF and extracted SPICE of a drawn cell
 proc acorn::views {cell args} {
-    variable root
     set options [options $args {-out}]
     check_kit
-    set out [dict get $options -out]
-    set magFolder [file join $out mag]
+    set magFolder [file join [dict get $options -out] mag]
     if {![file exists [file join $magFolder $cell.mag]]} {
         error "acorn: no layout of '$cell' in $magFolder"
     }
-    set work [scratch $cell.views]
+    set out [output_root [dict get $options -out]]
+    set work [scratch $out $cell.views]
+    try {
+        WriteViews $cell $out $magFolder $work
+    } finally {
+        file delete -force $work
+    }
+    return $cell
+}
+
+proc acorn::WriteViews {cell out magFolder work} {
     units internal
     snap internal
     addpath $magFolder
@@ -255,8 +283,7 @@ proc acorn::views {cell args} {
     }
 
     publish [list $lef] [file join $out lef]
-    publish [list [file join $pex $cell.spice]] [file join $root build pex]
-    return $cell
+    publish [list [file join $pex $cell.spice]] [file join $out build pex]
 }
 
 # Magic writes every layer under a port label as PIN: keep signal pins on
@@ -271,13 +298,17 @@ proc acorn::lef_pins {path} {
     set pin ""
     set use ""
     set layer ""
-    set inObs 0
+    set kept 0
     foreach line $lines {
         set trimmed [string trim $line]
         if {[regexp {^PIN (\S+)} $trimmed -> pin]} {
             set use SIGNAL
+            set kept 0
         } elseif {$pin ne "" && [regexp {^USE (\S+) ;} $trimmed -> use]} {
         } elseif {$pin ne "" && [regexp {^END (\S+)$} $trimmed -> name] && $name eq $pin} {
+            if {$kept == 0} {
+                error "acorn: pin $pin of [file tail $path] has no shape on [expr {$use eq "SIGNAL" ? "met2" : "met1"}]"
+            }
             set pin ""
             set layer ""
         } elseif {$pin ne "" && [regexp {^LAYER (\S+) ;} $trimmed -> layer]} {
@@ -291,8 +322,8 @@ proc acorn::lef_pins {path} {
                 dict lappend moved $layer $trimmed
                 continue
             }
+            incr kept
         } elseif {$trimmed eq "OBS"} {
-            set inObs 1
             lappend output $line
             dict for {movedLayer rects} $moved {
                 lappend output "      LAYER $movedLayer ;"
@@ -317,7 +348,8 @@ proc acorn::lef_pins {path} {
 proc acorn::abut_array {cells args} {
     set options [options $args {-out}]
     check_kit
-    set magFolder [file join [dict get $options -out] mag]
+    set out [output_root [dict get $options -out]]
+    set magFolder [file join $out mag]
     units internal
     snap internal
     addpath $magFolder
@@ -328,10 +360,19 @@ proc acorn::abut_array {cells args} {
         }
         load $cell -silent
         lassign [property FIXED_BBOX] x1 y1 x2 y2
-        dict set widths $cell [expr {($x2 - $x1) * 0.005}]
+        dict set widths $cell [rules::um [expr {$x2 - $x1}]]
     }
     set height [rules::height]
-    set work [scratch abut_all]
+    set work [scratch $out abut_all]
+    try {
+        DrawArray $cells $widths $height $work $magFolder
+    } finally {
+        file delete -force $work
+    }
+    return abut_all
+}
+
+proc acorn::DrawArray {cells widths height work magFolder} {
     if {[cellname list exists abut_all] ne "" && [cellname list exists abut_all] != 0} {
         cellname delete abut_all
     }
@@ -352,11 +393,16 @@ proc acorn::abut_array {cells args} {
         identify $name
         select clear
 
-        # supply labels on every rail piece; the pieces are joined above
+        # Supply labels go on every rail piece, which the level above joins.
+        # Each label gets its own copy of the rail metal, because Magic resizes
+        # a label that has no paint under it in its own cell.
         set vgnd [expr {$orientation eq "MX" ? $py + $h : $py}]
         set vpwr [expr {$orientation eq "MX" ? $py : $py + $h}]
-        wire::label_port VPWR metal1 $px [expr {$vpwr - $rail}] [expr {$px + $w}] [expr {$vpwr + $rail}] 1 inout power
-        wire::label_port VGND metal1 $px [expr {$vgnd - $rail}] [expr {$px + $w}] [expr {$vgnd + $rail}] 2 inout ground
+        foreach {net y index use} [list VPWR $vpwr 1 power VGND $vgnd 2 ground] {
+            set box [list $px [expr {$y - $rail}] [expr {$px + $w}] [expr {$y + $rail}]]
+            place::paint_box metal1 {*}$box
+            wire::label_port $net metal1 {*}$box $index inout $use
+        }
     }
     box values 0 0 0 0
     set here [pwd]
@@ -369,5 +415,4 @@ proc acorn::abut_array {cells args} {
     set path [file join $work abut_all.mag]
     normalise $path
     publish [list $path] $magFolder
-    return abut_all
 }

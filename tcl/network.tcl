@@ -1,7 +1,13 @@
 namespace eval acorn::network {}
 namespace eval acorn::gates {}
 
-# a gate's definition, from tcl/gates/GATE.tcl under the project root
+# every gate with a definition in tcl/gates
+proc acorn::network::names {root} {
+    lsort [lmap path [glob -nocomplain -directory [file join $root tcl gates] *.tcl] {
+        file rootname [file tail $path]
+    }]
+}
+
 proc acorn::network::definition {root gate} {
     set path [file join $root tcl gates $gate.tcl]
     if {![file exists $path]} {

@@ -217,8 +217,12 @@ proc acorn::place::R {key} {
     acorn::rules::iu [acorn::rules::get $key]
 }
 
-# Orders by what they ask of the template: nets past the tracks of each band
-# first, then chains, then the densest band, then wire length.
+# Orders by what they ask of the template: nets that fill or pass the tracks
+# of each band first, then chains, then the densest band, then wire length.
+# A band that is exactly full counts as one over. The gate band shares
+# tracks 3 and 7 with the device rows, so a full band seldom routes, and with
+# full bands ranked as fitting, make cells chose the same five layouts but
+# took 16 minutes instead of 22 s, the router spending its bound on each.
 proc acorn::place::ranked {order_list gates} {
     set capacity [list [llength [acorn::rules::get tracks_n]] \
                       [llength [acorn::rules::get tracks_p]] \
@@ -356,7 +360,7 @@ proc acorn::place::ContactSpan {row w limit} {
         set half [expr {min($full, $room)}]
     }
     if {2 * $half < [R licon_size]} {
-        error "acorn: a [expr {$w * 0.005}] um device has no room for a contact below the channel"
+        error "acorn: a [acorn::rules::um $w] um device has no room for a contact below the channel"
     }
     set diffcov [format %.6f [expr {100.0 * $half / $full}]]
     list [expr {$centre - $half}] [expr {$centre + $half}] $diffcov
@@ -446,7 +450,7 @@ proc acorn::place::draw_devices {geometry} {
         set w [dict get $device w]
         set type [dict get $device type]
         set generator sky130::sky130_fd_pr__${type}fet_01v8
-        set parameters [list w [format %.3f [expr {$w * 0.005}]] l [acorn::rules::get gate_length] \
+        set parameters [list w [format %.3f [acorn::rules::um $w]] l [acorn::rules::get gate_length] \
                             nf [dict get $device nf] m 1 diffcov [dict get $device diffcov] \
                             {*}[acorn::rules::get gencell_opts]]
         set cell [magic::gencell_makecell $generator {*}$parameters]

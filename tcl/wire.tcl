@@ -14,7 +14,7 @@ proc acorn::wire::init_space {} {
     variable space
     array set space [list \
         li [R li_space] met1 [R m1_space] poly [R poly_space] \
-        mcon [R mcon_space] via1 [R via1_space] met2 [R m1_space] pc [R licon_space]]
+        mcon [R mcon_space] via1 [R via1_space] met2 [R m2_space] pc [R licon_space]]
 }
 
 proc acorn::wire::track_y {index} {
@@ -44,11 +44,11 @@ proc acorn::wire::clash {a b} {
     expr {$gapX < $limit && $gapY < $limit}
 }
 
-# Placed shapes are kept in a dict keyed by layer and a 0.44 um wide bucket
-# of x, each shape under every bucket that it reaches within its spacing.
+# Placed shapes are kept in a dict keyed by layer and a bucket of x, each
+# shape under every bucket that it reaches within its spacing.
 proc acorn::wire::bucket_keys {layer x1 x2} {
     variable space
-    set size 88
+    set size [R route_bucket]
     set keys {}
     for {set bucket [expr {($x1 - $space($layer)) / $size}]} {$bucket <= ($x2 + $space($layer)) / $size} {incr bucket} {
         lappend keys $layer,$bucket
@@ -72,7 +72,7 @@ proc acorn::wire::fits {shapes placed width} {
         if {$x1 < $half || $x2 > $width - $half} {
             return 0
         }
-        set size 88
+        set size [R route_bucket]
         for {set bucket [expr {$x1 / $size}]} {$bucket <= $x2 / $size} {incr bucket} {
             if {![dict exists $placed $layer,$bucket]} continue
             foreach other [dict get $placed $layer,$bucket] {
@@ -497,9 +497,10 @@ proc acorn::wire::pin_shapes {routing} {
     set height [acorn::rules::iu [acorn::rules::height]]
     set half [expr {[R pin_width] / 2}]
     set viaHalf [expr {[R via1_size] / 2 + [R via1_m1_long]}]
+    set reach [R pin_met3_reach]
     set crossing [lmap index [acorn::rules::get pin_met3] {
         set y [acorn::rules::iu [acorn::rules::m3_track $index]]
-        list [expr {$y - 30}] [expr {$y + 30}]
+        list [expr {$y - $reach}] [expr {$y + $reach}]
     }]
     set low [lindex $crossing 0 0]
     set high [lindex $crossing 1 1]
@@ -514,13 +515,22 @@ proc acorn::wire::pin_shapes {routing} {
             set pinLow [expr {min($pinLow, $y - $viaHalf)}]
             set pinHigh [expr {max($pinHigh, $y + $viaHalf)}]
         }
-        set edge [R pin_edge]
-        if {$pinLow < $edge || $pinHigh > $height - $edge} {
-            error "acorn: pin $net comes closer than [acorn::rules::get pin_edge] um to the slice edge"
-        }
+        edge_clear $net $pinLow $pinHigh
         lappend result [list met2 $net [expr {$x - $half}] $pinLow [expr {$x + $half}] $pinHigh]
     }
     return $result
+}
+
+# a stacked neighbour's same pin lies on the same track across the edge
+proc acorn::wire::edge_clear {net low high} {
+    set edge [R pin_edge]
+    set height [acorn::rules::iu [acorn::rules::height]]
+    if {$low < $edge} {
+        error "acorn: pin $net comes closer than [acorn::rules::get pin_edge] um to the bottom edge"
+    }
+    if {$high > $height - $edge} {
+        error "acorn: pin $net comes closer than [acorn::rules::get pin_edge] um to the top edge"
+    }
 }
 
 proc acorn::wire::label_port {text layer x1 y1 x2 y2 index class use} {

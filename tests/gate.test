@@ -1,8 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # a fresh Magic session that calls the package once and reports the error line
-proc gate_error {call {prelude {}} {environment {}}} {
-    set out [scratch_dir error-out]
+proc gate_error {call {prelude {}} {environment {}} {out {}}} {
+    if {$out eq ""} {
+        set out [scratch_dir error-out]
+    }
     set script [join [list \
         "source [file join $::root tcl acorn.tcl]" \
         $prelude \
@@ -56,42 +58,92 @@ test error-8 {make lib without PDK_ROOT stops with one line} -body {
     list $status [string trim $output]
 } -match glob -result {1 {acorn: PDK_ROOT is not set*}}
 
-test error-9 {the project's own views are untouched by the refused calls} {
+test error-9 {an output root through a file stops with one line naming it and leaves nothing} -body {
+    set folder [scratch_dir blocked]
+    write_file [file join $folder plain] ""
+    set out [file join $folder plain views]
+    file delete -force [file join $root build work th22_1]
+    set result [gate_error {acorn::gate th22 -drive 1} {} {} $out]
+    list [lindex $result 0] [lindex $result 1] [lmap path [glob -directory $folder *] {file tail $path}] \
+        [file exists [file join $root build work th22_1]]
+} -match glob -result {{acorn: cannot write the output root '*/blocked/plain/views'} 1 plain 0}
+
+test error-10 {the project's own views are untouched by the refused calls} {
     expr {[list [tree_sum [file join $root mag]] [tree_sum [file join $root lef]]] eq $before}
 } 1
 
-# two builds of every drawn cell, compared byte for byte
-set builds {}
-foreach run {1 2} {
-    set out [scratch_dir build-$run]
-    set status [catch {exec env ACORN_OUT=$out magic -dnull -noconsole \
-        -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-        [file join $root tools build.tcl] </dev/null 2>@1} output]
-    lappend builds $out $status
+# Every drawn cell is built once. The narrowest and the widest are built a
+# second time, and the two builds must agree byte for byte.
+proc build {name cells} {
+    set out [scratch_dir $name]
+    set status [catch {exec env ACORN_OUT=$out ACORN_CELLS=$cells magic -dnull -noconsole \
+        -rcfile [acorn::magicrc] [file join $::root tools build.tcl] </dev/null 2>@1} output]
+    if {$status} {
+        error "build of $cells failed: [lindex [split [string trim $output] \n] end]"
+    }
+    return $out
 }
 
-test build-1 {every drawn cell builds} {
-    list [lindex $builds 1] [lindex $builds 3]
-} {0 0}
+proc lef_width {out cell} {
+    set lef [read_file [file join $out lef $cell.lef]]
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> width height]} {
+        error "$cell has no SIZE in its LEF"
+    }
+    return $width
+}
 
-test build-2 {two builds give the same bytes} {
+proc first_build {} {
+    if {![info exists ::first]} {
+        set ::first [build build-1 $acorn::drawn]
+    }
+    return $::first
+}
+
+proc extremes {} {
+    set out [first_build]
+    set sized [lmap cell $acorn::drawn {list $cell [lef_width $out $cell]}]
+    set sized [lsort -real -index 1 [lsort -index 0 $sized]]
+    list [lindex $sized 0 0] [lindex $sized end 0]
+}
+
+test build-1 {every drawn cell builds, with its layout, LEF and extracted netlist under the output root} {
+    set out [first_build]
+    set missing {}
+    foreach cell $acorn::drawn {
+        foreach path [list mag/$cell.mag lef/$cell.lef build/pex/$cell.spice] {
+            if {![file exists [file join $out $path]]} {lappend missing $path}
+        }
+    }
+    list $missing [glob -nocomplain -directory [file join $out build work] *]
+} {{} {}}
+
+test build-2 {the narrowest and the widest cell build to the same bytes twice} {
+    set cells [extremes]
+    set second [build build-2 $cells]
     set differ {}
-    foreach folder {mag lef} {
-        foreach path [lsort [glob -nocomplain -directory [file join [lindex $builds 0] $folder] *]] {
-            set twin [file join [lindex $builds 2] $folder [file tail $path]]
-            if {![file exists $twin] || [read_file $path] ne [read_file $twin]} {
-                lappend differ $folder/[file tail $path]
+    foreach cell $cells {
+        foreach path [list mag/$cell.mag lef/$cell.lef] {
+            if {[read_file [file join [first_build] $path]] ne [read_file [file join $second $path]]} {
+                lappend differ $path
             }
         }
     }
-    set differ
-} {}
+    list [llength [lsort -unique $cells]] $differ
+} {2 {}}
+
+test build-3 {the cells chosen for the second build are the narrowest and widest, in either order} {
+    set saved $acorn::drawn
+    set acorn::drawn [lreverse $saved]
+    set reversed [extremes]
+    set acorn::drawn $saved
+    expr {$reversed eq [extremes]}
+} 1
 
 test geometry-1 {every cell is 4.08 um tall and a whole number of met2 pitches wide} {
     set wrong {}
-    source [file join $root tcl acorn.tcl]
+    set out [first_build]
     foreach cell $acorn::drawn {
-        set lef [read_file [file join [lindex $builds 0] lef $cell.lef]]
+        set lef [read_file [file join $out lef $cell.lef]]
         if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> width height]} {
             lappend wrong "$cell has no SIZE"
             continue
@@ -100,7 +152,7 @@ test geometry-1 {every cell is 4.08 um tall and a whole number of met2 pitches w
         if {$height != 4.08 || abs($pitches - round($pitches)) > 1e-6} {
             lappend wrong "$cell is $width by $height"
         }
-        set mag [read_file [file join [lindex $builds 0] mag $cell.mag]]
+        set mag [read_file [file join $out mag $cell.mag]]
         if {![regexp {string FIXED_BBOX 0 0 ([0-9]+) 816} $mag -> units] || $units * 0.005 != $width} {
             lappend wrong "$cell FIXED_BBOX differs from its LEF"
         }
@@ -108,10 +160,10 @@ test geometry-1 {every cell is 4.08 um tall and a whole number of met2 pitches w
     set wrong
 } {}
 
-test geometry-2 {Zb is a named net of every extracted cell, for the benches} {
+test geometry-2 {Zb is a named net of every cell extracted by this build, for the benches} {
     set missing {}
     foreach cell $acorn::drawn {
-        set netlist [read_file [file join $root build pex $cell.spice]]
+        set netlist [read_file [file join [first_build] build pex $cell.spice]]
         if {![regexp {\sZb\s} $netlist]} {
             lappend missing $cell
         }

@@ -2,10 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-namespace eval acorn {}
-foreach part {rules network place wire abut} {
-    source [file join $root tcl $part.tcl]
-}
+source [file join $root tcl acorn.tcl]
 
 proc read_file {path} {
     set handle [open $path r]
@@ -29,9 +26,9 @@ proc scratch_dir {name} {
 
 # a Magic batch run of a Tcl script; returns {exit-code output}
 proc run_magic {script {environment {}}} {
+    set rc [acorn::magicrc]
     set path [file join [scratch_dir magic-[incr ::magic_runs]] run.tcl]
     write_file $path "$script\nexit 0\n"
-    set rc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
     set command [list env {*}$environment magic -dnull -noconsole -rcfile $rc $path]
     set status [catch {exec {*}$command </dev/null 2>@1} output]
     list $status $output

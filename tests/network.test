@@ -69,7 +69,7 @@ test dual-1 {the dual swaps and with or and keeps the factor order} {
     acorn::network::format_tree [acorn::network::dual [acorn::network::parse {A*(B+C+D)+B*C*D}]]
 } {(A+B*C*D)*(B+C+D)}
 
-foreach gate {th22 th23 th34w2 thand0 th24comp} {
+foreach gate [acorn::gate_names] {
     test complement-$gate "$gate: pull-down and pull-up are exact complements and hold the state" {
         set definition [gate_definition $gate]
         set networks [acorn::network::build $definition]

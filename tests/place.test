@@ -30,7 +30,7 @@ proc order_errors {nDevices pDevices order} {
     return $errors
 }
 
-foreach gate {th22 th23 th34w2} {
+foreach gate [acorn::gate_names] {
     test orders-$gate "$gate: orders pair every device once in continuous chains" {
         lassign [networks_of $gate] nDevices pDevices
         set orders [acorn::place::orders $nDevices $pDevices]

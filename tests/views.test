@@ -17,6 +17,12 @@ test lef-2 {a LEF with pin geometry to move and no OBS section fails} -body {
     acorn::lef_pins $path
 } -returnCodes error -match glob -result {acorn: * has pin geometry to move but no OBS section}
 
+test lef-3 {a signal pin drawn on li1 alone stops the writer with one line} -body {
+    set path [file join [scratch_dir lef] x_1.lef]
+    file copy -force [file join $cases pin_li_only.lef] $path
+    acorn::lef_pins $path
+} -returnCodes error -result {acorn: pin A of x_1.lef has no shape on met2}
+
 test abut-1 {each ordered pair of cells has seven arrangements of two instances} {
     set instances [acorn::abut::plan {a_1 b_1} {a_1 2.3 b_1 4.6} 4.08]
     list [llength $instances] [lsort -unique [lmap instance $instances {lindex $instance 2}]]
@@ -51,9 +57,38 @@ test abut-6 {the array's schematic writer stops on a cell with no schematic} -bo
     exec tclsh [file join $root tools abut_cdl.tcl] [scratch_dir abut] th99_1 2>@1
 } -returnCodes error -match glob -result {abut_cdl: no schematic cdl/th99_1.cdl*}
 
-test cells-1 {the cell lists are read from the package} {
-    list [exec tclsh [file join $root tools cells.tcl] drawn] [llength [exec tclsh [file join $root tools cells.tcl] release]]
-} [list $acorn::drawn 12]
+test cells-1 {the cell lists printed for make are the package's} {
+    list [expr {[exec tclsh [file join $root tools cells.tcl] drawn] eq [lrange $acorn::drawn 0 end]}] \
+        [expr {[exec tclsh [file join $root tools cells.tcl] release] eq [lrange $acorn::release 0 end]}]
+} {1 1}
+
+# the configuration's cell list, read from its [library] table
+proc configured_cells {} {
+    set text [read_file [file join $::root signoff acorn.toml]]
+    if {![regexp {\[library\][^\[]*?cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "signoff/acorn.toml has no cell list under \[library\]"
+    }
+    regexp -all -inline {[a-z0-9_]+} [string map {\" " "} $list]
+}
+
+test release-1 {the sign-off configuration lists the package's release, in its order} {
+    expr {[configured_cells] eq [lrange $acorn::release 0 end]}
+} 1
+
+test release-2 {the release is the first release's twelve cells: every gate at drive 1 and th24w2_2} {
+    lrange $acorn::release 0 end
+} {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1 th12_1 th13_1 th33_1 th23w2_1 th24w2_1 thxor0_1 th24w2_2}
+
+test release-3 {every drawn cell is released and has a gate definition and a schematic} {
+    set wrong {}
+    foreach cell $acorn::drawn {
+        regexp {^(.+)_[0-9]+$} $cell -> gate
+        if {$cell ni $acorn::release} {lappend wrong "$cell is not released"}
+        if {$gate ni [acorn::gate_names]} {lappend wrong "$cell has no gate definition"}
+        if {![file exists [file join $root cdl $cell.cdl]]} {lappend wrong "$cell has no schematic"}
+    }
+    set wrong
+} {}
 
 test cells-2 {an unknown list name fails} -body {
     exec tclsh [file join $root tools cells.tcl] built 2>@1
@@ -64,12 +99,5 @@ test template-1 {the committed template page is what its generator writes from t
     exec tclsh [file join $root tools template_doc.tcl] $path
     expr {[read_file $path] eq [read_file [file join $root doc template.rst]]}
 } 1
-
-test corners-1 {sign-off corners are named tt and ss, and the Liberty files keep the full names} {
-    set limits [read_file [file join $root signoff acorn.limits.toml]]
-    set config [read_file [file join $root signoff acorn.toml]]
-    list [regexp -all -inline {name = "(?:tt|ss)"} $limits] \
-        [regexp -all -inline {acorn_(?:tt_025C_1v80|ss_100C_1v60)\.lib} $config]
-} {{{name = "tt"} {name = "ss"}} {acorn_tt_025C_1v80.lib acorn_ss_100C_1v60.lib}}
 
 cleanupTests

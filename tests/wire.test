@@ -64,17 +64,35 @@ test pins-1 {the cheapest met2 track is chosen, whichever side the wire lies} {
     list [lindex [acorn::wire::pin_candidates $left A 1200] 0] [lindex [acorn::wire::pin_candidates $right A 1200] 0]
 } {138 966}
 
-test pins-2 {a pin that would reach the slice edge stops with one line} -body {
+test pins-2 {a pin whose via on track 0 reaches within 0.01 um of the bottom edge stops with one line} -body {
     acorn::wire::pin_shapes {pins {A 46} tracks {A,n 0}}
-} -returnCodes error -result {acorn: pin A comes closer than 0.07 um to the slice edge}
+} -returnCodes error -result {acorn: pin A comes closer than 0.07 um to the bottom edge}
+
+# the slice is 816 units tall; 13 units are 0.065 um and 14 are 0.070 um
+foreach {name low high result} {
+    bottom-past 13 500 {acorn: pin A comes closer than 0.07 um to the bottom edge}
+    bottom-at 14 500 {}
+    top-past 300 803 {acorn: pin A comes closer than 0.07 um to the top edge}
+    top-at 300 802 {}
+} {
+    test pins-edge-$name "a pin [expr {[string match *past $name] ? {0.065} : {0.070}}] um from the [lindex [split $name -] 0] edge" -body {
+        acorn::wire::edge_clear A $low $high
+    } -returnCodes [expr {$result eq "" ? "ok" : "error"}] -result $result
+}
 
 test span-1 {a network contact keeps below the channel, an inverter contact takes the diffusion} {
     list [acorn::place::ContactSpan n 84 171] [acorn::place::ContactSpan n 130 {}] [acorn::place::ContactSpan p 168 577]
 } {{102 162 100.000000} {102 208 100.000000} {577 707 90.277778}}
 
-test span-2 {a device with no room for one contact below the channel is refused} -body {
-    acorn::place::ContactSpan p 168 680
-} -returnCodes error -match glob -result {acorn: a 0.84 um device has no room*}
+# a 0.84 um pfet is centred at 642 units; a limit of 626 leaves a contact of
+# 32 units (0.16 um), one unit less than the 0.17 um cut, and 625 leaves 34
+test span-2 {a device with room for a contact one grid step short of the cut is refused} -body {
+    acorn::place::ContactSpan p 168 626
+} -returnCodes error -result {acorn: a 0.84 um device has no room for a contact below the channel}
+
+test span-3 {a device with room for exactly one contact cut is accepted} {
+    lrange [acorn::place::ContactSpan p 168 625] 0 1
+} {625 659}
 
 test merge-1 {a shared contact keeps the larger li, in either order} {
     set small {row n x 100 node Zb bottom 86 top 178}

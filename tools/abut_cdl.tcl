@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# writes cdl/abut_all.cdl from the cells' hand-written CDL; usage: abut_cdl.tcl OUT CELL...
 set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval acorn {}
 source [file join $root tcl rules.tcl]
@@ -20,13 +19,20 @@ foreach cell $cells {
         exit 1
     }
     dict set ports $cell [acorn::abut::cdl_ports $path $cell]
+
+    # the schematic needs instance names only, so any width will do
     dict set widths $cell 1.0
 }
 set text [acorn::abut::cdl [acorn::abut::plan $cells $widths [acorn::rules::height]] $ports]
-set work [file join $root build work abut_cdl]
+
+if {[catch {file mkdir [file join $out cdl]}]} {
+    puts stderr "abut_cdl: cannot write the output root '$out'"
+    exit 1
+}
+set work [file join $out build work abut_cdl]
 file mkdir $work
 set handle [open [file join $work abut_all.cdl] w]
 puts $handle $text
 close $handle
-file mkdir [file join $out cdl]
 file rename -force [file join $work abut_all.cdl] [file join $out cdl abut_all.cdl]
+file delete -force $work

@@ -1,5 +1,3 @@
-# run inside Magic: magic -dnull -noconsole -rcfile <sky130A.magicrc> tools/build.tcl
-# ACORN_OUT names the output root, ACORN_CELLS the cells (default: every drawn cell)
 set status 0
 if {[catch {
     source [file join [file dirname [file dirname [file normalize [info script]]]] tcl acorn.tcl]

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Gate-level check of a dual-rail function built from threshold gates with
-# hysteresis, against a truth table of rails; usage: dualrail.tcl CASE...
 set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval acorn {}
 source [file join $root tcl rules.tcl]
@@ -8,8 +6,7 @@ source [file join $root tcl network.tcl]
 
 namespace eval dualrail {}
 
-# next output of a gate: set when its function is true, reset when every
-# input is NULL, otherwise held
+# set on the function, reset when every input is NULL, else held
 proc dualrail::step {definition inputs z} {
     if {[acorn::network::reference_true $definition $inputs]} {
         return 1
@@ -22,7 +19,6 @@ proc dualrail::step {definition inputs z} {
     return 0
 }
 
-# rails: dict of rail name to 0/1; an output rail is {gate {pin rail ...}}
 proc dualrail::outputs {case rails state} {
     set next {}
     dict for {output built} [dict get $case outputs] {
@@ -48,9 +44,9 @@ proc dualrail::null_state {case} {
     return $state
 }
 
-# Every DATA row from NULL, with each input arriving alone first (outputs must
-# stay NULL), then the NULL wavefront with each input leaving alone first
-# (outputs must hold DATA). Returns the list of mismatches.
+# Each DATA row is reached from NULL with each input arriving alone first,
+# when the outputs must stay NULL, and left with each input leaving alone
+# first, when they must hold DATA.
 proc dualrail::check {case} {
     foreach key {inputs outputs table} {
         if {![dict exists $case $key]} {
@@ -59,30 +55,20 @@ proc dualrail::check {case} {
     }
     set inputs [dict get $case inputs]
     set outputNames [dict keys [dict get $case outputs]]
+    covered $inputs $outputNames [dict get $case table]
     set mismatches {}
     foreach row [dict get $case table] {
-        if {[llength $row] != 2 * [llength $inputs] + [llength $outputNames]} {
-            error "dualrail: table row '$row' has [llength $row] columns"
-        }
         set data {}
         set index 0
         foreach input $inputs {
             foreach rail {0 1} {
-                set mark [lindex $row $index]
-                if {$mark ni {D X}} {
-                    error "dualrail: '$mark' in row '$row' is neither D nor X"
-                }
-                dict set data $input$rail [expr {$mark eq "D"}]
+                dict set data $input$rail [expr {[lindex $row $index] eq "D"}]
                 incr index
             }
         }
         set expected {}
         foreach output $outputNames {
-            set mark [lindex $row $index]
-            if {$mark ni {D X}} {
-                error "dualrail: '$mark' in row '$row' is neither D nor X"
-            }
-            dict set expected $output [expr {$mark eq "D"}]
+            dict set expected $output [expr {[lindex $row $index] eq "D"}]
             incr index
         }
         foreach first $inputs {
@@ -112,7 +98,51 @@ proc dualrail::check {case} {
     return [lsort -unique $mismatches]
 }
 
-# a case file is a dict, with comment lines starting with #
+# exactly one row for each combination of input values, each input on one rail
+proc dualrail::covered {inputs outputNames table} {
+    if {[llength $table] == 0} {
+        error "dualrail: the table has no rows"
+    }
+    set seen [dict create]
+    foreach row $table {
+        if {[llength $row] != 2 * [llength $inputs] + [llength $outputNames]} {
+            error "dualrail: table row '$row' has [llength $row] columns"
+        }
+        foreach mark $row {
+            if {$mark ni {D X}} {
+                error "dualrail: '$mark' in row '$row' is neither D nor X"
+            }
+        }
+        set values {}
+        set index 0
+        foreach input $inputs {
+            set pair [lrange $row $index [expr {$index + 1}]]
+            switch -- $pair {
+                {D X} {lappend values $input=0}
+                {X D} {lappend values $input=1}
+                default {error "dualrail: row '$row' puts input $input on [expr {$pair eq {D D} ? {both rails} : {neither rail}}]"}
+            }
+            incr index 2
+        }
+        if {[dict exists $seen $values]} {
+            error "dualrail: input [join $values { }] has two rows"
+        }
+        dict set seen $values 1
+    }
+    set count [expr {1 << [llength $inputs]}]
+    for {set code 0} {$code < $count} {incr code} {
+        set values {}
+        set bit [llength $inputs]
+        foreach input $inputs {
+            incr bit -1
+            lappend values $input=[expr {($code >> $bit) & 1}]
+        }
+        if {![dict exists $seen $values]} {
+            error "dualrail: no row for input [join $values { }]"
+        }
+    }
+}
+
 proc dualrail::read_case {path} {
     set handle [open $path r]
     set lines [split [read $handle] \n]
