@@ -1,10 +1,14 @@
 Design review
 =============
 
-Each finding of the review of the first plan is listed here with the case that fails without
-its fix, its severity, the fix that the project carries, and the test or run that covers it.
-A finding whose part is not built yet names its row in ``signoff/pending``. The cases of the
-second review of the plan follow in their own table.
+The plan of the library was read in two rounds of design review before the cells were drawn.
+The project carries a fix for every finding. A row names the case that fails without the fix,
+its severity, the fix, and the test or run that covers it. Where the part is not built yet,
+the row names its line in ``signoff/pending``. The sign-off run that a row cites is the
+``.ci/run`` listed under run times below, which runs ``signoff run signoff/acorn.toml`` whole.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -21,34 +25,39 @@ second review of the plan follow in their own table.
      - costs days
      - During every hold step the wavefront bench drives 2 uA into Zb against the held level.
        Zb is a named net in every CDL and a label on the feed-through in every layout.
-     - Not built: the wavefront bench is pending (``acorn:spec:wavefront_match``). The Zb
-       label is placed by ``acorn::draw``; ``tests/gate.test`` (geometry-2) finds Zb as a
-       named net in every extracted cell.
+     - Not built: the wavefront bench is pending (``acorn:spec:wavefront_match``), and so are
+       the two faults that need it (``fault:th23_hold1_cut_cdl``,
+       ``fault:th23_hold1_z_removed``). The Zb label is placed by ``acorn::draw``, and
+       ``tests/gate.test`` (geometry-2) finds Zb as a named net in every cell that its own
+       build extracts.
    * - R2
      - fa4's per-bit pins share met2 tracks with the same pin of every other bit, so none of
        them is reachable by the met2 rule.
      - costs days
-     - Leaf pins keep the met2 rule; macro per-bit pins go on met3 tracks of their own bit.
-       The rule table names the met3 tracks that the tiler may use (``tiler_met3``).
+     - Leaf pins keep the met2 rule, and macro per-bit pins go on met3 tracks of their own
+       bit. The rule table names the met3 tracks that the tiler may use (``tiler_met3``).
      - Not built: fa4 and pin access are pending (``acorn:drc:fa4``,
        ``acorn:spec:pins_on_track``, ``acorn:spec:pins_reachable``).
    * - R3
      - Views rebuilt over the committed ones were never compared with them.
      - costs hours
-     - Every writer takes an output root. CI builds into ``build/views``, signoff judges that
-       copy, and ``[[rebuilt]]`` holds the committed ``mag/``, ``lef/`` and the array's
-       schematic equal to it.
-     - The ``rebuilt`` check of ``signoff run signoff/acorn.toml`` in ``.ci/run``;
-       ``tests/gate.test`` (build-1, build-2: two builds give the same bytes).
+     - Every writer takes an output root and writes its views, extracted netlists and work
+       folders under it. CI builds into ``build/views``, signoff judges that copy, and
+       ``[[rebuilt]]`` holds the committed ``mag/``, ``lef/`` and the array's schematic
+       equal to it.
+     - The ``rebuilt`` check of the sign-off run. ``tests/gate.test``: build-1 (views,
+       extracted netlists and an empty work folder under the test's own root), build-2 (the
+       narrowest and widest cells build to the same bytes twice), error-9 (an output root
+       that cannot be written stops with one line and leaves nothing).
    * - R4
      - Magic's ``lef write`` took the bounding box with the rails' overhang as SIZE, wrote
        labels without DIRECTION and whole pin nets as PIN on every layer.
      - costs hours
-     - ``FIXED_BBOX`` is set to (0, 0, W, P) before writing; every label has its class and
-       use; ``acorn::lef_pins`` keeps signal pins on met2 and power pins on met1 and moves
-       the rest under OBS.
-     - The ``lef`` check of ``signoff run`` (size, pins, cover); ``tests/views.test``
-       (lef-1, lef-2); ``tests/gate.test`` (geometry-1).
+     - ``FIXED_BBOX`` is set to (0, 0, W, P) before writing, and every label has its class and
+       use. ``acorn::lef_pins`` keeps signal pins on met2 and power pins on met1, moves the
+       rest under OBS, and stops on a pin that keeps no shape.
+     - The ``lef`` check of the sign-off run (size, pins, cover). ``tests/views.test``
+       (lef-1, lef-2, lef-3) and ``tests/gate.test`` (geometry-1).
    * - R5
      - Netgen does not permute series devices, so a hand CDL and the layout could realise one
        function with different series orders.
@@ -56,24 +65,27 @@ second review of the plan follow in their own table.
      - One series-order rule: the first factor of a product next to Zb, the Z-gated devices
        next to their rails, the reset chain A to D from Zb to VPWR. The network code and
        every CDL follow it.
-     - ``tests/network.test`` (order-1, order-2, dual-1, and complement-* over every input
-       vector and feedback state); the ``lvs`` check of ``signoff run`` on every drawn cell
-       (th22_1, th23_1 and th34w2_1 against their hand-written CDL); the planted fault
-       ``th23_hold1_cut``, caught by ``lvs:th23_1``.
+     - ``tests/network.test`` (order-1, order-2, dual-1, and complement over every gate,
+       input vector and feedback state). The ``lvs`` check of the sign-off run on the five
+       drawn cells th22_1, th23_1, th34w2_1, thand0_1 and th24comp_1 against their
+       hand-written CDL. The planted fault ``th23_hold1_cut``, caught by ``lvs:th23_1`` in
+       the ``faults`` check of the same run.
    * - R6
      - ``make sim CORNER=tt`` named a corner that the plan called ``tt_025C_1v80``.
      - costs hours
-     - Corners are named ``tt`` and ``ss`` in the locked limits file; Liberty files keep the
-       full names.
-     - ``tests/views.test`` (corners-1) reads both names from the sign-off configuration.
-       ``make sim`` is not built yet (``acorn:spec:wavefront_match``).
+     - Corners are named ``tt`` and ``ss`` in the locked limits file, and Liberty files keep
+       the full names.
+     - The ``lock`` check of the sign-off run holds ``signoff/acorn.limits.toml`` equal to
+       the locked copy, which names ``tt`` and ``ss``. ``make sim`` is not built yet
+       (``make:sim``).
    * - R7
      - A run started in a side or holding state powers up wrong (TH23 at A=1 has Z at its
        trip point at tt).
      - costs hours
      - Every characteriser, hold-margin and wavefront run starts all-NULL and walks its
        inputs to the state, and checks Z at the expected rail before the measured edge.
-     - Not built: the characteriser and benches are pending (``acorn:liberty``,
+     - The sizing sweep does so, and ``tests/sizing.test`` holds its rail check at each
+       bound. The characteriser and benches are pending (``acorn:liberty``,
        ``acorn:spec:wavefront_match``).
    * - R8
      - Qcrit compared with C x Vtrip cannot catch a factor of 2.
@@ -89,56 +101,155 @@ second review of the plan follow in their own table.
      - ``abut_all`` holds every ordered pair of drawn cells side by side (R0|R0, R0|MY,
        MY|R0) and stacked both R0 under MX and MX under R0, and grows with each drawn cell.
        A pin closer than 0.07 um to the top or bottom edge stops the generator.
-     - The ``drc`` and ``lvs`` checks of ``signoff run`` on ``abut_all``, which holds the five
-       core cells (th22_1, th23_1, th34w2_1, thand0_1, th24comp_1) in 175 arrangements;
-       ``tests/views.test`` (abut-1 to abut-5); ``tests/wire.test`` (pins-2).
+     - The ``drc`` and ``lvs`` checks of the sign-off run on ``abut_all``, which holds the
+       five drawn cells in 175 arrangements. ``tests/views.test`` (abut-1 to abut-6) and
+       ``tests/wire.test`` (pins-2, and pins-edge at 0.065 um and 0.070 um from each edge).
+       The pin-access reader is pending (``acorn:spec:pins_on_track``).
    * - R10
      - CI did not fit 60 minutes with drive 2 of every gate at three corners.
      - blocks the mission
-     - The first release signs off tt and ss; drive 2 is ``th24w2_2`` only until a measured
-       CI run shows more fits; each step states its measured CI time.
-     - ``.ci/run`` prints the time of each part and the core count; the locked limits file
-       holds the two corners.
+     - The first release signs off tt and ss, drive 2 is ``th24w2_2`` only until a measured
+       CI run shows more fits, and each step states its measured CI time.
+     - ``.ci/run`` prints the time of each part and the core count, and the runs so far are
+       listed under run times below. The locked limits file holds the two corners.
    * - R11
      - ``signoff run`` could not finish in 25 minutes with the adder in one deck.
      - costs days
-     - Four adder decks split by carry-in and A[3]; the S0/S1 fault targets one quarter.
+     - Four adder decks split by carry-in and A[3], and the S0/S1 fault targets one quarter.
      - Not built: the adder bench is pending (``acorn:spec:adder_errors``).
    * - R12
      - Characterisation fit its budget only with settle-derived stops and one session per
        cell and corner.
      - costs days
-     - One session per cell and corner with ``alter``; side states at the grid's corners.
-     - Not built: the characteriser is pending (``acorn:liberty``).
+     - One session per cell and corner with ``alter``, and side states at the grid's
+       corners.
+     - Not built: the characteriser is pending (``acorn:liberty``, ``make:corners``).
    * - R13
      - The last step of the order of work held six gates, eleven drive-2 cells, datasheets
        and more corners.
      - costs days
-     - Steps 7 to 9 split it.
-     - The issues of steps 7 to 9.
+     - The work is split into three parts: TH12, TH13 and TH33, then TH23w2, TH24w2 and
+       THxor0 with the A/B fault, then ``th24w2_2`` and the datasheets.
+     - The order of the open issues. The cells stand in ``signoff/pending``.
 
-Second review of the plan
--------------------------
+Second round
+------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 25 35
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - The CI budget had no line for the wavefront bench or the fault replays, and a fault
+       that names a whole bench row replays every gate at both corners (about 59 minutes on 2
+       cores at twelve cells).
+     - blocks the mission
+     - The TH23 faults name a row ``wavefront_th23`` whose deck holds th23_1 alone, the adder
+       runs as four benches with a row each, and the budget table holds the bench and the
+       replays, each measured.
+     - Not built: the wavefront bench and the faults that replay it are pending
+       (``acorn:spec:wavefront_match``, ``fault:th23_hold1_cut_cdl``,
+       ``fault:th23_hold1_z_removed``).
+   * - R15
+     - A cell's Verilog that includes a shared UDP file does not compile from signoff's
+       folder, so the logic check cannot run.
+     - costs hours
+     - Each ``verilog/<cell>.v`` holds its own UDP, and the configuration reads the Verilog
+       and Liberty built into ``build/views`` with ``[[rebuilt]]`` entries for both.
+     - Not built: the Verilog models are pending (``view:verilog``, ``acorn:logic``).
+   * - R16
+     - A holding vector has two leakage states, and a ``when`` that names the statetable's
+       inner node makes OpenSTA warn, which fails the liberty check.
+     - costs hours
+     - A ``when`` that tells the two states apart names the output pin (``A&!B&!C&Z``).
+     - Not built: the Liberty is pending (``acorn:liberty``, ``acorn:arcs``).
+   * - R17
+     - A specify delay taken from the tt table lies below the least entry of the ss table.
+     - costs hours
+     - Each specify delay is chosen inside the range of every corner's table, with a test
+       against both Liberty files.
+     - Not built: the Liberty and Verilog are pending (``acorn:liberty``, ``view:verilog``).
+   * - R18
+     - The leaf LEF rule applied to fa4 writes a one-slice box with CO0 and CO1 outside it and
+       the per-bit met3 pins under OBS, and no LEF of fa4 was judged.
+     - costs hours
+     - ``acorn::views`` takes the macro's height as N x P and its pin layers from the macro
+       table, the configuration names fa4's LEF, and the pin reader takes each cell's pins
+       from its CDL port list or the connection list.
+     - Not built: fa4 and pin access are pending (``acorn:drc:fa4``,
+       ``acorn:spec:pins_on_track``).
+
+Cases found in the drawn core
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
 
    * - case
      - failing case
+     - severity
      - fix
      - covered by
    * - 1
-     - No row limits ``adder.errors``, so an fa4 whose S0 and S1 are exchanged in both layout
+     - No row limited ``adder.errors``, so an fa4 whose S0 and S1 are exchanged in both layout
        and schematic passes LVS and reaches SIGNOFF PASS.
-     - A project ``[[spec]]`` row ``adder_errors`` with max 0 in ``signoff/acorn.toml``; the
-       planted S0/S1 fault is to fail that row.
+     - costs days
+     - A project ``[[spec]]`` row ``adder_errors`` with max 0 in ``signoff/acorn.toml``, which
+       the planted S0/S1 fault must fail.
      - The row is in the configuration and fails until the adder bench exists
-       (``acorn:spec:adder_errors``); the fault is pending (``fault:fa_s0_s1_swap``).
+       (``acorn:spec:adder_errors``). The fault is pending (``fault:fa_s0_s1_swap``).
    * - 2
      - Rail and tap cuts placed from each cell's left edge misalign when a cell sits one met2
        pitch to the right of the cell below it, and merge into illegal shapes.
+     - costs hours
      - Every tap and rail cut sits at x = 0.23 + 0.46 k (``tap_cut_offset``,
-       ``tap_cut_pitch``). ``abut_all`` adds both stacks shifted by one met2 pitch.
-     - The ``drc`` check of ``signoff run`` on ``abut_all`` (arrangements ``r0_mx_shift`` and
-       ``mx_r0_shift``); ``tests/views.test`` (abut-2).
+       ``tap_cut_pitch``), and ``abut_all`` adds both stacks shifted by one met2 pitch.
+     - The ``drc`` check of the sign-off run on ``abut_all`` (arrangements ``r0_mx_shift`` and
+       ``mx_r0_shift``) and ``tests/views.test`` (abut-2).
+
+Run times
+---------
+
+Each time is that of ``.ci/run`` on a clean clone of the named commit, on 2 cores
+(``taskset -c 0,1``) of this machine, as the script prints it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - commit
+     - whole
+     - test
+     - lib
+     - signoff run
+     - cells drawn
+   * - 3f0d9d5
+     - 17 s
+     -
+     -
+     - 7 s
+     - 1
+   * - b57a244
+     - 101 s
+     -
+     -
+     - 30 s
+     - 3
+   * - b63d3b9
+     - 180 s
+     - 70 s
+     - 25 s
+     - 85 s
+     - 5
+   * - cce2cda
+     - 164 s
+     - 61 s
+     - 22 s
+     - 81 s
+     - 5

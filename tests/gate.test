@@ -99,9 +99,9 @@ proc first_build {} {
     return $::first
 }
 
-proc extremes {} {
+proc extremes {cells} {
     set out [first_build]
-    set sized [lmap cell $acorn::drawn {list $cell [lef_width $out $cell]}]
+    set sized [lmap cell $cells {list $cell [lef_width $out $cell]}]
     set sized [lsort -real -index 1 [lsort -index 0 $sized]]
     list [lindex $sized 0 0] [lindex $sized end 0]
 }
@@ -118,7 +118,7 @@ test build-1 {every drawn cell builds, with its layout, LEF and extracted netlis
 } {{} {}}
 
 test build-2 {the narrowest and the widest cell build to the same bytes twice} {
-    set cells [extremes]
+    set cells [extremes $acorn::drawn]
     set second [build build-2 $cells]
     set differ {}
     foreach cell $cells {
@@ -132,12 +132,15 @@ test build-2 {the narrowest and the widest cell build to the same bytes twice} {
 } {2 {}}
 
 test build-3 {the cells chosen for the second build are the narrowest and widest, in either order} {
-    set saved $acorn::drawn
-    set acorn::drawn [lreverse $saved]
-    set reversed [extremes]
-    set acorn::drawn $saved
-    expr {$reversed eq [extremes]}
-} 1
+    set cells [extremes $acorn::drawn]
+    lassign [lmap cell $cells {lef_width [first_build] $cell}] narrow wide
+    set outside {}
+    foreach cell $acorn::drawn {
+        set width [lef_width [first_build] $cell]
+        if {$width < $narrow || $width > $wide} {lappend outside $cell}
+    }
+    list [expr {$cells eq [extremes [lreverse $acorn::drawn]]}] [expr {$narrow < $wide}] $outside
+} {1 1 {}}
 
 test geometry-1 {every cell is 4.08 um tall and a whole number of met2 pitches wide} {
     set wrong {}

@@ -11,10 +11,13 @@ device generators; the schematics are written by hand from the gate equations.
 On a fresh machine of the project's image, two commands do all the set-up and the work:
 
     make lib     # every drawn cell rebuilt from source, with its LEF and extracted SPICE
-    make test    # the project's own tests, ending with a line "N passed, N failed"
+    make test    # the project's own tests, ending with a line "N passed, N failed, N skipped"
 
 `make lib OUT=build/views` writes the same tree under `build/views/` instead of the project
-root. `make signoff` runs `signoff run signoff/acorn.toml`.
+root: `mag/`, `lef/` and `cdl/abut_all.cdl`, with the extracted SPICE in `build/pex/` and the
+work folders in `build/work/` below that root. `make signoff` runs
+`signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
+`doc/sizing.rst`.
 
 ## Tools
 
@@ -40,9 +43,24 @@ is listed in `signoff/pending`, with its reason.
     % acorn::views th22_1                ;# writes lef/th22_1.lef and build/pex/th22_1.spice
 
 Every command takes `-out ROOT`, which defaults to the project root. An unknown gate or
-drive, a missing `PDK_ROOT` or a kit other than sky130A stops the command with one line that
-names the bad value, and nothing is written: each writer works in `build/` and moves the
-finished file into place last.
+drive, a missing `PDK_ROOT`, a kit other than sky130A or an output root that cannot be
+written stops the command with one line that names the bad value, and nothing is written:
+each writer works in `build/work/` under its root and moves the finished file into place last.
+`tools/build.tcl`, run by Magic, builds the cells named in `ACORN_CELLS` (every drawn cell by
+default) under the root named in `ACORN_OUT`.
+
+## Tests
+
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` file in its own tclsh and
+prints the sum of their tcltest counts. Inputs written for the tests are kept in
+`tests/cases/`, and files taken from elsewhere in `tests/fixtures/`. A test that is known to
+fail is listed in `tests/misses.txt`, one line each, with its name and the reason:
+
+    TEST-NAME  reason, in words
+
+A listed test that fails is printed as a listed miss and does not fail the run. Any other
+failure, a line of the list without a reason, or a test file that prints no tcltest summary
+fails the run. The list is empty at present, so the file is absent.
 
 ## Layout of the repository
 
