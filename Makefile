@@ -23,8 +23,7 @@ abut: cells
 test:
 	tclsh tests/all.tcl
 
-# network sizing sweep: one ngspice run for each gate, corner and size,
-# as many at once as make -j allows
+# network sizing sweep
 SIZING_POINTS = $(shell tclsh tools/sizing.tcl grid)
 
 sizing: check-env

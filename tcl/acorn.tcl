@@ -17,7 +17,7 @@ proc acorn::gate_names {} {
     network::names $root
 }
 
-# the kit's folder, from PDK_ROOT and PDK
+# kit folder
 proc acorn::kit_folder {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "acorn: PDK_ROOT is not set"
@@ -44,7 +44,7 @@ proc acorn::check_kit {} {
     }
 }
 
-# the output root, made if it is not there yet
+# output root
 proc acorn::output_root {out} {
     if {[catch {file mkdir $out}] || ![file isdirectory $out] || ![file writable $out]} {
         error "acorn: cannot write the output root '$out'"
@@ -70,7 +70,7 @@ proc acorn::options {arguments allowed} {
     return $options
 }
 
-# the gate's definition, with its networks and drive
+# definition with networks and drive
 proc acorn::definition {gate drive} {
     variable root
     variable drives
@@ -97,7 +97,7 @@ proc acorn::definition {gate drive} {
     return $definition
 }
 
-# order, place and route; the first order that routes is kept
+# first device order that routes
 proc acorn::plan {definition} {
     set pinNets [list {*}[dict get $definition pins] Z]
     set nDevices [dict get $definition n_devices]
@@ -132,7 +132,6 @@ proc acorn::gate {gate args} {
     return $cell
 }
 
-# a fresh work folder under the output root
 proc acorn::scratch {out name} {
     set work [file join $out build work $name]
     file delete -force $work
@@ -163,7 +162,7 @@ proc acorn::draw {definition plan} {
     set pins [wire::pin_shapes $routing]
     wire::draw $pins
 
-    # ports in the order of the schematic: inputs, Z, VPWR, VGND
+    # ports in schematic order
     set index 0
     foreach net [list {*}[dict get $definition pins] Z] {
         foreach pin $pins {
@@ -191,7 +190,7 @@ proc acorn::draw {definition plan} {
     box values 0 0 0 0
 }
 
-# save the cell and its device cells, with timestamps made constant
+# cell and device cells, timestamps zeroed
 proc acorn::write_cell {cell work} {
     set files {}
     set here [pwd]
@@ -226,7 +225,6 @@ proc acorn::normalise {path} {
     close $handle
 }
 
-# move finished files into place last, so a failure leaves nothing half written
 proc acorn::publish {files folder} {
     file mkdir $folder
     foreach path $files {
@@ -234,7 +232,7 @@ proc acorn::publish {files folder} {
     }
 }
 
-# LEF and extracted SPICE of a drawn cell
+# LEF and extracted SPICE
 proc acorn::views {cell args} {
     set options [options $args {-out}]
     check_kit
@@ -344,7 +342,7 @@ proc acorn::lef_pins {path} {
     close $handle
 }
 
-# the abutment array of the given cells, drawn from their layouts under -out
+# abutment array
 proc acorn::abut_array {cells args} {
     set options [options $args {-out}]
     check_kit

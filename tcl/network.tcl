@@ -1,7 +1,7 @@
 namespace eval acorn::network {}
 namespace eval acorn::gates {}
 
-# every gate with a definition in tcl/gates
+# defined gates
 proc acorn::network::names {root} {
     lsort [lmap path [glob -nocomplain -directory [file join $root tcl gates] *.tcl] {
         file rootname [file tail $path]
@@ -17,7 +17,7 @@ proc acorn::network::definition {root gate} {
     ::acorn::gates::$gate
 }
 
-# parse a factored series-parallel form such as A*(B+C)+B*C
+# factored series-parallel form, such as A*(B+C)+B*C
 proc acorn::network::parse {text} {
     set tokens [regexp -all -inline {[A-Za-z][A-Za-z0-9_]*|[()+*]|\S} $text]
     if {[llength $tokens] == 0} {
@@ -31,7 +31,6 @@ proc acorn::network::parse {text} {
     return $tree
 }
 
-# a sum of products, or a product of factors: parts joined by one operator
 proc acorn::network::ParseSum {tokens positionVar text} {
     upvar 1 $positionVar position
     ParseJoined or + ParseProduct $tokens position $text
@@ -155,7 +154,7 @@ proc acorn::network::format_tree {tree} {
     }
 }
 
-# every input vector, first pin as the most significant bit
+# input vectors, first pin most significant
 proc acorn::network::vectors {pins} {
     set count [llength $pins]
     set result {}
@@ -177,7 +176,7 @@ proc acorn::network::threshold_true {definition values} {
     expr {$sum >= [dict get $definition threshold]}
 }
 
-# the function that the set network must realise: a threshold, or a sum of products
+# function of the set network
 proc acorn::network::reference_true {definition values} {
     if {[dict exists $definition equation]} {
         return [evaluate [parse [dict get $definition equation]] $values]
@@ -289,7 +288,7 @@ proc acorn::network::build {definition} {
     dict create tree $tree set $setDevices hold1 $holdOne reset $resetDevices hold0 $holdZero
 }
 
-# conduction of a device list between Zb and its rail, for tests and checks
+# path from Zb to a rail
 proc acorn::network::conducts {devices rail values} {
     set on {}
     foreach device $devices {

@@ -55,7 +55,7 @@ proc acorn::place::Extend {nDevices pDevices nLeft pLeft chain chains nodes stat
         return
     }
 
-    # continue the chain, the previous column's gate first
+    # continue the chain
     if {[llength $chain] > 0} {
         lassign $nodes nNode pNode
         set previous [dict get [lindex $nDevices [lindex $chain end 0]] gate]
@@ -81,7 +81,7 @@ proc acorn::place::Extend {nDevices pDevices nLeft pLeft chain chains nodes stat
         }
     }
 
-    # or start a new chain
+    # start a new chain
     set used [expr {[llength $chains] + ([llength $chain] > 0)}]
     if {$used >= [dict get $state limit]} {
         return
@@ -130,7 +130,7 @@ proc acorn::place::Remove {items item} {
     lreplace $items $index $index
 }
 
-# contact nodes of one row along a chain list, one entry for each contact
+# contact nodes of one row
 proc acorn::place::row_contacts {order row} {
     set offset [expr {$row eq "n" ? 1 : 4}]
     set result {}
@@ -178,7 +178,7 @@ proc acorn::place::demand {order gates} {
         }
         incr position 2
     }
-    # Z also reaches the inverter at the right end
+    # Z reaches the inverter
     Stretch spans Z $position
     lassign [Density $spans] peak length
     lappend densities $peak
@@ -262,7 +262,7 @@ proc acorn::place::geometry {definition order} {
     set nDevices [dict get $definition n_devices]
     set pDevices [dict get $definition p_devices]
 
-    # network contacts stay clear of the gate contacts in the channel
+    # contact spans
     set nSpan [ContactSpan n $wn [R ncontact_top]]
     set pSpan [ContactSpan p $wp [R pcontact_bottom]]
     set nInvSpan [ContactSpan n $wnInv {}]
@@ -301,7 +301,7 @@ proc acorn::place::geometry {definition order} {
         incr chainIndex
     }
 
-    # output inverter, drive fingers, with a feed-through column for Zb
+    # output inverter and Zb feed-through
     set feedX [expr {$x + $pitch}]
     incr x [R break_feed]
     set inverterLeft $x
@@ -328,7 +328,7 @@ proc acorn::place::geometry {definition order} {
     set needed [expr {$x + $diffEnd + $edge}]
     set width [expr {(($needed + $m2 - 1) / $m2) * $m2}]
 
-    # contacts: row x node and the li over the contact
+    # contacts
     set overCut [R li_over_cut]
     set contactList {}
     foreach contact $contacts {
@@ -366,8 +366,7 @@ proc acorn::place::ContactSpan {row w limit} {
     list [expr {$centre - $half}] [expr {$centre + $half}] $diffcov
 }
 
-# neighbouring columns of one gate in a chain share a gate contact; the
-# groups of a chain alternate between the two contact levels
+# gate contact groups
 proc acorn::place::Groups {columns} {
     set result {}
     set group -1
@@ -410,13 +409,12 @@ proc acorn::place::MergeContacts {contactList} {
     dict values $merged
 }
 
-# Magic drawing; the box is in internal units throughout
 proc acorn::place::paint_box {type x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $type
 }
 
-# rails, taps and well, all centred on the cell edges
+# rails, taps and well
 proc acorn::place::draw_frame {width} {
     set height [acorn::rules::iu [acorn::rules::height]]
     set rail [expr {[R rail_width] / 2}]
@@ -440,8 +438,7 @@ proc acorn::place::draw_frame {width} {
     }
 }
 
-# one gencell for each device; the options keep guard rings, vias and gate
-# contacts out, so the cell draws its own
+# one gencell for each device
 proc acorn::place::draw_devices {geometry} {
     set nBottom [R nrow_bottom]
     set pTop [R prow_top]

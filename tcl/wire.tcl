@@ -100,7 +100,6 @@ proc acorn::wire::add_shapes {placed shapes} {
     return $placed
 }
 
-# shapes at a mcon on a track
 proc acorn::wire::mcon_at {net x y} {
     set half [expr {[R mcon_size] / 2}]
     set long [expr {$half + [R mcon_m1_long]}]
@@ -123,7 +122,7 @@ proc acorn::wire::li_bar {net x y1 y2} {
     list li $net [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# fixed shapes: rails, contact li, poly lines and gate contacts
+# fixed shapes
 proc acorn::wire::fixed {geometry levels} {
     set width [dict get $geometry width]
     set height [acorn::rules::iu [acorn::rules::height]]
@@ -150,8 +149,7 @@ proc acorn::wire::fixed {geometry levels} {
     return $shapes
 }
 
-# one contact for each group of columns, on its first column, and a poly bar
-# across the group
+# gate contacts and poly bars
 proc acorn::wire::gate_contacts {geometry levels} {
     set halfPc [expr {[R pc_size] / 2}]
     set padX [expr {$halfPc + [R pc_poly_x]}]
@@ -167,7 +165,7 @@ proc acorn::wire::gate_contacts {geometry levels} {
     return $shapes
 }
 
-# groups as {net level first_x last_x}
+# groups as {net level first last}
 proc acorn::wire::groups {geometry levels} {
     set result {}
     set current -1
@@ -183,7 +181,7 @@ proc acorn::wire::groups {geometry levels} {
     return $result
 }
 
-# li from each rail contact into its rail
+# rail stubs
 proc acorn::wire::rail_stubs {geometry} {
     set height [acorn::rules::iu [acorn::rules::height]]
     set shapes {}
@@ -199,7 +197,7 @@ proc acorn::wire::rail_stubs {geometry} {
     return $shapes
 }
 
-# what has to be wired: one segment for each net in each band
+# one segment for each net and band
 proc acorn::wire::segments {geometry levels pinNets} {
     set segments {}
     foreach row {n p} {
@@ -389,7 +387,7 @@ proc acorn::wire::Assign {geometry segments index placed tracks pins stateVar {a
     set net [dict get $segment net]
     set band [dict get $segment band]
 
-    # the Zb feed-through joins its row tracks once both are known
+    # Zb feed-through
     set feedOther {}
     if {$net eq "Zb" && $band eq "p" && [dict exists $tracks Zb,n]} {
         set feedOther [track_y [dict get $tracks Zb,n]]
@@ -475,7 +473,7 @@ proc acorn::wire::draw {shapes} {
     }
 }
 
-# parent poly joins the gencell poly ends across the channel, clear of diffusion
+# poly across the channel
 proc acorn::wire::poly_columns {geometry levels} {
     set shapes {}
     set nBottom [R nrow_bottom]
@@ -492,7 +490,7 @@ proc acorn::wire::poly_columns {geometry levels} {
     return $shapes
 }
 
-# met2 pins: each covers its vias and crosses two met3 tracks
+# met2 pins
 proc acorn::wire::pin_shapes {routing} {
     set height [acorn::rules::iu [acorn::rules::height]]
     set half [expr {[R pin_width] / 2}]

@@ -34,7 +34,7 @@ proc run_magic {script {environment {}}} {
     list $status $output
 }
 
-# the lines a Magic run printed that start with a tag
+# tagged output lines
 proc tagged {output tag} {
     lmap line [split $output \n] {
         if {![string match "$tag*" $line]} continue

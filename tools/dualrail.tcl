@@ -98,7 +98,7 @@ proc dualrail::check {case} {
     return [lsort -unique $mismatches]
 }
 
-# exactly one row for each combination of input values, each input on one rail
+# one row for each input combination
 proc dualrail::covered {inputs outputNames table} {
     if {[llength $table] == 0} {
         error "dualrail: the table has no rows"
