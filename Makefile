@@ -24,13 +24,14 @@ test:
 	tclsh tests/all.tcl
 
 # network sizing sweep
-SIZING_POINTS = $(shell tclsh tools/sizing.tcl grid)
+SIZING_SOURCES = tools/sizing.tcl char/spice.tcl tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
 sizing: check-env
-	@$(MAKE) --no-print-directory $(addprefix build/sizing/,$(addsuffix .row,$(SIZING_POINTS)))
+	@points=$$(tclsh tools/sizing.tcl grid) && test -n "$$points" && \
+	$(MAKE) --no-print-directory $$(for point in $$points; do echo build/sizing/$$point.row; done)
 	tclsh tools/sizing.tcl table build/sizing
 
-build/sizing/%.row:
+build/sizing/%.row: $(SIZING_SOURCES)
 	@mkdir -p build/sizing
 	tclsh tools/sizing.tcl $(subst _, ,$*) > $@.tmp
 	mv $@.tmp $@

@@ -19,6 +19,7 @@ namespace eval sizing {
 
 # the gate as a subcircuit from its networks, with the given network widths
 proc sizing::netlist {definition wn wp} {
+    set length [acorn::rules::get gate_length]
     set networks [acorn::network::build $definition]
     set pins [dict get $definition pins]
     set lines [list ".subckt dut [join $pins { }] Z VPWR VGND"]
@@ -33,11 +34,11 @@ proc sizing::netlist {definition wn wp} {
                 set body VPWR
                 set w $wp
             }
-            lappend lines "X[dict get $device name] [dict get $device upper] [dict get $device gate] [dict get $device lower] $body $model w=$w l=0.15"
+            lappend lines "X[dict get $device name] [dict get $device upper] [dict get $device gate] [dict get $device lower] $body $model w=$w l=$length"
         }
     }
-    lappend lines "Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=[acorn::rules::get inv_wn] l=0.15"
-    lappend lines "Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=[acorn::rules::get inv_wp] l=0.15"
+    lappend lines "Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=[acorn::rules::get inv_wn] l=$length"
+    lappend lines "Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=[acorn::rules::get inv_wp] l=$length"
     lappend lines ".ends dut"
     join $lines \n
 }
