@@ -217,7 +217,10 @@ Run times
 ---------
 
 Each time is that of ``.ci/run`` on a clean clone of the named commit, on 2 cores
-(``taskset -c 0,1``) of this machine, as the script prints it.
+(``taskset -c 0,1``) of this machine, as the script prints it. The test time holds the check
+for missing packages, which installed nothing on this machine, and stays inside the
+three minutes that the plan's budget gives to installation and ``make test``. At 40c77a3 the
+tests build every drawn cell once and the narrowest and widest cells a second time.
 
 .. list-table::
    :header-rows: 1
@@ -252,4 +255,10 @@ Each time is that of ``.ci/run`` on a clean clone of the named commit, on 2 core
      - 61 s
      - 22 s
      - 81 s
+     - 5
+   * - 40c77a3
+     - 224 s
+     - 92 s
+     - 31 s
+     - 101 s
      - 5
