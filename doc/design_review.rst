@@ -4,7 +4,7 @@ Design review
 The plan of the library was read in two rounds of design review before the cells were drawn.
 The project carries a fix for every finding. A row names the case that fails without the fix,
 its severity, the fix, and the test or run that covers it. Where the part is not built yet,
-the row names its line in ``signoff/pending``. The sign-off run that a row cites is the
+the row names its line in ``signoff/pending``. The sign-off run that a row cites is the last
 ``.ci/run`` listed under run times below, which runs ``signoff run signoff/acorn.toml`` whole.
 
 First round
