@@ -222,7 +222,8 @@ proc acorn::place::R {key} {
 # A band that is exactly full counts as one over. The gate band shares
 # tracks 3 and 7 with the device rows, so a full band seldom routes, and with
 # full bands ranked as fitting, make cells chose the same five layouts but
-# took 16 minutes instead of 22 s, the router spending its bound on each.
+# took 16 minutes where make lib takes 26 s, the router spending its bound on
+# each full order before it reached one that routes.
 proc acorn::place::ranked {order_list gates} {
     set capacity [list [llength [acorn::rules::get tracks_n]] \
                       [llength [acorn::rules::get tracks_p]] \

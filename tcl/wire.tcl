@@ -492,7 +492,6 @@ proc acorn::wire::poly_columns {geometry levels} {
 
 # met2 pins
 proc acorn::wire::pin_shapes {routing} {
-    set height [acorn::rules::iu [acorn::rules::height]]
     set half [expr {[R pin_width] / 2}]
     set viaHalf [expr {[R via1_size] / 2 + [R via1_m1_long]}]
     set reach [R pin_met3_reach]

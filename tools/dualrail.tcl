@@ -129,14 +129,8 @@ proc dualrail::covered {inputs outputNames table} {
         }
         dict set seen $values 1
     }
-    set count [expr {1 << [llength $inputs]}]
-    for {set code 0} {$code < $count} {incr code} {
-        set values {}
-        set bit [llength $inputs]
-        foreach input $inputs {
-            incr bit -1
-            lappend values $input=[expr {($code >> $bit) & 1}]
-        }
+    foreach vector [acorn::network::vectors $inputs] {
+        set values [lmap {input value} $vector {string cat $input = $value}]
         if {![dict exists $seen $values]} {
             error "dualrail: no row for input [join $values { }]"
         }
