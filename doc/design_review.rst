@@ -262,3 +262,9 @@ tests build every drawn cell once and the narrowest and widest cells a second ti
      - 31 s
      - 101 s
      - 5
+   * - a495e92
+     - 248 s
+     - 102 s
+     - 41 s
+     - 105 s
+     - 5
