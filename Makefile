@@ -2,10 +2,26 @@ OUT ?= .
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 DRAWN := $(shell tclsh tools/cells.tcl drawn)
+JOBS ?= $(shell nproc)
 
-.PHONY: lib cells abut test sizing signoff check-env clean
+LIB_tt = acorn_tt_025C_1v80
+LIB_ss = acorn_ss_100C_1v60
+CORNERS ?= tt ss
+EXTRACTED = $(OUT)/build/extracted
+CHAR = $(OUT)/build/char
+CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
+.PHONY: lib cells abut liberty corners verilog test sizing signoff check-env clean
+.SECONDARY:
+
+# the typical Liberty with the other views
 lib: check-env cells abut
+	$(MAKE) --no-print-directory -j$(JOBS) liberty CORNERS=tt OUT=$(OUT)
+	$(MAKE) --no-print-directory verilog OUT=$(OUT)
+
+corners: check-env
+	$(MAKE) --no-print-directory -j$(JOBS) liberty CORNERS="$(CORNERS)" OUT=$(OUT)
+	$(MAKE) --no-print-directory verilog OUT=$(OUT)
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "acorn: PDK_ROOT is not set"; exit 1; }
@@ -19,6 +35,34 @@ cells:
 abut: cells
 	tclsh tools/abut_cdl.tcl $(OUT) $(DRAWN)
 	ACORN_OUT=$(OUT) ACORN_CELLS=abut_all $(MAGIC) tools/build.tcl </dev/null
+
+# characterisation: one job for each cell and corner on the netlist that
+# signoff extracts
+$(foreach corner,$(CORNERS),$(if $(LIB_$(corner)),,$(error acorn: unknown corner '$(corner)' (corners: tt, ss))))
+
+liberty: $(foreach corner,$(CORNERS),$(OUT)/lib/$(LIB_$(corner)).lib)
+
+$(EXTRACTED)/%.spice: $(OUT)/mag/%.mag
+	signoff extract signoff/acorn.toml -D views=$(OUT) --to $(EXTRACTED) --out $(OUT)/build/work/extract-$* $* >/dev/null
+
+$(CHAR)/tt/%.result: $(EXTRACTED)/%.spice $(CHAR_SOURCES)
+	@mkdir -p $(dir $@)
+	tclsh char/characterise.tcl $* tt $< $(OUT)/lef/$*.lef $@
+
+$(CHAR)/ss/%.result: $(EXTRACTED)/%.spice $(CHAR_SOURCES)
+	@mkdir -p $(dir $@)
+	tclsh char/characterise.tcl $* ss $< $(OUT)/lef/$*.lef $@
+
+$(OUT)/lib/$(LIB_tt).lib: $(DRAWN:%=$(CHAR)/tt/%.result)
+	tclsh char/liberty.tcl tt $@ $^
+
+$(OUT)/lib/$(LIB_ss).lib: $(DRAWN:%=$(CHAR)/ss/%.result)
+	tclsh char/liberty.tcl ss $@ $^
+
+# A corner not built under OUT is read from the committed lib/, because
+# every specify delay must lie inside every corner's tables.
+verilog:
+	tclsh tools/verilog.tcl $(OUT)/verilog $(foreach corner,tt ss,$(firstword $(wildcard $(OUT)/lib/$(LIB_$(corner)).lib) lib/$(LIB_$(corner)).lib))
 
 test:
 	tclsh tests/all.tcl

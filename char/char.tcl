@@ -1,0 +1,249 @@
+namespace eval acorn::char {
+    # slew is 20 % to 80 %, so a straight ramp is slew / 0.6 from rail to rail
+    variable slew_low 0.2
+    variable slew_high 0.8
+    variable slews {0.01 1.5}
+    variable points 7
+    variable least_load 0.0005
+    # Drive 1 has the output inverter of the kit's inv_1; its output slew
+    # reaches the 1.5 ns max_transition near 0.15 pF at the slow corner.
+    variable load_limit {1 0.15 2 0.30}
+
+    # walking edges and the state before a measured edge
+    variable walk_slew 0.05
+    variable rail_margin 0.10
+
+    # A transient stops this long after its measured edge starts: the input
+    # ramp, then the output's own time at the load. At the stop, Z must lie
+    # within settle_margin of its rail, or the run fails.
+    variable settle {
+        tt {intrinsic 0.6 resistance 24.0}
+        ss {intrinsic 1.2 resistance 40.0}
+    }
+    variable settle_margin 0.02
+    variable pin_slew 0.1
+}
+
+proc acorn::char::geometric {first last count} {
+    set ratio [expr {pow(double($last) / $first, 1.0 / ($count - 1))}]
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$index == $count - 1 ? double($last) : $first * pow($ratio, $index)}]
+    }
+    return $values
+}
+
+proc acorn::char::slew_index {} {
+    variable slews
+    variable points
+    geometric {*}$slews $points
+}
+
+proc acorn::char::load_index {drive} {
+    variable least_load
+    variable load_limit
+    variable points
+    if {![dict exists $load_limit $drive]} {
+        error "acorn: no load limit for drive '$drive'"
+    }
+    geometric $least_load [dict get $load_limit $drive] $points
+}
+
+proc acorn::char::ramp {slew} {
+    variable slew_low
+    variable slew_high
+    expr {$slew / ($slew_high - $slew_low)}
+}
+
+# time from the start of a measured edge to the stop, in ns, load in pF
+proc acorn::char::settle_time {corner slew load} {
+    variable settle
+    if {![dict exists $settle $corner]} {
+        error "acorn: unknown corner '$corner' (corners: [join [dict keys $settle] {, }])"
+    }
+    set rule [dict get $settle $corner]
+    expr {[ramp $slew] + [dict get $rule intrinsic] + [dict get $rule resistance] * $load}
+}
+
+# states of a cell
+
+proc acorn::char::vector {pins high} {
+    set values [dict create]
+    foreach pin $pins {
+        dict set values $pin [expr {$pin in $high}]
+    }
+    return $values
+}
+
+proc acorn::char::sets {definition high} {
+    acorn::network::reference_true $definition [vector [dict get $definition pins] $high]
+}
+
+# Side states of a DATA arc: the other inputs asserted, as a list, for which
+# the input completes the set function from Z low.
+proc acorn::char::side_states {definition pin} {
+    set pins [dict get $definition pins]
+    if {$pin ni $pins} {
+        error "acorn: [dict get $definition name] has no input '$pin'"
+    }
+    set others [lsearch -all -inline -not -exact $pins $pin]
+    set states {}
+    foreach values [acorn::network::vectors $others] {
+        set high [lmap other $others {expr {[dict get $values $other] ? $other : [continue]}}]
+        if {[sets $definition $high]} continue
+        if {![sets $definition [concat $high [list $pin]]]} continue
+        lappend states $high
+    }
+    return $states
+}
+
+# Every reachable pair of input vector and Z, as {high z}: a vector that
+# sets the function has Z high, all NULL has Z low, any other holds either.
+proc acorn::char::leakage_states {definition} {
+    set pins [dict get $definition pins]
+    set states {}
+    foreach values [acorn::network::vectors $pins] {
+        set high [lmap pin $pins {expr {[dict get $values $pin] ? $pin : [continue]}}]
+        if {[sets $definition $high]} {
+            lappend states [list $high 1]
+        } elseif {[llength $high] == 0} {
+            lappend states [list $high 0]
+        } else {
+            lappend states [list $high 1] [list $high 0]
+        }
+    }
+    return $states
+}
+
+# Walks from all NULL, each a list of {pin level} steps, one at a time.
+# Inputs rise in pin order; a held DATA state first rises every input.
+proc acorn::char::walk_to {definition high z} {
+    set pins [dict get $definition pins]
+    set steps {}
+    if {$z && ![sets $definition $high]} {
+        foreach pin $pins {lappend steps [list $pin 1]}
+        foreach pin $pins {
+            if {$pin ni $high} {lappend steps [list $pin 0]}
+        }
+        return $steps
+    }
+    if {!$z && [sets $definition $high]} {
+        error "acorn: [dict get $definition name] cannot hold Z low with [join $high {, }] asserted"
+    }
+    foreach pin $pins {
+        if {$pin in $high} {lappend steps [list $pin 1]}
+    }
+    return $steps
+}
+
+# the expected Z after each step, from the gate's own rule
+proc acorn::char::follow {definition steps} {
+    set high {}
+    set z 0
+    set trace {}
+    foreach step $steps {
+        lassign $step pin level
+        if {$level} {
+            lappend high $pin
+        } else {
+            set high [lsearch -all -inline -not -exact $high $pin]
+        }
+        if {[sets $definition $high]} {
+            set z 1
+        } elseif {[llength $high] == 0} {
+            set z 0
+        }
+        lappend trace $z
+    }
+    return $trace
+}
+
+# the characteriser's runs, each a dict: kind, pin, side, steps, z before
+# the measured step and the measured step itself (the last step)
+proc acorn::char::data_run {definition pin side} {
+    set steps [walk_to $definition $side 0]
+    lappend steps [list $pin 1]
+    dict create kind data pin $pin side $side steps $steps before 0 after 1
+}
+
+proc acorn::char::null_run {definition pin} {
+    set steps [walk_to $definition [list $pin] 1]
+    lappend steps [list $pin 0]
+    dict create kind null pin $pin side {} steps $steps before 1 after 0
+}
+
+proc acorn::char::leakage_run {definition high z} {
+    dict create kind leakage pin {} side $high steps [walk_to $definition $high $z] \
+        before $z after $z
+}
+
+proc acorn::char::pin_run {definition pin} {
+    dict create kind pin pin $pin side {} steps [list [list $pin 1] [list $pin 0]] \
+        before 0 after [lindex [follow $definition [list [list $pin 1] [list $pin 0]]] end]
+}
+
+# Liberty condition of a leakage state, naming Z where the vector holds
+proc acorn::char::when {definition high z} {
+    set terms {}
+    foreach pin [dict get $definition pins] {
+        lappend terms [expr {$pin in $high ? $pin : "!$pin"}]
+    }
+    if {[llength $high] > 0 && ![sets $definition $high]} {
+        lappend terms [expr {$z ? "Z" : "!Z"}]
+    }
+    join $terms &
+}
+
+# selection
+
+# The slowest run at each point, from runs given as {key delay}; an equal
+# delay keeps the first.
+proc acorn::char::slowest {runs} {
+    if {[llength $runs] == 0} {
+        error "acorn: no runs to choose the slowest from"
+    }
+    set best {}
+    set most {}
+    foreach {key delay} $runs {
+        if {![string is double -strict $delay]} {
+            error "acorn: delay '$delay' of $key is not a number"
+        }
+        if {$most eq "" || $delay > $most} {
+            set best $key
+            set most $delay
+        }
+    }
+    return $best
+}
+
+# checks of a finished run, from its measurements: Z at its rail before the
+# measured edge and settled at the stop
+proc acorn::char::check_run {name values vdd before after} {
+    variable rail_margin
+    variable settle_margin
+    foreach key {m_zpre m_zend} {
+        if {![dict exists $values $key]} {
+            error "acorn: $name has no measurement $key"
+        }
+    }
+    set zpre [dict get $values m_zpre]
+    set rail [expr {$before ? $vdd : 0.0}]
+    if {abs($zpre - $rail) > $rail_margin * $vdd} {
+        error "acorn: $name found Z at [format %.3f $zpre] V before the edge, expected [format %.2f $rail] V"
+    }
+    set zend [dict get $values m_zend]
+    set rail [expr {$after ? $vdd : 0.0}]
+    if {abs($zend - $rail) > $settle_margin * $vdd} {
+        error "acorn: $name did not settle, Z at [format %.3f $zend] V at the stop, expected [format %.2f $rail] V"
+    }
+}
+
+# energy of an arc in pJ from the supply charge in C (ngspice's sign: a
+# supply that delivers charge reads negative), less leakage over the window
+# and, for a rising output, the load's C V^2
+proc acorn::char::energy {charge vdd leakage window load rising} {
+    set supplied [expr {-$charge * $vdd * 1e12}]
+    set leaked [expr {$leakage * 1e-9 * $window * 1e-9 * 1e12}]
+    set loaded [expr {$rising ? $load * 1e-12 * $vdd * $vdd * 1e12 : 0.0}]
+    expr {$supplied - $leaked - $loaded}
+}
