@@ -216,20 +216,53 @@ proc acorn::char::slowest {runs} {
     return $best
 }
 
+# The swept DATA table must hold the slowest surveyed side state at each
+# grid corner; survey entries are {slew load side delay}, delays in s and
+# the table in ns.
+proc acorn::char::check_slowest {name survey slews loads table} {
+    set most [dict create]
+    foreach entry $survey {
+        lassign $entry slew load side delay
+        set key [list $slew $load]
+        if {![dict exists $most $key] || $delay > [lindex [dict get $most $key] 0]} {
+            dict set most $key [list $delay $side]
+        }
+    }
+    dict for {key best} $most {
+        lassign $key slew load
+        lassign $best delay side
+        set row [lsearch -exact -real $slews $slew]
+        set column [lsearch -exact -real $loads $load]
+        if {$row < 0 || $column < 0} {
+            error "acorn: $name surveyed a point off the grid, $slew ns and $load pF"
+        }
+        set swept [lindex $table $row $column]
+        if {$swept < $delay * 1e9 - 1e-4} {
+            error "acorn: $name table gives [format %.1f [expr {$swept * 1e3}]] ps at $slew ns, $load pF, but side state {[join $side { }]} takes [format %.1f [expr {$delay * 1e12}]] ps"
+        }
+    }
+}
+
 # checks of a finished run, from its measurements: Z at its rail before the
 # measured edge and settled at the stop
 proc acorn::char::check_run {name values vdd before after} {
     variable rail_margin
     variable settle_margin
     foreach key {m_zpre m_zend} {
-        if {![dict exists $values $key]} {
-            error "acorn: $name has no measurement $key"
+        if {[dict exists $values failed] && $key in [dict get $values failed]} {
+            error "acorn: measurement $key failed in $name"
         }
+    }
+    if {![dict exists $values m_zpre]} {
+        error "acorn: $name has no measurement m_zpre"
     }
     set zpre [dict get $values m_zpre]
     set rail [expr {$before ? $vdd : 0.0}]
     if {abs($zpre - $rail) > $rail_margin * $vdd} {
         error "acorn: $name found Z at [format %.3f $zpre] V before the edge, expected [format %.2f $rail] V"
+    }
+    if {![dict exists $values m_zend]} {
+        error "acorn: $name has no measurement m_zend"
     }
     set zend [dict get $values m_zend]
     set rail [expr {$after ? $vdd : 0.0}]

@@ -50,9 +50,9 @@ proc acorn::char::commands {run pins corner vdd slew load} {
     }
     lappend commands "alter cload = ${load}p" "tran 20p [ns [expr {$stop + 0.05}]]"
 
-    set half [expr {$vdd / 2.0}]
-    set low [expr {$vdd * $acorn::char::slew_low}]
-    set high [expr {$vdd * $acorn::char::slew_high}]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set low [format %.6g [expr {$vdd * $acorn::char::slew_low}]]
+    set high [format %.6g [expr {$vdd * $acorn::char::slew_high}]]
     set input v([string tolower [dict get $run pin]])
     switch -- [dict get $run kind] {
         data - null {
@@ -108,28 +108,20 @@ proc acorn::char::simulate {sessionVar cell run pins corner vdd slew load} {
     lassign [commands $run $pins $corner $vdd $slew $load] commands window
     set name [describe $cell $run $slew $load]
     set values [acorn::session::measures [acorn::session::ask session $commands] $name]
-    set wanted {m_zpre m_zend}
-    switch -- [dict get $run kind] {
-        data - null {lappend wanted m_delay m_slew m_charge}
-        pin {lappend wanted m_qrise m_qfall}
-        leakage {lappend wanted m_zb}
-    }
-    foreach key $wanted {
-        if {![dict exists $values $key]} {
-            error "acorn: $name has no measurement $key"
-        }
-    }
     check_run $name $values $vdd [dict get $run before] [dict get $run after]
+    switch -- [dict get $run kind] {
+        data - null {set wanted {m_delay m_slew m_charge}}
+        pin {set wanted {m_qrise m_qfall}}
+        leakage {set wanted {m_zb}}
+    }
+    acorn::session::complete $values $wanted $name
     dict set values window $window
     if {[dict get $run kind] eq "leakage"} {
+        set where "$name, operating point"
         set held [acorn::session::measures [acorn::session::ask session \
-            [operating_point $run $pins $vdd $values]] "$name, operating point"]
-        foreach key {m_opz m_power} {
-            if {![dict exists $held $key]} {
-                error "acorn: $name, operating point, has no measurement $key"
-            }
-        }
-        check_run "$name, operating point" [dict create m_zpre [dict get $held m_opz] \
+            [operating_point $run $pins $vdd $values]] $where]
+        acorn::session::complete $held {m_opz m_power} $where
+        check_run $where [dict create m_zpre [dict get $held m_opz] \
             m_zend [dict get $held m_opz]] $vdd [dict get $run after] [dict get $run after]
         dict set values m_power [dict get $held m_power]
     }
@@ -266,6 +258,7 @@ proc acorn::char::characterise {cell corner netlist lef folder} {
             if {$run ni $chosen} {lappend chosen $run}
         }
         set data [sweep session $cell $chosen $pins $corner $vdd $slews $loads $leakage]
+        check_slowest "$cell DATA arc of $pin" $survey $slews $loads [dict get $data delay]
         dict set data survey $survey
 
         set run [null_run $definition $pin]

@@ -124,13 +124,19 @@ proc acorn::session::stop {sessionVar} {
     close [dict get $session log]
 }
 
-# measurements of one run: "m_name = value" lines; a failed measure, an
-# ngspice error or a value that is no number stops with one line
+# Measurements of one run: "m_name = value" lines. A measure that ngspice
+# could not make is listed under "failed", for the caller to report after
+# its own checks; an ngspice error or a value that is no number stops here.
 proc acorn::session::measures {lines where} {
     set values [dict create]
     foreach line $lines {
-        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(m_\w+)\s.*failed} $line -> name]} {
-            error "acorn: measurement [string tolower $name] failed in $where"
+        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(m_\w+)\s.*failed} $line -> name]
+            || [regexp -nocase {^\s*Error:\s*measure\s+(m_\w+)\M} $line -> name]} {
+            set name [string tolower $name]
+            if {![dict exists $values failed] || $name ni [dict get $values failed]} {
+                dict lappend values failed $name
+            }
+            continue
         }
         if {[regexp {^\s*Error\M} $line] || [regexp {^\s*ngspice\s+\d+\s*->\s*Error} $line]} {
             error "acorn: ngspice error in $where: [string trim $line]"
@@ -140,6 +146,19 @@ proc acorn::session::measures {lines where} {
             error "acorn: measurement $name reads '$value' in $where"
         }
         dict set values [string tolower $name] $value
+    }
+    return $values
+}
+
+# every measurement made, and each of those named
+proc acorn::session::complete {values names where} {
+    if {[dict exists $values failed]} {
+        error "acorn: measurement [lindex [dict get $values failed] 0] failed in $where"
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "acorn: $where has no measurement $name"
+        }
     }
     return $values
 }

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Writes the stored ngspice session output that tests/char.test reads, from
+# th23_1 extracted by `make lib OUT=build/views`:
+#   tclsh tests/cases/char/logs.tcl build/views/build/extracted/th23_1.spice
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname [file dirname $here]]]
+namespace eval acorn {}
+foreach part {tcl/rules.tcl tcl/network.tcl char/spice.tcl char/char.tcl char/session.tcl} {
+    source [file join $root $part]
+}
+source [file join $root char characterise.tcl]
+
+set netlist [lindex $argv 0]
+set definition [acorn::network::definition $root th23]
+set ports [acorn::session::ports $netlist th23_1]
+set acorn::char::state_node [acorn::session::state_node $netlist th23_1]
+set folder [file join $root build tests char-logs]
+set session [acorn::session::start $folder [acorn::session::deck th23_1 $netlist $ports {A B C} tt]]
+
+proc store {name lines} {
+    set handle [open [file join $::here $name.log] w]
+    puts $handle "* ngspice 45 session output for tests/char.test, written by logs.tcl"
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# a DATA arc as the characteriser runs it
+set run [acorn::char::data_run $definition A {B}]
+dict set run measured 1
+lassign [acorn::char::commands $run {A B C} tt 1.8 0.1224745 0.00866] commands
+store data_a_b [acorn::session::ask session $commands]
+
+# the same run stopped 0.5 ns after the edge starts, before Z settles
+set short [lmap command $commands {
+    if {[string match "tran *" $command]} {
+        regexp {tran (\S+) ([0-9.]+)n} $command -> step stop
+        set edge [expr {$stop - 0.05 - [acorn::char::settle_time tt 0.1224745 0.00866]}]
+        set stop [expr {$edge + 0.5}]
+        string cat "tran $step " [acorn::char::ns $stop]
+    } elseif {[string match "*m_zend*" $command]} {
+        regsub {at=\S+} $command "at=[acorn::char::ns $stop]" command
+        set command
+    } else {
+        set command
+    }
+}]
+store data_a_b_short [acorn::session::ask session $short]
+
+# side state B and C already set Z, so Z is high before A moves; the walk
+# refuses this state, so the run is written out by hand
+set run [dict create kind data pin A side {B C} steps {{B 1} {C 1} {A 1}} before 0 after 1 measured 2]
+lassign [acorn::char::commands $run {A B C} tt 1.8 0.1224745 0.00866] commands
+store data_a_bc [acorn::session::ask session $commands]
+
+# a held state and its operating point
+set run [acorn::char::leakage_run $definition {A} 1]
+dict set run measured {}
+lassign [acorn::char::commands $run {A B C} tt 1.8 0.05 0.0005] commands
+set lines [acorn::session::ask session $commands]
+set values [acorn::session::measures $lines walk]
+store leakage_a_z $lines
+store leakage_a_z_op [acorn::session::ask session [acorn::char::operating_point $run {A B C} 1.8 $values]]
+acorn::session::stop session

@@ -1,0 +1,291 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+foreach part {char/spice.tcl char/char.tcl char/session.tcl char/characterise.tcl char/liberty.tcl} {
+    source [file join $root $part]
+}
+set stored [file join $cases char]
+
+proc stored_values {name} {
+    set lines [split [read_file [file join $::stored $name.log]] \n]
+    acorn::session::measures $lines $name
+}
+
+proc close_to {value expected {tolerance 1e-9}} {
+    expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
+}
+
+# grid
+
+test grid-slews {input slews run from 0.01 to 1.5 ns in seven geometric steps} {
+    set slews [acorn::char::slew_index]
+    list [llength $slews] [lindex $slews 0] [lindex $slews end] \
+        [close_to [expr {[lindex $slews 3] / [lindex $slews 2]}] [expr {[lindex $slews 1] / [lindex $slews 0]}]]
+} {7 0.01 1.5 1}
+
+test grid-loads {drive 1 loads run from 0.5 fF to the 0.15 pF limit} {
+    set loads [acorn::char::load_index 1]
+    list [llength $loads] [lindex $loads 0] [lindex $loads end]
+} {7 0.0005 0.15}
+
+test grid-drive {a drive with no load limit fails} -body {
+    acorn::char::load_index 4
+} -returnCodes error -result {acorn: no load limit for drive '4'}
+
+test settle-rule {the stop follows the ramp, the corner's intrinsic time and the load} {
+    set tt [acorn::char::settle_time tt 0.1 0.005]
+    set ss [acorn::char::settle_time ss 0.6 0.15]
+    list [close_to $tt [expr {0.1 / 0.6 + 0.6 + 24.0 * 0.005}]] \
+        [close_to $ss [expr {0.6 / 0.6 + 1.2 + 40.0 * 0.15}]]
+} {1 1}
+
+test settle-corner {an unknown corner stops with one line naming it} -body {
+    acorn::char::settle_time ff 0.1 0.005
+} -returnCodes error -result {acorn: unknown corner 'ff' (corners: tt, ss)}
+
+# states
+
+test sides-th23 {TH23's A completes the threshold with B alone or C alone} {
+    acorn::char::side_states [gate_definition th23] A
+} {C B}
+
+test sides-th34w2 {TH34w2's weighted A completes it with one or two other inputs} {
+    acorn::char::side_states [gate_definition th34w2] A
+} {D C {C D} B {B D} {B C}}
+
+test sides-th34w2-b {TH34w2's B completes it with A, or with C and D} {
+    lsort [acorn::char::side_states [gate_definition th34w2] B]
+} {A {C D}}
+
+test sides-th24comp {TH24comp's A completes (A+B)(C+D) with B low and C or D high} {
+    acorn::char::side_states [gate_definition th24comp] A
+} {D C {C D}}
+
+test sides-unknown {an input the gate does not have fails} -body {
+    acorn::char::side_states [gate_definition th22] C
+} -returnCodes error -result {acorn: th22 has no input 'C'}
+
+test leakage-th23 {TH23 has eleven leakage states, two for each holding vector} {
+    set definition [gate_definition th23]
+    set whens [lmap state [acorn::char::leakage_states $definition] {
+        acorn::char::when $definition {*}$state
+    }]
+    list [llength $whens] [expr {"A&!B&!C&Z" in $whens}] [expr {"A&!B&!C&!Z" in $whens}] \
+        [expr {"A&B&!C" in $whens}] [expr {"!A&!B&!C" in $whens}]
+} {11 1 1 1 1}
+
+test walk-held-high {a held DATA state is reached by setting every input, then releasing} {
+    set definition [gate_definition th23]
+    set steps [acorn::char::walk_to $definition {A} 1]
+    list $steps [acorn::char::follow $definition $steps]
+} {{{A 1} {B 1} {C 1} {B 0} {C 0}} {0 1 1 1 1}}
+
+test walk-held-low {a held NULL state is reached by raising its inputs from NULL} {
+    set definition [gate_definition th23]
+    set steps [acorn::char::walk_to $definition {A} 0]
+    list $steps [acorn::char::follow $definition $steps]
+} {{{A 1}} 0}
+
+test walk-impossible {Z cannot be held low with the set function true} -body {
+    acorn::char::walk_to [gate_definition th23] {B C} 0
+} -returnCodes error -result {acorn: th23 cannot hold Z low with B, C asserted}
+
+test run-null {a NULL arc starts from Z high with every other input NULL} {
+    set run [acorn::char::null_run [gate_definition th23] B]
+    list [dict get $run steps] [dict get $run before] [dict get $run after]
+} {{{A 1} {B 1} {C 1} {A 0} {C 0} {B 0}} 1 0}
+
+# run checks, with the limits of the rail and the settle rule
+
+foreach {name zpre before result} {
+    low-inside 0.1799 0 ok
+    low-past 0.1801 0 fail
+    high-inside 1.6201 1 ok
+    high-past 1.6199 1 fail
+} {
+    test rail-$name "Z at [expr {$zpre}] V before an edge from [expr {$before ? {high} : {low}}] is [expr {$result eq {ok} ? {accepted} : {refused}}]" {
+        set status [catch {acorn::char::check_run run [dict create m_zpre $zpre m_zend [expr {$before ? 0.0 : 1.8}]] 1.8 $before [expr {!$before}]} message]
+        expr {$status ? [string match "*found Z at*before the edge*" $message] ? "fail" : $message : "ok"}
+    } $result
+}
+
+foreach {name zend after result} {
+    high-inside 1.7641 1 ok
+    high-past 1.7639 1 fail
+    low-inside 0.0359 0 ok
+    low-past 0.0361 0 fail
+} {
+    test settle-$name "Z at $zend V at the stop is [expr {$result eq {ok} ? {settled} : {not settled}}]" {
+        set status [catch {acorn::char::check_run run [dict create m_zpre [expr {$after ? 0.0 : 1.8}] m_zend $zend] 1.8 [expr {!$after}] $after} message]
+        expr {$status ? [string match "*did not settle*" $message] ? "fail" : $message : "ok"}
+    } $result
+}
+
+test check-missing {a run with no level of Z before the edge fails} -body {
+    acorn::char::check_run run {m_zend 1.8} 1.8 0 1
+} -returnCodes error -result {acorn: run has no measurement m_zpre}
+
+# stored session output of th23_1
+
+test stored-data {a stored DATA arc of th23_1 passes its checks and reads 272.2 ps} {
+    set values [stored_values data_a_b]
+    acorn::char::check_run stored $values 1.8 0 1
+    acorn::session::complete $values {m_delay m_slew m_charge} stored
+    format %.1f [expr {[dict get $values m_delay] * 1e12}]
+} {272.2}
+
+test stored-short {the same run stopped 0.5 ns after its edge has not settled} -body {
+    acorn::char::check_run stored [stored_values data_a_b_short] 1.8 0 1
+} -returnCodes error -result {acorn: stored did not settle, Z at 1.675 V at the stop, expected 1.80 V}
+
+test stored-wrong-state {a run whose side state already set Z stops on Z before the edge} -body {
+    acorn::char::check_run stored [stored_values data_a_bc] 1.8 0 1
+} -returnCodes error -result {acorn: stored found Z at 1.800 V before the edge, expected 0.00 V}
+
+test stored-failed {a measure that ngspice could not make fails once the state checks pass} -body {
+    set values [stored_values data_a_bc]
+    acorn::session::complete $values {m_delay} stored
+} -returnCodes error -result {acorn: measurement m_delay failed in stored}
+
+test stored-leakage {the held operating point of A with Z high keeps Z and gives its power} {
+    set walk [stored_values leakage_a_z]
+    set held [stored_values leakage_a_z_op]
+    acorn::char::check_run stored $walk 1.8 1 1
+    list [dict get $held m_opz] [format %.1f [expr {[dict get $held m_power] * 1e12}]]
+} {1.800000e+00 727.0}
+
+test measures-garbled {a measurement that is no number fails} -body {
+    acorn::session::measures {{m_delay = nan(ind)}} garbled
+} -returnCodes error -result {acorn: measurement m_delay reads 'nan(ind)' in garbled}
+
+test measures-error {an ngspice error line fails} -body {
+    acorn::session::measures {{Error: no such vector z}} run
+} -returnCodes error -result {acorn: ngspice error in run: Error: no such vector z}
+
+# selection and energy
+
+test slowest-orders {the slowest run is kept in either order} {
+    list [acorn::char::slowest {b 2.0e-10 c 1.0e-10}] [acorn::char::slowest {c 1.0e-10 b 2.0e-10}]
+} {b b}
+
+test slowest-equal {of two equal delays the first is kept} {
+    acorn::char::slowest {c 1.0e-10 b 1.0e-10}
+} {c}
+
+test slowest-garbled {a delay that is no number fails} -body {
+    acorn::char::slowest {b 2.0e-10 c failed}
+} -returnCodes error -result {acorn: delay 'failed' of c is not a number}
+
+test slowest-empty {no runs fails} -body {
+    acorn::char::slowest {}
+} -returnCodes error -result {acorn: no runs to choose the slowest from}
+
+set survey {
+    {0.01 0.0005 {B} 2.0e-10} {0.01 0.0005 {C} 1.5e-10}
+    {1.5 0.15 {C} 9.0e-10} {1.5 0.15 {B} 8.0e-10}
+}
+test slowest-held {a table that holds each corner's slowest side state passes} {
+    acorn::char::check_slowest arc $survey {0.01 1.5} {0.0005 0.15} {{0.2 0.5} {0.6 0.9}}
+} {}
+
+test slowest-not-held {a table below a corner's slowest side state fails} -body {
+    acorn::char::check_slowest arc $survey {0.01 1.5} {0.0005 0.15} {{0.2 0.5} {0.6 0.8}}
+} -returnCodes error -result {acorn: arc table gives 800.0 ps at 1.5 ns, 0.15 pF, but side state {C} takes 900.0 ps}
+
+test slowest-not-held-first {the same with the slower side state listed second at the other corner} -body {
+    acorn::char::check_slowest arc $survey {0.01 1.5} {0.0005 0.15} {{0.15 0.5} {0.6 0.9}}
+} -returnCodes error -result {acorn: arc table gives 150.0 ps at 0.01 ns, 0.0005 pF, but side state {B} takes 200.0 ps}
+
+# 10 fC from a 1.8 V supply is 18 fJ; a rising 5 fF load takes 16.2 fJ of it
+test energy-hand {arc energy against a hand calculation} {
+    list [format %.4f [acorn::char::energy -1e-14 1.8 0.0 2.0 0.005 1]] \
+        [format %.4f [acorn::char::energy -1e-14 1.8 0.0 2.0 0.005 0]] \
+        [format %.7f [acorn::char::energy -1e-14 1.8 1000.0 2.0 0.005 0]]
+} {0.0018 0.0180 0.0160000}
+
+# the session
+
+test session-missing {a missing netlist fails} -body {
+    acorn::session::ports [file join $stored nothere.spice] th22_1
+} -returnCodes error -match glob -result {acorn: no netlist */nothere.spice}
+
+test session-no-cell {a netlist without the cell fails} -body {
+    acorn::session::ports [file join $stored th22_1.spice] th23_1
+} -returnCodes error -match glob -result {acorn: *th22_1.spice holds no subcircuit th23_1}
+
+test session-extra-port {a port that is neither input, output nor supply fails} -body {
+    set netlist [file join $stored extra_port.spice]
+    acorn::session::deck th22_1 $netlist [acorn::session::ports $netlist th22_1] {A B} tt
+} -returnCodes error -result {acorn: th22_1 has a port VPB that is neither an input, Z nor a supply}
+
+proc fake_run {mode} {
+    set folder [scratch_dir char-$mode]
+    set netlist [file join $::stored th22_1.spice]
+    set saved $acorn::session::command
+    set acorn::session::command [list [info nameofexecutable] [file join $::stored fake_ngspice.tcl] $mode]
+    set acorn::char::state_node zb
+    set status [catch {
+        set deck [acorn::session::deck th22_1 $netlist [acorn::session::ports $netlist th22_1] {A B} tt]
+        set session [acorn::session::start $folder $deck]
+        set run [acorn::char::data_run [gate_definition th22] A {B}]
+        dict set run measured 1
+        acorn::char::simulate session th22_1 $run {A B} tt 1.8 0.1 0.005
+    } message]
+    catch {acorn::session::stop session}
+    set acorn::session::command $saved
+    list $status $message
+}
+
+test session-crash {an ngspice that dies in a run fails} {
+    fake_run crash
+} [list 1 "acorn: ngspice stopped in [file join $root build tests char-crash], see session.log"]
+
+test session-failed {a failed measure fails} {
+    fake_run failed
+} {1 {acorn: measurement m_zpre failed in th22_1 data A with {B} at 0.1 ns, 0.005 pF}}
+
+test session-garbled {garbled output fails} {
+    fake_run garbled
+} {1 {acorn: measurement m_zpre reads 'nan(ind)' in th22_1 data A with {B} at 0.1 ns, 0.005 pF}}
+
+test session-error {an ngspice error fails} {
+    fake_run error
+} {1 {acorn: ngspice error in th22_1 data A with {B} at 0.1 ns, 0.005 pF: Error: no such vector z}}
+
+# Liberty writer
+
+test liberty-names {Liberty files are named from the corner's temperature and supply} {
+    list [acorn::liberty::name tt] [acorn::liberty::name ss]
+} {acorn_tt_025C_1v80 acorn_ss_100C_1v60}
+
+test liberty-corner {an unknown corner stops with one line naming it} -body {
+    acorn::liberty::name ff
+} -returnCodes error -result {acorn: unknown corner 'ff' (corners: tt, ss)}
+
+test liberty-statetable {TH23's state table sets on two of three, resets on NULL and holds otherwise} {
+    acorn::liberty::statetable [gate_definition th23]
+} {{L L L : - : L} {L L H : - : N} {L H L : - : N} {L H H : - : H} {H L L : - : N} {H L H : - : H} {H H L : - : H} {H H H : - : H}}
+
+test liberty-table-rows {a table with a row missing fails} -body {
+    acorn::liberty::table cell_rise delay_7x7 {0.01 1.5} {0.0005 0.15} {{0.1 0.2}} 0
+} -returnCodes error -result {acorn: cell_rise table has 1 rows for 2 slews}
+
+test liberty-table-columns {a table row one entry short fails} -body {
+    acorn::liberty::table cell_rise delay_7x7 {0.01 1.5} {0.0005 0.15} {{0.1 0.2} {0.3}} 0
+} -returnCodes error -result {acorn: cell_rise table row has 1 entries for 2 loads}
+
+test liberty-result-missing {a missing characterisation result fails} -body {
+    acorn::liberty::read_result [file join $stored nothere.result]
+} -returnCodes error -match glob -result {acorn: no characterisation result */nothere.result}
+
+test liberty-result-garbled {a garbled characterisation result fails} -body {
+    set path [file join [scratch_dir char-result] garbled.result]
+    write_file $path "cell th22_1\ngate \{th22\n"
+    acorn::liberty::read_result $path
+} -returnCodes error -match glob -result {acorn: *garbled.result has a garbled line 'gate *'}
+
+test liberty-result-short {a characterisation result without its arcs fails} -body {
+    set path [file join [scratch_dir char-result] short.result]
+    write_file $path "cell th22_1\ngate th22\ncorner tt\npins {A B}\nslews {}\nloads {}\narea 1\nleakage {}\ncapacitance {}\n"
+    acorn::liberty::read_result $path
+} -returnCodes error -match glob -result {acorn: *short.result has no 'arcs'}
+
+cleanupTests
