@@ -5,7 +5,7 @@ foreach part {char/spice.tcl char/char.tcl char/session.tcl char/characterise.tc
 set stored [file join $cases char]
 
 proc stored_values {name} {
-    set lines [split [read_file [file join $::stored $name.log]] \n]
+    set lines [split [read_file [file join $::stored $name.out]] \n]
     acorn::session::measures $lines $name
 }
 

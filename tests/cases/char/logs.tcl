@@ -18,7 +18,7 @@ set folder [file join $root build tests char-logs]
 set session [acorn::session::start $folder [acorn::session::deck th23_1 $netlist $ports {A B C} tt]]
 
 proc store {name lines} {
-    set handle [open [file join $::here $name.log] w]
+    set handle [open [file join $::here $name.out] w]
     puts $handle "* ngspice 45 session output for tests/char.test, written by logs.tcl"
     puts $handle [join $lines \n]
     close $handle
