@@ -84,9 +84,14 @@ First round
      - costs hours
      - Every characteriser, hold-margin and wavefront run starts all-NULL and walks its
        inputs to the state, and checks Z at the expected rail before the measured edge.
-     - The sizing sweep does so, and ``tests/sizing.test`` holds its rail check at each
-       bound. The characteriser and benches are pending (``acorn:liberty``,
-       ``acorn:spec:wavefront_match``).
+     - The characteriser walks every run from all NULL and checks Z before each measured
+       edge. ``tests/char.test``: walk-held-high, walk-held-low, walk-impossible, run-null,
+       rail-low-inside and rail-low-past, rail-high-inside and rail-high-past (10 % of VDD),
+       stored-wrong-state (a stored th23_1 run whose side state had already set Z). The
+       ``arcs`` check of the sign-off run on the five drawn cells at tt and ss. The sizing
+       sweep does the same, and ``tests/sizing.test`` holds its rail check at each bound.
+       The wavefront and hold-margin benches are pending (``acorn:spec:wavefront_match``,
+       ``bench:hold_margin``).
    * - R8
      - Qcrit compared with C x Vtrip cannot catch a factor of 2.
      - costs hours
@@ -123,7 +128,12 @@ First round
      - costs days
      - One session per cell and corner with ``alter``, and side states at the grid's
        corners.
-     - Not built: the characteriser is pending (``acorn:liberty``, ``make:corners``).
+     - ``char/characterise.tcl`` drives one ``ngspice -p`` session per cell and corner with
+       ``alter``, and ``char/char.tcl`` holds the settle rule. ``tests/char.test``:
+       settle-rule, settle-high-inside and settle-high-past, settle-low-inside and
+       settle-low-past (2 % of VDD at the stop), stored-short (a stored th23_1 run stopped
+       early), slowest-held and slowest-not-held in both orders. The job times of the
+       ``make corners`` run are in ``doc/characterisation.rst``.
    * - R13
      - The last step of the order of work held six gates, eleven drive-2 cells, datasheets
        and more corners.
@@ -161,19 +171,29 @@ Second round
      - costs hours
      - Each ``verilog/<cell>.v`` holds its own UDP, and the configuration reads the Verilog
        and Liberty built into ``build/views`` with ``[[rebuilt]]`` entries for both.
-     - Not built: the Verilog models are pending (``view:verilog``, ``acorn:logic``).
+     - ``tests/verilog.test``: compile-alone, compile-together and committed-th22_1 to
+       committed-th24comp_1 (the committed models equal the writer's output). The ``logic``
+       check of the sign-off run on the models in ``build/views/verilog`` at tt and ss, the
+       ``rebuilt`` check on ``lib/`` and ``verilog/``, and the planted fault
+       ``udp_hold_row``, caught by ``logic:th23_1/tt/verilog/Z``.
    * - R16
      - A holding vector has two leakage states, and a ``when`` that names the statetable's
        inner node makes OpenSTA warn, which fails the liberty check.
      - costs hours
      - A ``when`` that tells the two states apart names the output pin (``A&!B&!C&Z``).
-     - Not built: the Liberty is pending (``acorn:liberty``, ``acorn:arcs``).
+     - ``tests/char.test`` leakage-th23 (eleven states, ``A&!B&!C&Z`` and ``A&!B&!C&!Z``
+       among them). The ``liberty`` check of the sign-off run (no complaint from OpenSTA at
+       either corner) and the leakage items of its ``arcs`` check, which simulate the held
+       states of each cell.
    * - R17
      - A specify delay taken from the tt table lies below the least entry of the ss table.
      - costs hours
      - Each specify delay is chosen inside the range of every corner's table, with a test
        against both Liberty files.
-     - Not built: the Liberty and Verilog are pending (``acorn:liberty``, ``view:verilog``).
+     - ``tests/verilog.test``: delay-clamp-up, delay-clamp-down, delay-empty, inside-least,
+       inside-greatest, and committed-th22_1 to committed-th24comp_1, which hold every
+       committed specify delay inside both committed Liberty files. The ``liberty`` check of
+       the sign-off run, which does the same on the built files.
    * - R18
      - The leaf LEF rule applied to fa4 writes a one-slice box with CO0 and CO1 outside it and
        the per-bit met3 pins under OBS, and no LEF of fa4 was judged.
@@ -220,20 +240,24 @@ Each time is that of ``.ci/run`` on a clean clone of the named commit, on 2 core
 (``taskset -c 0,1``) of this machine, as the script prints it. The test time holds the check
 for missing packages, which installed nothing on this machine, and stays inside the
 three minutes that the plan's budget gives to installation and ``make test``. At 40c77a3 the
-tests build every drawn cell once and the narrowest and widest cells a second time.
+tests build every drawn cell once and the narrowest and widest cells a second time. From
+9dd4ab6 ``make lib`` holds extraction and the typical Liberty, and ``corners`` is
+``make corners``, which adds the slow Liberty.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 14 14 14 14 14 14
 
    * - commit
      - whole
      - test
      - lib
+     - corners
      - signoff run
      - cells drawn
    * - 3f0d9d5
      - 17 s
+     -
      -
      -
      - 7 s
@@ -242,29 +266,41 @@ tests build every drawn cell once and the narrowest and widest cells a second ti
      - 101 s
      -
      -
+     -
      - 30 s
      - 3
    * - b63d3b9
      - 180 s
      - 70 s
      - 25 s
+     -
      - 85 s
      - 5
    * - cce2cda
      - 164 s
      - 61 s
      - 22 s
+     -
      - 81 s
      - 5
    * - 40c77a3
      - 224 s
      - 92 s
      - 31 s
+     -
      - 101 s
      - 5
    * - a495e92
      - 248 s
      - 102 s
      - 41 s
+     -
      - 105 s
+     - 5
+   * - 9dd4ab6
+     - 611 s
+     - 121 s
+     - 180 s
+     - 178 s
+     - 132 s
      - 5

@@ -288,4 +288,10 @@ test liberty-result-short {a characterisation result without its arcs fails} -bo
     acorn::liberty::read_result $path
 } -returnCodes error -match glob -result {acorn: *short.result has no 'arcs'}
 
+test make-corner {make stops on an unknown corner with one line naming it} {
+    set status [catch {exec make -C $root -n liberty CORNERS=ff 2>@1} output]
+    list $status [regexp -all {unknown corner} $output] \
+        [string match "*acorn: unknown corner 'ff' (corners: tt, ss)*" $output]
+} {1 1 1}
+
 cleanupTests

@@ -10,23 +10,28 @@ device generators; the schematics are written by hand from the gate equations.
 
 On a fresh machine of the project's image, two commands do all the set-up and the work:
 
-    make lib     # every drawn cell rebuilt from source, with its LEF and extracted SPICE
+    make lib     # every drawn cell rebuilt from source, with its LEF, typical Liberty and Verilog
     make test    # the project's own tests, ending with a line "N passed, N failed, N skipped"
 
 `make lib OUT=build/views` writes the same tree under `build/views/` instead of the project
-root: `mag/`, `lef/` and `cdl/abut_all.cdl`, with the extracted SPICE in `build/pex/` and the
-work folders in `build/work/` below that root. `make signoff` runs
-`signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
-`doc/sizing.rst`.
+root: `mag/`, `lef/`, `lib/`, `verilog/` and `cdl/abut_all.cdl`, with the extracted SPICE in
+`build/pex/`, the netlists that `signoff extract` writes in `build/extracted/`, the
+characterisation sessions in `build/char/` and the work folders in `build/work/` below that
+root. `make corners` writes the Liberty of every corner (tt and ss) and the Verilog models
+again, reusing results that are up to date; `doc/characterisation.rst` describes the method.
+`make signoff` runs `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network
+sizing sweep of `doc/sizing.rst`. Characterisation runs one job for each cell and corner, as
+many at once as there are cores; `JOBS=N` sets the count.
 
 ## Tools
 
 | tool | used for | where it comes from |
 |---|---|---|
 | Magic 8.3 | layout generation, extraction, LEF | the machine image (`/usr/local`); Debian serves no Magic package |
-| Netgen 1.5 and ngspice 45 | LVS and simulation, inside `signoff` | the machine image; Debian's netgen 1.5.133 and ngspice 44 are older and are not used |
+| Netgen 1.5 and ngspice 45 | LVS inside `signoff`; simulation in the characteriser, the sizing sweep and `signoff` | the machine image; Debian's netgen 1.5.133 and ngspice 44 are older and are not used |
 | KLayout | the kit's DRC deck, inside `signoff` | the machine image |
-| Tcl 8.6 with tcltest | the package, the tests and the tools | Debian (`tcl`), installed by `.ci/run` when missing |
+| Tcl 8.6 with tcltest | the package, the characteriser, the tests and the tools | Debian (`tcl`), installed by `.ci/run` when missing |
+| Icarus Verilog | the tests of the Verilog models | the machine image; Debian (`iverilog`), installed by `.ci/run` when missing |
 | `signoff` | the project's sign-off | the machine image |
 
 `signoff` is a tool the project needs. It judges what `make lib` has built: DRC in Magic and
@@ -69,6 +74,8 @@ fails the run. The list is empty at present, so the file is absent.
 | `tcl/` | the Magic package: rule table, networks, placement, routing, gate definitions |
 | `cdl/` | hand-written schematics, and the abutment array's schematic written by `tools/abut_cdl.tcl` |
 | `mag/`, `lef/` | the committed layouts and abstracts, rebuilt by `make lib` |
+| `lib/`, `verilog/` | the committed Liberty of each corner and the Verilog models, rebuilt by `make corners` |
+| `char/` | the characteriser |
 | `tools/` | the build driver and small writers |
 | `tests/` | tcltest files, their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
