@@ -11,7 +11,7 @@ EXTRACTED = $(OUT)/build/extracted
 CHAR = $(OUT)/build/char
 CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
-.PHONY: lib cells abut liberty corners verilog test sizing signoff check-env clean
+.PHONY: lib cells abut liberty corners verilog sim test sizing signoff check-env clean
 .SECONDARY:
 
 # the typical Liberty with the other views
@@ -79,6 +79,11 @@ build/sizing/%.row: $(SIZING_SOURCES)
 	@mkdir -p build/sizing
 	tclsh tools/sizing.tcl $(subst _, ,$*) > $@.tmp
 	mv $@.tmp $@
+
+# benches at one corner on the extracted netlists of build/views
+sim:
+	@case "$(CORNER)" in tt|ss) ;; *) echo "acorn: unknown corner '$(CORNER)' for make sim (corners: tt, ss)"; exit 1;; esac
+	signoff sim signoff/acorn.toml wavefront --corner $(CORNER)
 
 signoff:
 	signoff run signoff/acorn.toml
