@@ -11,7 +11,7 @@ EXTRACTED = $(OUT)/build/extracted
 CHAR = $(OUT)/build/char
 CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
-.PHONY: lib cells abut liberty corners verilog sim test sizing signoff check-env clean
+.PHONY: lib cells abut liberty corners verilog benches sim test sizing signoff check-env clean
 .SECONDARY:
 
 # the typical Liberty with the other views
@@ -79,6 +79,17 @@ build/sizing/%.row: $(SIZING_SOURCES)
 	@mkdir -p build/sizing
 	tclsh tools/sizing.tcl $(subst _, ,$*) > $@.tmp
 	mv $@.tmp $@
+
+# Bench decks: hold steps from Zb's capacitance at both corners in the
+# extracted netlists. CI writes them under build/views and holds the
+# committed decks equal.
+benches: $(DRAWN:%=$(EXTRACTED)/%.spice)
+	@mkdir -p $(OUT)/benches $(OUT)/build/benches
+	tclsh benches/zb.tcl capacitance tt $^ > $(OUT)/build/benches/flips.tmp
+	tclsh benches/zb.tcl capacitance ss $^ >> $(OUT)/build/benches/flips.tmp
+	mv $(OUT)/build/benches/flips.tmp $(OUT)/build/benches/flips.txt
+	tclsh benches/wavefront.tcl write $(OUT)/benches/wavefront.sp $(OUT)/build/benches/flips.txt $(DRAWN)
+	tclsh benches/wavefront.tcl write $(OUT)/benches/wavefront_th23.sp $(OUT)/build/benches/flips.txt th23_1
 
 # benches at one corner on the extracted netlists of build/views
 sim:

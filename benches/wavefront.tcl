@@ -477,18 +477,54 @@ proc wavefront::report {counts} {
     join $lines \n
 }
 
+# Flip times from benches/zb.tcl, lines "CELL C_fF FLIP_NS" of every corner;
+# a hold step lasts three times the longest flip time of the deck's cells,
+# rounded up to a whole ns. The typical corner's is the longer, because
+# VDD/2 grows more than Zb's capacitance shrinks.
+proc wavefront::hold_length {path cells} {
+    if {![file exists $path]} {
+        fail "no flip times $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set flips [dict create]
+    foreach line $lines {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
+            || ![string is double -strict [lindex $line 2]] || [lindex $line 2] <= 0} {
+            fail "$path has a garbled line '$line'"
+        }
+        lassign $line cell - flip
+        if {![dict exists $flips $cell] || $flip > [dict get $flips $cell]} {
+            dict set flips $cell $flip
+        }
+    }
+    set longest 0.0
+    set slowest ""
+    foreach cell $cells {
+        if {![dict exists $flips $cell]} {
+            fail "$path gives no flip time for $cell"
+        }
+        if {[dict get $flips $cell] > $longest} {
+            set longest [dict get $flips $cell]
+            set slowest $cell
+        }
+    }
+    list [expr {int(ceil(3.0 * $longest))}] $longest $slowest
+}
+
 proc wavefront::main {arguments} {
     set command [lindex $arguments 0]
     switch -- $command {
         write {
             if {[llength $arguments] < 4} {
-                fail "usage: wavefront.tcl write DECK HOLD_NS CELL..."
+                fail "usage: wavefront.tcl write DECK FLIP_TIMES CELL..."
             }
-            set cells [lassign $arguments - path hold]
-            if {![string is double -strict $hold] || $hold <= 0} {
-                fail "hold step '$hold' is not a time in ns"
-            }
+            set cells [lassign $arguments - path flips]
+            lassign [hold_length $flips $cells] hold longest slowest
             set text [deck "wavefront bench: [join $cells {, }] through DATA and NULL wavefronts" $cells $hold]
+            set note "* hold steps of $hold ns: three times the longest flip time of Zb, [format %.3f $longest] ns in $slowest"
+            set text [join [linsert [split $text \n] 2 $note] \n]
             set handle [open $path.tmp w]
             puts $handle $text
             close $handle

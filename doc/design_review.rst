@@ -25,11 +25,12 @@ First round
      - costs days
      - During every hold step the wavefront bench drives 2 uA into Zb against the held level.
        Zb is a named net in every CDL and a label on the feed-through in every layout.
-     - Not built: the wavefront bench is pending (``acorn:spec:wavefront_match``), and so are
-       the two faults that need it (``fault:th23_hold1_cut_cdl``,
-       ``fault:th23_hold1_z_removed``). The Zb label is placed by ``acorn::draw``, and
-       ``tests/gate.test`` (geometry-2) finds Zb as a named net in every cell that its own
-       build extracts.
+     - The ``wavefront_match`` row of the sign-off run on the five drawn cells at tt and ss,
+       and the planted faults ``th23_hold1_cut_cdl`` and ``th23_hold1_z_removed``, caught by
+       ``spec:wavefront_th23`` in its ``faults`` check (``doc/wavefront.rst``).
+       ``tests/wavefront.test``: steps-held, compare-glitch, compare-flipped. The Zb label is
+       placed by ``acorn::draw``, and ``tests/gate.test`` (geometry-2) finds Zb as a named net
+       in every cell that its own build extracts.
    * - R2
      - fa4's per-bit pins share met2 tracks with the same pin of every other bit, so none of
        them is reachable by the met2 rule.
@@ -76,8 +77,8 @@ First round
      - Corners are named ``tt`` and ``ss`` in the locked limits file, and Liberty files keep
        the full names.
      - The ``lock`` check of the sign-off run holds ``signoff/acorn.limits.toml`` equal to
-       the locked copy, which names ``tt`` and ``ss``. ``make sim`` is not built yet
-       (``make:sim``).
+       the locked copy, which names ``tt`` and ``ss``. ``make sim CORNER=tt`` runs the
+       wavefront bench, and any other corner stops it with one line.
    * - R7
      - A run started in a side or holding state powers up wrong (TH23 at A=1 has Z at its
        trip point at tt).
@@ -90,8 +91,8 @@ First round
        stored-wrong-state (a stored th23_1 run whose side state had already set Z). The
        ``arcs`` check of the sign-off run on the five drawn cells at tt and ss. The sizing
        sweep does the same, and ``tests/sizing.test`` holds its rail check at each bound.
-       The wavefront and hold-margin benches are pending (``acorn:spec:wavefront_match``,
-       ``bench:hold_margin``).
+       The wavefront bench walks every gate from all NULL and compares Z with the model from
+       the first sample on. The hold-margin bench is pending (``bench:hold_margin``).
    * - R8
      - Qcrit compared with C x Vtrip cannot catch a factor of 2.
      - costs hours
@@ -162,9 +163,10 @@ Second round
      - The TH23 faults name a row ``wavefront_th23`` whose deck holds th23_1 alone, the adder
        runs as four benches with a row each, and the budget table holds the bench and the
        replays, each measured.
-     - Not built: the wavefront bench and the faults that replay it are pending
-       (``acorn:spec:wavefront_match``, ``fault:th23_hold1_cut_cdl``,
-       ``fault:th23_hold1_z_removed``).
+     - The faults ``th23_hold1_cut_cdl``, ``th23_hold1_z_removed`` and
+       ``udp_hold_row_wavefront`` name ``spec:wavefront_th23``, whose deck holds th23_1 alone.
+       The bench and the replays are measured in ``doc/budget.rst``. The adder's four rows
+       are pending (``acorn:spec:adder_errors``).
    * - R15
      - A cell's Verilog that includes a shared UDP file does not compile from signoff's
        folder, so the logic check cannot run.

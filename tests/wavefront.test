@@ -125,6 +125,42 @@ test report-garbled {a count that is no count fails} -body {
     wavefront::report {th22_1 -1}
 } -returnCodes error -result {wavefront: count '-1' of th22_1 is not a count}
 
+# hold steps
+
+test hold-longest {the hold step is three times the longest flip time, in either order} {
+    set path [file join [scratch_dir wavefront-flips] flips.txt]
+    write_file $path "th22_1 7.3 2.9\nth23_1 8.5 4.01\n"
+    set first [wavefront::hold_length $path {th22_1 th23_1}]
+    write_file $path "th23_1 8.5 4.01\nth22_1 7.3 2.9\n"
+    list $first [wavefront::hold_length $path {th22_1 th23_1}] [lindex [wavefront::hold_length $path {th22_1}] 0]
+} {{13 4.01 th23_1} {13 4.01 th23_1} 9}
+
+test hold-corners {of a cell's flip times at two corners the longer counts, in either order} {
+    set path [file join [scratch_dir wavefront-flips] flips.txt]
+    write_file $path "th23_1 8.5 3.39\nth23_1 8.2 3.71\n"
+    set first [wavefront::hold_length $path {th23_1}]
+    write_file $path "th23_1 8.2 3.71\nth23_1 8.5 3.39\n"
+    list $first [wavefront::hold_length $path {th23_1}]
+} {{12 3.71 th23_1} {12 3.71 th23_1}}
+
+test hold-whole {three flip times of exactly 4 ns give a 12 ns step} {
+    set path [file join [scratch_dir wavefront-flips] flips.txt]
+    write_file $path "th23_1 8.5 4.0\n"
+    lindex [wavefront::hold_length $path {th23_1}] 0
+} 12
+
+test hold-missing-cell {a cell with no flip time fails} -body {
+    set path [file join [scratch_dir wavefront-flips] flips.txt]
+    write_file $path "th22_1 7.3 2.9\n"
+    wavefront::hold_length $path {th22_1 th23_1}
+} -returnCodes error -match glob -result {wavefront: *flips.txt gives no flip time for th23_1}
+
+test hold-garbled {a garbled flip time fails} -body {
+    set path [file join [scratch_dir wavefront-flips] flips.txt]
+    write_file $path "th22_1 7.3 fast\n"
+    wavefront::hold_length $path {th22_1}
+} -returnCodes error -match glob -result {wavefront: *flips.txt has a garbled line 'th22_1 7.3 fast'}
+
 # inputs
 
 test input-data-missing {missing waveforms fail} -body {

@@ -19,8 +19,11 @@ root: `mag/`, `lef/`, `lib/`, `verilog/` and `cdl/abut_all.cdl`, with the extrac
 characterisation sessions in `build/char/` and the work folders in `build/work/` below that
 root. `make corners` writes the Liberty of every corner (tt and ss) and the Verilog models
 again, reusing results that are up to date; `doc/characterisation.rst` describes the method.
-`make signoff` runs `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network
-sizing sweep of `doc/sizing.rst`. Characterisation runs one job for each cell and corner, as
+`make benches` writes the bench decks in `benches/` from the gate table and the flip times of
+Zb in the extracted netlists, and `make sim CORNER=tt` (or `ss`) runs the wavefront bench of
+`doc/wavefront.rst` through `signoff sim` and prints its figures. `make signoff` runs
+`signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
+`doc/sizing.rst`. Characterisation runs one job for each cell and corner, as
 many at once as there are cores; `JOBS=N` sets the count.
 
 ## Tools
@@ -76,6 +79,7 @@ fails the run. The list is empty at present, so the file is absent.
 | `mag/`, `lef/` | the committed layouts and abstracts, rebuilt by `make lib` |
 | `lib/`, `verilog/` | the committed Liberty of each corner and the Verilog models, rebuilt by `make corners` |
 | `char/` | the characteriser |
+| `benches/` | bench decks, their writers and checks, committed with the decks they write |
 | `tools/` | the build driver and small writers |
 | `tests/` | tcltest files, their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
