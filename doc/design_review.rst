@@ -244,7 +244,9 @@ for missing packages, which installed nothing on this machine, and stays inside 
 three minutes that the plan's budget gives to installation and ``make test``. At 40c77a3 the
 tests build every drawn cell once and the narrowest and widest cells a second time. From
 9dd4ab6 ``make lib`` holds extraction and the typical Liberty, and ``corners`` is
-``make corners``, which adds the slow Liberty.
+``make corners``, which adds the slow Liberty. From 799df55 ``corners`` holds
+``make benches`` too, and the sign-off run holds the wavefront benches and their faults.
+``doc/budget.rst`` holds the last run against the plan's budgets.
 
 .. list-table::
    :header-rows: 1
@@ -305,4 +307,18 @@ tests build every drawn cell once and the narrowest and widest cells a second ti
      - 180 s
      - 178 s
      - 132 s
+     - 5
+   * - 3a9ab9a
+     - 617 s
+     - 117 s
+     - 187 s
+     - 200 s
+     - 113 s
+     - 5
+   * - 799df55
+     - 645 s
+     - 119 s
+     - 163 s
+     - 209 s
+     - 154 s
      - 5

@@ -130,4 +130,6 @@ With hold steps of 13 ns and 11 ns, a little shorter than the decks now hold, a 
 53e1775 caught every fault: both hold faults gave 6 mismatches and the UDP fault 3 at each
 corner, and the intact gates gave none.
 
-WAVEFRONT_TIMES
+``make sim CORNER=tt`` at 799df55 took 15 s of wall time on one core of this machine and
+``make sim CORNER=ss`` 17 s, model loads included, each with 0 mismatches in every gate. The
+sign-off run's share is in ``doc/budget.rst``.
