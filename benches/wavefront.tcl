@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval acorn {}
-foreach part {tcl/rules.tcl tcl/network.tcl} {
+foreach part {tcl/rules.tcl tcl/network.tcl char/spice.tcl char/char.tcl} {
     source [file join $root $part]
 }
 
@@ -21,14 +21,6 @@ namespace eval wavefront {
 
 proc wavefront::fail {message} {
     return -code error "wavefront: $message"
-}
-
-proc wavefront::sets {definition high} {
-    set values [dict create]
-    foreach pin [dict get $definition pins] {
-        dict set values $pin [expr {$pin in $high}]
-    }
-    acorn::network::reference_true $definition $values
 }
 
 proc wavefront::subsets {pins} {
@@ -63,7 +55,7 @@ proc wavefront::edges {definition} {
     set pins [dict get $definition pins]
     set edges {}
     foreach high [subsets $pins] {
-        set z [sets $definition $high]
+        set z [acorn::char::sets $definition $high]
         foreach pin $pins {
             if {$pin in $high} continue
             lappend edges "D [key $pins $high] $pin"
@@ -86,7 +78,7 @@ proc wavefront::cycle_edges {definition rise fall} {
         lappend covered "D [key $pins $high] $pin"
         lappend high $pin
     }
-    set held [sets $definition $high]
+    set held [acorn::char::sets $definition $high]
     foreach pin $fall {
         lappend covered "N [key $pins $high] $held $pin"
         set high [lsearch -all -inline -not -exact $high $pin]
@@ -146,7 +138,7 @@ proc wavefront::steps {definition} {
         set high {}
         foreach pin $rise {
             lappend high $pin
-            set z [sets $definition $high]
+            set z [acorn::char::sets $definition $high]
             lappend steps [list $pin 1 $z [expr {!$z}]]
         }
         foreach pin $fall {
@@ -154,7 +146,7 @@ proc wavefront::steps {definition} {
             if {[llength $high] == 0} {
                 set z 0
             }
-            lappend steps [list $pin 0 $z [expr {[llength $high] > 0 && ![sets $definition $high]}]]
+            lappend steps [list $pin 0 $z [expr {[llength $high] > 0 && ![acorn::char::sets $definition $high]}]]
         }
     }
     return $steps

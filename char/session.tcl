@@ -67,15 +67,7 @@ proc acorn::session::deck {cell netlist ports inputs corner} {
 
 proc acorn::session::start {folder deck} {
     variable command
-    file mkdir $folder
-    set handle [open [file join $folder session.sp] w]
-    puts $handle $deck
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ngbehavior=hsa"
-    close $handle
-
+    acorn::spice::prepare $folder session.sp $deck
     set here [pwd]
     cd $folder
     set status [catch {open "|$command session.sp 2>@1" r+} channel]

@@ -24,19 +24,23 @@ proc acorn::spice::models {name} {
     return ".lib $library [dict get [corner $name] process]"
 }
 
-# Run one deck in its own folder with one ngspice thread. The deck prints
-# "name = value" lines; they come back as a dict. A run that fails, or a
-# measurement that ngspice could not make, stops with one line.
-proc acorn::spice::run {folder deck} {
+# a run folder with its deck and one ngspice thread
+proc acorn::spice::prepare {folder name deck} {
     file mkdir $folder
-    set path [file join $folder deck.sp]
-    set handle [open $path w]
+    set handle [open [file join $folder $name] w]
     puts $handle $deck
     close $handle
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"
     puts $handle "set ngbehavior=hsa"
     close $handle
+}
+
+# Run one deck in its own folder with one ngspice thread. The deck prints
+# "name = value" lines; they come back as a dict. A run that fails, or a
+# measurement that ngspice could not make, stops with one line.
+proc acorn::spice::run {folder deck} {
+    prepare $folder deck.sp $deck
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.sp 2>@1} output]
