@@ -11,11 +11,11 @@ EXTRACTED = $(OUT)/build/extracted
 CHAR = $(OUT)/build/char
 CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
-.PHONY: lib cells abut liberty corners verilog benches sim test sizing signoff check-env clean
+.PHONY: lib cells abut slices liberty corners verilog benches sim test sizing signoff check-env clean
 .SECONDARY:
 
 # the typical Liberty with the other views
-lib: check-env cells abut
+lib: check-env cells abut slices
 	$(MAKE) --no-print-directory -j$(JOBS) liberty CORNERS=tt OUT=$(OUT)
 	$(MAKE) --no-print-directory verilog OUT=$(OUT)
 
@@ -35,6 +35,11 @@ cells:
 abut: cells
 	tclsh tools/abut_cdl.tcl $(OUT) $(DRAWN)
 	ACORN_OUT=$(OUT) ACORN_CELLS=abut_all $(MAGIC) tools/build.tcl </dev/null
+
+# the 4-bit adder macro tiled from the leaf cells, with its schematic
+slices:
+	tclsh tools/slice_cdl.tcl $(OUT) fa 4
+	ACORN_OUT=$(OUT) ACORN_CELLS=fa4 $(MAGIC) tools/build.tcl </dev/null
 
 # characterisation: one job for each cell and corner on the netlist that
 # signoff extracts

@@ -8,7 +8,7 @@ namespace eval acorn {
     variable drives {1 2}
 }
 
-foreach part {rules network place wire abut} {
+foreach part {rules network place wire abut slices/connect slices/fa} {
     source [file join $acorn::root tcl $part.tcl]
 }
 
@@ -126,6 +126,56 @@ proc acorn::gate {gate args} {
         draw $definition $plan
         set files [write_cell $cell $work]
         publish $files [file join $out mag]
+    } finally {
+        file delete -force $work
+    }
+    return $cell
+}
+
+# a tiled macro from the leaf cells under the output root
+proc acorn::slice {kind args} {
+    set options [options $args {-bits -out}]
+    if {![dict exists $options -bits]} {
+        error "acorn: slice $kind needs -bits"
+    }
+    set bits [slices::check $kind [dict get $options -bits]]
+    check_kit
+    set out [output_root [dict get $options -out]]
+    set cell $kind$bits
+    set magFolder [file join $out mag]
+    foreach instance [slices::bit $kind] {
+        set leaf [lindex $instance 1]
+        foreach path [list [file join $magFolder $leaf.mag] [file join $out lef $leaf.lef]] {
+            if {![file exists $path]} {
+                error "acorn: slice $kind needs $path"
+            }
+        }
+    }
+    set work [scratch $out $cell]
+    try {
+        units internal
+        snap internal
+        addpath $magFolder
+        if {[cellname list exists $cell] ne "" && [cellname list exists $cell] != 0} {
+            cellname delete $cell
+        }
+        cellname create $cell
+        load $cell
+        set width [slices::${kind}::draw $bits [file join $out lef]]
+        set height [expr {$bits * [rules::iu [rules::height]]}]
+        property FIXED_BBOX "0 0 [rules::iu $width] $height"
+        property LEFclass BLOCK
+        box values 0 0 0 0
+        set here [pwd]
+        cd $work
+        try {
+            save $cell
+        } finally {
+            cd $here
+        }
+        set path [file join $work $cell.mag]
+        normalise $path
+        publish [list $path] $magFolder
     } finally {
         file delete -force $work
     }
@@ -259,7 +309,7 @@ proc acorn::WriteViews {cell out magFolder work} {
     file mkdir $folder
     lef write [file join $folder $cell.lef] -pinonly
     set lef [file join $folder $cell.lef]
-    lef_pins $lef
+    lef_pins $lef [slices::pin_layers $cell]
 
     set pex [file join $work pex]
     file mkdir $pex
@@ -285,8 +335,9 @@ proc acorn::WriteViews {cell out magFolder work} {
 }
 
 # Magic writes every layer under a port label as PIN: keep signal pins on
-# met2 and power pins on met1, and put the rest under OBS
-proc acorn::lef_pins {path} {
+# their own layer (met2 unless signalLayers names another) and power pins on
+# met1, and put the rest under OBS
+proc acorn::lef_pins {path {signalLayers {}}} {
     set handle [open $path r]
     set lines [split [read -nonewline $handle] \n]
     close $handle
@@ -305,17 +356,17 @@ proc acorn::lef_pins {path} {
         } elseif {$pin ne "" && [regexp {^USE (\S+) ;} $trimmed -> use]} {
         } elseif {$pin ne "" && [regexp {^END (\S+)$} $trimmed -> name] && $name eq $pin} {
             if {$kept == 0} {
-                error "acorn: pin $pin of [file tail $path] has no shape on [expr {$use eq "SIGNAL" ? "met2" : "met1"}]"
+                error "acorn: pin $pin of [file tail $path] has no shape on [PinLayer $pin $use $signalLayers]"
             }
             set pin ""
             set layer ""
         } elseif {$pin ne "" && [regexp {^LAYER (\S+) ;} $trimmed -> layer]} {
-            set keep [expr {$use eq "SIGNAL" ? "met2" : "met1"}]
+            set keep [PinLayer $pin $use $signalLayers]
             if {$layer ne $keep} {
                 continue
             }
         } elseif {$pin ne "" && $layer ne "" && [regexp {^RECT } $trimmed]} {
-            set keep [expr {$use eq "SIGNAL" ? "met2" : "met1"}]
+            set keep [PinLayer $pin $use $signalLayers]
             if {$layer ne $keep} {
                 dict lappend moved $layer $trimmed
                 continue
@@ -340,6 +391,16 @@ proc acorn::lef_pins {path} {
     set handle [open $path w]
     puts $handle [join $output \n]
     close $handle
+}
+
+proc acorn::PinLayer {pin use signalLayers} {
+    if {$use ne "SIGNAL"} {
+        return met1
+    }
+    if {[dict exists $signalLayers $pin]} {
+        return [dict get $signalLayers $pin]
+    }
+    return met2
 }
 
 # abutment array

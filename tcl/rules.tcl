@@ -32,7 +32,11 @@ namespace eval acorn::rules {
     rule pin_edge       0.07  template "least distance of a pin from the top and bottom edges"
     rule pin_met3       {2 3} template "met3 tracks that every pin crosses"
     rule pin_met3_reach 0.15  template "met2 pin past the centre of each met3 track that it crosses"
-    rule tiler_met3     {1 2 3 4} template "met3 tracks of a bit that the tiler may use inside it"
+    rule tiler_met3     {0 1 2 3 4 5} template "met3 tracks of a bit that the tiler may use inside it"
+    rule m3_width       0.34  template "tiler's met3 wires, as wide as a via2 with its met3 enclosure"
+    rule m3_least_length 0.80 template "shortest met3 piece, for the 0.24 um2 least area"
+    rule via2_size      0.28  template "via2 with its 0.04 um met2 enclosure, as Magic draws it"
+    rule via2_m2_long   0.045 template "further met2 past a via2 along its wire, for the 0.085 um enclosure on one side"
     rule stack_even     R0    template "orientation of even bits"
     rule stack_odd      MX    template "orientation of odd bits"
     rule abut_gap       3.0   template "space between the arrangements of the abutment array"
@@ -84,6 +88,7 @@ namespace eval acorn::rules {
     dict set reason tap_height "one 0.17 um licon with 0.06 um of tap above and below; the strip is continuous, so the 0.12 um enclosure holds along x"
     dict set reason nwell_over_tap "the nwell also overhangs the side edges, because a lone cell's ntap strip needs the 0.18 um enclosure there too (diff/tap.10)"
     dict set reason pcontact_bottom "a gate contact's mcon on track 7 then keeps 0.17 um of li1 spacing to the network pfets' contacts"
+    dict set reason tiler_met3 "the fa bit has seven nets across the weighted input of its S0 gate and six tracks, so the tiler takes all six and carries one net on met2 at the height of track 4 over that gate's input pins (the table first gave tracks 1 to 4)"
     dict set reason pc_levels "gate contacts of neighbouring gates alternate between the two heights, so their poly pads keep 0.21 um apart"
 }
 

@@ -14,6 +14,12 @@ if {[catch {
             acorn::abut_array $acorn::drawn -out $out
             continue
         }
+        if {[regexp {^([a-z]+)([0-9]+)$} $cell -> slice bits]} {
+            acorn::slice $slice -bits $bits -out $out
+            acorn::views $cell -out $out
+            puts "built $cell"
+            continue
+        }
         if {![regexp {^(.+)_([0-9]+)$} $cell -> gate drive]} {
             error "acorn: '$cell' is not a cell name of the form gate_drive"
         }
