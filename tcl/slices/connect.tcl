@@ -16,12 +16,14 @@ proc acorn::slices::check {slice bits} {
 }
 
 # instances of one bit as {name cell orientation {pin net ...}}
-proc acorn::slices::bit {slice} {
+proc acorn::slices::bit {slice {path ""}} {
     variable folder
     variable bit_nets
-    set path [file join $folder $slice.list]
+    if {$path eq ""} {
+        set path [file join $folder $slice.list]
+    }
     if {[catch {open $path r} handle]} {
-        error "acorn: no connection list for slice '$slice'"
+        error "acorn: no connection list [file tail $path] for slice '$slice'"
     }
     set text [read $handle]
     close $handle
@@ -35,26 +37,26 @@ proc acorn::slices::bit {slice} {
         set fields [regexp -all -inline {\S+} $line]
         lassign $fields name cell orientation
         if {[llength $fields] < 5 || $orientation ni {R0 MY}} {
-            error "acorn: $slice.list line $number is not 'instance cell R0|MY pin=net ...'"
+            error "acorn: [file tail $path] line $number is not 'instance cell R0|MY pin=net ...'"
         }
         if {$name in $names} {
-            error "acorn: $slice.list line $number repeats instance '$name'"
+            error "acorn: [file tail $path] line $number repeats instance '$name'"
         }
         lappend names $name
         set pins {}
         foreach pair [lrange $fields 3 end] {
             if {![regexp {^([A-Za-z]\w*)=(\w+)$} $pair -> pin net] || [dict exists $pins $pin]} {
-                error "acorn: $slice.list line $number has a bad connection '$pair'"
+                error "acorn: [file tail $path] line $number has a bad connection '$pair'"
             }
             if {$net ni $bit_nets} {
-                error "acorn: $slice.list line $number names '$net', which is not a net of the bit"
+                error "acorn: [file tail $path] line $number names '$net', which is not a net of the bit"
             }
             dict set pins $pin $net
         }
         lappend instances [list $name $cell $orientation $pins]
     }
     if {[llength $instances] == 0} {
-        error "acorn: $slice.list holds no instance"
+        error "acorn: [file tail $path] holds no instance"
     }
     return $instances
 }
@@ -89,13 +91,13 @@ proc acorn::slices::ports {n} {
     lappend ports CO0 CO1 VPWR VGND
 }
 
-proc acorn::slices::cdl {slice n pinOrders} {
+proc acorn::slices::cdl {slice n pinOrders {path ""}} {
     set cell $slice$n
     set lines [list "* $cell: $n-bit dual-rail ripple adder of $slice bit slices" \
                    "* written by tools/slice_cdl.tcl from tcl/slices/$slice.list; do not edit" \
                    ".subckt $cell [join [ports $n] { }]"]
     for {set i 0} {$i < $n} {incr i} {
-        foreach instance [bit $slice] {
+        foreach instance [bit $slice $path] {
             lassign $instance name leaf orientation pins
             if {![dict exists $pinOrders $leaf]} {
                 error "acorn: no port list of '$leaf'"
@@ -107,11 +109,11 @@ proc acorn::slices::cdl {slice n pinOrders} {
                 } elseif {[dict exists $pins $port]} {
                     lappend nets [net [dict get $pins $port] $i $n]
                 } else {
-                    error "acorn: $slice.list leaves pin $port of $leaf unconnected"
+                    error "acorn: the $slice list leaves pin $port of $leaf unconnected"
                 }
             }
             if {[dict size $pins] != [llength $nets] - 2} {
-                error "acorn: $slice.list names a pin that $leaf does not have"
+                error "acorn: the $slice list names a pin that $leaf does not have"
             }
             lappend lines "Xbit${i}_$name [join $nets { }] $leaf"
         }
