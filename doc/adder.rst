@@ -1,0 +1,207 @@
+Full adder
+==========
+
+One bit of the dual-rail full adder is built from four threshold gates. Two TH23 gates give
+the carry rails and two TH34w2 gates give the sum rails, each sum gate taking the opposite
+carry rail as its weight-2 input.
+
+::
+
+    Co1 = TH23(A1, B1, Ci1)            Co0 = TH23(A0, B0, Ci0)
+    S1  = TH34w2(Co0; A1, B1, Ci1)     S0  = TH34w2(Co1; A0, B0, Ci0)
+
+In TH34w2(W; X, Y, Z) the input W has weight 2 and X, Y and Z weight 1, and the threshold is
+3. This is the optimised full adder of section 3.3 of "Implementation of NULL Conventional
+Logic in COTS FPGA's" (M. Rajgara, M.S. thesis, Wright State University, 2008), which gives
+its truth table as Table 11. The equations are derived again below by the threshold
+combinational reduction (TCR) method of section 2.5 of the thesis. They agree with the thesis
+except in S1, where the thesis prints Ci0 in two terms and the derivation gives Ci1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - gate
+     - set function
+   * - Co1
+     - TH23
+     - A1 B1 + A1 Ci1 + B1 Ci1
+   * - Co0
+     - TH23
+     - A0 B0 + A0 Ci0 + B0 Ci0
+   * - S1
+     - TH34w2
+     - Co0 A1 + Co0 B1 + Co0 Ci1 + A1 B1 Ci1
+   * - S0
+     - TH34w2
+     - Co1 A0 + Co1 B0 + Co1 Ci0 + A0 B0 Ci0
+
+Every gate asserts its output when the weights of its asserted inputs reach the threshold,
+and holds it until every input is NULL (section 2.4 of the thesis).
+
+Derivation
+----------
+
+Each signal X is carried on the rails X0 and X1 (section 2.3 of the thesis). DATA0 asserts
+X0, DATA1 asserts X1, and NULL asserts neither. In a DATA wavefront exactly one rail of every
+input is asserted, so X0 + X1 = 1 and X0 X1 = 0 may be used to reduce a sum of products. The
+TCR method writes each output rail as the sum of the input minterms on which it is asserted,
+reduces it under these rules and maps the result onto a gate of Table 6 of the thesis.
+
+Co1 is asserted on the four input vectors with at least two ones.
+
+::
+
+    Co1 = A1 B1 Ci0 + A1 B1 Ci1 + A1 B0 Ci1 + A0 B1 Ci1
+
+The first two terms merge into A1 B1 because Ci0 + Ci1 = 1. A1 B1 Ci1 merges in the same way
+with A1 B0 Ci1 into A1 Ci1 and with A0 B1 Ci1 into B1 Ci1. The result A1 B1 + A1 Ci1 + B1 Ci1
+is the set function AB + AC + BC of TH23 in Table 6. Co0 follows with every rail exchanged.
+
+S1 is asserted on the three vectors with a single one and on the vector with three ones.
+
+::
+
+    S1 = A0 B0 Ci1 + A0 B1 Ci0 + A1 B0 Ci0 + A1 B1 Ci1
+
+Co0 is asserted exactly when at least two inputs are zero. Co0 together with Ci1 therefore
+implies A0 and B0, and A0 B0 Ci1 reduces to Co0 Ci1. The terms with A1 and with B1 reduce in
+the same way, and the term with three ones has no carry rail to share.
+
+::
+
+    S1 = Co0 A1 + Co0 B1 + Co0 Ci1 + A1 B1 Ci1
+
+This is AB + AC + AD + BCD, the set function of TH34w2 in Table 6, with Co0 on the weight-2
+input A. S0 follows with every rail exchanged, and it is the S0 that the thesis prints.
+
+Each term of S1 and S0 implies a DATA value on all three inputs, so a sum rail is asserted
+only after every input has arrived. A carry rail may assert after two inputs, but the sum
+completes the bit. When the inputs return to NULL, the asserted sum rail is held by its own
+inputs and by its carry rail until every input is NULL.
+
+Printed S1
+----------
+
+The thesis prints
+
+::
+
+    S1 = Co0 A1 + Co0 B1 + Co0 Ci0 + A1 B1 Ci0
+
+which maps onto TH34w2(Co0; A1, B1, Ci0). It gives the values of Table 11 on four of the
+eight vectors and fails on the other four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B Ci
+     - S in Table 11
+     - S0
+     - printed S1
+     - result
+   * - 0 0 0
+     - 0
+     - 1
+     - 1 (Co0 Ci0)
+     - both sum rails asserted
+   * - 0 0 1
+     - 1
+     - 0
+     - 0
+     - no sum rail asserted, so the bit never completes
+   * - 1 1 0
+     - 0
+     - 1
+     - 1 (A1 B1 Ci0)
+     - both sum rails asserted
+   * - 1 1 1
+     - 1
+     - 0
+     - 0
+     - no sum rail asserted, so the bit never completes
+
+On 0 1 0 and 1 0 0 the printed S1 gives the right value but breaks input completeness. Once
+A0 (or B0) and Ci0 have arrived, Co0 is asserted and Co0 with Ci0 reaches the threshold of 3,
+so S1 is asserted before the third input arrives.
+
+The fa bit slice
+----------------
+
+The bit is placed as the slice ``fa``, whose connection list ``tcl/slices/fa.list`` gives for
+each gate the leaf cell, its orientation inside the bit and the net on each pin. The cells
+are placed left to right in the order of the list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - orientation
+     - A
+     - B
+     - C
+     - D
+     - Z
+   * - co0
+     - th23_1
+     - MY
+     - A0
+     - CI0
+     - B0
+     -
+     - CO0
+   * - s0
+     - th34w2_1
+     - R0
+     - CO1
+     - CI0
+     - A0
+     - B0
+     - S0
+   * - co1
+     - th23_1
+     - MY
+     - B1
+     - CI1
+     - A1
+     -
+     - CO1
+   * - s1
+     - th34w2_1
+     - R0
+     - CO0
+     - CI1
+     - A1
+     - B1
+     - S1
+
+CI0 and CI1 are the carry in (Ci) and CO0 and CO1 the carry out (Co). Pin A of th34w2_1 is
+the weight-2 input, so each sum gate takes the opposite carry rail on A. The inputs of TH23
+all have weight 1, and co1 takes its nets in a different pin order from co0.
+``acorn::slice fa -bits 4`` tiles the bit four times into the macro fa4, which ripples the
+carry from bit 0 to bit 3.
+
+Checks
+------
+
+Table 11 is kept in ``tests/fixtures/full_adder_table11.txt`` as the plain-text conversion of
+the thesis prints it. ``tests/fulladder.test`` reads the four gates from ``tcl/slices/fa.list``
+through ``acorn::slices::bit fa`` and runs every row of the table through every order in
+which the three inputs can arrive and every order in which they can leave, one rail at a
+time. These are 36 walks of six steps for each row. The outputs after each step come from the
+gate definitions in ``tcl/gates/`` and, in a second run, from the Verilog models
+``verilog/th23_1.v`` and ``verilog/th34w2_1.v`` in iverilog. A step is a mismatch when
+
+- an output rail that the row does not assert is asserted,
+- an output falls while inputs arrive or rises while they leave,
+- the outputs differ from the row after the last input has arrived or after the first has
+  left,
+- the outputs differ from NULL after the last input has left, or
+- both sums and both carries are DATA before the last input has arrived, or every output is
+  NULL before the last input has left.
+
+The test also requires the models to give the outputs of the gate definitions after every
+step. Copies of the list in ``tests/cases/fulladder/`` with the printed S1 and with S0 and S1
+exchanged must fail. A copy of the table with a row one mark short, a mark other than D or X,
+a missing row or an input on both rails stops the check with one error line.
