@@ -182,6 +182,71 @@ all have weight 1, and co1 takes its nets in a different pin order from co0.
 ``acorn::slice fa -bits 4`` tiles the bit four times into the macro fa4, which ripples the
 carry from bit 0 to bit 3.
 
+Layout
+------
+
+The four cells of a bit abut in one row 27.60 um wide (60 met2 pitches), so a bit is
+27.60 um by 4.08 um (112.6 um2). ``acorn::slice fa -bits N`` stacks N bits, bit k placed R0
+for even k and MX for odd k, so neighbouring bits share their VPWR or VGND rail. The leaf
+cells keep their own met2 pins, and the tiler wires a bit on met3 tracks and on met2 in
+columns between the pins. ``tcl/slices/fa.tcl`` holds the track of each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - met3 track (y in the bit)
+     - nets, left to right
+   * - 0 (0.34 um)
+     - CO0
+   * - 1 (1.02 um)
+     - CI0, CI1
+   * - 2 (1.70 um)
+     - B0, S0
+   * - 3 (2.38 um)
+     - A0, CO1, S1
+   * - 4 (3.06 um)
+     - A1
+   * - 5 (3.74 um)
+     - B1
+
+A net reaches a leaf pin through a via2 on its track. Where the track lies outside the pin,
+the pin is extended along its own met2 track to the via. Seven nets cross the weighted input
+of s0 (A0, B0, CI0 to s0, CO0 and A1, B1 to the upper bits of the row, and CO1 into s0), one
+more than the bit has met3 tracks. CO1 therefore drops to met2 at s0's eighth met2 track and
+runs to pin A of s0 at the height of track 4, above the input pins of s0. The template first
+gave the tiler tracks 1 to 4 only, and ``tiler_met3`` was widened to all six tracks for this
+bit (``doc/template.rst``).
+
+The carries cross the bit edges on met2. Each rail has two columns: an up column that runs
+from its via to the bit's own top edge and a down column that runs to its own bottom edge.
+Because odd bits are mirrored, the carry out of an even bit leaves on the up column, which
+the odd bit above meets as its carry in, and the carry out of an odd bit leaves on the down
+column. The columns of rail 0 are met2 tracks 12 and 13 of the bit and those of rail 1 tracks
+35 and 36, where no leaf has a pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - macro pin
+     - layer and place
+   * - A0[i], A1[i], B0[i], B1[i]
+     - met3 on tracks 3, 4, 2 and 5 of bit i, from the left edge
+   * - S0[i], S1[i]
+     - met3 on tracks 2 and 3 of bit i, to the right edge
+   * - CI0, CI1
+     - met2 on the down columns (x = 6.21 um and 16.79 um), at the bottom edge
+   * - CO0, CO1
+     - met2 at the top edge, on the down columns when N is even and on the up columns
+       (x = 5.75 um and 16.33 um) when N is odd
+   * - VPWR, VGND
+     - the met1 rails, VGND at y = 0 and every rail at y = k x 4.08 um alternating
+
+``acorn::views fa4`` writes the LEF with SIZE 27.60 by 16.32 um and each signal pin on the
+layer of this table, and everything else under OBS. ``cdl/fa4.cdl`` is written by
+``tools/slice_cdl.tcl`` from the same connection list and instantiates the hand-written
+schematics of th23_1 and th34w2_1, so LVS holds the tiled layout against the list. The pieces
+of VPWR and VGND are joined by the level above, as in a row of standard cells.
+
 Checks
 ------
 

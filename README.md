@@ -10,7 +10,7 @@ device generators; the schematics are written by hand from the gate equations.
 
 On a fresh machine of the project's image, two commands do all the set-up and the work:
 
-    make lib     # every drawn cell rebuilt from source, with its LEF, typical Liberty and Verilog
+    make lib     # every drawn cell and the fa4 adder macro rebuilt from source, with LEF, typical Liberty and Verilog
     make test    # the project's own tests, ending with a line "N passed, N failed, N skipped"
 
 `make lib OUT=build/views` writes the same tree under `build/views/` instead of the project
@@ -49,13 +49,17 @@ is listed in `signoff/pending`, with its reason.
     % source tcl/acorn.tcl
     % acorn::gate th22 -drive 1          ;# writes mag/th22_1.mag
     % acorn::views th22_1                ;# writes lef/th22_1.lef and build/pex/th22_1.spice
+    % acorn::slice fa -bits 4            ;# tiles mag/fa4.mag from the leaf cells under the same root
+    % acorn::views fa4                   ;# its LEF, 4 x 4.08 um tall, pins from the macro table
 
-Every command takes `-out ROOT`, which defaults to the project root. An unknown gate or
-drive, a missing `PDK_ROOT`, a kit other than sky130A or an output root that cannot be
+Every command takes `-out ROOT`, which defaults to the project root. An unknown gate, drive
+or slice, a bit count that is not a whole number from 1 up, a missing `PDK_ROOT`, a kit other than sky130A or an output root that cannot be
 written stops the command with one line that names the bad value, and nothing is written:
 each writer works in `build/work/` under its root and moves the finished file into place last.
 `tools/build.tcl`, run by Magic, builds the cells named in `ACORN_CELLS` (every drawn cell by
-default) under the root named in `ACORN_OUT`.
+default, or a macro such as `fa4`) under the root named in `ACORN_OUT`. `make slices` writes
+`cdl/fa4.cdl` with `tools/slice_cdl.tcl` from the connection list `tcl/slices/fa.list` and then
+tiles fa4; `doc/adder.rst` describes the adder and its layout.
 
 ## Tests
 
@@ -75,12 +79,12 @@ fails the run. The list is empty at present, so the file is absent.
 | folder | contents |
 |---|---|
 | `tcl/` | the Magic package: rule table, networks, placement, routing, gate definitions |
-| `cdl/` | hand-written schematics, and the abutment array's schematic written by `tools/abut_cdl.tcl` |
+| `cdl/` | hand-written schematics, the abutment array's schematic written by `tools/abut_cdl.tcl` and fa4's written by `tools/slice_cdl.tcl` |
 | `mag/`, `lef/` | the committed layouts and abstracts, rebuilt by `make lib` |
 | `lib/`, `verilog/` | the committed Liberty of each corner and the Verilog models, rebuilt by `make corners` |
 | `char/` | the characteriser |
 | `benches/` | bench decks, their writers and checks, committed with the decks they write |
 | `tools/` | the build driver and small writers |
-| `tests/` | tcltest files, their inputs in `tests/cases/` |
+| `tests/` | tcltest files, their inputs in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the template, the design review and the other reference pages |
