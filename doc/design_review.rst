@@ -203,8 +203,13 @@ Second round
      - ``acorn::views`` takes the macro's height as N x P and its pin layers from the macro
        table, the configuration names fa4's LEF, and the pin reader takes each cell's pins
        from its CDL port list or the connection list.
-     - Not built: fa4 and pin access are pending (``acorn:drc:fa4``,
-       ``acorn:spec:pins_on_track``).
+     - ``acorn::views fa4`` sets the box to 27.60 um by N x 4.08 um and keeps the per-bit pins
+       on met3 and the carries on met2 (``acorn::slices::pin_layers``). The configuration
+       names ``build/views/lef/fa4.lef``, and the ``lef`` check of the sign-off run passes
+       fa4's size, pins and cover. ``tests/slice.test``: macro-1, macro-2 and
+       macro-committed hold every pin of fa1, fa2 and the committed fa4 against the macro
+       table (layer, track, edge and bit), and macro-lef-pins fails a pin with no shape on its
+       own layer. The pin reader is pending (``acorn:spec:pins_on_track``).
 
 Cases found in the drawn core
 -----------------------------
