@@ -9,12 +9,16 @@ namespace eval adder {
     variable ramp 0.05
     # Every output is loaded with 10 fF, about two gate inputs and their wire
     # in the stage that takes the sum. Nets between the cells get a wire
-    # allowance of 3 fF, about 30 um of met2 and met3 across the 27.6 um bit
-    # and into the next row, until the drawn macro gives its own.
+    # allowance of 8 fF: the extracted fa4 holds 14 to 16 fF on each inner
+    # carry net, of which about 7 fF are the leaf pins that the Liberty
+    # capacitance already counts.
     variable load 0.010
-    variable wire 0.003
-    # a phase lasts this many times the Liberty delay of the longest path
-    variable multiple 2.0
+    variable wire 0.008
+    # A phase lasts this many times the Liberty delay of the longest path,
+    # rounded up to the grain in ns. The chain deck holds the run within 20 %
+    # of the Liberty, and the rest leaves the last output time to pass 90 %.
+    variable multiple 1.3
+    variable grain 0.5
     variable rail_high 0.9
     variable rail_low 0.1
     # a sample is taken this long before the next edge, in ns
@@ -219,13 +223,14 @@ proc adder::longest {liberty circuits top arc} {
     return $best
 }
 
-# the stated multiple of the path, rounded up to a whole ns
+# the stated multiple of the path, rounded up to the grain
 proc adder::phase_length {arrival} {
     variable multiple
+    variable grain
     if {![string is double -strict $arrival] || $arrival <= 0} {
         fail "path delay '$arrival' is not a delay"
     }
-    expr {int(ceil($multiple * $arrival - 1e-9))}
+    format %g [expr {$grain * ceil($multiple * $arrival / $grain - 1e-9)}]
 }
 
 proc adder::circuits {} {
@@ -384,7 +389,7 @@ proc adder::phase_note {phases} {
     set lines {}
     dict for {name entry} $phases {
         foreach kind {data null} {
-            lappend lines [format "* %s %s phase %d ns: %.3g times the Liberty %s path to %s, %.3f ns" \
+            lappend lines [format "* %s %s phase %s ns: %.3g times the Liberty %s path to %s, %.3f ns" \
                 $name [string toupper $kind] [dict get $entry $kind] $multiple [string toupper $kind] \
                 [dict get $entry ${kind}_net] [dict get $entry ${kind}_path]]
         }
@@ -398,8 +403,8 @@ proc adder::quarter_deck {name phases carry top} {
     variable load
     variable wire
     set note [phase_note $phases]
-    lappend note "* the doubled path leaves room for a run up to 20 % slower than the Liberty and for drawn wire\
-beyond the [format %g [expr {$wire * 1000}]] fF allowance" \
+    lappend note "* the margin over the path leaves room for a run up to 20 % slower than the Liberty, with\
+[format %g [expr {$wire * 1000}]] fF of wire on each net between cells" \
         "* inputs ramp in [format %g [expr {$ramp * 1000}]] ps, outputs load [format %g [expr {$load * 1000}]] fF"
     lassign [deck "$name: fa4 through every addition with carry in $carry and A\[3\] $top,\
 DATA and NULL alternating" $note $phases [additions $carry $top] $step] lines probes

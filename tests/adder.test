@@ -231,7 +231,9 @@ test write-phase-param {a deck selects each corner's phase lengths by the supply
     set text [read_file [file join $folder adder_ci0_a0.sp]]
     set found {}
     foreach kind {data null} {
-        regexp "\n.param ${kind}_phase = \\{vdd > (\\S+) \\? (\\d+)n : (\\d+)n\\}\n" $text -> split tt ss
+        if {![regexp "\n.param ${kind}_phase = \\{vdd > (\\S+) \\? (\[0-9.\]+)n : (\[0-9.\]+)n\\}\n" $text -> split tt ss]} {
+            error "no $kind phase parameter"
+        }
         lappend found $split [expr {$tt == [dict get $phases tt $kind] && $ss == [dict get $phases ss $kind]}]
     }
     set found
@@ -264,7 +266,7 @@ test phase-slow-carry {a carry stage slower than the sum stage counts four times
         lassign [adder::longest $liberty $circuits fa4 $arc] arrival net
         list [format %.3f $arrival] $net [adder::phase_length $arrival]
     }
-} {{3.900 {S1[3]} 8} {2.200 {S1[3]} 5}}
+} {{3.900 {S1[3]} 5.5} {2.200 {S1[3]} 3}}
 
 test phase-slow-sum {a sum stage slower than the carry stage counts once} {
     set liberty [adder::liberty [file join $stored slow_sum.lib]]
@@ -273,11 +275,11 @@ test phase-slow-sum {a sum stage slower than the carry stage counts once} {
         lassign [adder::longest $liberty $circuits fa4 $arc] arrival net
         list [format %.3f $arrival] $net [adder::phase_length $arrival]
     }
-} {{2.100 {S1[3]} 5} {1.300 {S1[3]} 3}}
+} {{2.100 {S1[3]} 3} {1.300 {S1[3]} 2}}
 
-test phase-rounding {twice the path is rounded up to a whole ns} {
-    lmap arrival {2.0 2.0001 1.3} {adder::phase_length $arrival}
-} {4 5 3}
+test phase-rounding {1.3 times the path is rounded up to a half ns} {
+    lmap arrival {5.0 5.0001 1.3} {adder::phase_length $arrival}
+} {6.5 7 2}
 
 test phase-zero {a path without delay fails} -body {
     adder::phase_length 0
@@ -287,39 +289,40 @@ test phase-loads {the carry nets carry three inputs and the wire, the carry out 
     set liberty [adder::liberty [file join $stored slow_sum.lib]]
     set stages [adder::path $liberty [adder::circuits] fa4 [adder::chain_nets 1] DATA]
     lmap stage $stages {list [lindex $stage 1] [lindex $stage 2] [lindex $stage 3] [format %.4f [lindex $stage 4]]}
-} {{th23_1 B {C1[1]} 0.0220} {th23_1 B {C1[2]} 0.0220} {th23_1 B {C1[3]} 0.0220} {th23_1 B CO1 0.0180} {th34w2_1 A {S0[3]} 0.0130}}
+} {{th23_1 B {C1[1]} 0.0270} {th23_1 B {C1[2]} 0.0270} {th23_1 B {C1[3]} 0.0270} {th23_1 B CO1 0.0230} {th34w2_1 A {S0[3]} 0.0180}}
 
 # The DATA path of the committed tt Liberty by hand. Loads: a carry net holds
 # th23_1 B (6.807944 fF), th34w2_1 B (7.132806 fF), th34w2_1 A (4.671856 fF)
-# and 3 fF of wire; the carry out th34w2_1 A, the wire and the 10 fF output
+# and 8 fF of wire; the carry out th34w2_1 A, the wire and the 10 fF output
 # load; S[3] the wire and the output load. The first input slew is 0.6 times
 # the 50 ps ramp. Every point falls between slews 0.02305058 and 0.05313293
-# (first stage) or 0.1224745 and 0.2823108 ns, and loads 0.008660254 and
-# 0.02240702 pF; the four table values around each point are below.
+# (first stage) or 0.1224745 and 0.2823108 ns, and loads 0.02240702 and
+# 0.05797459 pF (0.008660254 and 0.02240702 pF for the sum stage); the four
+# table values around each point are below.
 test liberty-hand {the tt DATA path of the committed Liberty agrees with a hand calculation} {
-    set carry [expr {0.006807944 + 0.007132806 + 0.004671856 + 0.003}]
-    set out [expr {0.004671856 + 0.003 + 0.010}]
-    set far [expr {0.003 + 0.010}]
-    set low {0.1224745 0.2823108 0.008660254 0.02240702}
+    set carry [expr {0.006807944 + 0.007132806 + 0.004671856 + 0.008}]
+    set out [expr {0.004671856 + 0.008 + 0.010}]
+    set far [expr {0.008 + 0.010}]
+    set low {0.1224745 0.2823108 0.02240702 0.05797459}
 
     # th23_1 B cell_rise and rise_transition
-    set first {0.02305058 0.05313293 0.008660254 0.02240702}
-    set delay1 [bilinear 0.03 $carry {*}$first 0.288773 0.3704119 0.2995633 0.3811743]
-    set slew1 [bilinear 0.03 $carry {*}$first 0.1280971 0.2322945 0.128187 0.2320682]
-    set delay2 [bilinear $slew1 $carry {*}$low 0.3230886 0.4046505 0.3774847 0.4588899]
-    set slew2 [bilinear $slew1 $carry {*}$low 0.1279174 0.2319595 0.1281022 0.2319297]
-    set delay3 [bilinear $slew2 $carry {*}$low 0.3230886 0.4046505 0.3774847 0.4588899]
-    set slew3 [bilinear $slew2 $carry {*}$low 0.1279174 0.2319595 0.1281022 0.2319297]
-    set delay4 [bilinear $slew3 $out {*}$low 0.3230886 0.4046505 0.3774847 0.4588899]
-    set slew4 [bilinear $slew3 $out {*}$low 0.1279174 0.2319595 0.1281022 0.2319297]
+    set first {0.02305058 0.05313293 0.02240702 0.05797459}
+    set delay1 [bilinear 0.03 $carry {*}$first 0.3704119 0.5690792 0.3811743 0.579752]
+    set slew1 [bilinear 0.03 $carry {*}$first 0.2322945 0.5163323 0.2320682 0.5160712]
+    set delay2 [bilinear $slew1 $carry {*}$low 0.4046505 0.6032043 0.4588899 0.6574119]
+    set slew2 [bilinear $slew1 $carry {*}$low 0.2319595 0.5160421 0.2319297 0.5159929]
+    set delay3 [bilinear $slew2 $carry {*}$low 0.4046505 0.6032043 0.4588899 0.6574119]
+    set slew3 [bilinear $slew2 $carry {*}$low 0.2319595 0.5160421 0.2319297 0.5159929]
+    set delay4 [bilinear $slew3 $out {*}$low 0.4046505 0.6032043 0.4588899 0.6574119]
+    set slew4 [bilinear $slew3 $out {*}$low 0.2319595 0.5160421 0.2319297 0.5159929]
 
     # th34w2_1 A cell_rise
-    set delay5 [bilinear $slew4 $far {*}$low 0.3238266 0.4080706 0.3805376 0.4646091]
+    set delay5 [bilinear $slew4 $far 0.1224745 0.2823108 0.008660254 0.02240702 0.3238266 0.4080706 0.3805376 0.4646091]
 
     set hand [expr {$delay1 + $delay2 + $delay3 + $delay4 + $delay5}]
     set found [lindex [adder::longest [adder::liberty $::typical] [adder::circuits] fa4 DATA] 0]
     list [format %.4f $hand] [expr {abs($found - $hand) < 1e-9}]
-} {2.0266 1}
+} {2.2251 1}
 
 test liberty-missing {a missing Liberty file fails} -body {
     adder::liberty [file join $stored nothere.lib]
