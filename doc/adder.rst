@@ -247,6 +247,96 @@ layer of this table, and everything else under OBS. ``cdl/fa4.cdl`` is written b
 schematics of th23_1 and th34w2_1, so LVS holds the tiled layout against the list. The pieces
 of VPWR and VGND are joined by the level above, as in a row of standard cells.
 
+Adder bench
+-----------
+
+The bench runs every A and B pair with both carry-in values on the extracted fa4, DATA and
+NULL alternating. The 512 additions are split by carry in and A[3] into four decks of 128,
+``benches/adder_ci0_a0.sp`` to ``benches/adder_ci1_a1.sp``, each a bench with its own row of
+the configuration (``adder_ci0_a0`` and so on, ``errors`` at most 0). The decks are written
+by ``benches/adder.tcl write`` from the gate connections in ``cdl/fa4.cdl`` and both Liberty
+files, and ``make benches`` writes them again with the wavefront decks.
+
+Each DATA phase and each NULL phase lasts 1.3 times the Liberty delay of the longest path,
+rounded up to 0.5 ns. The path runs from the carry in through the four TH23 carry stages (pin
+B) to CO and through the weight-2 pin A of the last sum gate to S[3]. Each stage is read from
+its table at its load and at the slew of the stage before. A load is the Liberty capacitance
+of every pin on the net, 8 fF of wire for a net between cells and 10 fF on a macro output.
+The extracted fa4 holds 14 to 16 fF on each inner carry net, of which about 7 fF lie inside
+the leaf pins that the Liberty capacitance already counts. One deck serves both corners and
+takes its phases from the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Liberty DATA path
+     - DATA phase
+     - Liberty NULL path
+     - NULL phase
+   * - tt
+     - 2.225 ns
+     - 3.0 ns
+     - 2.476 ns
+     - 3.5 ns
+   * - ss
+     - 3.517 ns
+     - 5.0 ns
+     - 3.807 ns
+     - 5.0 ns
+
+Inputs ramp in 50 ps and the transient takes at most 50 ps a step. The post script
+(``benches/adder.tcl check``) samples the ten outputs 0.1 ns before every input edge. A DATA
+result is an error when a sum or carry-out bit differs from A + B + carry in, or when an
+output does not have exactly one rail above 90 % of VDD with the other below 10 %. A NULL
+result is an error when any output rail is above 10 % of VDD. The script prints one line for
+each error and then ``errors = N``. A missing, garbled or short data file stops it with one
+line on stderr and no count.
+
+The short deck ``benches/adder_chain.sp`` runs the four longest carry chains (A = 15 with
+B = 0 and A = 0 with B = 15, each with carry in 0 and 1) with a 5 ps step. ``data_ns`` is the
+time from the middle of the DATA input edge until the last output rail to assert crosses
+VDD/2, and ``null_ns`` the same from the NULL edge to the last rail to fall. Their sum is the
+cycle time of an addition (``cycle_ns``), and ``energy_fj`` is the charge drawn from VPWR
+between two DATA edges times VDD. Each figure is the worst of the four chains. The chain
+post script adds the same sum of Liberty arcs that sets the phases, and the row
+``adder_cycle_liberty`` holds the measured cycle within 20 % of it, as the second method for
+figures that the sign-off tool does not judge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DATA
+     - NULL
+     - cycle
+     - Liberty sum
+     - deviation
+     - energy
+   * - tt
+     - 2.299 ns
+     - 2.366 ns
+     - 4.665 ns
+     - 4.701 ns
+     - -0.77 %
+     - 1095 fJ
+   * - ss
+     - 3.680 ns
+     - 3.634 ns
+     - 7.313 ns
+     - 7.324 ns
+     - -0.15 %
+     - 881 fJ
+
+These figures come from ``signoff sim signoff/acorn.toml adder_chain`` at tt and ss on the
+build of 99c88b1. The same build gave ``errors = 0`` in ``adder_ci0_a0`` at tt and ss. With
+S0 and S1 exchanged (the planted fault ``fa_s0_s1_swap``) the quarter gave
+``errors = 512`` at tt, every sum bit of its 128 additions.
+
+A bit of the slice is 112.6 um2, 5.6 times the 20.02 um2 of ``sky130_fd_sc_hd__fa_1``. The
+kit's full adder is a single-rail static cell, so the bit carries the cost of dual rails and
+hysteresis, and it takes four cells with their own rails and taps.
+
 Checks
 ------
 
