@@ -122,7 +122,11 @@ First round
      - ``signoff run`` could not finish in 25 minutes with the adder in one deck.
      - costs days
      - Four adder decks split by carry-in and A[3], and the S0/S1 fault targets one quarter.
-     - Not built: the adder bench is pending (``acorn:spec:adder_errors``).
+     - ``benches/adder_ci0_a0.sp`` to ``adder_ci1_a1.sp``, 128 additions each, phases 1.3
+       times the Liberty path and a 50 ps step, with the rows ``adder_ci0_a0`` to
+       ``adder_ci1_a1`` of the sign-off run at tt and ss, and the short chain deck
+       ``adder_chain.sp`` for cycle time and energy (``doc/adder.rst``). The fault
+       ``fa_s0_s1_swap`` names ``spec:adder_ci0_a0``. The times are in ``doc/budget.rst``.
    * - R12
      - Characterisation fit its budget only with settle-derived stops and one session per
        cell and corner.
@@ -165,8 +169,9 @@ Second round
        replays, each measured.
      - The faults ``th23_hold1_cut_cdl``, ``th23_hold1_z_removed`` and
        ``udp_hold_row_wavefront`` name ``spec:wavefront_th23``, whose deck holds th23_1 alone.
-       The bench and the replays are measured in ``doc/budget.rst``. The adder's four rows
-       are pending (``acorn:spec:adder_errors``).
+       The adder runs as four benches with the rows ``adder_ci0_a0`` to ``adder_ci1_a1``, and
+       ``fa_s0_s1_swap`` replays ``adder_ci0_a0`` alone. The benches and the replays are
+       measured in ``doc/budget.rst``.
    * - R15
      - A cell's Verilog that includes a shared UDP file does not compile from signoff's
        folder, so the logic check cannot run.
@@ -227,10 +232,13 @@ Cases found in the drawn core
      - No row limited ``adder.errors``, so an fa4 whose S0 and S1 are exchanged in both layout
        and schematic passes LVS and reaches SIGNOFF PASS.
      - costs days
-     - A project ``[[spec]]`` row ``adder_errors`` with max 0 in ``signoff/acorn.toml``, which
-       the planted S0/S1 fault must fail.
-     - The row is in the configuration and fails until the adder bench exists
-       (``acorn:spec:adder_errors``). The fault is pending (``fault:fa_s0_s1_swap``).
+     - Project ``[[spec]]`` rows with max 0 on ``errors`` of each adder quarter in
+       ``signoff/acorn.toml``, one of which the planted S0/S1 fault must fail.
+     - The rows ``adder_ci0_a0`` to ``adder_ci1_a1`` of the sign-off run, and the fault
+       ``fa_s0_s1_swap`` (S0 and S1 exchanged in ``tcl/slices/fa.list`` and in the tiler's
+       tracks, so LVS passes), caught by ``spec:adder_ci0_a0`` with 512 errors at tt in
+       ``signoff sim`` on the faulted build of 99c88b1. ``tests/adder.test`` check-wrong-bit
+       counts a sum bit on the wrong rail.
    * - 2
      - Rail and tap cuts placed from each cell's left edge misalign when a cell sits one met2
        pitch to the right of the cell below it, and merge into illegal shapes.

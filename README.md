@@ -19,9 +19,11 @@ root: `mag/`, `lef/`, `lib/`, `verilog/` and `cdl/abut_all.cdl`, with the extrac
 characterisation sessions in `build/char/` and the work folders in `build/work/` below that
 root. `make corners` writes the Liberty of every corner (tt and ss) and the Verilog models
 again, reusing results that are up to date; `doc/characterisation.rst` describes the method.
-`make benches` writes the bench decks in `benches/` from the gate table and the flip times of
-Zb in the extracted netlists, and `make sim CORNER=tt` (or `ss`) runs the wavefront bench of
-`doc/wavefront.rst` through `signoff sim` and prints its figures. `make signoff` runs
+`make benches` writes the bench decks in `benches/`: the wavefront decks from the gate table
+and the flip times of Zb in the extracted netlists, and the adder decks from fa4's schematic
+and the Liberty files. `make sim CORNER=tt` (or `ss`) runs the wavefront bench of
+`doc/wavefront.rst` and the adder benches of `doc/adder.rst` through `signoff sim`, one after
+the other, and prints their figures. `make signoff` runs
 `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
 `doc/sizing.rst`. Characterisation runs one job for each cell and corner, as
 many at once as there are cores; `JOBS=N` sets the count.
