@@ -13,15 +13,11 @@ proc adder_case {slice {table {}}} {
     if {$table eq ""} {
         set table $::table11
     }
-    set folder $acorn::slices::folder
+    set path ""
     if {$slice ne "fa"} {
-        set acorn::slices::folder $::adder
+        set path [file join $::adder $slice.list]
     }
-    try {
-        set instances [acorn::slices::bit $slice]
-    } finally {
-        set acorn::slices::folder $folder
-    }
+    set instances [acorn::slices::bit fa $path]
     set read [dualrail::read_table $table]
     dualrail::slice_case $instances [dict get $read columns] [dict get $read table]
 }
