@@ -594,6 +594,32 @@ proc adder::waveforms {path} {
 
 # errors of a run: each DATA result sampled before the NULL edge, each
 # NULL before the next DATA edge
+# A rail may cross VDD/2 once in a phase, and only if it ends on the other
+# side, so a pulse that is over by the sample is still caught.
+proc adder::glitches {times values from to vdd} {
+    set half [expr {$vdd / 2.0}]
+    set first [wavefront::at $times $values $from]
+    set last [wavefront::at $times $values $to]
+    if {$first eq "" || $last eq ""} {
+        fail "the data do not cover [format %.3f $from] to [format %.3f $to] ns"
+    }
+    set index [lsearch -sorted -real -bisect $times $from]
+    set previous [expr {$first > $half}]
+    set crossings 0
+    for {incr index} {$index < [llength $times] && [lindex $times $index] < $to} {incr index} {
+        set side [expr {[lindex $values $index] > $half}]
+        if {$side != $previous} {
+            incr crossings
+        }
+        set previous $side
+    }
+    if {[expr {$last > $half}] != $previous} {
+        incr crossings
+    }
+    set allowed [expr {($first > $half) != ($last > $half)}]
+    expr {$crossings > $allowed}
+}
+
 proc adder::check {deck data vdd} {
     variable sample_lead
     if {![string is double -strict $vdd] || $vdd <= 0} {
@@ -630,6 +656,15 @@ proc adder::check {deck data vdd} {
                     lappend levels $found
                 }
                 set error [judge $kind [dict get $values $output] {*}$levels $vdd]
+                if {$error eq ""} {
+                    set start [expr {$end - [dict get $corner [string tolower $kind]]}]
+                    foreach column [rails $output] rail {0 1} {
+                        if {[glitches $times [dict get $columns $column] $start $sample $vdd]} {
+                            set error "glitches on rail $rail"
+                            break
+                        }
+                    }
+                }
                 if {$error ne ""} {
                     lappend errors "$name $kind: $output $error"
                 }

@@ -289,7 +289,9 @@ Inputs ramp in 50 ps and the transient takes at most 50 ps a step. The post scri
 (``benches/adder.tcl check``) samples the ten outputs 0.1 ns before every input edge. A DATA
 result is an error when a sum or carry-out bit differs from A + B + carry in, or when an
 output does not have exactly one rail above 90 % of VDD with the other below 10 %. A NULL
-result is an error when any output rail is above 10 % of VDD. The script prints one line for
+result is an error when any output rail is above 10 % of VDD. Within each phase a rail may
+cross VDD/2 only once, and only when it ends on the other side, so a pulse that is over
+before the sample is an error too (``glitches``), counted once for its output and phase. The script prints one line for
 each error and then ``errors = N``. A missing, garbled or short data file stops it with one
 line on stderr and no count.
 

@@ -74,6 +74,32 @@ test check-in-time {a rail that rises just before the sample passes} {
     adder::check $::deck $path 1.8
 } {}
 
+test check-glitch-dip {an asserted rail that dips below VDD/2 and recovers before the sample is an error} {
+    set path [file join [scratch_dir adder-glitch] dip.data]
+    with_rows $path [list [data_row 3.3e-9 0.2] [data_row 3.5e-9 1.799]]
+    adder::check $::deck $path 1.8
+} {{addition 0 (A=5 B=9 ci=0) DATA: S[1] glitches on rail 1}}
+
+test check-glitch-wrong-rail {a pulse on the other rail in a DATA phase is an error} {
+    set path [file join [scratch_dir adder-glitch] pulse.data]
+    with_rows $path [list {2.5e-9 0.0012 0.0012 0.0012 0.0012 1.79 0.0012 0.0012 0.0012 0.0012 0.0012}]
+    adder::check $::deck $path 1.8
+} {{addition 0 (A=5 B=9 ci=0) DATA: S[0] glitches on rail 1}}
+
+test check-glitch-null {a pulse in a NULL phase that is over by the sample is an error} {
+    set path [file join [scratch_dir adder-glitch] null.data]
+    with_rows $path [list {5.0e-9 0.0012 0.0012 0.0012 0.0012 1.79 0.0012 0.0012 0.0012 0.0012 0.0012} \
+        {5.4e-9 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012}]
+    adder::check $::deck $path 1.8
+} {{addition 0 (A=5 B=9 ci=0) NULL: S[0] glitches on rail 1}}
+
+test check-glitch-below-half {a pulse that stays below VDD/2 is no error} {
+    set path [file join [scratch_dir adder-glitch] small.data]
+    with_rows $path [list {5.0e-9 0.0012 0.0012 0.0012 0.0012 0.85 0.0012 0.0012 0.0012 0.0012 0.0012} \
+        {5.4e-9 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012 0.0012}]
+    adder::check $::deck $path 1.8
+} {}
+
 test check-short {a run that ends before the last sample fails} -body {
     check_stored short.data
 } -returnCodes error -match glob -result {adder: *short.data ends before the NULL sample of addition 2 at 13.900 ns}
