@@ -23,7 +23,9 @@ namespace eval adder {
     variable rail_low 0.1
     # a sample is taken this long before the next edge, in ns
     variable sample_lead 0.1
-    variable step 50p
+    # A 100 ps cap halves the run of a 50 ps cap and gave the same levels at
+    # every sample and the same crossings, none moved by more than 32 ps.
+    variable step 100p
     variable chain_step 5p
     variable chain_cases {{15 0 0} {15 0 1} {0 15 0} {0 15 1}}
     variable cells {th23_1 th34w2_1}

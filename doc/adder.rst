@@ -285,7 +285,7 @@ takes its phases from the supply.
      - 3.807 ns
      - 5.0 ns
 
-Inputs ramp in 50 ps and the transient takes at most 50 ps a step. The post script
+Inputs ramp in 50 ps and the transient takes at most 100 ps a step. The post script
 (``benches/adder.tcl check``) samples the ten outputs 0.1 ns before every input edge. A DATA
 result is an error when a sum or carry-out bit differs from A + B + carry in, or when an
 output does not have exactly one rail above 90 % of VDD with the other below 10 %. A NULL
@@ -294,6 +294,15 @@ cross VDD/2 only once, and only when it ends on the other side, so a pulse that 
 before the sample is an error too (``glitches``), counted once for its output and phase. The script prints one line for
 each error and then ``errors = N``. A missing, garbled or short data file stops it with one
 line on stderr and no count.
+
+The design review set a 50 ps step for the value checks. On one core of this machine the
+first 16 additions of the tt deck took 36.6 s at a 50 ps cap and 22.0 s at 100 ps, model
+loading included, and the whole tt quarter took 160 s at 100 ps. In the ``.ci/run`` of
+6d4f851 on 2 cores the four quarters at 50 ps, their fault replay and the other checks kept
+the sign-off run past the budget (``doc/budget.rst``), so the cap is 100 ps. The quarter
+``adder_ci0_a0`` at tt was run both ways on the same extracted netlist. Both runs gave
+``errors = 0`` and the same number of VDD/2 crossings on every output (128 on each sum rail,
+200 on CO0 and 56 on CO1), and no crossing moved by more than 32 ps.
 
 The short deck ``benches/adder_chain.sp`` runs the four longest carry chains (A = 15 with
 B = 0 and A = 0 with B = 15, each with carry in 0 and 1) with a 5 ps step. ``data_ns`` is the

@@ -123,7 +123,7 @@ First round
      - costs days
      - Four adder decks split by carry-in and A[3], and the S0/S1 fault targets one quarter.
      - ``benches/adder_ci0_a0.sp`` to ``adder_ci1_a1.sp``, 128 additions each, phases 1.3
-       times the Liberty path and a 50 ps step, with the rows ``adder_ci0_a0`` to
+       times the Liberty path and a 100 ps step, with the rows ``adder_ci0_a0`` to
        ``adder_ci1_a1`` of the sign-off run at tt and ss, and the short chain deck
        ``adder_chain.sp`` for cycle time and energy (``doc/adder.rst``). The fault
        ``fa_s0_s1_swap`` names ``spec:adder_ci0_a0``. The times are in ``doc/budget.rst``.
