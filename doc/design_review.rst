@@ -214,7 +214,12 @@ Second round
        fa4's size, pins and cover. ``tests/slice.test``: macro-1, macro-2 and
        macro-committed hold every pin of fa1, fa2 and the committed fa4 against the macro
        table (layer, track, edge and bit), and macro-lef-pins fails a pin with no shape on its
-       own layer. The pin reader is pending (``acorn:spec:pins_on_track``).
+       own layer. ``tools/pin_access.tcl`` takes the pins that each cell must have from its
+       schematic's port list and fa4's from the connection list, and checks fa4's pins
+       against the macro table (``doc/pin_access.rst``). ``tests/pin_access.test``:
+       pin-missing and macro-bit-missing count a pin that the LEF lacks as unreachable, and
+       macro-carry-short to macro-bit-short fail pins off their track or short of their
+       edge. The rows ``pins_on_track`` and ``pins_reachable`` of the sign-off run.
 
 Cases found in the drawn core
 -----------------------------
