@@ -11,7 +11,7 @@ EXTRACTED = $(OUT)/build/extracted
 CHAR = $(OUT)/build/char
 CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
-.PHONY: lib cells abut slices liberty corners verilog benches sim test sizing signoff check-env clean
+.PHONY: lib cells abut slices pins liberty corners verilog benches sim test sizing signoff check-env clean
 .SECONDARY:
 
 # the typical Liberty with the other views
@@ -103,6 +103,11 @@ SIM_BENCHES = wavefront adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0 adder
 sim:
 	@case "$(CORNER)" in tt|ss) ;; *) echo "acorn: unknown corner '$(CORNER)' for make sim (corners: tt, ss)"; exit 1;; esac
 	for bench in $(SIM_BENCHES); do signoff sim signoff/acorn.toml $$bench --corner $(CORNER) || exit 1; done
+
+# pin access by the project's reader and by OpenROAD on the same LEF files
+pins:
+	tclsh tools/pin_access.tcl $(OUT)
+	ACORN_LEF=$(OUT)/lef ACORN_REPORT=$(OUT)/build/pin_openroad/report.txt openroad -exit -no_init tools/pin_access_openroad.tcl
 
 signoff:
 	signoff run signoff/acorn.toml

@@ -54,3 +54,65 @@ The planted fault ``pin_half_track`` moves the met2 pin Z of th23_1 half a track
 in the generator while the met2 at its old place keeps the via enclosure, so DRC, LVS and
 the LEF check pass. The reader reports the moved pin as off track (centre x = 5.520 um), and
 the fault names ``spec:pins_on_track``.
+
+Second opinion
+--------------
+
+``tools/pin_access_openroad.tcl`` runs OpenROAD's pin access (the access points of
+``detailed_route``, through its ``pin_access`` command) on the same LEF files. It reads the
+kit's technology LEF ``sky130_fd_sc_hd__nom.tlef``, places every leaf cell in each
+orientation that its SYMMETRY allows in two rows of a 0.46 um by 4.08 um site, with fa4
+above them, makes the met1 to met3 tracks of the rule table, gives every signal pin a net of
+its own and counts the pins for which OpenROAD finds no access point (``make pins`` runs it
+with the reader).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - orientations
+     - signal pins
+     - reader, off track and unreachable
+     - OpenROAD, no access point
+   * - th22_1
+     - R0, MX, MY, R180
+     - 3
+     - 0
+     - 0 in each
+   * - th23_1
+     - R0, MX, MY, R180
+     - 4
+     - 0
+     - 0 in each
+   * - th34w2_1
+     - R0, MX, MY, R180
+     - 5
+     - 0
+     - 0 in each
+   * - thand0_1
+     - R0, MX, MY, R180
+     - 5
+     - 0
+     - 0 in each
+   * - th24comp_1
+     - R0, MX, MY, R180
+     - 5
+     - 0
+     - 0 in each
+   * - fa4
+     - R0
+     - 28
+     - 0
+     - 0
+
+The figures come from both tools run on the committed LEFs of e2bc671. The two counts agree
+there, but OpenROAD is the weaker check and its count can be lower. It accepts a pin when one
+short stub or via at the pin is free of rule violations, and it does not ask whether the pin
+lies on a template track or reaches the slice edges. On copies of th23_1 with the faults of
+the reader's tests (a pin 0.005 um off its track or 0.25 um wide, a pin 0.065 um from an
+edge, a pin moved half a track, met2 on the pin's track near an edge, met3 over both tracks
+that the pins cross) OpenROAD found an access point every time, where the reader counts each
+one. OpenROAD reports a pin only when it is narrower than the least met2 width or boxed in on
+met2 and met3 (``tests/pin_openroad.test``). The cells are placed 0.92 um apart, so effects
+between abutting neighbours are not part of this run, and fa4's met3 pins are reached along
+met3 only, because met4 is not a routing layer here.

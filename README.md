@@ -26,7 +26,8 @@ and the Liberty files. `make sim CORNER=tt` (or `ss`) runs the wavefront bench o
 the other, and prints their figures. `make signoff` runs
 `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
 `doc/sizing.rst`. `tclsh tools/pin_access.tcl build/views` counts the pins that are off
-their track or unreachable in the LEF views, as `doc/pin_access.rst` describes.
+their track or unreachable in the LEF views, as `doc/pin_access.rst` describes, and
+`make pins` runs it with OpenROAD's pin access on the same LEF files.
 Characterisation runs one job for each cell and corner, as
 many at once as there are cores; `JOBS=N` sets the count.
 
