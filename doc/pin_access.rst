@@ -9,7 +9,9 @@ and ``pins.unreachable`` (row ``pins_reachable``), each at most 0.
 
 The pins that a cell must have are the ports of its schematic (``cdl/<cell>.cdl``), and for
 fa4 the ports that ``acorn::slices::ports`` gives from the connection list, so a pin that is
-missing from a LEF counts as unreachable. VPWR and VGND are the rails and are not counted.
+missing from a LEF counts as unreachable. The sign-off bench also hands the reader fa4's
+extracted netlist (``SIGNOFF_NETLIST``), and the reader stops unless the ports of fa4 there
+are those of the connection list, so the LEF is held to the circuit that is judged. VPWR and VGND are the rails and are not counted.
 Every number comes from the rule table in ``tcl/rules.tcl`` (``doc/template.rst``).
 
 Leaf cells

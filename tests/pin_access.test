@@ -164,6 +164,18 @@ test stop-no-shape {a pin with no shape stops the reader} -body {
 } {}}}
 } -returnCodes error -result {pin_access: pin C of th23_1 has no shape}
 
+test netlist-ports {fa4's ports in its extracted netlist are those of the connection list} {
+    pins::same_ports fa4 [file join $stored fa4_ports.spice]
+} {}
+
+test netlist-port-missing {a netlist of fa4 without CO1 stops the reader} -body {
+    pins::same_ports fa4 [file join $stored fa4_port_missing.spice]
+} -returnCodes error -result {pin_access: the ports of fa4 in fa4_port_missing.spice are not those of its connection list}
+
+test netlist-other-cell {a netlist without fa4 stops the reader} -body {
+    pins::netlist_ports [file join $stored fa4_ports.spice] fa5
+} -returnCodes error -match glob -result {pin_access: *fa4_ports.spice has no subcircuit fa5}
+
 test command-line {the command prints both counts and exits 0 on the committed views} {
     set output [exec [info nameofexecutable] [file join $root tools pin_access.tcl] $root]
     lrange [split $output \n] end-1 end

@@ -280,6 +280,32 @@ proc pins::check {folder cells} {
     return $faults
 }
 
+# port list of a subcircuit in a SPICE netlist, continuation lines joined
+proc pins::netlist_ports {path cell} {
+    if {![file isfile $path] || [catch {open $path r} handle]} {
+        fail "no netlist $path"
+    }
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [string trim $line] -> ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    fail "$path has no subcircuit $cell"
+}
+
+# The sign-off bench hands over fa4's extracted netlist, whose ports must be
+# the connection list's, so the LEF is held to the circuit that is judged.
+proc pins::same_ports {cell netlist} {
+    set listed [required $cell]
+    set found [netlist_ports $netlist $cell]
+    if {$found ne $listed} {
+        fail "the ports of $cell in [file tail $netlist] are not those of its connection list"
+    }
+}
+
 proc pins::report {faults} {
     set counts [dict create off_track 0 unreachable 0]
     set lines {}
@@ -301,6 +327,13 @@ proc pins::main {arguments} {
     if {[llength $cells] == 0} {
         set text [exec [info nameofexecutable] [file join $::root tools cells.tcl] drawn]
         set cells [concat $text fa4]
+    }
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        foreach cell $cells {
+            if {[regexp {^[a-z]+[0-9]+$} $cell]} {
+                same_ports $cell $::env(SIGNOFF_NETLIST)
+            }
+        }
     }
     puts [report [check $folder $cells]]
 }
