@@ -211,11 +211,11 @@ columns between the pins. ``tcl/slices/fa.tcl`` holds the track of each net.
 
 A net reaches a leaf pin through a via2 on its track. Where the track lies outside the pin,
 the pin is extended along its own met2 track to the via. Seven nets cross the weighted input
-of s0 (A0, B0, CI0 to s0, CO0 and A1, B1 to the upper bits of the row, and CO1 into s0), one
-more than the bit has met3 tracks. CO1 therefore drops to met2 at s0's eighth met2 track and
-runs to pin A of s0 at the height of track 4, above the input pins of s0. The template first
-gave the tiler tracks 1 to 4 only, and ``tiler_met3`` was widened to all six tracks for this
-bit (``doc/template.rst``).
+of s0 (A0, B0 and CI0 on their way to s0, CO0, A1 and B1 on their way to co1 and s1, and CO1
+into s0), one more than the bit has met3 tracks. CO1 therefore drops to met2 on met2 track 8
+of s0 (counted from 0) and runs to pin A of s0 at the height of track 4, above the input pins
+of s0. The template first gave the tiler tracks 1 to 4 only, and ``tiler_met3`` was widened
+to all six tracks for this bit (``doc/template.rst``).
 
 The carries cross the bit edges on met2. Each rail has two columns: an up column that runs
 from its via to the bit's own top edge and a down column that runs to its own bottom edge.

@@ -9,7 +9,7 @@ namespace eval acorn::slices::fa {
     variable columns {0 {up {co0 12} down {s0 0}} 1 {up {co1 5} down {co1 6}}}
 
     # Seven nets cross TH34w2's weighted input in s0, one more than the bit
-    # has met3 tracks, so CO1 drops to met2 at s0's eighth track and runs
+    # has met3 tracks, so CO1 drops to met2 on s0's met2 track 8 and runs
     # over s0's input pins at the height of met3 track 4 to reach pin A.
     variable lanes {CO1 {instance s0 pin A drop 8 track 4}}
 
