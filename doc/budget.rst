@@ -2,10 +2,12 @@ Budgets
 =======
 
 CI must end within 60 minutes on 2 cores. Each line of the plan's budget table is held against
-the ``.ci/run`` of 799df55 on a clean clone, on 2 cores of this machine (``taskset -c 0,1``),
-which built and signed off the five drawn cells at tt and ss with the wavefront benches and
-five planted faults. The times inside the sign-off run are those that ``signoff run`` prints
-for each check. Its checks run side by side, so they overlap and do not add up to the run.
+the ``.ci/run`` of 8ea7a63 on a clean clone, on 2 cores of this machine (``taskset -c 0,1``),
+which built and signed off the five drawn cells and fa4 at tt and ss with the wavefront, adder
+and pin-access benches and seven planted faults. The times inside the sign-off run are those
+that ``signoff run`` prints for each check, or, for single bench runs and fault replays, the
+time between the first and last file of the run's folder. Its checks run side by side, so
+they overlap and do not add up to the run.
 
 .. list-table::
    :header-rows: 1
@@ -13,33 +15,47 @@ for each check. Its checks run side by side, so they overlap and do not add up t
 
    * - work
      - budget
-     - measured at 799df55
-   * - ``make lib``, every drawn cell with extraction and the typical Liberty
+     - measured at 8ea7a63
+   * - ``make lib``, every drawn cell and fa4 with extraction and the typical Liberty
      - 6 min
-     - 163 s for five cells (the budget is set for twelve cells and fa4)
+     - 261 s for five cells and fa4 (the budget is set for twelve cells and fa4)
    * - ``make corners`` and ``make benches``, reusing the typical run
      - 10 min
-     - 209 s
+     - 327 s
    * - ``signoff run signoff/acorn.toml``
      - 35 min
-     - 154 s
+     - 1902 s
    * - installation and ``make test``
      - 3 min
-     - 119 s
+     - 255 s, past the budget (``budget:make_test`` in ``signoff/pending``)
    * - wavefront bench at both corners, with its fault replays on the th23_1 deck
      - 4 min
-     - the ``spec`` check, which runs ``wavefront`` and ``wavefront_th23`` at tt and ss, took
-       53 s, and the ``faults`` check 72 s, of which three faults replay the th23_1 deck at
-       both corners and two rebuild the cells first
+     - ``wavefront`` 22 s at tt and 24 s at ss, ``wavefront_th23`` 2 s and 12 s, and the
+       four faults that replay ``wavefront_th23`` or the logic check 4 to 85 s each, the
+       slowest with a rebuild of the cells
+   * - adder benches at both corners, with the S0/S1 fault replay (not a line of the plan)
+     - none
+     - each quarter 227 to 244 s at tt and 290 to 318 s at ss, the chain deck 90 s at tt and
+       144 s at ss, and ``fa_s0_s1_swap`` 490 s (rebuild of fa4 and ``adder_ci0_a0`` at both
+       corners). The ``spec`` check took 1322 s and the ``faults`` check 578 s.
+   * - pin-access bench and its fault replay (not a line of the plan)
+     - none
+     - ``pins`` 27 s at tt and 5 s at ss, ``pin_half_track`` 49 s with a rebuild of the cells
    * - ``.ci/run`` whole
      - 55 min
-     - 645 s
+     - 2745 s
    * - one committed Liberty file
      - 1 MB
      - 135 kB for five cells
 
+The adder quarters run at a 100 ps step. With the 50 ps step of the design review, the
+``spec`` check of the ``.ci/run`` of 6d4f851 alone took 2194 s, and that run was stopped
+during its fault replays (``doc/adder.rst``).
+
 The second batch of gates has not been measured. Its cells add characterisation jobs and the
 sign-off checks of each cell in proportion, and the whole wavefront deck grows with the devices
-it simulates at once, while the faults replay the th23_1 deck, which does not grow. Scaling the
-per-cell parts of the 799df55 run by twelve cells over five gives about 23 minutes for
-``.ci/run``, inside the budget. The next measured run replaces this estimate.
+it simulates at once, while the faults replay the th23_1 deck and one adder quarter, which do
+not grow. The adder runs (four quarters and the chain at both corners, and the fault replay)
+take 2909 s of the 5490 core-seconds of the 8ea7a63 run (2745 s on two cores), so the growth
+of the second batch lands on the other half, and it must be measured before it is drawn in
+full.

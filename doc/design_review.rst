@@ -258,13 +258,16 @@ Run times
 
 Each time is that of ``.ci/run`` on a clean clone of the named commit, on 2 cores
 (``taskset -c 0,1``) of this machine, as the script prints it. The test time holds the check
-for missing packages, which installed nothing on this machine, and stays inside the
-three minutes that the plan's budget gives to installation and ``make test``. At 40c77a3 the
+for missing packages, which installed nothing on this machine. It stayed inside the three
+minutes that the plan's budget gives to installation and ``make test`` up to 799df55 and is
+past them at 8ea7a63. At 40c77a3 the
 tests build every drawn cell once and the narrowest and widest cells a second time. From
 9dd4ab6 ``make lib`` holds extraction and the typical Liberty, and ``corners`` is
 ``make corners``, which adds the slow Liberty. From 799df55 ``corners`` holds
 ``make benches`` too, and the sign-off run holds the wavefront benches and their faults.
-``doc/budget.rst`` holds the last run against the plan's budgets.
+From 8ea7a63 ``make lib`` holds fa4, ``make benches`` the adder decks, and the sign-off run
+the adder and pin-access benches and their faults. ``doc/budget.rst`` holds the last run
+against the plan's budgets.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +343,10 @@ tests build every drawn cell once and the narrowest and widest cells a second ti
      - 209 s
      - 154 s
      - 5
+   * - 8ea7a63
+     - 2745 s
+     - 255 s
+     - 261 s
+     - 327 s
+     - 1902 s
+     - 5 and fa4
