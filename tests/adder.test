@@ -317,7 +317,7 @@ test phase-loads {the carry nets carry three inputs and the wire, the carry out 
     lmap stage $stages {list [lindex $stage 1] [lindex $stage 2] [lindex $stage 3] [format %.4f [lindex $stage 4]]}
 } {{th23_1 B {C1[1]} 0.0270} {th23_1 B {C1[2]} 0.0270} {th23_1 B {C1[3]} 0.0270} {th23_1 B CO1 0.0230} {th34w2_1 A {S0[3]} 0.0180}}
 
-# The DATA path of the committed tt Liberty by hand. Loads: a carry net holds
+# The DATA path of the committed tt Liberty as a hand calculation from the table values, written out below. Loads: a carry net holds
 # th23_1 B (6.807944 fF), th34w2_1 B (7.132806 fF), th34w2_1 A (4.671856 fF)
 # and 8 fF of wire; the carry out th34w2_1 A, the wire and the 10 fF output
 # load; S[3] the wire and the output load. The first input slew is 0.6 times
