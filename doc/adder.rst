@@ -291,17 +291,18 @@ result is an error when a sum or carry-out bit differs from A + B + carry in, or
 output does not have exactly one rail above 90 % of VDD with the other below 10 %. A NULL
 result is an error when any output rail is above 10 % of VDD. Within each phase a rail may
 cross VDD/2 only once, and only when it ends on the other side, so a pulse that is over
-before the sample is an error too (``glitches``), counted once for its output and phase. The script prints one line for
-each error and then ``errors = N``. A missing, garbled or short data file stops it with one
-line on stderr and no count.
+before the sample is an error too (``glitches``), counted once for its output and phase. The
+script prints one line for each error and then ``errors = N``. A missing, garbled or short
+data file stops it with one line on stderr and no count. In the sign-off run of 8ea7a63 all
+four quarters gave ``errors = 0`` at tt and ss.
 
 The design review set a 50 ps step for the value checks. On one core of this machine the
 first 16 additions of the tt deck took 36.6 s at a 50 ps cap and 22.0 s at 100 ps, model
 loading included, and the whole tt quarter took 160 s at 100 ps. In the ``.ci/run`` of
 6d4f851 on 2 cores, which was stopped during its fault replays, the ``spec`` check with the
 four quarters at 50 ps took 2194 s, past the 35 minutes that the budget gives the whole
-sign-off run (``doc/budget.rst``), so the cap is 100 ps. The quarter
-``adder_ci0_a0`` at tt was run both ways on the same extracted netlist. Both runs gave
+sign-off run (``doc/budget.rst``), so the cap is 100 ps. The quarter ``adder_ci0_a0`` at
+tt was run both ways on the same extracted netlist. Both runs gave
 ``errors = 0`` and the same number of VDD/2 crossings on every output (128 on each sum rail,
 200 on CO0 and 56 on CO1), and no crossing moved by more than 32 ps.
 
