@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root tools pin_access.tcl]
 
 set slices [file join $cases slice]
 
@@ -47,24 +48,10 @@ proc build_slice {out bits} {
     }
 }
 
-# LEF size and pins as {name layer {x1 y1 x2 y2} ...}
+# LEF size and pins through the pin-access reader's parser
 proc lef_macro {path} {
-    set text [read_file $path]
-    regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $text -> width height
-    set pins {}
-    foreach {- name body} [regexp -all -inline {PIN (\S+)\n(.*?)\n  END \1} $text] {
-        set layer ""
-        set rects {}
-        foreach line [split $body \n] {
-            if {[regexp {LAYER (\S+) ;} $line -> found]} {
-                set layer $found
-            } elseif {[regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $line -> x1 y1 x2 y2]} {
-                lappend rects [list $layer $x1 $y1 $x2 $y2]
-            }
-        }
-        dict set pins $name $rects
-    }
-    list $width $height $pins
+    set macro [pins::read_lef $path]
+    list {*}[dict get $macro size] [dict get $macro pins]
 }
 
 proc on_track {value offset pitch} {
