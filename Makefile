@@ -95,10 +95,11 @@ benches: $(DRAWN:%=$(EXTRACTED)/%.spice)
 	mv $(OUT)/build/benches/flips.tmp $(OUT)/build/benches/flips.txt
 	tclsh benches/wavefront.tcl write $(OUT)/benches/wavefront.sp $(OUT)/build/benches/flips.txt $(DRAWN)
 	tclsh benches/wavefront.tcl write $(OUT)/benches/wavefront_th23.sp $(OUT)/build/benches/flips.txt th23_1
+	tclsh benches/hold_margin.tcl write $(OUT)/benches/hold_margin.sp $(DRAWN)
 	tclsh benches/adder.tcl write $(OUT)/benches $(foreach corner,tt ss,$(firstword $(wildcard $(OUT)/lib/$(LIB_$(corner)).lib) lib/$(LIB_$(corner)).lib))
 
 # benches at one corner on the extracted netlists of build/views
-SIM_BENCHES = wavefront adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0 adder_ci1_a1
+SIM_BENCHES = wavefront noise adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0 adder_ci1_a1
 
 sim:
 	@case "$(CORNER)" in tt|ss) ;; *) echo "acorn: unknown corner '$(CORNER)' for make sim (corners: tt, ss)"; exit 1;; esac
