@@ -92,14 +92,21 @@ First round
        ``arcs`` check of the sign-off run on the five drawn cells at tt and ss. The sizing
        sweep does the same, and ``tests/sizing.test`` holds its rail check at each bound.
        The wavefront bench walks every gate from all NULL and compares Z with the model from
-       the first sample on. The hold-margin bench is pending (``bench:hold_margin``).
+       the first sample on. The hold-margin bench walks every holding state from all NULL
+       and fails a run whose Z lies more than 10 % of VDD from its held rail before the pulse
+       (``tests/hold_margin.test``: search-walk-inside and search-walk-past).
    * - R8
      - Qcrit compared with C x Vtrip cannot catch a factor of 2.
      - costs hours
      - A fixed pulse, and a second simulation with the Z-gated device held off that must
        equal C (Vtrip - V0) within 20 %.
-     - Not built: the hold-margin bench is pending (stretch row ``hold_margin``, project row
-       ``bench:hold_margin``).
+     - ``tclsh benches/hold_margin.tcl hand`` on th23_1 at d7cc701: with X9 held off, Qcrit is
+       0.982 (ss) and 0.949 (tt) times C (Vtrip - V0), where C counts zb with hold1_n and
+       set_n1; with zb alone it was 1.378 and 1.316 times (``doc/hold_margin.rst``). The
+       bench's every run checks the pulse's charge within 1 %, and the row ``hold_margin``
+       of the sign-off run reports Qcrit at tt and ss. ``tests/hold_margin.test``:
+       hand-inside-high to hand-past-low, group-joined, group-alone, group-zb,
+       search-shape-double.
    * - R9
      - The abutment array stacked only R0 over MX and only core cells, so a pin 0.05 um from
        the other edge escaped every check.

@@ -1,0 +1,574 @@
+Hold margin
+===========
+
+An NCL gate holds its output between wavefronts for as long as its slowest input takes, so the
+charge that upsets a holding gate is the figure that a user weighs against a latch. The
+hold-margin bench injects a current pulse on the state node zb of every drawn gate in each of
+its holding states, and on the storage node of the kit's ``sky130_fd_sc_hd__dlxtp_1``, and finds
+by bisection the least charge Qcrit that flips the output. It runs on the netlists that
+``signoff extract`` writes, at tt and ss, as the bench ``noise`` of the sign-off run. Its row
+``hold_margin`` (``noise.qcrit_min_fc``, the least Qcrit of the drawn gates) is a stretch row,
+so it is reported and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - command
+     - output
+   * - ``make benches``
+     - ``benches/hold_margin.sp`` (``tclsh benches/hold_margin.tcl write DECK CELL...``), with
+       the other bench decks; a ``[[rebuilt]]`` entry holds the committed deck equal to the one
+       that CI writes under ``build/views``
+   * - ``make sim CORNER=tt`` (or ``ss``)
+     - the bench through ``signoff sim``, among the other benches
+   * - ``tclsh benches/hold_margin.tcl check DECK``
+     - the check that signoff runs after each run of the deck (``post``): it reads
+       ``hold_margin.trials`` in ``$SIGNOFF_DIR`` and prints ``qcrit_STATE_fc`` for every
+       state, ``qcrit_min_fc`` and ``latch_qcrit_min_fc``
+   * - ``tclsh benches/hold_margin.tcl hand NETLIST``
+     - the second simulation of th23_1 at ss and tt, with PASS or FAIL, in run folders under
+       ``build/hold_margin/`` (or ``MARGIN_RUNS``)
+
+Pulse
+-----
+
+The pulse is the double exponential I(t) = Q / (tau_f - tau_r) (exp(-t/tau_f) - exp(-t/tau_r))
+with tau_r = 5 ps and tau_f = 50 ps, whose integral is Q. A behavioural source draws it against
+the held level: into zb when Z is high (zb low), out of zb when Z is low, and the same for the
+latch's storage node by its level. Its shape is a pwl source of 78 points up to 610 ps after
+the start. The solver must take every point, so the injected charge does not depend on its
+step. The deck measures the integral of the shape in every run, and the check fails a run in
+which it is more than 1 % from 45 ps.
+
+Holding states
+--------------
+
+A holding state leaves some inputs DATA while the set function of those inputs is false, so
+only the hold network keeps Z. Z is high after every input rose as one DATA wavefront and the
+others fell, and Z is low after only those inputs rose. Every state is reached from all inputs
+NULL (design review R7), with 50 ps edges 1 ns apart from 1 ns. The pulse starts 1.5 ns after
+the last edge of the deck, at 4.5 ns, and the output is sampled 1.5 ns after the start. Z
+carries 5 fF. The latch takes D while GATE is high and holds it once GATE falls, after which D
+stays or moves to the other level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states with Z high
+     - states with Z low
+   * - th22_1
+     - 2
+     - 2
+   * - th23_1
+     - 3
+     - 3
+   * - th34w2_1
+     - 7
+     - 7
+   * - thand0_1
+     - 7
+     - 7
+   * - th24comp_1
+     - 6
+     - 6
+   * - sky130_fd_sc_hd__dlxtp_1
+     - 2 (Q high)
+     - 2 (Q low)
+
+The storage node of the latch is ``a_560_47``, the input of the inverter that drives the
+output stage, named as in the kit's netlist and kept by the extraction. Q follows its level.
+
+Search
+------
+
+All 54 states run in one deck, each with its own sources, and one transient serves every state
+at once. Each state starts at the bounds 0.25 fC and 64 fC. The first run holds every state at
+its lower bound and the second at its upper bound, and then 12 bisection steps each set a state
+to the midpoint of its bracket. A run flips a state when its output lies past VDD/2 at the
+sample. The bisection keeps the flipping charge as the new upper end and the holding one as the
+new lower end, so Qcrit is reported as the least charge seen to flip, within 63.75 fC / 4096 =
+0.016 fC above the true flip. The deck writes every run of every state to
+``hold_margin.trials`` (charge, Z before the pulse, Z at the sample and the node's level at the
+start of the pulse), and the search itself runs in ngspice's control language.
+
+The check replays the search from that log rather than trusting the deck. It fails, with one
+line naming the state and run, when
+
+- the lower bound flips or the upper bound holds, so the bounds do not bracket the flip,
+- no run below the upper bound flips, so the flip lies within the last step of the bound,
+- a run's charge is not the midpoint that the earlier runs leave (within a relative 1e-4,
+  because the log carries six digits),
+- Z lies more than 10 % of VDD from its held rail just before the pulse,
+- the pulse's integral is more than 1 % from 45 ps,
+- the log is missing, cut short, holds a line or value it cannot read, lacks a state or names
+  one that the deck does not list.
+
+A run in which ngspice stops or reports an error is void in signoff, and the log it leaves is
+cut short.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/acorn.toml noise --corner tt`` and ``--corner
+ss`` at commit d7cc701, on the netlists that signoff extracted from the layouts built by ``make
+lib OUT=build/views`` at the same commit. The ratio is Qcrit over C (Vtrip - V0) of th23_1 at
+the same corner from the second simulation below (8.970 fC at tt, 8.799 fC at ss). It shows how
+much charge the hold network carries away during the pulse beside what a bare node of that size
+would take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least Qcrit of the gates
+     - state
+     - least Qcrit of the latch
+     - state
+   * - tt
+     - 18.93 fC
+     - th23_1, Z low, A DATA
+     - 8.53 fC
+     - Q high
+   * - ss
+     - 16.50 fC
+     - th23_1, Z low, A DATA
+     - 6.79 fC
+     - Q high
+
+Every drawn gate needs more than twice the charge that upsets the kit's latch, at both
+corners. The weakest state of th23_1 is Z low with A DATA, where hold0 keeps zb high through
+four pfets in series, the B and C pfets of its first factor, the pair of its second factor and
+the Z-gated pfet. The latch holds its stored 1 through two pfet_01v8_hvt of 0.42 um in series
+(the feedback pfet and the one that GATE's inverse turns on), against the 1.0 um pfets of every
+gate's hold0 network. D makes no difference
+to the latch, because its input transmission gate is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - state
+     - Qcrit tt (fC)
+     - ratio tt
+     - Qcrit ss (fC)
+     - ratio ss
+   * - th22_1
+     - Z=1, A DATA
+     - 22.96
+     - 2.56
+     - 17.87
+     - 2.03
+   * - th22_1
+     - Z=1, B DATA
+     - 22.26
+     - 2.48
+     - 17.59
+     - 2.00
+   * - th22_1
+     - Z=0, A DATA
+     - 19.64
+     - 2.19
+     - 16.78
+     - 1.91
+   * - th22_1
+     - Z=0, B DATA
+     - 21.34
+     - 2.38
+     - 18.32
+     - 2.08
+   * - th23_1
+     - Z=1, A DATA
+     - 23.00
+     - 2.56
+     - 17.93
+     - 2.04
+   * - th23_1
+     - Z=1, B DATA
+     - 23.05
+     - 2.57
+     - 18.32
+     - 2.08
+   * - th23_1
+     - Z=1, C DATA
+     - 22.63
+     - 2.52
+     - 18.30
+     - 2.08
+   * - th23_1
+     - Z=0, A DATA
+     - 18.93
+     - 2.11
+     - 16.50
+     - 1.88
+   * - th23_1
+     - Z=0, B DATA
+     - 22.06
+     - 2.46
+     - 19.24
+     - 2.19
+   * - th23_1
+     - Z=0, C DATA
+     - 24.72
+     - 2.76
+     - 21.63
+     - 2.46
+   * - th34w2_1
+     - Z=1, A DATA
+     - 24.84
+     - 2.77
+     - 19.58
+     - 2.23
+   * - th34w2_1
+     - Z=1, B DATA
+     - 25.03
+     - 2.79
+     - 20.23
+     - 2.30
+   * - th34w2_1
+     - Z=1, C DATA
+     - 24.75
+     - 2.76
+     - 20.42
+     - 2.32
+   * - th34w2_1
+     - Z=1, D DATA
+     - 24.87
+     - 2.77
+     - 20.70
+     - 2.35
+   * - th34w2_1
+     - Z=1, BC DATA
+     - 29.45
+     - 3.28
+     - 23.05
+     - 2.62
+   * - th34w2_1
+     - Z=1, BD DATA
+     - 28.44
+     - 3.17
+     - 22.26
+     - 2.53
+   * - th34w2_1
+     - Z=1, CD DATA
+     - 27.98
+     - 3.12
+     - 22.30
+     - 2.53
+   * - th34w2_1
+     - Z=0, A DATA
+     - 20.76
+     - 2.31
+     - 18.29
+     - 2.08
+   * - th34w2_1
+     - Z=0, B DATA
+     - 27.58
+     - 3.07
+     - 24.08
+     - 2.74
+   * - th34w2_1
+     - Z=0, C DATA
+     - 30.85
+     - 3.44
+     - 26.99
+     - 3.07
+   * - th34w2_1
+     - Z=0, D DATA
+     - 33.39
+     - 3.72
+     - 29.09
+     - 3.31
+   * - th34w2_1
+     - Z=0, BC DATA
+     - 25.91
+     - 2.89
+     - 22.63
+     - 2.57
+   * - th34w2_1
+     - Z=0, BD DATA
+     - 24.67
+     - 2.75
+     - 21.59
+     - 2.45
+   * - th34w2_1
+     - Z=0, CD DATA
+     - 28.59
+     - 3.19
+     - 25.11
+     - 2.85
+   * - thand0_1
+     - Z=1, A DATA
+     - 24.25
+     - 2.70
+     - 19.13
+     - 2.17
+   * - thand0_1
+     - Z=1, B DATA
+     - 24.31
+     - 2.71
+     - 19.55
+     - 2.22
+   * - thand0_1
+     - Z=1, C DATA
+     - 24.09
+     - 2.69
+     - 19.81
+     - 2.25
+   * - thand0_1
+     - Z=1, D DATA
+     - 23.98
+     - 2.67
+     - 19.74
+     - 2.24
+   * - thand0_1
+     - Z=1, AC DATA
+     - 27.70
+     - 3.09
+     - 21.25
+     - 2.41
+   * - thand0_1
+     - Z=1, BD DATA
+     - 27.67
+     - 3.09
+     - 21.56
+     - 2.45
+   * - thand0_1
+     - Z=1, CD DATA
+     - 27.27
+     - 3.04
+     - 21.67
+     - 2.46
+   * - thand0_1
+     - Z=0, A DATA
+     - 20.86
+     - 2.33
+     - 18.21
+     - 2.07
+   * - thand0_1
+     - Z=0, B DATA
+     - 24.28
+     - 2.71
+     - 21.21
+     - 2.41
+   * - thand0_1
+     - Z=0, C DATA
+     - 28.72
+     - 3.20
+     - 25.06
+     - 2.85
+   * - thand0_1
+     - Z=0, D DATA
+     - 30.30
+     - 3.38
+     - 26.35
+     - 2.99
+   * - thand0_1
+     - Z=0, AC DATA
+     - 20.16
+     - 2.25
+     - 17.62
+     - 2.00
+   * - thand0_1
+     - Z=0, BD DATA
+     - 23.56
+     - 2.63
+     - 20.55
+     - 2.33
+   * - thand0_1
+     - Z=0, CD DATA
+     - 27.44
+     - 3.06
+     - 24.03
+     - 2.73
+   * - th24comp_1
+     - Z=1, A DATA
+     - 23.75
+     - 2.65
+     - 18.60
+     - 2.11
+   * - th24comp_1
+     - Z=1, B DATA
+     - 25.04
+     - 2.79
+     - 20.13
+     - 2.29
+   * - th24comp_1
+     - Z=1, C DATA
+     - 22.57
+     - 2.52
+     - 18.12
+     - 2.06
+   * - th24comp_1
+     - Z=1, D DATA
+     - 23.16
+     - 2.58
+     - 18.85
+     - 2.14
+   * - th24comp_1
+     - Z=1, AB DATA
+     - 27.81
+     - 3.10
+     - 21.20
+     - 2.41
+   * - th24comp_1
+     - Z=1, CD DATA
+     - 25.90
+     - 2.89
+     - 20.16
+     - 2.29
+   * - th24comp_1
+     - Z=0, A DATA
+     - 20.67
+     - 2.30
+     - 17.90
+     - 2.03
+   * - th24comp_1
+     - Z=0, B DATA
+     - 25.01
+     - 2.79
+     - 21.77
+     - 2.47
+   * - th24comp_1
+     - Z=0, C DATA
+     - 24.36
+     - 2.72
+     - 21.23
+     - 2.41
+   * - th24comp_1
+     - Z=0, D DATA
+     - 27.72
+     - 3.09
+     - 24.13
+     - 2.74
+   * - th24comp_1
+     - Z=0, AB DATA
+     - 20.73
+     - 2.31
+     - 17.87
+     - 2.03
+   * - th24comp_1
+     - Z=0, CD DATA
+     - 24.22
+     - 2.70
+     - 21.06
+     - 2.39
+   * - sky130_fd_sc_hd__dlxtp_1
+     - Q=1, D=1
+     - 8.53
+     - 0.95
+     - 6.79
+     - 0.77
+   * - sky130_fd_sc_hd__dlxtp_1
+     - Q=1, D=0
+     - 8.53
+     - 0.95
+     - 6.79
+     - 0.77
+   * - sky130_fd_sc_hd__dlxtp_1
+     - Q=0, D=1
+     - 15.10
+     - 1.68
+     - 9.26
+     - 1.05
+   * - sky130_fd_sc_hd__dlxtp_1
+     - Q=0, D=0
+     - 15.10
+     - 1.68
+     - 9.26
+     - 1.05
+
+The least Qcrit of each gate is 19.64 fC at tt and 16.78 fC at ss for th22_1, 18.93 and 16.50
+for th23_1, 20.76 and 18.29 for th34w2_1, 20.16 and 17.62 for thand0_1 (Z low with A and C
+DATA), and 20.67 and 17.87 for th24comp_1 (Z low with A DATA at tt, with A and B at ss).
+
+Second simulation
+-----------------
+
+The hand check runs the same search, from the same deck writer, on th23_1 in its zb.tcl held
+state (Z high with A DATA), once intact and once with the gate of the Z-gated hold1 nfet (X9)
+tied to VGND, as ``doc/hold_check.rst`` describes. Held off, nothing restores zb, so the
+charge that flips Z should be C (Vtrip - V0), where
+
+- V0 is zb at the start of the pulse in the held-off run, from the trial log,
+- Vtrip is the output inverter's switching point, where V(Z) = V(zb) in a DC sweep of a
+  source that forces zb with the inputs at the held state,
+- C is the capacitance of zb and of the nets that the conducting A nfets join to it (hold1_n
+  and set_n1), at the intact held operating point, taken term by term as zb.tcl takes zb's
+  own: the extracted capacitors to nets outside the group and each device's BSIM4 block over
+  its terminals in the group.
+
+The held-off Qcrit must lie within 20 % of C (Vtrip - V0). The results were made by ``tclsh
+benches/hold_margin.tcl hand build/views/build/extracted/th23_1.spice`` at commit d7cc701, in
+53 s for both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Qcrit, X9 held off
+     - C
+     - Vtrip
+     - V0
+     - C (Vtrip - V0)
+     - ratio
+     - result
+     - intact Qcrit
+   * - ss
+     - 8.639 fC
+     - 11.899 fF
+     - 0.813 V
+     - 0.073 V
+     - 8.799 fC
+     - 0.982
+     - PASS
+     - 17.822 fC (2.03 times)
+   * - tt
+     - 8.514 fC
+     - 11.420 fF
+     - 0.863 V
+     - 0.077 V
+     - 8.970 fC
+     - 0.949
+     - PASS
+     - 22.942 fC (2.56 times)
+
+The first form of the check took C as zb's capacitance alone, 8.475 fF at ss and 8.239 fF at
+tt, and gave 6.267 fC and 6.472 fC, which the held-off Qcrit exceeded by 1.378 and 1.316 times,
+a FAIL. The pulse spreads its charge over hold1_n and set_n1 as well, since the A nfets join
+them to zb for the whole swing from V0 to Vtrip, and these nets add 3.4 fF at ss and 3.2 fF at
+tt. The check prints both forms, and only the joined one is held to the 20 % limit. The intact
+Qcrit here differs from the bench's 23.005 fC at tt by 0.3 %, because the hand deck holds one
+state and starts its pulse 1 ns earlier.
+
+Tests
+-----
+
+``tests/hold_margin.test`` needs neither ngspice nor a built layout. It counts the states of
+each core gate and checks that each walk ends with its set function false, writes a deck and
+reads its table back, and holds the committed deck equal to the writer's. The search cases
+write a deck table and the log that the deck's search would write for states that flip from a
+given charge up: unequal Qcrit of two states in both orders (the least is reported and named),
+a flip below the lower bound, above the upper bound and at exactly the upper bound (each
+fails), a flip just inside the upper bound (found), a run away from its midpoint, Z 9 % and 11
+% of VDD off its rail before the pulse, an output at exactly VDD/2 and just past it, a pulse
+0.9 % and 1.1 % short of its charge and one of twice its charge, a log cut short, missing,
+garbled in a value or a line, without a listed state or with an unlisted one, and a deck
+without or with a garbled table. A stored log of the held-off th23_1 at ss from the hand check
+gives 8.639 fC. The hand check's comparison is taken just inside and just past 0.80 and 1.20,
+its group capacitance on a small netlist with unequal drain and source terms and on th23_1's
+stored operating point (zb alone gives zb.tcl's 8.239 fF), and a stand-in ngspice that exits
+with an error or prints one stops it. The command is run with no arguments, without
+``SIGNOFF_DIR``, with a missing netlist and with an unknown cell, which writes nothing.
+
+Time
+----
+
+``signoff sim`` of the bench took 168 s to 207 s at tt and 205 s at ss on one core of this
+machine with other jobs running, most of it in the 14 transients of 439 time points each. A
+first draft that walked one input a nanosecond and drew the pulse with 215 points took 1126
+points a transient, about 50 s each. With whole wavefronts in the walk and a pulse of 78 points,
+a run of the deck in ngspice 45 on the same netlists took 280 s at tt, 202 s with ngspice's KLU
+solver and 139 s when only the vectors that the check reads were also saved. The line in
+``doc/budget.rst`` comes from the ``.ci/run`` of this step.

@@ -20,10 +20,12 @@ characterisation sessions in `build/char/` and the work folders in `build/work/`
 root. `make corners` writes the Liberty of every corner (tt and ss) and the Verilog models
 again, reusing results that are up to date; `doc/characterisation.rst` describes the method.
 `make benches` writes the bench decks in `benches/`: the wavefront decks from the gate table
-and the flip times of Zb in the extracted netlists, and the adder decks from fa4's schematic
-and the Liberty files. `make sim CORNER=tt` (or `ss`) runs the wavefront bench of
-`doc/wavefront.rst` and the adder benches of `doc/adder.rst` through `signoff sim`, one after
-the other, and prints their figures. `make signoff` runs
+and the flip times of Zb in the extracted netlists, the hold-margin deck from the gate table,
+and the adder decks from fa4's schematic and the Liberty files. `make sim CORNER=tt` (or `ss`)
+runs the wavefront bench of `doc/wavefront.rst`, the hold-margin bench of
+`doc/hold_margin.rst` and the adder benches of `doc/adder.rst` through `signoff sim`, one after
+the other, and prints their figures. `tclsh benches/hold_margin.tcl hand NETLIST` runs the
+hold-margin bench's second simulation on th23_1. `make signoff` runs
 `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
 `doc/sizing.rst`. `tclsh tools/pin_access.tcl build/views` counts the pins that are off
 their track or unreachable in the LEF views, as `doc/pin_access.rst` describes, and
