@@ -21,7 +21,7 @@ namespace eval margin {
     variable window 1.5
     variable load 5f
 
-    # Z before the pulse and at the sample within this fraction of VDD of a rail
+    # Z before the pulse within this fraction of VDD of its held rail
     variable rail_margin 0.10
     # the pulse's charge on the solver's own points against (fall - rise)
     variable shape_tolerance 0.01
@@ -29,17 +29,13 @@ namespace eval margin {
     # trials leave, relative; the log carries six digits
     variable midpoint_tolerance 1e-4
 
-    # the kit's latch: storage node, data and enable pins, and its output
+    # the kit's latch and its storage node, named as in the kit's netlist
     variable latch sky130_fd_sc_hd__dlxtp_1
     variable latch_node a_560_47
-    variable latch_ports {D GATE VGND VNB VPB VPWR Q}
 
     # the hand check: C (Vtrip - V0) against the search with the Z-gated
     # hold device held off
     variable hand_tolerance 0.20
-
-    # ngspice in batch mode; tests put a stand-in here
-    variable ngspice {ngspice -b}
 
     variable runs [file join $::root build hold_margin]
     if {[info exists ::env(MARGIN_RUNS)] && $::env(MARGIN_RUNS) ne ""} {
@@ -585,20 +581,12 @@ proc margin::standalone {corner netlist body} {
     join $lines \n
 }
 
+# a deck in a fresh run folder; an error that ngspice reports but does not
+# exit on stops it too
 proc margin::run_deck {folder deck} {
     file delete -force $folder
-    acorn::spice::prepare $folder hold_margin.sp $deck
-    set here [pwd]
-    cd $folder
-    set status [catch {exec {*}$margin::ngspice hold_margin.sp 2>@1} output]
-    cd $here
-    set handle [open [file join $folder run.log] w]
-    puts $handle $output
-    close $handle
-    if {$status} {
-        fail "ngspice failed in $folder, see run.log"
-    }
-    foreach line [split $output \n] {
+    acorn::spice::run $folder $deck
+    foreach line [split [read_text [file join $folder run.log] "ngspice log"] \n] {
         if {[regexp {^\s*Error\M} $line] || [regexp -nocase {^\s*\S*\s*error:} $line]} {
             fail "ngspice error in $folder: [string trim $line]"
         }
@@ -738,7 +726,7 @@ proc margin::hand_corner {netlist text corner} {
         set body [body "hold-margin hand check of $cell at $corner, $kind" [list $state]]
         run_deck $folder [standalone $corner $spice $body]
         lassign [trials [file join $folder hold_margin.trials]] trials shapes
-        set table [table [file join $folder hold_margin.sp]]
+        set table [table [file join $folder deck.sp]]
         dict set found $kind [dict get [results $table $trials $shapes $vdd] [dict get $state tag]]
     }
 

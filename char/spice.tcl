@@ -1,4 +1,6 @@
 namespace eval acorn::spice {
+    # ngspice in batch mode; tests put a stand-in here
+    variable batch {ngspice -b}
     variable corners {
         tt {process tt vdd 1.8 temp 25}
         ss {process ss vdd 1.6 temp 100}
@@ -43,7 +45,7 @@ proc acorn::spice::run {folder deck} {
     prepare $folder deck.sp $deck
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    set status [catch {exec {*}$acorn::spice::batch deck.sp 2>@1} output]
     cd $here
     set handle [open [file join $folder run.log] w]
     puts $handle $output

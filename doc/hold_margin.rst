@@ -501,7 +501,8 @@ charge that flips Z should be C (Vtrip - V0), where
 
 The held-off Qcrit must lie within 20 % of C (Vtrip - V0). The results were made by ``tclsh
 benches/hold_margin.tcl hand build/views/build/extracted/th23_1.spice`` at commit d7cc701, in
-53 s for both corners.
+53 s for both corners, and gave the same figures when run again after the hand check's runs
+moved onto the characteriser's ``acorn::spice::run``.
 
 .. list-table::
    :header-rows: 1

@@ -366,17 +366,17 @@ test hand-zero {a charge of zero cannot be compared} -body {
 
 test hand-ngspice-fails {ngspice that exits with an error stops the hand check} -body {
     set margin::runs [scratch_dir margin-fails]
-    set margin::ngspice [list [info nameofexecutable] [file join $stored fake_ngspice.tcl] fail]
+    set acorn::spice::batch [list [info nameofexecutable] [file join $stored fake_ngspice.tcl] fail]
     set status [catch {margin::run_deck [file join $margin::runs deck] "* deck\n.end\n"} message]
-    set margin::ngspice {ngspice -b}
+    set acorn::spice::batch {ngspice -b}
     list $status $message
-} -match glob -result {1 {margin: ngspice failed in */deck, see run.log}}
+} -match glob -result {1 {acorn: ngspice failed on */deck/deck.sp, see run.log}}
 
 test hand-ngspice-error {an ngspice error in the output stops the hand check} -body {
     set margin::runs [scratch_dir margin-error]
-    set margin::ngspice [list [info nameofexecutable] [file join $stored fake_ngspice.tcl] error]
+    set acorn::spice::batch [list [info nameofexecutable] [file join $stored fake_ngspice.tcl] error]
     set status [catch {margin::run_deck [file join $margin::runs deck] "* deck\n.end\n"} message]
-    set margin::ngspice {ngspice -b}
+    set acorn::spice::batch {ngspice -b}
     list $status $message
 } -match glob -result {1 {margin: ngspice error in */deck: Error: unknown subckt: th23_1}}
 
