@@ -41,6 +41,10 @@ they overlap and do not add up to the run.
    * - pin-access bench and its fault replay (not a line of the plan)
      - none
      - ``pins`` 27 s at tt and 5 s at ss, ``pin_half_track`` 49 s with a rebuild of the cells
+   * - hold-margin bench at both corners (not a line of the plan)
+     - none
+     - measured in the ``.ci/run`` of e1c7515 on 2 cores: ``noise`` 208 s at tt and 328 s at
+       ss from deck to trial log, beside the adder quarters; the ``spec`` check took 923 s
    * - ``.ci/run`` whole
      - 55 min
      - 2745 s
@@ -59,3 +63,11 @@ not grow. The adder runs (four quarters and the chain at both corners, and the f
 take 2909 s of the 5490 core-seconds of the 8ea7a63 run (2745 s on two cores), so the growth
 of the second batch lands on the other half, and it must be measured before it is drawn in
 full.
+
+The hold-margin bench came in with d7cc701. The ``.ci/run`` of e1c7515 on a clean clone with an empty HOME
+on 2 cores took 1866 s (test 129 s, lib 197 s, corners and benches 268 s, signoff 1272 s),
+against 1965 s for the ``.ci/run`` of 0e1103a before it (test 194 s, lib 225 s, corners and
+benches 255 s, signoff 1291 s). The bench ran beside the adder quarters, and the ``spec``
+check took 923 s against 896 s. Run alone on one core, ``signoff sim`` of the bench takes 168 s to
+207 s at tt and 205 s at ss (``doc/hold_margin.rst``). That clone lay outside the project's
+folder, so its ``lock`` check found no locked files to compare and was not applicable.

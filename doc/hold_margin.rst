@@ -112,8 +112,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/acorn.toml noise --corner tt`` and ``--corner
-ss`` at commit d7cc701, on the netlists that signoff extracted from the layouts built by ``make
-lib OUT=build/views`` at the same commit. The ratio is Qcrit over C (Vtrip - V0) of th23_1 at
+ss`` at commit d7cc701, on the netlists that signoff extracted from the layouts that ``make lib
+OUT=build/views`` built at 0e1103a, whose cells d7cc701 leaves as they were. The ratio is Qcrit over C (Vtrip - V0) of th23_1 at
 the same corner from the second simulation below (8.970 fC at tt, 8.799 fC at ss). It shows how
 much charge the hold network carries away during the pulse beside what a bare node of that size
 would take.
