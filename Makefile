@@ -11,7 +11,7 @@ EXTRACTED = $(OUT)/build/extracted
 CHAR = $(OUT)/build/char
 CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
-.PHONY: lib cells abut slices pins liberty corners verilog benches sim test sizing signoff check-env clean
+.PHONY: lib cells abut slices pins liberty corners verilog benches sim test sizing comparison signoff check-env clean
 .SECONDARY:
 
 # the typical Liberty with the other views
@@ -104,6 +104,23 @@ SIM_BENCHES = wavefront noise adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0
 sim:
 	@case "$(CORNER)" in tt|ss) ;; *) echo "acorn: unknown corner '$(CORNER)' for make sim (corners: tt, ss)"; exit 1;; esac
 	for bench in $(SIM_BENCHES); do signoff sim signoff/acorn.toml $$bench --corner $(CORNER) || exit 1; done
+
+# th23_1 against the kit's maj3_1, both as signoff extracts them; the page
+# names the command and the commit
+COMPARISON = $(OUT)/build/comparison
+COMPARED = th23_1 sky130_fd_sc_hd__maj3_1
+
+$(EXTRACTED)/sky130_fd_sc_hd__%.spice:
+	signoff extract signoff/acorn.toml -D views=$(OUT) --to $(EXTRACTED) --out $(OUT)/build/work/extract-sky130_fd_sc_hd__$* sky130_fd_sc_hd__$* >/dev/null
+
+$(COMPARISON)/%/result: tools/comparison.tcl $(COMPARED:%=$(EXTRACTED)/%.spice) $(OUT)/lef/th23_1.lef
+	@mkdir -p $(dir $@)
+	tclsh tools/comparison.tcl run $(dir $@) $* th23_1 $(EXTRACTED)/th23_1.spice sky130_fd_sc_hd__maj3_1 $(EXTRACTED)/sky130_fd_sc_hd__maj3_1.spice $(OUT)/lef/th23_1.lef $(firstword $(wildcard $(OUT)/lib/$(LIB_$*).lib) lib/$(LIB_$*).lib)
+	cp $(dir $@)$*.result $@
+
+comparison: check-env
+	$(MAKE) --no-print-directory -j2 $(COMPARISON)/tt/result $(COMPARISON)/ss/result OUT=$(OUT)
+	tclsh tools/comparison.tcl doc doc/comparison.rst "make comparison OUT=$(OUT)" $(COMPARISON)/tt/result $(COMPARISON)/ss/result
 
 # pin access by the project's reader and by OpenROAD on the same LEF files
 pins:

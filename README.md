@@ -27,7 +27,11 @@ runs the wavefront bench of `doc/wavefront.rst`, the hold-margin bench of
 the other, and prints their figures. `tclsh benches/hold_margin.tcl hand NETLIST` runs the
 hold-margin bench's second simulation on th23_1. `make signoff` runs
 `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
-`doc/sizing.rst`. `tclsh tools/pin_access.tcl build/views` counts the pins that are off
+`doc/sizing.rst`. `make comparison OUT=build/views` extracts the kit's sky130_fd_sc_hd__maj3_1 with
+`signoff extract`, sets th23_1 beside it at tt and ss and writes `doc/comparison.rst`. It
+fails when a delay of the kit cell lies more than 15 % from the kit's own Liberty, or a figure
+of th23_1 from the project's Liberty, and the page then shows the row.
+`tclsh tools/pin_access.tcl build/views` counts the pins that are off
 their track or unreachable in the LEF views, as `doc/pin_access.rst` describes, and
 `make pins` runs it with OpenROAD's pin access on the same LEF files.
 Characterisation runs one job for each cell and corner, as
