@@ -11,7 +11,7 @@ EXTRACTED = $(OUT)/build/extracted
 CHAR = $(OUT)/build/char
 CHAR_SOURCES = $(wildcard char/*.tcl) tcl/network.tcl tcl/rules.tcl $(wildcard tcl/gates/*.tcl)
 
-.PHONY: lib cells abut slices pins liberty corners verilog benches sim test sizing comparison signoff check-env clean
+.PHONY: lib cells abut slices pins liberty corners verilog benches sim test sizing study comparison signoff check-env clean
 .SECONDARY:
 
 # the typical Liberty with the other views
@@ -104,6 +104,18 @@ SIM_BENCHES = wavefront noise adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0
 sim:
 	@case "$(CORNER)" in tt|ss) ;; *) echo "acorn: unknown corner '$(CORNER)' for make sim (corners: tt, ss)"; exit 1;; esac
 	for bench in $(SIM_BENCHES); do signoff sim signoff/acorn.toml $$bench --corner $(CORNER) || exit 1; done
+
+# sizing study on the extracted netlists: every variant of a cell at one
+# corner in one deck, folders named CELL-CORNER
+STUDY = $(OUT)/build/study
+STUDY_RUNS = $(foreach cell,$(DRAWN),$(foreach corner,tt ss,$(STUDY)/$(cell)-$(corner)/rows))
+
+$(STUDY)/%/rows: tools/study.tcl tools/comparison.tcl $(DRAWN:%=$(EXTRACTED)/%.spice)
+	tclsh tools/study.tcl run $(dir $@) $(word 1,$(subst -, ,$*)) $(EXTRACTED)/$(word 1,$(subst -, ,$*)).spice $(word 2,$(subst -, ,$*))
+
+study: check-env
+	$(MAKE) --no-print-directory -j$(JOBS) $(STUDY_RUNS) OUT=$(OUT)
+	tclsh tools/study.tcl table $(STUDY_RUNS)
 
 # th23_1 against the kit's maj3_1, both as signoff extracts them; the page
 # names the command and the commit
