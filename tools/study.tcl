@@ -3,20 +3,24 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools comparison.tcl]
 
 namespace eval acorn::study {
-    # each variant is a list of changes to the extracted netlist
+    # Each variant is a list of changes to the extracted netlist. The
+    # template draws every network nfet of a gate at one width and only
+    # pfet_01v8, so a set network wider than the hold network and hvt pfets
+    # are measured but cannot be chosen.
     variable variants {
         base {}
         set60 {{set 0.60}}
         set80 {{set 0.80}}
+        nfet60 {{nfet 0.60}}
         inverter {{inverter 0.80 1.10}}
         zb {zb}
-        set60_zb {{set 0.60} zb}
-        set80_zb {{set 0.80} zb}
-        set60_inverter {{set 0.60} {inverter 0.80 1.10}}
         inverter_zb {{inverter 0.80 1.10} zb}
+        nfet60_inverter {{nfet 0.60} {inverter 0.80 1.10}}
+        nfet60_inverter_zb {{nfet 0.60} {inverter 0.80 1.10} zb}
         set60_inverter_zb {{set 0.60} {inverter 0.80 1.10} zb}
         hvt {hvt}
     }
+    variable undrawn {set60 set80 set60_inverter_zb hvt}
     variable gates {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1}
     variable point {0.1 0.005}
     variable capacitance_limit 1.25
@@ -60,11 +64,13 @@ proc acorn::study::role {device pins} {
     if {[dict get $device gate] eq "zb"} {
         return [expr {$nfet ? "inverter_n" : "inverter_p"}]
     }
-    if {$nfet && [dict get $device gate] in $pins
-            && [llength [lsearch -all -glob $nodes hold1_*]] == 0} {
+    if {!$nfet} {
+        return network_p
+    }
+    if {[dict get $device gate] in $pins && [llength [lsearch -all -glob $nodes hold1_*]] == 0} {
         return set
     }
-    return other
+    return hold_n
 }
 
 # Widen a device as the layout would: area grows with the width, and the
@@ -83,27 +89,51 @@ proc acorn::study::widen {device width} {
     dict set device parameters $parameters
 }
 
-# A drain on zb that holds a diffusion of its own is shared with a
-# neighbour: its area and perimeter halve.
-proc acorn::study::share_zb {device} {
+# sides of a device that hold a diffusion of their own on zb
+proc acorn::study::single_zb {device} {
     set parameters [dict get $device parameters]
     set width [dict get $parameters w]
+    set sides {}
     foreach side {d s} node [list [dict get $device drain] [dict get $device source]] {
         if {$node ne "zb"} continue
         set area [dict get $parameters a$side]
         set perimeter [dict get $parameters p$side]
-        set share [expr {($perimeter / 2.0 - $area / $width) / $width}]
-        if {$share > 0.75} {
-            dict set parameters a$side [expr {$area / 2.0}]
-            dict set parameters p$side [expr {$perimeter / 2.0}]
+        if {($perimeter / 2.0 - $area / $width) / $width > 0.75} {
+            lappend sides $side
         }
     }
-    dict set device parameters $parameters
+    return $sides
+}
+
+# Drains on zb that hold a diffusion of their own are shared in pairs within
+# a row, as a device order with the fewest Zb contacts draws them, and each
+# of a pair keeps half its area and perimeter. An odd one out keeps its own.
+# Devices are index -> device, in netlist order.
+proc acorn::study::share_zb {devices} {
+    set singles [dict create n {} p {}]
+    dict for {index device} $devices {
+        set row [expr {[string match *nfet* [dict get $device model]] ? "n" : "p"}]
+        foreach side [single_zb $device] {
+            dict lappend singles $row [list $index $side]
+        }
+    }
+    dict for {row list} $singles {
+        set count [expr {[llength $list] / 2 * 2}]
+        foreach item [lrange $list 0 [expr {$count - 1}]] {
+            lassign $item index side
+            set parameters [dict get $devices $index parameters]
+            dict set parameters a$side [expr {[dict get $parameters a$side] / 2.0}]
+            dict set parameters p$side [expr {[dict get $parameters p$side] / 2.0}]
+            dict set devices $index parameters $parameters
+        }
+    }
+    return $devices
 }
 
 # the netlist of one variant, with the subcircuit renamed
 proc acorn::study::variant {text cell name changes pins} {
     set lines {}
+    set devices [dict create]
     set found 0
     foreach line [split $text \n] {
         if {[regexp "^\\.subckt\\s+$cell\\s" $line]} {
@@ -117,11 +147,14 @@ proc acorn::study::variant {text cell name changes pins} {
                     set {
                         if {$role eq "set"} {set device [widen $device [lindex $change 1]]}
                     }
+                    nfet {
+                        if {$role in {set hold_n}} {set device [widen $device [lindex $change 1]]}
+                    }
                     inverter {
                         if {$role eq "inverter_n"} {set device [widen $device [lindex $change 1]]}
                         if {$role eq "inverter_p"} {set device [widen $device [lindex $change 2]]}
                     }
-                    zb {set device [share_zb $device]}
+                    zb {}
                     hvt {
                         if {[dict get $device model] eq "sky130_fd_pr__pfet_01v8"} {
                             dict set device model sky130_fd_pr__pfet_01v8_hvt
@@ -130,17 +163,22 @@ proc acorn::study::variant {text cell name changes pins} {
                     default {error "acorn: unknown change '$change'"}
                 }
             }
-            set line [line $device]
+            dict set devices [llength $lines] $device
         }
         lappend lines $line
     }
     if {!$found} {
         error "acorn: the netlist has no subcircuit $cell"
     }
+    if {"zb" in $changes} {
+        set devices [share_zb $devices]
+    }
+    dict for {index device} $devices {
+        lset lines $index [line $device]
+    }
     join $lines \n
 }
 
-# every variant of one gate at one corner in one deck
 proc acorn::study::run {folder cell netlist corner} {
     variable variants
     variable point
@@ -208,11 +246,12 @@ proc acorn::study::read_rows {paths} {
     return $rows
 }
 
-# The choice for one gate: the variant with the least slowest arc at ss
-# that beats the base there and raises no pin's capacitance by more than a
-# quarter; the base when none does. Ties go to the earlier variant.
+# The choice for one gate: the drawable variant with the least slowest arc
+# at ss that beats the base there and raises no pin's capacitance by more
+# than a quarter; the base when none does. Ties go to the earlier variant.
 proc acorn::study::choose {rows cell} {
     variable capacitance_limit
+    variable undrawn
     set base {}
     foreach row $rows {
         lassign $row rowCell name corner
@@ -226,7 +265,7 @@ proc acorn::study::choose {rows cell} {
     set bestWorst $baseWorst
     foreach row $rows {
         lassign $row rowCell name corner data null energy caps
-        if {$rowCell ne $cell || $corner ne "ss" || $name eq "base"} continue
+        if {$rowCell ne $cell || $corner ne "ss" || $name eq "base" || $name in $undrawn} continue
         set worst [expr {max($data, $null)}]
         set within 1
         foreach {pin capacitance} $caps {
@@ -273,6 +312,9 @@ proc acorn::study::table {rows} {
             }
             set worst [format %.1f [expr {max($dataSS, $nullSS)}]]
             set label $name
+            if {$name in $acorn::study::undrawn} {
+                set label "$name (not drawn)"
+            }
             if {$name eq $chosen} {
                 set label "**$name**"
                 set worst "**$worst**"
