@@ -1,6 +1,6 @@
 * wavefront bench: th23_1 through DATA and NULL wavefronts
 * written by benches/wavefront.tcl from the gate table; do not edit
-* hold steps of 12 ns: three times the longest flip time of Zb, 3.708 ns in th23_1
+* hold steps of 12 ns: three times the longest flip time of Zb, 3.802 ns in th23_1
 *@ hold 12
 *@ switch 4.0
 vpwr vpwr 0 {vdd}

@@ -11,6 +11,6 @@ Xreset2 reset_n1 B VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 Xhold0_a Zb A hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 Xhold0_b Zb B hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 Xhold0_z hold0_n Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
+Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 .ends th22_1

@@ -2,18 +2,18 @@
 * set A(B+C+D)+BCD; hold1 (A+B+C+D)Z; reset A'B'C'D';
 * hold0 (A'+B'C'D')(B'+C'+D')Z'; output inverter
 .subckt th34w2_1 A B C D Z VPWR VGND
-Xset1 Zb A set_n1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xset2 set_n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xset3 set_n1 C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xset4 set_n1 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xset5 Zb B set_n2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xset6 set_n2 C set_n3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xset7 set_n3 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xhold1_a Zb A hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xhold1_b Zb B hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xhold1_c Zb C hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xhold1_d Zb D hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xhold1_z hold1_n Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xset1 Zb A set_n1 VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xset2 set_n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xset3 set_n1 C VGND VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xset4 set_n1 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xset5 Zb B set_n2 VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xset6 set_n2 C set_n3 VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xset7 set_n3 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xhold1_a Zb A hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xhold1_b Zb B hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xhold1_c Zb C hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xhold1_d Zb D hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
+Xhold1_z hold1_n Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
 Xreset1 Zb A reset_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xreset2 reset_n1 B reset_n2 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xreset3 reset_n2 C reset_n3 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
@@ -26,6 +26,6 @@ Xhold0_b2 hold0_n1 B hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xhold0_c2 hold0_n1 C hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xhold0_d2 hold0_n1 D hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xhold0_z hold0_n Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
+Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 .ends th34w2_1

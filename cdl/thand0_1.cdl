@@ -21,6 +21,6 @@ Xhold0_d1 hold0_n2 D hold0_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xhold0_b2 hold0_n1 B hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xhold0_c2 hold0_n1 C hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xhold0_z hold0_n Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
+Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 .ends thand0_1

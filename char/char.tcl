@@ -5,8 +5,8 @@ namespace eval acorn::char {
     variable slews {0.01 1.5}
     variable points 7
     variable least_load 0.0005
-    # Drive 1 has the output inverter of the kit's inv_1; its output slew
-    # reaches the 1.5 ns max_transition near 0.15 pF at the slow corner.
+    # At the slow corner the output slew of drive 1 passes the 1.5 ns
+    # max_transition just under 0.15 pF, where it reaches 1.55 ns.
     variable load_limit {1 0.15 2 0.30}
 
     # walking edges and the state before a measured edge

@@ -70,28 +70,28 @@ rect 173 203 203 273
 rect 261 203 291 409
 rect 349 339 379 513
 rect 437 475 467 513
+rect 701 475 731 503
 rect 425 459 479 475
 rect 425 425 435 459
 rect 469 425 479 459
 rect 425 409 479 425
+rect 689 459 743 475
+rect 689 425 699 459
+rect 733 425 743 459
+rect 689 409 743 425
 rect 337 323 391 339
 rect 337 289 347 323
 rect 381 289 391 323
 rect 337 273 391 289
 rect 349 203 379 273
 rect 437 203 467 409
-rect 701 339 731 513
-rect 689 323 743 339
-rect 689 289 699 323
-rect 733 289 743 323
-rect 689 273 743 289
-rect 701 233 731 273
+rect 701 263 731 409
 << polycont >>
 rect 259 425 293 459
 rect 83 289 117 323
 rect 435 425 469 459
+rect 699 425 733 459
 rect 347 289 381 323
-rect 699 289 733 323
 << locali >>
 rect 0 833 828 864
 rect 0 799 29 833
@@ -119,8 +119,10 @@ rect 259 323 293 425
 rect 347 323 381 425
 rect 435 323 469 425
 rect 567 323 601 697
-rect 655 522 689 768
-rect 743 522 777 697
+rect 655 512 689 768
+rect 743 512 777 697
+rect 699 459 733 475
+rect 699 323 733 425
 rect 83 273 117 289
 rect 347 273 381 289
 rect 39 93 73 153
@@ -129,10 +131,8 @@ rect 303 48 337 187
 rect 391 93 425 153
 rect 479 119 513 187
 rect 567 119 601 289
-rect 699 323 733 339
-rect 699 273 733 289
-rect 655 48 689 224
-rect 743 119 777 224
+rect 655 48 689 254
+rect 743 119 777 254
 rect 0 17 828 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -166,11 +166,11 @@ rect 347 425 381 459
 rect 435 289 469 323
 rect 743 697 777 731
 rect 567 289 601 323
+rect 699 289 733 323
 rect 39 153 73 187
 rect 127 85 161 119
 rect 391 153 425 187
 rect 479 85 513 119
-rect 699 289 733 323
 rect 567 85 601 119
 rect 743 85 777 119
 rect 29 -17 63 17
@@ -365,14 +365,14 @@ use sky130_fd_pr__nfet_01v8_9VGL7C  hold1_z
 timestamp 0
 transform 1 0 364 0 1 140
 box -73 -76 73 76
-use sky130_fd_pr__nfet_01v8_35GADX  inv_n
+use sky130_fd_pr__nfet_01v8_SHBA9N  inv_n
 timestamp 0
-transform 1 0 716 0 1 155
-box -73 -91 73 91
-use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
+transform 1 0 716 0 1 170
+box -73 -106 73 106
+use sky130_fd_pr__pfet_01v8_28TYK6  inv_p
 timestamp 0
-transform 1 0 716 0 1 626
-box -109 -162 109 162
+transform 1 0 716 0 1 621
+box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset1
 timestamp 0
 transform 1 0 188 0 1 626

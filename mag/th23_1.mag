@@ -110,22 +110,22 @@ rect 525 187 555 273
 rect 613 187 643 409
 rect 701 339 731 513
 rect 789 475 819 513
+rect 1053 475 1083 503
 rect 777 459 831 475
 rect 777 425 787 459
 rect 821 425 831 459
 rect 777 409 831 425
+rect 1041 459 1095 475
+rect 1041 425 1051 459
+rect 1085 425 1095 459
+rect 1041 409 1095 425
 rect 689 323 743 339
 rect 689 289 699 323
 rect 733 289 743 323
 rect 689 273 743 289
 rect 701 187 731 273
 rect 789 187 819 409
-rect 1053 339 1083 513
-rect 1041 323 1095 339
-rect 1041 289 1051 323
-rect 1085 289 1095 323
-rect 1041 273 1095 289
-rect 1053 233 1083 273
+rect 1053 263 1083 409
 << polycont >>
 rect 171 425 205 459
 rect 83 289 117 323
@@ -134,8 +134,8 @@ rect 259 289 293 323
 rect 611 425 645 459
 rect 523 289 557 323
 rect 787 425 821 459
+rect 1051 425 1085 459
 rect 699 289 733 323
-rect 1051 289 1085 323
 << locali >>
 rect 0 833 1196 864
 rect 0 799 29 833
@@ -178,8 +178,10 @@ rect 523 273 557 289
 rect 699 323 733 357
 rect 787 323 821 425
 rect 919 323 953 697
-rect 1007 522 1041 768
-rect 1095 522 1129 697
+rect 1007 512 1041 768
+rect 1095 512 1129 697
+rect 1051 459 1085 475
+rect 1051 323 1085 425
 rect 699 273 733 289
 rect 39 86 73 153
 rect 127 48 161 178
@@ -191,10 +193,8 @@ rect 567 86 601 153
 rect 655 48 689 178
 rect 831 119 865 178
 rect 919 119 953 289
-rect 1051 323 1085 339
-rect 1051 273 1085 289
-rect 1007 48 1041 224
-rect 1095 119 1129 224
+rect 1007 48 1041 254
+rect 1095 119 1129 254
 rect 0 17 1196 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -242,6 +242,7 @@ rect 699 357 733 391
 rect 787 289 821 323
 rect 1095 697 1129 731
 rect 919 289 953 323
+rect 1051 289 1085 323
 rect 39 153 73 187
 rect 215 153 249 187
 rect 303 85 337 119
@@ -249,7 +250,6 @@ rect 391 153 425 187
 rect 479 85 513 119
 rect 567 153 601 187
 rect 831 85 865 119
-rect 1051 289 1085 323
 rect 919 85 953 119
 rect 1095 85 1129 119
 rect 29 -17 63 17
@@ -532,14 +532,14 @@ use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
 transform 1 0 628 0 1 132
 box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_35GADX  inv_n
+use sky130_fd_pr__nfet_01v8_SHBA9N  inv_n
 timestamp 0
-transform 1 0 1068 0 1 155
-box -73 -91 73 91
-use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
+transform 1 0 1068 0 1 170
+box -73 -106 73 106
+use sky130_fd_pr__pfet_01v8_28TYK6  inv_p
 timestamp 0
-transform 1 0 1068 0 1 626
-box -109 -162 109 162
+transform 1 0 1068 0 1 621
+box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset1
 timestamp 0
 transform 1 0 364 0 1 626

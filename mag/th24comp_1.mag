@@ -127,17 +127,17 @@ rect 733 273 787 289
 rect 745 187 775 273
 rect 833 187 863 409
 rect 921 339 951 493
-rect 1185 339 1215 513
+rect 1185 475 1215 503
+rect 1173 459 1227 475
+rect 1173 425 1183 459
+rect 1217 425 1227 459
+rect 1173 409 1227 425
 rect 909 323 963 339
 rect 909 289 919 323
 rect 953 289 963 323
 rect 909 273 963 289
-rect 1173 323 1227 339
-rect 1173 289 1183 323
-rect 1217 289 1227 323
-rect 1173 273 1227 289
 rect 921 187 951 273
-rect 1185 233 1215 273
+rect 1185 263 1215 409
 << polycont >>
 rect 171 425 205 459
 rect 83 289 117 323
@@ -147,8 +147,8 @@ rect 655 425 689 459
 rect 567 289 601 323
 rect 831 425 865 459
 rect 743 289 777 323
+rect 1183 425 1217 459
 rect 919 289 953 323
-rect 1183 289 1217 323
 << locali >>
 rect 0 833 1380 864
 rect 0 799 29 833
@@ -195,8 +195,10 @@ rect 919 323 953 425
 rect 743 273 777 289
 rect 919 273 953 289
 rect 1051 323 1085 697
-rect 1139 522 1173 768
-rect 1227 522 1261 697
+rect 1139 512 1173 768
+rect 1227 512 1261 697
+rect 1183 459 1217 475
+rect 1183 323 1217 425
 rect 39 86 73 153
 rect 127 48 161 178
 rect 215 86 249 153
@@ -209,10 +211,8 @@ rect 787 119 821 178
 rect 875 86 909 153
 rect 963 48 997 178
 rect 1051 119 1085 289
-rect 1183 323 1217 339
-rect 1183 273 1217 289
-rect 1139 48 1173 224
-rect 1227 119 1261 224
+rect 1139 48 1173 254
+rect 1227 119 1261 254
 rect 0 17 1380 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -263,6 +263,7 @@ rect 831 289 865 323
 rect 919 425 953 459
 rect 1227 697 1261 731
 rect 1051 289 1085 323
+rect 1183 289 1217 323
 rect 39 153 73 187
 rect 215 153 249 187
 rect 303 85 337 119
@@ -272,7 +273,6 @@ rect 611 85 645 119
 rect 699 153 733 187
 rect 787 85 821 119
 rect 875 153 909 187
-rect 1183 289 1217 323
 rect 1051 85 1085 119
 rect 1227 85 1261 119
 rect 29 -17 63 17
@@ -570,14 +570,14 @@ use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
 transform 1 0 936 0 1 132
 box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_35GADX  inv_n
+use sky130_fd_pr__nfet_01v8_SHBA9N  inv_n
 timestamp 0
-transform 1 0 1200 0 1 155
-box -73 -91 73 91
-use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
+transform 1 0 1200 0 1 170
+box -73 -106 73 106
+use sky130_fd_pr__pfet_01v8_28TYK6  inv_p
 timestamp 0
-transform 1 0 1200 0 1 626
-box -109 -162 109 162
+transform 1 0 1200 0 1 621
+box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_W84D6D  reset1
 timestamp 0
 transform 1 0 364 0 1 616

@@ -96,8 +96,8 @@ rect 73 323 127 339
 rect 73 289 83 323
 rect 117 289 127 323
 rect 73 273 127 289
-rect 85 187 115 273
-rect 173 187 203 409
+rect 85 223 115 273
+rect 173 223 203 409
 rect 261 339 291 493
 rect 349 475 379 493
 rect 437 475 467 493
@@ -109,9 +109,9 @@ rect 249 323 303 339
 rect 249 289 259 323
 rect 293 289 303 323
 rect 249 273 303 289
-rect 261 187 291 273
-rect 349 187 379 409
-rect 437 187 467 409
+rect 261 223 291 273
+rect 349 223 379 409
+rect 437 223 467 409
 rect 525 339 555 493
 rect 613 475 643 493
 rect 601 459 655 475
@@ -122,8 +122,8 @@ rect 513 323 567 339
 rect 513 289 523 323
 rect 557 289 567 323
 rect 513 273 567 289
-rect 525 187 555 273
-rect 613 187 643 409
+rect 525 223 555 273
+rect 613 223 643 409
 rect 833 339 863 493
 rect 921 475 951 493
 rect 909 459 963 475
@@ -134,8 +134,8 @@ rect 821 323 875 339
 rect 821 289 831 323
 rect 865 289 875 323
 rect 821 273 875 289
-rect 833 187 863 273
-rect 921 187 951 409
+rect 833 223 863 273
+rect 921 223 951 409
 rect 1009 339 1039 493
 rect 1097 475 1127 493
 rect 1085 459 1139 475
@@ -146,20 +146,20 @@ rect 997 323 1051 339
 rect 997 289 1007 323
 rect 1041 289 1051 323
 rect 997 273 1051 289
-rect 1009 187 1039 273
-rect 1097 187 1127 409
+rect 1009 223 1039 273
+rect 1097 223 1127 409
 rect 1185 339 1215 493
-rect 1449 339 1479 513
+rect 1449 475 1479 503
+rect 1437 459 1491 475
+rect 1437 425 1447 459
+rect 1481 425 1491 459
+rect 1437 409 1491 425
 rect 1173 323 1227 339
 rect 1173 289 1183 323
 rect 1217 289 1227 323
 rect 1173 273 1227 289
-rect 1437 323 1491 339
-rect 1437 289 1447 323
-rect 1481 289 1491 323
-rect 1437 273 1491 289
-rect 1185 187 1215 273
-rect 1449 233 1479 273
+rect 1185 223 1215 273
+rect 1449 263 1479 409
 << polycont >>
 rect 171 425 205 459
 rect 83 289 117 323
@@ -171,8 +171,8 @@ rect 919 425 953 459
 rect 831 289 865 323
 rect 1095 425 1129 459
 rect 1007 289 1041 323
+rect 1447 425 1481 459
 rect 1183 289 1217 323
-rect 1447 289 1481 323
 << locali >>
 rect 0 833 1564 864
 rect 0 799 29 833
@@ -217,8 +217,8 @@ rect 919 409 953 425
 rect 1095 459 1129 493
 rect 1095 409 1129 425
 rect 1315 459 1349 697
-rect 1403 522 1437 768
-rect 1491 522 1525 697
+rect 1403 512 1437 768
+rect 1491 512 1525 697
 rect 83 323 117 339
 rect 83 273 117 289
 rect 259 323 293 357
@@ -231,23 +231,23 @@ rect 1007 323 1041 357
 rect 1007 273 1041 289
 rect 1183 323 1217 339
 rect 1183 273 1217 289
-rect 39 119 73 178
-rect 127 86 161 153
-rect 215 48 249 178
-rect 303 86 337 153
-rect 391 48 425 178
-rect 655 119 689 178
-rect 787 86 821 153
-rect 875 119 909 178
-rect 963 86 997 153
-rect 1051 119 1085 178
-rect 1139 86 1173 153
-rect 1227 48 1261 178
+rect 39 119 73 187
+rect 127 113 161 153
+rect 215 48 249 187
+rect 303 113 337 153
+rect 391 48 425 187
+rect 655 119 689 187
+rect 787 113 821 153
+rect 875 119 909 187
+rect 963 113 997 153
+rect 1051 119 1085 187
+rect 1139 113 1173 153
+rect 1227 48 1261 187
 rect 1315 119 1349 425
-rect 1447 323 1481 425
-rect 1447 273 1481 289
-rect 1403 48 1437 224
-rect 1491 119 1525 224
+rect 1447 459 1481 475
+rect 1447 409 1481 425
+rect 1403 48 1437 254
+rect 1491 119 1525 254
 rect 0 17 1564 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -656,34 +656,34 @@ use sky130_fd_pr__pfet_01v8_W84D6D  hold0_z
 timestamp 0
 transform 1 0 1200 0 1 616
 box -109 -172 109 172
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_1
 timestamp 0
-transform 1 0 848 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
+transform 1 0 848 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_2
 timestamp 0
-transform 1 0 936 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_3
+transform 1 0 936 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_3
 timestamp 0
-transform 1 0 1024 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_4
+transform 1 0 1024 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_4
 timestamp 0
-transform 1 0 1112 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
+transform 1 0 1112 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_z
 timestamp 0
-transform 1 0 1200 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_35GADX  inv_n
+transform 1 0 1200 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_SHBA9N  inv_n
 timestamp 0
-transform 1 0 1464 0 1 155
-box -73 -91 73 91
-use sky130_fd_pr__pfet_01v8_2Y4TK6  inv_p
+transform 1 0 1464 0 1 170
+box -73 -106 73 106
+use sky130_fd_pr__pfet_01v8_28TYK6  inv_p
 timestamp 0
-transform 1 0 1464 0 1 626
-box -109 -162 109 162
+transform 1 0 1464 0 1 621
+box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_W84D6D  reset1
 timestamp 0
 transform 1 0 848 0 1 616
@@ -700,34 +700,34 @@ use sky130_fd_pr__pfet_01v8_W84D6D  reset4
 timestamp 0
 transform 1 0 1112 0 1 616
 box -109 -172 109 172
-use sky130_fd_pr__nfet_01v8_BCBAZS  set1
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set1
 timestamp 0
-transform 1 0 100 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set2
+transform 1 0 100 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set2
 timestamp 0
-transform 1 0 188 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set3
+transform 1 0 188 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set3
 timestamp 0
-transform 1 0 276 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set4
+transform 1 0 276 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set4
 timestamp 0
-transform 1 0 364 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set5
+transform 1 0 364 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set5
 timestamp 0
-transform 1 0 628 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set6
+transform 1 0 628 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set6
 timestamp 0
-transform 1 0 540 0 1 132
-box -73 -68 73 68
-use sky130_fd_pr__nfet_01v8_BCBAZS  set7
+transform 1 0 540 0 1 150
+box -73 -86 73 86
+use sky130_fd_pr__nfet_01v8_QZQ5GQ  set7
 timestamp 0
-transform 1 0 452 0 1 132
-box -73 -68 73 68
+transform 1 0 452 0 1 150
+box -73 -86 73 86
 << labels >>
 rlabel metal2 112 274 164 506 0 A
 port 1 nsew signal input

@@ -218,7 +218,8 @@ proc acorn::place::R {key} {
 }
 
 # Orders by what they ask of the template: nets that fill or pass the tracks
-# of each band first, then chains, then the densest band, then wire length.
+# of each band first, then chains, then the densest band, then Zb contacts
+# (each is a diffusion on the state node), then wire length.
 # A band that is exactly full counts as one over. The gate band shares
 # tracks 3 and 7 with the device rows, so a full band seldom routes, and with
 # full bands ranked as fitting, make cells chose the same five layouts but
@@ -237,14 +238,24 @@ proc acorn::place::ranked {order_list gates} {
             incr over [expr {max(0, $peak - $limit + 1)}]
         }
         set peak [expr {max($nPeak, $pPeak, $gPeak)}]
-        lappend scored [list $over [llength $order] $peak $total $index $order]
+        lappend scored [list $over [llength $order] [zb_contacts $order] $peak $total $index $order]
         incr index
     }
     set sorted $scored
-    foreach key {4 3 2 1 0} {
+    foreach key {5 4 3 2 1 0} {
         set sorted [lsort -integer -index $key $sorted]
     }
-    lmap item $sorted {lindex $item 5}
+    lmap item $sorted {lindex $item 6}
+}
+
+proc acorn::place::zb_contacts {order} {
+    set count 0
+    foreach row {n p} {
+        foreach nodes [row_contacts $order $row] {
+            incr count [llength [lsearch -all -exact $nodes Zb]]
+        }
+    }
+    return $count
 }
 
 # Geometry of one gate cell in internal units. Network devices come in

@@ -318,7 +318,7 @@ test phase-loads {the carry nets carry three inputs and the wire, the carry out 
 } {{th23_1 B {C1[1]} 0.0270} {th23_1 B {C1[2]} 0.0270} {th23_1 B {C1[3]} 0.0270} {th23_1 B CO1 0.0230} {th34w2_1 A {S0[3]} 0.0180}}
 
 # The DATA path of the committed tt Liberty as a hand calculation from the table values, written out below. Loads: a carry net holds
-# th23_1 B (6.807944 fF), th34w2_1 B (7.132806 fF), th34w2_1 A (4.671856 fF)
+# th23_1 B (6.808222 fF), th34w2_1 B (7.521278 fF), th34w2_1 A (4.873714 fF)
 # and 8 fF of wire; the carry out th34w2_1 A, the wire and the 10 fF output
 # load; S[3] the wire and the output load. The first input slew is 0.6 times
 # the 50 ps ramp. Every point falls between slews 0.02305058 and 0.05313293
@@ -326,29 +326,29 @@ test phase-loads {the carry nets carry three inputs and the wire, the carry out 
 # 0.05797459 pF (0.008660254 and 0.02240702 pF for the sum stage); the four
 # table values around each point are below.
 test liberty-hand {the tt DATA path of the committed Liberty agrees with a hand calculation} {
-    set carry [expr {0.006807944 + 0.007132806 + 0.004671856 + 0.008}]
-    set out [expr {0.004671856 + 0.008 + 0.010}]
+    set carry [expr {0.006808222 + 0.007521278 + 0.004873714 + 0.008}]
+    set out [expr {0.004873714 + 0.008 + 0.010}]
     set far [expr {0.008 + 0.010}]
     set low {0.1224745 0.2823108 0.02240702 0.05797459}
 
     # th23_1 B cell_rise and rise_transition
     set first {0.02305058 0.05313293 0.02240702 0.05797459}
-    set delay1 [bilinear 0.03 $carry {*}$first 0.3704119 0.5690792 0.3811743 0.579752]
-    set slew1 [bilinear 0.03 $carry {*}$first 0.2322945 0.5163323 0.2320682 0.5160712]
-    set delay2 [bilinear $slew1 $carry {*}$low 0.4046505 0.6032043 0.4588899 0.6574119]
-    set slew2 [bilinear $slew1 $carry {*}$low 0.2319595 0.5160421 0.2319297 0.5159929]
-    set delay3 [bilinear $slew2 $carry {*}$low 0.4046505 0.6032043 0.4588899 0.6574119]
-    set slew3 [bilinear $slew2 $carry {*}$low 0.2319595 0.5160421 0.2319297 0.5159929]
-    set delay4 [bilinear $slew3 $out {*}$low 0.4046505 0.6032043 0.4588899 0.6574119]
-    set slew4 [bilinear $slew3 $out {*}$low 0.2319595 0.5160421 0.2319297 0.5159929]
+    set delay1 [bilinear 0.03 $carry {*}$first 0.3678363 0.5572902 0.3786232 0.5679606]
+    set slew1 [bilinear 0.03 $carry {*}$first 0.223426 0.4926821 0.2235488 0.4924339]
+    set delay2 [bilinear $slew1 $carry {*}$low 0.4021555 0.5913823 0.4564715 0.6455649]
+    set slew2 [bilinear $slew1 $carry {*}$low 0.2235019 0.4922517 0.2235682 0.492194]
+    set delay3 [bilinear $slew2 $carry {*}$low 0.4021555 0.5913823 0.4564715 0.6455649]
+    set slew3 [bilinear $slew2 $carry {*}$low 0.2235019 0.4922517 0.2235682 0.492194]
+    set delay4 [bilinear $slew3 $out {*}$low 0.4021555 0.5913823 0.4564715 0.6455649]
+    set slew4 [bilinear $slew3 $out {*}$low 0.2235019 0.4922517 0.2235682 0.492194]
 
     # th34w2_1 A cell_rise
-    set delay5 [bilinear $slew4 $far 0.1224745 0.2823108 0.008660254 0.02240702 0.3238266 0.4080706 0.3805376 0.4646091]
+    set delay5 [bilinear $slew4 $far 0.1224745 0.2823108 0.008660254 0.02240702 0.2752921 0.3532081 0.3317015 0.4094097]
 
     set hand [expr {$delay1 + $delay2 + $delay3 + $delay4 + $delay5}]
     set found [lindex [adder::longest [adder::liberty $::typical] [adder::circuits] fa4 DATA] 0]
     list [format %.4f $hand] [expr {abs($found - $hand) < 1e-9}]
-} {2.2251 1}
+} {2.1609 1}
 
 test liberty-missing {a missing Liberty file fails} -body {
     adder::liberty [file join $stored nothere.lib]

@@ -52,7 +52,7 @@ test deck-1 {every arc has its own measurements} {
 
 test netlist-1 {the output inverter takes its widths from the rule table} {
     regexp -all -inline {Xinv_\S+ [^\n]* w=[^ \n]+} [sizing::netlist [gate_definition th22] 0.50 1.00]
-} {{Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.65} {Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00}}
+} {{Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80} {Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05}}
 
 test collect-1 {the slowest DATA and NULL arc is taken, in either order} {
     set delays {{A B} {2e-10 1e-10} {A C} {3e-10 1e-10} {B A} {1e-10 4e-10} {B C} {1e-10 2e-10}}

@@ -6,18 +6,20 @@ namespace eval acorn::study {
     # Each variant is a list of changes to the extracted netlist. The
     # template draws every network nfet of a gate at one width and only
     # pfet_01v8, so a set network wider than the hold network and hvt pfets
-    # are measured but cannot be chosen.
+    # are measured but cannot be chosen. The larger inverter is the widest
+    # that routes in every core gate: with a 0.80 um nfet, a 1.10 um pfet
+    # leaves TH22 no device order that routes.
     variable variants {
         base {}
         set60 {{set 0.60}}
         set80 {{set 0.80}}
         nfet60 {{nfet 0.60}}
-        inverter {{inverter 0.80 1.10}}
+        inverter {{inverter 0.80 1.05}}
         zb {zb}
-        inverter_zb {{inverter 0.80 1.10} zb}
-        nfet60_inverter {{nfet 0.60} {inverter 0.80 1.10}}
-        nfet60_inverter_zb {{nfet 0.60} {inverter 0.80 1.10} zb}
-        set60_inverter_zb {{set 0.60} {inverter 0.80 1.10} zb}
+        inverter_zb {{inverter 0.80 1.05} zb}
+        nfet60_inverter {{nfet 0.60} {inverter 0.80 1.05}}
+        nfet60_inverter_zb {{nfet 0.60} {inverter 0.80 1.05} zb}
+        set60_inverter_zb {{set 0.60} {inverter 0.80 1.05} zb}
         hvt {hvt}
     }
     variable undrawn {set60 set80 set60_inverter_zb hvt}

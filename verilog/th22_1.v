@@ -26,8 +26,8 @@ module th22_1 (A, B, Z);
     th22_1_state state (Z, A, B);
 
     specify
-        (A => Z) = (0.226, 0.245);
-        (B => Z) = (0.222, 0.252);
+        (A => Z) = (0.230, 0.237);
+        (B => Z) = (0.226, 0.244);
     endspecify
 endmodule
 `endcelldefine

@@ -30,9 +30,9 @@ module th23_1 (A, B, C, Z);
     th23_1_state state (Z, A, B, C);
 
     specify
-        (A => Z) = (0.318, 0.358);
-        (B => Z) = (0.391, 0.409);
-        (C => Z) = (0.374, 0.401);
+        (A => Z) = (0.324, 0.347);
+        (B => Z) = (0.396, 0.398);
+        (C => Z) = (0.380, 0.390);
     endspecify
 endmodule
 `endcelldefine

@@ -38,10 +38,10 @@ module th24comp_1 (A, B, C, D, Z);
     th24comp_1_state state (Z, A, B, C, D);
 
     specify
-        (A => Z) = (0.327, 0.421);
-        (B => Z) = (0.399, 0.479);
-        (C => Z) = (0.364, 0.495);
-        (D => Z) = (0.403, 0.507);
+        (A => Z) = (0.332, 0.410);
+        (B => Z) = (0.405, 0.467);
+        (C => Z) = (0.370, 0.484);
+        (D => Z) = (0.409, 0.495);
     endspecify
 endmodule
 `endcelldefine

@@ -38,10 +38,10 @@ module thand0_1 (A, B, C, D, Z);
     thand0_1_state state (Z, A, B, C, D);
 
     specify
-        (A => Z) = (0.346, 0.441);
-        (B => Z) = (0.454, 0.513);
-        (C => Z) = (0.411, 0.528);
-        (D => Z) = (0.340, 0.535);
+        (A => Z) = (0.345, 0.413);
+        (B => Z) = (0.460, 0.484);
+        (C => Z) = (0.417, 0.497);
+        (D => Z) = (0.343, 0.508);
     endspecify
 endmodule
 `endcelldefine
