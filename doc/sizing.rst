@@ -1,15 +1,20 @@
 Network sizing
 ==============
 
-Each gate's networks are sized by a sweep on the schematic, before the cell is drawn. All
-network nfets of a gate share one width wn and all network pfets one width wp. The output
-inverter of drive 1 takes its widths from the rule table (``inv_wn`` 0.65 um and ``inv_wp``
-1.00 um). The slice is 4.08 um tall whatever the widths, and a cell's width follows from its
-count of devices, so the area of a gate is the same for every point of the sweep. Wider
-devices load the inputs more, which the choice below weighs.
+Each gate's networks are sized in two stages: a sweep on the schematic before the cell is
+drawn, and then a study on the extracted netlist of the drawn cell. All network nfets of a gate
+share one width wn and all network pfets one width wp. The output inverter of drive 1 takes its
+widths from the rule table (``inv_wn`` 0.80 um and ``inv_wp`` 1.05 um since the study, 0.65 um
+and 1.00 um before it). The slice is 4.08 um tall whatever the widths, and a cell's width
+follows from its count of devices, so the area of a gate is the same for every width up to the
+template's widest device (0.80 um nfet, 1.10 um pfet). Wider devices load the inputs more,
+which both choices weigh.
+
+Schematic sweep
+---------------
 
 Method
-------
+~~~~~~
 
 ``tools/sizing.tcl GATE CORNER WN WP`` builds the gate from its networks with the given widths
 and simulates it in ngspice 45 with the kit's models (``libs.tech/combined``), one thread, at
@@ -30,7 +35,8 @@ The grid is wn in {0.42, 0.50, 0.60} um with wp in {0.64, 0.84, 1.00} um, and wn
 point is the larger of its DATA ss and NULL ss. The chosen point is the smallest wn + wp whose
 worst ss delay lies within 3 % of the fastest point of the grid. A tie in wn + wp goes to the
 lower worst ss delay and then to the smaller wn. The chosen widths are written in the gate
-procedure (``tcl/gates/``) and in the hand-written CDL.
+procedure (``tcl/gates/``) and in the hand-written CDL. The study on the extracted netlists
+below later widened TH34w2's nfets to 0.60 um and the output inverter of every cell.
 
 ``make sizing`` runs the sweep over the gates of the drawn cells. ``tools/sizing.tcl grid``
 lists the points as ``GATE_CORNER_WN_WP`` (``th23_ss_0.42_1.00``), and each point's result
@@ -52,7 +58,7 @@ TH24comp. The slowest DATA arc of TH23 at every ss point is B rising with C as t
 which discharges Zb through the B*C stack.
 
 TH22
-----
+~~~~
 
 .. csv-table:: TH22 network sizes, slowest DATA and NULL arc in ps
    :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
@@ -72,7 +78,7 @@ TH22
 The chosen sizes are wn = 0.50 um and wp = 1.00 um (in bold).
 
 TH23
-----
+~~~~
 
 .. csv-table:: TH23 network sizes, slowest DATA and NULL arc in ps
    :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
@@ -92,7 +98,7 @@ TH23
 The chosen sizes are wn = 0.42 um and wp = 1.00 um (in bold).
 
 TH34w2
-------
+~~~~~~
 
 .. csv-table:: TH34w2 network sizes, slowest DATA and NULL arc in ps
    :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
@@ -112,7 +118,7 @@ TH34w2
 The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
 
 THand0
-------
+~~~~~~
 
 .. csv-table:: THand0 network sizes, slowest DATA and NULL arc in ps
    :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
@@ -132,7 +138,7 @@ THand0
 The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
 
 TH24comp
---------
+~~~~~~~~
 
 .. csv-table:: TH24comp network sizes, slowest DATA and NULL arc in ps
    :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
@@ -150,3 +156,186 @@ TH24comp
    0.60, 1.00, 184.1, 299.2, 271.2, 452.5, 452.5
 
 The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+
+Study on the extracted netlists
+-------------------------------
+
+The schematic has no diffusion areas or wiring, and the extracted cells rank their arcs
+differently. At ss, 0.1 ns and 5 fF the schematic gives TH34w2 a slowest DATA arc of 309 ps at
+its chosen sizes, while its extraction took 716 ps, which made DATA its slowest arc. The study
+therefore starts from the netlist that ``signoff extract`` writes for each drawn cell and
+measures changes to it.
+
+Each variant is a set of changes to the extracted netlist, with the wiring left as drawn:
+
+.. csv-table::
+   :header: "change", "what is changed"
+
+   ``set`` W, "every set nfet (an nfet gated by an input and not on a hold1 node) at W um"
+   ``nfet`` W, "every network nfet at W um, as the template draws a gate's wn"
+   ``inverter``, "the output inverter at 0.80 um (nfet) and 1.05 um (pfet)"
+   ``zb``, "drains on Zb that hold a diffusion of their own, shared in pairs within a row"
+   ``hvt``, "every pfet as pfet_01v8_hvt, as the kit's cells are drawn"
+
+A widened device keeps its diffusion length, so its area grows with the width and its perimeter
+by twice the growth times its share of the diffusion. A shared pair of Zb drains keeps half its
+area and perimeter each, which is what a device order with one Zb contact fewer draws. An odd
+drain on Zb in a row has no partner and keeps its diffusion, so ``zb`` changes only TH34w2 and
+THand0, whose nfet rows hold four Zb contacts where three would do. The template draws one
+network nfet width per gate and only pfet_01v8, so ``set`` alone and ``hvt`` are measured but
+cannot be chosen. The larger inverter is the widest that routes in every core gate: with the
+0.80 um nfet, a 1.10 um pfet leaves TH22 no device order that routes.
+
+``tools/study.tcl run FOLDER CELL NETLIST CORNER`` puts every variant of a cell in one deck at
+one corner and runs it with the comparison's measurement (``doc/comparison.rst``): a cycle for
+every input and side state at 0.1 ns and 5 fF, from which it takes the slowest DATA and NULL
+arc, the mean cycle energy and each pin's capacitance. ``make study OUT=build/views`` runs the
+ten decks (five cells at tt and ss) and prints the tables with ``tools/study.tcl table``. The
+choice for each cell is the variant that can be drawn with the least slowest arc at ss, DATA or
+NULL, provided that it is faster there than the cell as drawn and that no pin's capacitance
+rises by more than a quarter. The tables below are that command's output, unedited, from the
+extraction of the cells as drawn at 64e337f, run in the tree of ca989e5. The pin ratio
+is the largest ratio of a pin's capacitance to the drawn cell's.
+
+th22_1
+~~~~~~
+
+.. csv-table:: th22_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   base, 203.8, 226.1, 302.4, 326.4, 326.4, 65.1, 52.8, 4.62, 1.000
+   set60 (not drawn), 186.1, 226.9, 269.9, 327.8, 327.8, 65.5, 53.3, 4.75, 1.029
+   set80 (not drawn), 161.4, 228.7, 228.2, 330.5, 330.5, 66.1, 53.9, 5.02, 1.086
+   nfet60, 190.4, 230.2, 277.1, 332.9, 332.9, 66.7, 54.2, 4.83, 1.045
+   **inverter**, 204.6, 217.4, 304.5, 313.1, **313.1**, 66.5, 54.0, 4.62, 1.000
+   zb, 203.8, 226.1, 302.4, 326.4, 326.4, 65.1, 52.8, 4.62, 1.000
+   inverter_zb, 204.6, 217.4, 304.5, 313.1, 313.1, 66.5, 54.0, 4.62, 1.000
+   nfet60_inverter, 190.8, 221.2, 278.3, 319.0, 319.0, 68.2, 55.4, 4.83, 1.045
+   nfet60_inverter_zb, 190.8, 221.2, 278.3, 319.0, 319.0, 68.2, 55.4, 4.83, 1.045
+   set60_inverter_zb (not drawn), 186.6, 218.2, 271.1, 314.3, 314.3, 67.0, 54.4, 4.75, 1.029
+   hvt (not drawn), 232.2, 264.5, 358.6, 399.0, 399.0, 64.1, 51.9, 4.43, 0.959
+
+The chosen variant of th22_1 is inverter (in bold).
+
+th23_1
+~~~~~~
+
+.. csv-table:: th23_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   base, 291.3, 334.3, 477.0, 503.1, 503.1, 79.0, 64.5, 7.17, 1.000
+   set60 (not drawn), 235.0, 342.7, 354.7, 516.4, 516.4, 80.4, 65.8, 7.64, 1.065
+   set80 (not drawn), 196.9, 352.1, 288.1, 530.7, 530.7, 81.9, 67.1, 8.16, 1.137
+   nfet60, 243.8, 351.5, 369.4, 530.5, 530.5, 82.8, 67.9, 7.78, 1.084
+   **inverter**, 292.7, 322.0, 480.0, 481.5, **481.5**, 80.6, 65.8, 7.17, 1.000
+   zb, 291.3, 334.3, 477.0, 503.1, 503.1, 79.0, 64.5, 7.17, 1.000
+   inverter_zb, 292.7, 322.0, 480.0, 481.5, 481.5, 80.6, 65.8, 7.17, 1.000
+   nfet60_inverter, 244.0, 338.6, 370.3, 508.1, 508.1, 84.3, 69.1, 7.78, 1.084
+   nfet60_inverter_zb, 244.0, 338.6, 370.3, 508.1, 508.1, 84.3, 69.1, 7.78, 1.084
+   set60_inverter_zb (not drawn), 235.4, 330.3, 355.8, 494.7, 494.7, 81.9, 67.0, 7.64, 1.065
+   hvt (not drawn), 319.2, 391.0, 530.4, 610.4, 610.4, 76.7, 61.9, 6.89, 0.960
+
+The chosen variant of th23_1 is inverter (in bold).
+
+th34w2_1
+~~~~~~~~
+
+.. csv-table:: th34w2_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   base, 412.9, 437.2, 716.4, 673.0, 716.4, 89.3, 73.4, 7.40, 1.000
+   set60 (not drawn), 321.0, 444.1, 511.8, 684.1, 684.1, 90.8, 74.8, 7.82, 1.062
+   set80 (not drawn), 257.8, 452.0, 400.3, 696.3, 696.3, 92.6, 76.2, 8.32, 1.131
+   nfet60, 335.5, 459.2, 536.8, 708.5, 708.5, 93.9, 77.4, 7.95, 1.081
+   inverter, 415.3, 422.1, 721.4, 644.2, 721.4, 90.9, 74.7, 7.40, 1.000
+   zb, 410.0, 432.7, 710.3, 665.3, 710.3, 88.8, 72.9, 7.40, 1.000
+   inverter_zb, 412.5, 417.7, 715.4, 636.6, 715.4, 90.4, 74.1, 7.40, 1.000
+   nfet60_inverter, 336.4, 443.5, 538.8, 678.6, 678.6, 95.5, 78.7, 7.95, 1.081
+   **nfet60_inverter_zb**, 333.7, 437.3, 533.4, 668.1, **668.1**, 94.7, 77.9, 7.95, 1.081
+   set60_inverter_zb (not drawn), 319.3, 422.9, 508.5, 644.7, 644.7, 91.6, 75.3, 7.81, 1.062
+   hvt (not drawn), 450.6, 509.6, 792.2, 802.4, 802.4, 85.3, 69.1, 7.09, 0.959
+
+The chosen variant of th34w2_1 is nfet60_inverter_zb (in bold).
+
+thand0_1
+~~~~~~~~
+
+.. csv-table:: thand0_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   base, 326.3, 425.0, 544.2, 651.1, 651.1, 83.4, 68.5, 7.11, 1.000
+   set60 (not drawn), 258.3, 431.1, 396.2, 660.7, 660.7, 84.8, 69.7, 7.48, 1.051
+   set80 (not drawn), 212.3, 437.7, 316.1, 671.3, 671.3, 86.3, 71.0, 7.88, 1.108
+   nfet60, 268.6, 446.9, 413.9, 686.3, 686.3, 87.9, 72.5, 7.62, 1.074
+   inverter, 327.6, 410.7, 547.1, 625.1, 625.1, 85.0, 69.7, 7.11, 1.000
+   zb, 324.1, 420.4, 539.7, 643.3, 643.3, 82.9, 67.9, 7.11, 1.000
+   **inverter_zb**, 325.5, 406.2, 542.7, 617.5, **617.5**, 84.4, 69.2, 7.11, 1.000
+   nfet60_inverter, 268.8, 432.0, 414.8, 659.3, 659.3, 89.5, 73.7, 7.62, 1.074
+   nfet60_inverter_zb, 266.7, 425.7, 410.7, 648.7, 648.7, 88.7, 72.9, 7.62, 1.074
+   set60_inverter_zb (not drawn), 256.8, 411.4, 393.8, 625.4, 625.4, 85.6, 70.3, 7.48, 1.051
+   hvt (not drawn), 354.4, 494.4, 597.4, 778.4, 778.4, 80.6, 65.2, 6.81, 0.961
+
+The chosen variant of thand0_1 is inverter_zb (in bold).
+
+th24comp_1
+~~~~~~~~~~
+
+.. csv-table:: th24comp_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   base, 298.6, 402.7, 494.7, 613.4, 613.4, 80.5, 65.8, 5.19, 1.000
+   set60 (not drawn), 241.2, 408.0, 368.6, 621.5, 621.5, 81.8, 66.9, 5.45, 1.050
+   set80 (not drawn), 201.7, 413.8, 299.9, 630.5, 630.5, 83.2, 68.2, 5.74, 1.105
+   nfet60, 251.0, 422.7, 385.4, 645.2, 645.2, 84.8, 69.6, 5.59, 1.076
+   **inverter**, 299.8, 389.5, 497.5, 590.0, **590.0**, 82.1, 67.0, 5.19, 1.000
+   zb, 298.6, 402.7, 494.7, 613.4, 613.4, 80.5, 65.8, 5.19, 1.000
+   inverter_zb, 299.8, 389.5, 497.5, 590.0, 590.0, 82.1, 67.0, 5.19, 1.000
+   nfet60_inverter, 251.2, 408.9, 386.2, 620.9, 620.9, 86.4, 70.8, 5.59, 1.076
+   nfet60_inverter_zb, 251.2, 408.9, 386.2, 620.9, 620.9, 86.4, 70.8, 5.59, 1.076
+   set60_inverter_zb (not drawn), 241.5, 394.6, 369.6, 597.9, 597.9, 83.4, 68.1, 5.45, 1.050
+   hvt (not drawn), 327.7, 467.1, 552.0, 733.8, 733.8, 78.0, 63.0, 4.99, 0.961
+
+The chosen variant of th24comp_1 is inverter (in bold).
+
+Wider network nfets buy the DATA arc, 22 % at ss for TH23 with 0.60 um, at 8 % more pin
+capacitance, but they load Zb and slow the NULL arc, which is the slowest arc of TH22, TH23,
+THand0 and TH24comp at ss. The larger inverter speeds the NULL arc by 3 to 5 % and leaves DATA
+within 1 %. TH34w2, whose slowest arc is DATA, takes both. The sum of DATA and NULL would pick
+the wider nfets for TH23 as well (878 ps against 962 ps at ss), but the slowest arc is what the
+choice weighs.
+
+Sizes drawn
+~~~~~~~~~~~
+
+The rule table now gives the inverter 0.80 um and 1.05 um, TH34w2 draws its network nfets at
+0.60 um, and the hand-written CDL of every cell follows. Device orders are ranked by Zb contacts
+after the band fit and the chain count, ahead of the densest band. THand0 routes in an order
+with three Zb contacts in its nfet row. TH34w2 has no order with three that routes, so it keeps
+four and is drawn as ``nfet60_inverter`` rather than the chosen ``nfet60_inverter_zb``. No
+cell's width changed.
+
+The same study on the extraction of the redrawn cells, run by ``make study OUT=build/views`` in
+the tree of ca989e5, is the second method for the study's figures. Its rows for the cells as
+drawn against the variant each was drawn as, predicted from the earlier extraction, in ps:
+
+.. csv-table::
+   :header: "cell", "drawn as", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "largest error"
+
+   th22_1, inverter, 205.2 (204.6), 217.9 (217.4), 305.2 (304.5), 313.8 (313.1), 313.8 (313.1), 0.3 %
+   th23_1, inverter, 293.2 (292.7), 322.5 (322.0), 480.7 (480.0), 482.4 (481.5), 482.4 (481.5), 0.2 %
+   th34w2_1, nfet60_inverter, 335.6 (336.4), 441.5 (443.5), 537.5 (538.8), 675.8 (678.6), 675.8 (678.6), 0.5 %
+   thand0_1, inverter_zb, 327.4 (325.5), 401.4 (406.2), 547.3 (542.7), 611.7 (617.5), 611.7 (617.5), 1.2 %
+   th24comp_1, inverter, 300.4 (299.8), 390.3 (389.5), 498.3 (497.5), 591.2 (590.0), 591.2 (590.0), 0.2 %
+
+Each entry is the drawn cell's figure with the prediction in parentheses. Every figure lies within 1.2 % of its prediction.
+
+The slowest arc at ss of each cell before and after, from the two runs, in ps:
+
+.. csv-table::
+   :header: "cell", "before", "after", "change"
+
+   th22_1, 326.4, 313.8, -3.9 %
+   th23_1, 503.1, 482.4, -4.1 %
+   th34w2_1, 716.4, 675.8, -5.7 %
+   thand0_1, 651.1, 611.7, -6.1 %
+   th24comp_1, 613.4, 591.2, -3.6 %
