@@ -100,9 +100,10 @@ First round
      - costs hours
      - A fixed pulse, and a second simulation with the Z-gated device held off that must
        equal C (Vtrip - V0) within 20 %.
-     - ``tclsh benches/hold_margin.tcl hand`` on th23_1 at d7cc701: with X9 held off, Qcrit is
-       0.982 (ss) and 0.949 (tt) times C (Vtrip - V0), where C counts zb with hold1_n and
-       set_n1; with zb alone it was 1.378 and 1.316 times (``doc/hold_margin.rst``). The
+     - ``tclsh benches/hold_margin.tcl hand`` on th23_1 at ca989e5: with the Z-gated nfet
+       held off, Qcrit is 0.978 (ss) and 0.948 (tt) times C (Vtrip - V0), where C counts zb
+       with hold1_n and set_n1; with zb alone it is 1.364 and 1.305 times
+       (``doc/hold_margin.rst``). The
        bench's every run checks the pulse's charge within 1 %, and the row ``hold_margin``
        of the sign-off run reports Qcrit at tt and ss. ``tests/hold_margin.test``:
        hand-inside-high to hand-past-low, group-joined, group-alone, group-zb,

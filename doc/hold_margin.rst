@@ -111,10 +111,10 @@ cut short.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/acorn.toml noise --corner tt`` and ``--corner
-ss`` at commit d7cc701, on the netlists that signoff extracted from the layouts that ``make lib
-OUT=build/views`` built at 0e1103a, whose cells d7cc701 leaves as they were. The ratio is Qcrit over C (Vtrip - V0) of th23_1 at
-the same corner from the second simulation below (8.970 fC at tt, 8.799 fC at ss). It shows how
+The figures below come from the ``noise`` bench of ``signoff run signoff/acorn.toml`` at tt and
+ss on the layouts of ca989e5, which ``make lib OUT=build/views`` built, as the bench's post
+script printed them. The ratio is Qcrit over C (Vtrip - V0) of th23_1 at the same corner from
+the second simulation below (9.029 fC at tt, 8.834 fC at ss). It shows how
 much charge the hold network carries away during the pulse beside what a bare node of that size
 would take.
 
@@ -127,12 +127,12 @@ would take.
      - least Qcrit of the latch
      - state
    * - tt
-     - 18.93 fC
+     - 19.24 fC
      - th23_1, Z low, A DATA
      - 8.53 fC
      - Q high
    * - ss
-     - 16.50 fC
+     - 16.76 fC
      - th23_1, Z low, A DATA
      - 6.79 fC
      - Q high
@@ -141,7 +141,7 @@ Every drawn gate needs more than twice the charge that upsets the kit's latch, a
 corners. The weakest state of th23_1 is Z low with A DATA, where hold0 keeps zb high through
 four pfets in series, the B and C pfets of its first factor, the pair of its second factor and
 the Z-gated pfet. The latch holds its stored 1 through two pfet_01v8_hvt of 0.42 um in series
-(the feedback pfet and the one that GATE's inverse turns on), against the 1.0 um pfets of every
+(the feedback pfet and the one that GATE's inverse turns on), against the 1.0 um and 1.1 um pfets of every
 gate's hold0 network. D makes no difference
 to the latch, because its input transmission gate is off.
 
@@ -156,339 +156,342 @@ to the latch, because its input transmission gate is off.
      - ratio ss
    * - th22_1
      - Z=1, A DATA
-     - 22.96
-     - 2.56
-     - 17.87
-     - 2.03
+     - 22.62
+     - 2.50
+     - 17.60
+     - 1.99
    * - th22_1
      - Z=1, B DATA
-     - 22.26
-     - 2.48
-     - 17.59
-     - 2.00
+     - 21.82
+     - 2.42
+     - 17.23
+     - 1.95
    * - th22_1
      - Z=0, A DATA
-     - 19.64
-     - 2.19
-     - 16.78
-     - 1.91
+     - 19.97
+     - 2.21
+     - 17.04
+     - 1.93
    * - th22_1
      - Z=0, B DATA
-     - 21.34
-     - 2.38
-     - 18.32
-     - 2.08
+     - 21.67
+     - 2.40
+     - 18.60
+     - 2.11
    * - th23_1
      - Z=1, A DATA
-     - 23.00
-     - 2.56
-     - 17.93
-     - 2.04
+     - 22.62
+     - 2.50
+     - 17.59
+     - 1.99
    * - th23_1
      - Z=1, B DATA
-     - 23.05
-     - 2.57
-     - 18.32
-     - 2.08
+     - 22.54
+     - 2.50
+     - 17.85
+     - 2.02
    * - th23_1
      - Z=1, C DATA
-     - 22.63
-     - 2.52
-     - 18.30
-     - 2.08
+     - 21.98
+     - 2.43
+     - 17.73
+     - 2.01
    * - th23_1
      - Z=0, A DATA
-     - 18.93
-     - 2.11
-     - 16.50
-     - 1.88
+     - 19.24
+     - 2.13
+     - 16.76
+     - 1.90
    * - th23_1
      - Z=0, B DATA
-     - 22.06
-     - 2.46
-     - 19.24
-     - 2.19
+     - 22.37
+     - 2.48
+     - 19.52
+     - 2.21
    * - th23_1
      - Z=0, C DATA
-     - 24.72
-     - 2.76
-     - 21.63
-     - 2.46
+     - 25.04
+     - 2.77
+     - 21.91
+     - 2.48
    * - th34w2_1
      - Z=1, A DATA
-     - 24.84
-     - 2.77
-     - 19.58
-     - 2.23
+     - 30.79
+     - 3.41
+     - 24.64
+     - 2.79
    * - th34w2_1
      - Z=1, B DATA
+     - 30.66
+     - 3.40
      - 25.03
-     - 2.79
-     - 20.23
-     - 2.30
+     - 2.83
    * - th34w2_1
      - Z=1, C DATA
+     - 29.77
+     - 3.30
      - 24.75
-     - 2.76
-     - 20.42
-     - 2.32
+     - 2.80
    * - th34w2_1
      - Z=1, D DATA
-     - 24.87
-     - 2.77
-     - 20.70
-     - 2.35
+     - 29.84
+     - 3.30
+     - 24.95
+     - 2.82
    * - th34w2_1
      - Z=1, BC DATA
-     - 29.45
-     - 3.28
-     - 23.05
-     - 2.62
+     - 37.01
+     - 4.10
+     - 29.31
+     - 3.32
    * - th34w2_1
      - Z=1, BD DATA
-     - 28.44
-     - 3.17
-     - 22.26
-     - 2.53
+     - 35.53
+     - 3.94
+     - 28.16
+     - 3.19
    * - th34w2_1
      - Z=1, CD DATA
-     - 27.98
-     - 3.12
-     - 22.30
-     - 2.53
+     - 34.48
+     - 3.82
+     - 27.72
+     - 3.14
    * - th34w2_1
      - Z=0, A DATA
-     - 20.76
-     - 2.31
-     - 18.29
-     - 2.08
+     - 22.20
+     - 2.46
+     - 19.56
+     - 2.21
    * - th34w2_1
      - Z=0, B DATA
-     - 27.58
-     - 3.07
-     - 24.08
-     - 2.74
+     - 29.04
+     - 3.22
+     - 25.42
+     - 2.88
    * - th34w2_1
      - Z=0, C DATA
-     - 30.85
-     - 3.44
-     - 26.99
-     - 3.07
+     - 32.11
+     - 3.56
+     - 28.16
+     - 3.19
    * - th34w2_1
      - Z=0, D DATA
-     - 33.39
-     - 3.72
-     - 29.09
-     - 3.31
+     - 34.68
+     - 3.84
+     - 30.29
+     - 3.43
    * - th34w2_1
      - Z=0, BC DATA
-     - 25.91
-     - 2.89
-     - 22.63
-     - 2.57
+     - 27.55
+     - 3.05
+     - 24.14
+     - 2.73
    * - th34w2_1
      - Z=0, BD DATA
-     - 24.67
-     - 2.75
-     - 21.59
-     - 2.45
+     - 26.20
+     - 2.90
+     - 23.00
+     - 2.60
    * - th34w2_1
      - Z=0, CD DATA
-     - 28.59
-     - 3.19
-     - 25.11
-     - 2.85
+     - 29.93
+     - 3.31
+     - 26.35
+     - 2.98
    * - thand0_1
      - Z=1, A DATA
-     - 24.25
-     - 2.70
-     - 19.13
-     - 2.17
+     - 23.35
+     - 2.59
+     - 18.29
+     - 2.07
    * - thand0_1
      - Z=1, B DATA
-     - 24.31
-     - 2.71
-     - 19.55
-     - 2.22
+     - 23.33
+     - 2.58
+     - 18.65
+     - 2.11
    * - thand0_1
      - Z=1, C DATA
-     - 24.09
-     - 2.69
-     - 19.81
-     - 2.25
+     - 22.94
+     - 2.54
+     - 18.79
+     - 2.13
    * - thand0_1
      - Z=1, D DATA
-     - 23.98
-     - 2.67
-     - 19.74
-     - 2.24
+     - 22.85
+     - 2.53
+     - 18.68
+     - 2.11
    * - thand0_1
      - Z=1, AC DATA
-     - 27.70
-     - 3.09
-     - 21.25
-     - 2.41
+     - 26.82
+     - 2.97
+     - 20.42
+     - 2.31
    * - thand0_1
      - Z=1, BD DATA
-     - 27.67
-     - 3.09
-     - 21.56
-     - 2.45
+     - 26.71
+     - 2.96
+     - 20.70
+     - 2.34
    * - thand0_1
      - Z=1, CD DATA
-     - 27.27
-     - 3.04
-     - 21.67
-     - 2.46
+     - 26.16
+     - 2.90
+     - 20.67
+     - 2.34
    * - thand0_1
      - Z=0, A DATA
-     - 20.86
-     - 2.33
-     - 18.21
+     - 20.93
+     - 2.32
+     - 18.26
      - 2.07
    * - thand0_1
      - Z=0, B DATA
-     - 24.28
+     - 24.48
      - 2.71
-     - 21.21
-     - 2.41
+     - 21.37
+     - 2.42
    * - thand0_1
      - Z=0, C DATA
-     - 28.72
-     - 3.20
-     - 25.06
-     - 2.85
+     - 28.97
+     - 3.21
+     - 25.28
+     - 2.86
    * - thand0_1
      - Z=0, D DATA
-     - 30.30
-     - 3.38
-     - 26.35
-     - 2.99
+     - 30.46
+     - 3.37
+     - 26.48
+     - 3.00
    * - thand0_1
      - Z=0, AC DATA
-     - 20.16
+     - 20.28
      - 2.25
-     - 17.62
-     - 2.00
+     - 17.71
+     - 2.01
    * - thand0_1
      - Z=0, BD DATA
-     - 23.56
+     - 23.77
      - 2.63
-     - 20.55
-     - 2.33
+     - 20.72
+     - 2.35
    * - thand0_1
      - Z=0, CD DATA
-     - 27.44
+     - 27.66
      - 3.06
-     - 24.03
-     - 2.73
-   * - th24comp_1
-     - Z=1, A DATA
-     - 23.75
-     - 2.65
-     - 18.60
-     - 2.11
-   * - th24comp_1
-     - Z=1, B DATA
-     - 25.04
-     - 2.79
-     - 20.13
-     - 2.29
-   * - th24comp_1
-     - Z=1, C DATA
-     - 22.57
-     - 2.52
-     - 18.12
-     - 2.06
-   * - th24comp_1
-     - Z=1, D DATA
-     - 23.16
-     - 2.58
-     - 18.85
-     - 2.14
-   * - th24comp_1
-     - Z=1, AB DATA
-     - 27.81
-     - 3.10
-     - 21.20
-     - 2.41
-   * - th24comp_1
-     - Z=1, CD DATA
-     - 25.90
-     - 2.89
-     - 20.16
-     - 2.29
-   * - th24comp_1
-     - Z=0, A DATA
-     - 20.67
-     - 2.30
-     - 17.90
-     - 2.03
-   * - th24comp_1
-     - Z=0, B DATA
-     - 25.01
-     - 2.79
-     - 21.77
-     - 2.47
-   * - th24comp_1
-     - Z=0, C DATA
-     - 24.36
-     - 2.72
-     - 21.23
-     - 2.41
-   * - th24comp_1
-     - Z=0, D DATA
-     - 27.72
-     - 3.09
-     - 24.13
+     - 24.20
      - 2.74
    * - th24comp_1
+     - Z=1, A DATA
+     - 23.35
+     - 2.59
+     - 18.24
+     - 2.06
+   * - th24comp_1
+     - Z=1, B DATA
+     - 24.45
+     - 2.71
+     - 19.64
+     - 2.22
+   * - th24comp_1
+     - Z=1, C DATA
+     - 21.96
+     - 2.43
+     - 17.59
+     - 1.99
+   * - th24comp_1
+     - Z=1, D DATA
+     - 22.49
+     - 2.49
+     - 18.24
+     - 2.06
+   * - th24comp_1
+     - Z=1, AB DATA
+     - 27.39
+     - 3.03
+     - 20.84
+     - 2.36
+   * - th24comp_1
+     - Z=1, CD DATA
+     - 25.29
+     - 2.80
+     - 19.63
+     - 2.22
+   * - th24comp_1
+     - Z=0, A DATA
+     - 20.98
+     - 2.32
+     - 18.16
+     - 2.06
+   * - th24comp_1
+     - Z=0, B DATA
+     - 25.32
+     - 2.80
+     - 22.04
+     - 2.49
+   * - th24comp_1
+     - Z=0, C DATA
+     - 24.67
+     - 2.73
+     - 21.51
+     - 2.43
+   * - th24comp_1
+     - Z=0, D DATA
+     - 28.03
+     - 3.10
+     - 24.41
+     - 2.76
+   * - th24comp_1
      - Z=0, AB DATA
-     - 20.73
-     - 2.31
-     - 17.87
-     - 2.03
+     - 21.03
+     - 2.33
+     - 18.13
+     - 2.05
    * - th24comp_1
      - Z=0, CD DATA
-     - 24.22
-     - 2.70
-     - 21.06
-     - 2.39
+     - 24.53
+     - 2.72
+     - 21.32
+     - 2.41
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=1, D=1
      - 8.53
-     - 0.95
+     - 0.94
      - 6.79
      - 0.77
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=1, D=0
      - 8.53
-     - 0.95
+     - 0.94
      - 6.79
      - 0.77
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=0, D=1
      - 15.10
-     - 1.68
+     - 1.67
      - 9.26
      - 1.05
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=0, D=0
      - 15.10
-     - 1.68
+     - 1.67
      - 9.26
      - 1.05
 
-The least Qcrit of each gate is 19.64 fC at tt and 16.78 fC at ss for th22_1, 18.93 and 16.50
-for th23_1, 20.76 and 18.29 for th34w2_1, 20.16 and 17.62 for thand0_1 (Z low with A and C
-DATA), and 20.67 and 17.87 for th24comp_1 (Z low with A DATA at tt, with A and B at ss).
+The least Qcrit of each gate is 19.97 fC at tt and 17.04 fC at ss for th22_1, 19.24 and 16.76
+for th23_1, 22.20 and 19.56 for th34w2_1, 20.28 and 17.71 for thand0_1 (Z low with A and C
+DATA), and 20.98 and 17.59 for th24comp_1 (Z low with A DATA at tt, Z high with C DATA at ss).
+Before the sizes of the study in ``doc/sizing.rst``, whose larger output inverter loads zb
+more, the same bench gave 18.93 fC at tt and 16.50 fC at ss for th23_1 (at d7cc701, on the
+layouts of 0e1103a).
 
 Second simulation
 -----------------
 
 The hand check runs the same search, from the same deck writer, on th23_1 in its zb.tcl held
-state (Z high with A DATA), once intact and once with the gate of the Z-gated hold1 nfet (X9)
-tied to VGND, as ``doc/hold_check.rst`` describes. Held off, nothing restores zb, so the
+state (Z high with A DATA), once intact and once with the gate of the Z-gated hold1 nfet (X10
+in the extraction of ca989e5) tied to VGND, as ``doc/hold_check.rst`` describes. Held off, nothing restores zb, so the
 charge that flips Z should be C (Vtrip - V0), where
 
 - V0 is zb at the start of the pulse in the held-off run, from the trial log,
@@ -500,15 +503,14 @@ charge that flips Z should be C (Vtrip - V0), where
   its terminals in the group.
 
 The held-off Qcrit must lie within 20 % of C (Vtrip - V0). The results were made by ``tclsh
-benches/hold_margin.tcl hand build/views/build/extracted/th23_1.spice`` at commit d7cc701, in
-53 s for both corners, and gave the same figures when run again after the hand check's runs
-moved onto the characteriser's ``acorn::spice::run``.
+benches/hold_margin.tcl hand build/views/build/extracted/th23_1.spice`` at commit ca989e5 on
+its layouts, in 54 s for both corners.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - Qcrit, X9 held off
+     - Qcrit, X10 held off
      - C
      - Vtrip
      - V0
@@ -518,29 +520,29 @@ moved onto the characteriser's ``acorn::spice::run``.
      - intact Qcrit
    * - ss
      - 8.639 fC
-     - 11.899 fF
-     - 0.813 V
-     - 0.073 V
-     - 8.799 fC
-     - 0.982
+     - 12.106 fF
+     - 0.801 V
+     - 0.071 V
+     - 8.834 fC
+     - 0.978
      - PASS
-     - 17.822 fC (2.03 times)
+     - 17.479 fC (1.98 times)
    * - tt
-     - 8.514 fC
-     - 11.420 fF
-     - 0.863 V
-     - 0.077 V
-     - 8.970 fC
-     - 0.949
+     - 8.561 fC
+     - 11.630 fF
+     - 0.851 V
+     - 0.075 V
+     - 9.029 fC
+     - 0.948
      - PASS
-     - 22.942 fC (2.56 times)
+     - 22.553 fC (2.50 times)
 
-The first form of the check took C as zb's capacitance alone, 8.475 fF at ss and 8.239 fF at
-tt, and gave 6.267 fC and 6.472 fC, which the held-off Qcrit exceeded by 1.378 and 1.316 times,
-a FAIL. The pulse spreads its charge over hold1_n and set_n1 as well, since the A nfets join
+The first form of the check took C as zb's capacitance alone, which on these layouts is
+8.682 fF at ss and 8.449 fF at tt and gives 6.335 fC and 6.559 fC, which the held-off Qcrit
+exceeds by 1.364 and 1.305 times, a FAIL. The pulse spreads its charge over hold1_n and set_n1 as well, since the A nfets join
 them to zb for the whole swing from V0 to Vtrip, and these nets add 3.4 fF at ss and 3.2 fF at
 tt. The check prints both forms, and only the joined one is held to the 20 % limit. The intact
-Qcrit here differs from the bench's 23.005 fC at tt by 0.3 %, because the hand deck holds one
+Qcrit here differs from the bench's 22.615 fC at tt by 0.3 %, because the hand deck holds one
 state and starts its pulse 1 ns earlier.
 
 Tests
