@@ -128,7 +128,8 @@ Results
 -------
 
 TH23 at 0.1 ns input slew and 5 fF, interpolated in the committed Liberty files, which were
-written by ``make corners OUT=build/views`` at 102e84a:
+written by ``make lib OUT=build/views`` and ``make corners OUT=build/views`` on the layouts of
+ca989e5:
 
 .. list-table::
    :header-rows: 1
@@ -139,20 +140,20 @@ written by ``make corners OUT=build/views`` at 102e84a:
      - DATA ss
      - NULL ss
    * - A
-     - 252 ps
-     - 297 ps
-     - 402 ps
-     - 448 ps
+     - 254 ps
+     - 286 ps
+     - 405 ps
+     - 428 ps
    * - B
-     - 291 ps
-     - 334 ps
-     - 476 ps
-     - 502 ps
+     - 293 ps
+     - 322 ps
+     - 480 ps
+     - 481 ps
    * - C
-     - 277 ps
-     - 331 ps
-     - 457 ps
-     - 500 ps
+     - 279 ps
+     - 319 ps
+     - 460 ps
+     - 479 ps
 
 The time of each job, model load included, in the ``.ci/run`` of 9dd4ab6 on 2 cores
 (``taskset -c 0,1``), where two jobs ran at once. ``make lib`` took 180 s there, with the
