@@ -27,9 +27,9 @@ runs the wavefront bench of `doc/wavefront.rst`, the hold-margin bench of
 the other, and prints their figures. `tclsh benches/hold_margin.tcl hand NETLIST` runs the
 hold-margin bench's second simulation on th23_1. `make signoff` runs
 `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
-`doc/sizing.rst`. `make study OUT=build/views` runs the sizing study of `doc/sizing.rst` on the extracted
-netlists of the drawn cells and prints its tables.
-`make comparison OUT=build/views` extracts the kit's sky130_fd_sc_hd__maj3_1 with
+`doc/sizing.rst`. After `make lib OUT=build/views` and `make corners OUT=build/views`, `make study
+OUT=build/views` runs the sizing study of `doc/sizing.rst` on the extracted netlists of the
+drawn cells and prints its tables, and `make comparison OUT=build/views` extracts the kit's sky130_fd_sc_hd__maj3_1 with
 `signoff extract`, sets th23_1 beside it at tt and ss and writes `doc/comparison.rst`. It
 fails when a delay of the kit cell lies more than 15 % from the kit's own Liberty, or a figure
 of th23_1 from the project's Liberty, and the page then shows the row.
