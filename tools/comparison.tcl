@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
 namespace eval acorn {}
-foreach part {tcl/rules.tcl tcl/network.tcl char/spice.tcl char/char.tcl} {
-    source [file join $root $part]
-}
+source [file join $root char characterise.tcl]
 
 namespace eval acorn::compare {
     # drawn cell and the kit cell a user would otherwise pick
@@ -324,23 +322,15 @@ proc acorn::compare::deck {cells corner} {
 
 # results
 
-# The slowest of {key delay} entries; an equal delay keeps the first.
+# The slowest of {key delay} entries as {key delay}; an equal delay keeps
+# the first.
 proc acorn::compare::slowest {entries} {
-    if {[llength $entries] == 0} {
-        error "acorn: no arcs to choose the slowest from"
-    }
-    set best {}
-    set most {}
-    foreach {key delay} $entries {
-        if {![string is double -strict $delay]} {
-            error "acorn: delay '$delay' of $key is not a number"
-        }
-        if {$most eq "" || $delay > $most} {
-            set best $key
-            set most $delay
+    set key [acorn::char::slowest $entries]
+    foreach {item delay} $entries {
+        if {$item eq $key} {
+            return [list $key $delay]
         }
     }
-    list $best $most
 }
 
 proc acorn::compare::measured {values name} {
@@ -667,16 +657,7 @@ proc acorn::compare::area {name lef liberty} {
         }
         return $value
     }
-    if {![file exists $lef]} {
-        error "acorn: no LEF $lef"
-    }
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
-    if {![regexp "MACRO\\s+$name\\M.*?\\n\\s*SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $text -> width height]} {
-        error "acorn: $lef gives no SIZE for $name"
-    }
-    expr {$width * $height}
+    expr {[acorn::char::lef_width $lef $name] * [acorn::rules::height]}
 }
 
 # one corner: deck, run, figures and the Liberty check
