@@ -218,27 +218,18 @@ proc acorn::place::R {key} {
 }
 
 # Orders by what they ask of the template: nets that fill or pass the tracks
-# of each band first, then chains, then the densest band, then Zb contacts
-# (each is a diffusion on the state node), then wire length.
+# of each band first, then chains, then Zb contacts (each is a diffusion on
+# the state node), then the densest band, then wire length.
 # A band that is exactly full counts as one over. The gate band shares
 # tracks 3 and 7 with the device rows, so a full band seldom routes, and with
 # full bands ranked as fitting, make cells chose the same five layouts but
 # took 16 minutes where make lib takes 26 s, the router spending its bound on
 # each full order before it reached one that routes.
 proc acorn::place::ranked {order_list gates} {
-    set capacity [list [llength [acorn::rules::get tracks_n]] \
-                      [llength [acorn::rules::get tracks_p]] \
-                      [llength [acorn::rules::get tracks_gate]]]
     set scored {}
     set index 0
     foreach order $order_list {
-        lassign [demand $order $gates] nPeak pPeak gPeak total
-        set over 0
-        foreach peak [list $nPeak $pPeak $gPeak] limit $capacity {
-            incr over [expr {max(0, $peak - $limit + 1)}]
-        }
-        set peak [expr {max($nPeak, $pPeak, $gPeak)}]
-        lappend scored [list $over [llength $order] [zb_contacts $order] $peak $total $index $order]
+        lappend scored [list {*}[score $order $gates] $index $order]
         incr index
     }
     set sorted $scored
@@ -246,6 +237,19 @@ proc acorn::place::ranked {order_list gates} {
         set sorted [lsort -integer -index $key $sorted]
     }
     lmap item $sorted {lindex $item 6}
+}
+
+# the ranking keys of one order: over, chains, Zb contacts, peak, length
+proc acorn::place::score {order gates} {
+    set capacity [list [llength [acorn::rules::get tracks_n]] \
+                      [llength [acorn::rules::get tracks_p]] \
+                      [llength [acorn::rules::get tracks_gate]]]
+    lassign [demand $order $gates] nPeak pPeak gPeak total
+    set over 0
+    foreach peak [list $nPeak $pPeak $gPeak] limit $capacity {
+        incr over [expr {max(0, $peak - $limit + 1)}]
+    }
+    list $over [llength $order] [zb_contacts $order] [expr {max($nPeak, $pPeak, $gPeak)}] $total
 }
 
 proc acorn::place::zb_contacts {order} {

@@ -71,4 +71,40 @@ test ranked-1 {the order with fewer nets past a band's tracks comes first, in ei
     list [acorn::place::demand $first $nDevices] [expr {[acorn::place::demand $first $nDevices] eq [acorn::place::demand $again $nDevices]}]
 } -match glob -result {{2 * * *} 1}
 
+test zb-contacts {Zb contacts are counted in both rows, a shared one once} {
+    set order {
+        {{0 Zb set_n1 0 Zb reset_n1} {1 set_n1 VGND 1 reset_n1 VPWR}}
+        {{2 Zb hold1_n 2 VPWR Zb}}
+    }
+    acorn::place::zb_contacts $order
+} 4
+
+# keys compared as lists of integers, the first that differs decides
+proc keys_before {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {return 1}
+        if {$x > $y} {return 0}
+    }
+    return 1
+}
+
+test ranked-zb {THand0's orders come by band fit, chains and then Zb contacts, in either input order} -body {
+    lassign [networks_of thand0] nDevices pDevices
+    set orders [lrange [acorn::place::orders $nDevices $pDevices] 0 199]
+    set found {}
+    foreach list [list $orders [lreverse $orders]] {
+        set previous {}
+        set sorted 1
+        foreach order [acorn::place::ranked $list $nDevices] {
+            set keys [list {*}[lrange [acorn::place::score $order $nDevices] 0 1] \
+                [acorn::place::zb_contacts $order]]
+            if {$previous ne "" && ![keys_before $previous $keys]} {set sorted 0}
+            set previous $keys
+        }
+        lappend found $sorted [acorn::place::zb_contacts [lindex [acorn::place::ranked $list $nDevices] 0]]
+    }
+    set zb [lsort -integer -unique [lmap order $orders {acorn::place::zb_contacts $order}]]
+    list $found [expr {[llength $zb] > 1}]
+} -result {{1 5 1 5} 1}
+
 cleanupTests
