@@ -71,3 +71,13 @@ benches 255 s, signoff 1291 s). The bench ran beside the adder quarters, and the
 check took 923 s against 896 s. Run alone on one core, ``signoff sim`` of the bench takes 168 s to
 207 s at tt and 205 s at ss (``doc/hold_margin.rst``). That clone lay outside the project's
 folder, so its ``lock`` check found no locked files to compare and was not applicable.
+
+The kit comparison and the sizing study on the extracted netlists came in with 41a8956 and
+db26653, and the cells were resized by the study in ca989e5 without a change of width. Neither
+tool runs in CI. ``make comparison OUT=build/views`` took 27 s to 31 s of wall time with its two
+corners side by side, and ``make study OUT=build/views JOBS=8`` 48 s for its ten decks on eight
+cores. Their tests take under a second of ``make test``. The ``.ci/run`` of de9d5a7 on a clean clone
+under the project's folder with an empty HOME on 2 cores took 1709 s and 2950 CPU-seconds (test
+115 s, lib 179 s, corners and benches 221 s, signoff 1194 s, in which ``spec`` took 918 s and
+``faults`` 273 s), against 1849 s for the ``.ci/run`` of 64e337f before this step (test 184 s,
+lib 198 s, corners and benches 206 s, signoff 1261 s).
