@@ -80,4 +80,10 @@ cores. Their tests take under a second of ``make test``. The ``.ci/run`` of de9d
 under the project's folder with an empty HOME on 2 cores took 1709 s and 2950 CPU-seconds (test
 115 s, lib 179 s, corners and benches 221 s, signoff 1194 s, in which ``spec`` took 918 s and
 ``faults`` 273 s), against 1849 s for the ``.ci/run`` of 64e337f before this step (test 184 s,
-lib 198 s, corners and benches 206 s, signoff 1261 s).
+lib 198 s, corners and benches 206 s, signoff 1261 s). The ``.ci/run`` of d90e477, which adds to de9d5a7 only
+a refactor of the order ranking with the same result, its tests and documents, took 2169 s and
+3642 CPU-seconds on the same two cores (test 160 s, lib 227 s, corners and benches 219 s,
+signoff 1563 s, in which ``spec`` took 1167 s and ``faults`` 394 s). Test, lib and signoff took
+27 to 39 % longer and corners and benches the same, so two runs of the same work on this
+machine can differ by a third in a part, and the margin against the 55 minutes must allow for
+it.
