@@ -136,11 +136,10 @@ proc acorn::char::walk_to {definition high z} {
     return $steps
 }
 
-# the expected Z after each step, from the gate's own rule
-proc acorn::char::follow {definition steps} {
+# the inputs asserted after each {pin level} step, from all NULL
+proc acorn::char::asserted {steps} {
     set high {}
-    set z 0
-    set trace {}
+    set result {}
     foreach step $steps {
         lassign $step pin level
         if {$level} {
@@ -148,6 +147,16 @@ proc acorn::char::follow {definition steps} {
         } else {
             set high [lsearch -all -inline -not -exact $high $pin]
         }
+        lappend result $high
+    }
+    return $result
+}
+
+# the expected Z after each step, from the gate's own rule
+proc acorn::char::follow {definition steps} {
+    set z 0
+    set trace {}
+    foreach high [asserted $steps] {
         if {[sets $definition $high]} {
             set z 1
         } elseif {[llength $high] == 0} {

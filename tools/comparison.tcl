@@ -111,22 +111,11 @@ proc acorn::compare::cycles {cell} {
 # Z after each step: a threshold gate holds between its sets, a kit gate
 # follows its function.
 proc acorn::compare::trace {cell steps} {
+    set steps [lmap step $steps {lrange $step 0 1}]
     if {[dict get $cell kind] eq "threshold"} {
-        return [acorn::char::follow [dict get $cell definition] \
-            [lmap step $steps {lrange $step 0 1}]]
+        return [acorn::char::follow [dict get $cell definition] $steps]
     }
-    set high {}
-    set values {}
-    foreach step $steps {
-        lassign $step pin level
-        if {$level} {
-            lappend high $pin
-        } else {
-            set high [lsearch -all -inline -not -exact $high $pin]
-        }
-        lappend values [value $cell $high]
-    }
-    return $values
+    lmap high [acorn::char::asserted $steps] {value $cell $high}
 }
 
 # deck
@@ -205,8 +194,12 @@ proc acorn::compare::transient {cells point index corner vdd} {
     set half [expr {$vdd / 2.0}]
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
+    set byId [dict create]
+    foreach cell $cells {
+        dict set byId [dict get $cell id] $cell
+    }
     foreach step $plan {
-        set cell [lindex $cells [lsearch -index 1 $cells [dict get $step cell]]]
+        set cell [dict get $byId [dict get $step cell]]
         set id [dict get $cell id]
         set name m_${id}_p${index}_s[dict get $step number]
         set output v([node $cell [dict get $cell output]])
