@@ -27,7 +27,7 @@ they overlap and do not add up to the run.
      - 1902 s
    * - installation and ``make test``
      - 3 min
-     - 255 s, past the budget (``budget:make_test`` in ``signoff/pending``)
+     - 255 s, past the budget; within it since (below)
    * - wavefront bench at both corners, with its fault replays on the th23_1 deck
      - 4 min
      - ``wavefront`` 22 s at tt and 24 s at ss, ``wavefront_th23`` 2 s and 12 s, and the
@@ -87,3 +87,7 @@ signoff 1563 s, in which ``spec`` took 1167 s and ``faults`` 394 s). Test, lib a
 27 to 39 % longer and corners and benches the same, so two runs of the same work on this
 machine can differ by a third in a part, and the margin against the 55 minutes must allow for
 it.
+
+Installation and ``make test`` took 115 s, 160 s, 153 s and 142 s in the clean-clone runs of
+de9d5a7, d90e477, 624c57c and 30fea6c on 2 cores, four runs in a row under the 3 minutes of the
+budget, so ``budget:make_test`` has left ``signoff/pending``.
