@@ -7,8 +7,8 @@ hold-margin bench injects a current pulse on the state node zb of every drawn ga
 its holding states, and on the storage node of the kit's ``sky130_fd_sc_hd__dlxtp_1``, and finds
 by bisection the least charge Qcrit that flips the output. It runs on the netlists that
 ``signoff extract`` writes, at tt and ss, as the bench ``noise`` of the sign-off run. Its row
-``hold_margin`` (``noise.qcrit_min_fc``, the least Qcrit of the drawn gates) is a stretch row,
-so it is reported and gates nothing.
+``hold_margin`` (``noise.qcrit_min_fc``, the least Qcrit over every drawn gate and holding
+state) must be at least 13.5 fC, about twice the kit latch's weakest state at ss (6.79 fC).
 
 .. list-table::
    :header-rows: 1
