@@ -4,7 +4,7 @@ namespace eval acorn {
         th22_1 th23_1 th34w2_1 thand0_1 th24comp_1
         th12_1 th13_1 th33_1 th23w2_1 th24w2_1 thxor0_1 th24w2_2
     }
-    variable drawn {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1}
+    variable drawn {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1 th12_1 th13_1 th33_1}
     variable drives {1 2}
 }
 

@@ -251,8 +251,27 @@ proc acorn::network::realise {tree upper lower prefix stateVar} {
     error "acorn: bad network tree '$tree'"
 }
 
-# set, hold1, reset and hold0 as device lists; each device has
-# name gate upper lower, with upper the node nearer Zb
+# inputs that do not raise the gate alone; the rest are set branches of their
+# own and need no hold1 device
+proc acorn::network::hold_inputs {definition tree} {
+    set pins [dict get $definition pins]
+    set result {}
+    foreach pin $pins {
+        set values {}
+        foreach other $pins {
+            dict set values $other [expr {$other eq $pin}]
+        }
+        if {![evaluate $tree $values]} {
+            lappend result $pin
+        }
+    }
+    return $result
+}
+
+# Set, hold1, reset and hold0 as device lists, each device with name, gate,
+# upper and lower, upper being the node nearer Zb. The pull-down is the set
+# function with Z fed back at weight m-1, so a gate whose every input sets it
+# alone (m = 1) has no hold networks and is a static OR.
 proc acorn::network::build {definition} {
     set tree [check $definition]
     set pins [dict get $definition pins]
@@ -262,10 +281,9 @@ proc acorn::network::build {definition} {
 
     set holdOne {}
     set index 0
-    foreach pin $pins {
+    foreach pin [hold_inputs $definition $tree] {
         lappend holdOne [dict create name hold1_[incr index] gate $pin upper Zb lower h1 type n]
     }
-    lappend holdOne [dict create name hold1_z gate Z upper h1 lower VGND type n]
 
     set resetDevices {}
     set top Zb
@@ -281,11 +299,20 @@ proc acorn::network::build {definition} {
         set top $bottom
     }
 
-    set state {devices 0 nodes 0}
-    set holdZero [typed [realise [dual $tree] Zb h0 hold0_ state] p]
-    lappend holdZero [dict create name hold0_z gate Z upper h0 lower VPWR type p]
+    set holdZero {}
+    if {[llength $holdOne] > 0} {
+        lappend holdOne [dict create name hold1_z gate Z upper h1 lower VGND type n]
+        set state {devices 0 nodes 0}
+        set holdZero [typed [realise [dual $tree] Zb h0 hold0_ state] p]
+        lappend holdZero [dict create name hold0_z gate Z upper h0 lower VPWR type p]
+    }
 
     dict create tree $tree set $setDevices hold1 $holdOne reset $resetDevices hold0 $holdZero
+}
+
+# true when the gate holds its output, so it has a state
+proc acorn::network::holds {definition} {
+    expr {[llength [hold_inputs $definition [check $definition]]] > 0}
 }
 
 # path from Zb to a rail

@@ -43,12 +43,12 @@ proc release_widths {} {
     return $widths
 }
 
-test coverage-drawn {the array of the five drawn cells holds every required junction and no other} {
+test coverage-drawn {the array of the eight drawn cells holds every required junction and no other} {
     set widths [drawn_widths]
     set instances [acorn::abut::plan $acorn::drawn $widths 4.08]
     list [llength $instances] [llength [acorn::abut::required $acorn::drawn]] \
         [expr {[acorn::abut::junctions $instances $widths 4.08] eq [acorn::abut::required $acorn::drawn]}]
-} {140 135 1}
+} {348 336 1}
 
 test coverage-release {the array of twelve names holds every required junction and no other} {
     set widths [release_widths]
@@ -62,7 +62,7 @@ test coverage-seven {the seven arrangements of every ordered pair hold exactly t
     set instances [seven_arrangement_plan $acorn::drawn $widths 4.08]
     list [llength $instances] \
         [expr {[acorn::abut::junctions $instances $widths 4.08] eq [acorn::abut::required $acorn::drawn]}]
-} {350 1}
+} {896 1}
 
 test coverage-count {one row and one column take 5 n^2 + 2 n + 2 instances for n cells} {
     set widths [release_widths]
@@ -86,7 +86,7 @@ test coverage-cut {rows and columns of at most 32 cells repeat one cell at each 
 test coverage-short {rows and columns of two cells each still hold every junction} {
     set widths [drawn_widths]
     llength [acorn::abut::plan $acorn::drawn $widths 4.08 2]
-} 270
+} 672
 
 test coverage-one {rows and columns of one cell fail} -body {
     acorn::abut::plan $acorn::drawn [drawn_widths] 4.08 1
@@ -98,14 +98,14 @@ test coverage-no-pair {an array without its last side pair fails and names that 
     set last [lindex [lsearch -all -inline -glob -index 0 $instances side_*] end]
     set instances [lsearch -all -inline -exact -not $instances $last]
     acorn::abut::check $acorn::drawn $instances $widths 4.08
-} -returnCodes error -result {acorn: the abutment array misses {side {th22_1 left} {th24comp_1 left}}}
+} -returnCodes error -result {acorn: the abutment array misses {side {th22_1 left} {th33_1 left}}}
 
 test coverage-no-stack {an array without one stacked instance misses the junctions above and below it} -body {
     set widths [drawn_widths]
     set instances [acorn::abut::plan $acorn::drawn $widths 4.08]
     set instances [lsearch -all -inline -exact -index 0 -not $instances stack_1_10]
     acorn::abut::check $acorn::drawn $instances $widths 4.08
-} -returnCodes error -result {acorn: the abutment array misses {bottom th22_1 th23_1 1}, {top th23_1 th22_1 1}}
+} -returnCodes error -result {acorn: the abutment array misses {bottom th24comp_1 thand0_1 0}, {top th24comp_1 th34w2_1 0}}
 
 test coverage-extra {an array with a cell that the list does not name fails} -body {
     set widths [drawn_widths]

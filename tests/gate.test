@@ -110,7 +110,7 @@ test error-drive-2 {a drive that is not drawn and checked stops with one line an
 
 test error-not-drawn {a release cell not drawn yet says so and names the drawn gates} {
     dict get $refused error-not-drawn
-} {{acorn: th24w2_2 is a release cell that is not drawn yet (drawn gates: th22, th23, th24comp, th34w2, thand0)} 1 1 {}}
+} {{acorn: th24w2_2 is a release cell that is not drawn yet (drawn gates: th12, th13, th22, th23, th24comp, th33, th34w2, thand0)} 1 1 {}}
 
 test error-mag-file {an output root whose mag is a file stops with one line and leaves only that file} -body {
     set result [dict get $refused error-mag-file]
@@ -326,7 +326,7 @@ test geometry-1 {every cell is 4.08 um tall and a whole number of met2 pitches w
             lappend wrong "$cell is $width by $height"
         }
         set mag [read_file [file join $out mag $cell.mag]]
-        if {![regexp {string FIXED_BBOX 0 0 ([0-9]+) 816} $mag -> units] || $units * 0.005 != $width} {
+        if {![regexp {string FIXED_BBOX 0 0 ([0-9]+) 816} $mag -> units] || abs($units * 0.005 - $width) > 1e-9} {
             lappend wrong "$cell FIXED_BBOX differs from its LEF"
         }
     }

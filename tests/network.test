@@ -69,6 +69,56 @@ test dual-1 {the dual swaps and with or and keeps the factor order} {
     acorn::network::format_tree [acorn::network::dual [acorn::network::parse {A*(B+C+D)+B*C*D}]]
 } {(A+B*C*D)*(B+C+D)}
 
+# devices of every network and the output inverter of drive 1
+proc device_count {gate} {
+    set networks [acorn::network::build [gate_definition $gate]]
+    set count 2
+    foreach key {set hold1 reset hold0} {
+        incr count [llength [dict get $networks $key]]
+    }
+    return $count
+}
+
+test count-or {TH12 and TH13 are static ORs: set and reset only, with the inverter} {
+    list [device_count th12] [device_count th13]
+} {6 8}
+
+test count-th33 {TH33 keeps every network: 3 set, 4 hold1, 3 reset, 4 hold0 and 2} {
+    device_count th33
+} 16
+
+test count-core {the core gates keep their counts} {
+    lmap gate {th22 th23 th34w2 thand0 th24comp} {device_count $gate}
+} {12 20 26 22 20}
+
+test hold-none {no hold network when every input sets the gate alone} {
+    set networks [acorn::network::build [gate_definition th12]]
+    list [dict get $networks hold1] [dict get $networks hold0] \
+        [acorn::network::holds [gate_definition th12]] [acorn::network::holds [gate_definition th33]]
+} {{} {} 0 1}
+
+test hold-weighted {an input that reaches the threshold alone gets no hold1 device} {
+    set definition [dict create name tw threshold 2 weights {A 2 B 1 C 1} pins {A B C} set {A+B*C}]
+    set networks [acorn::network::build $definition]
+    device_rows [dict get $networks hold1]
+} {{B Zb h1} {C Zb h1} {Z h1 VGND}}
+
+test hold-weight-below {weight one short of the threshold keeps its hold1 device} {
+    set definition [dict create name tw threshold 3 weights {A 2 B 1 C 1} pins {A B C} set {A*(B+C)}]
+    set networks [acorn::network::build $definition]
+    lmap device [dict get $networks hold1] {dict get $device gate}
+} {A B C Z}
+
+test hold-equation {a gate given by an equation keeps every input in hold1} {
+    set networks [acorn::network::build [gate_definition thand0]]
+    lmap device [dict get $networks hold1] {dict get $device gate}
+} {A B C D Z}
+
+test order-th12 {TH12: both set nfets on Zb, reset from A to VPWR} {
+    set networks [acorn::network::build [gate_definition th12]]
+    list [device_rows [dict get $networks set]] [device_rows [dict get $networks reset]]
+} {{{A Zb VGND} {B Zb VGND}} {{A Zb reset_n1} {B reset_n1 VPWR}}}
+
 foreach gate [acorn::gate_names] {
     test complement-$gate "$gate: pull-down and pull-up are exact complements and hold the state" {
         set definition [gate_definition $gate]

@@ -116,11 +116,11 @@ test choose-6 {no points fails} -body {
     sizing::choose {}
 } -returnCodes error -result {sizing: no points to choose from}
 
-test grid-1 {the grid covers the five core gates at tt and ss over eleven sizes each} {
+test grid-1 {the grid covers the gates of the drawn cells at tt and ss over eleven sizes each} {
     set tokens [exec [info nameofexecutable] [file join $root tools sizing.tcl] grid]
     list [sizing::gates] [llength $tokens] [lindex $tokens 0] [lindex $tokens end] \
         [expr {"th23_ss_0.42_1.00" in $tokens}] [expr {"th23_ss_0.60_1.10" in $tokens}]
-} {{th22 th23 th34w2 thand0 th24comp} 110 th22_tt_0.42_0.64 th24comp_ss_0.60_1.00 1 0}
+} {{th22 th23 th34w2 thand0 th24comp th12 th13 th33} 176 th22_tt_0.42_0.64 th33_ss_0.60_1.00 1 0}
 
 test table-1 {the rows give the csv-table with the chosen point in bold} {
     sizing::table [th22_rows table-good] th22

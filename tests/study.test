@@ -100,7 +100,7 @@ test study-rows-missing {missing rows fail} -body {
 
 test study-table-missing {a variant missing at a corner fails the table} -body {
     set rows {}
-    foreach cell $acorn::study::gates {
+    foreach cell {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1} {
         foreach variant [dict keys $acorn::study::variants] {
             foreach corner {tt ss} {
                 if {$cell eq "th24comp_1" && $variant eq "zb" && $corner eq "tt"} continue

@@ -23,7 +23,6 @@ namespace eval acorn::study {
         hvt {hvt}
     }
     variable undrawn {set60 set80 set60_inverter_zb hvt}
-    variable gates {th22_1 th23_1 th34w2_1 thand0_1 th24comp_1}
     variable point {0.1 0.005}
     variable capacitance_limit 1.25
 }
@@ -283,8 +282,13 @@ proc acorn::study::choose {rows cell} {
 }
 
 proc acorn::study::table {rows} {
-    variable gates
     variable variants
+    set gates {}
+    foreach row $rows {
+        if {[lindex $row 0] ni $gates} {
+            lappend gates [lindex $row 0]
+        }
+    }
     set lines {}
     foreach cell $gates {
         set title $cell

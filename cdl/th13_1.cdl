@@ -1,0 +1,12 @@
+* th13_1: TH13, threshold 1 of A, B, C, drive 1
+* set A+B+C; no hold networks, because any input sets Z alone; reset A'B'C'; output inverter
+.subckt th13_1 A B C Z VPWR VGND
+Xset1 Zb A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xset2 Zb B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xset3 Zb C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xreset1 Zb A reset_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xreset2 reset_n1 B reset_n2 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xreset3 reset_n2 C VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
+Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+.ends th13_1
