@@ -130,22 +130,31 @@ study: check-env
 	$(MAKE) --no-print-directory -j$(JOBS) $(STUDY_RUNS) OUT=$(OUT)
 	tclsh tools/study.tcl table $(STUDY_RUNS)
 
-# th23_1 against the kit's maj3_1, both as signoff extracts them; the page
-# names the command and the commit
+# Each drawn cell against the kit cell a user would otherwise pick, both as
+# signoff extracts them, one run folder for each pair and corner. The page
+# names the command and the tree.
 COMPARISON = $(OUT)/build/comparison
-COMPARED = th23_1 sky130_fd_sc_hd__maj3_1
+COMPARED = th23_1:sky130_fd_sc_hd__maj3_1 th12_1:sky130_fd_sc_hd__or2_1 \
+	th13_1:sky130_fd_sc_hd__or3_1 th33_1:sky130_fd_sc_hd__and3_1
+COMPARISON_RUNS = $(foreach pair,$(COMPARED),$(foreach corner,tt ss,$(COMPARISON)/$(firstword $(subst :, ,$(pair)))-$(corner)/result))
 
 $(EXTRACTED)/sky130_fd_sc_hd__%.spice:
 	signoff extract signoff/acorn.toml -D views=$(OUT) --to $(EXTRACTED) --out $(OUT)/build/work/extract-sky130_fd_sc_hd__$* sky130_fd_sc_hd__$* >/dev/null
 
-$(COMPARISON)/%/result: tools/comparison.tcl $(COMPARED:%=$(EXTRACTED)/%.spice) $(OUT)/lef/th23_1.lef
-	@mkdir -p $(dir $@)
-	tclsh tools/comparison.tcl run $(dir $@) $* th23_1 $(EXTRACTED)/th23_1.spice sky130_fd_sc_hd__maj3_1 $(EXTRACTED)/sky130_fd_sc_hd__maj3_1.spice $(OUT)/lef/th23_1.lef $(firstword $(wildcard $(OUT)/lib/$(LIB_$*).lib) lib/$(LIB_$*).lib)
-	cp $(dir $@)$*.result $@
+# Drawn cell, kit cell and corner. The project's Liberty is read but not a
+# prerequisite, so a comparison never starts the characterisation.
+define COMPARISON_RUN
+$(COMPARISON)/$(1)-$(3)/result: tools/comparison.tcl $(EXTRACTED)/$(1).spice $(EXTRACTED)/$(2).spice $(OUT)/lef/$(1).lef
+	@mkdir -p $$(dir $$@)
+	tclsh tools/comparison.tcl run $$(dir $$@) $(3) $(1) $(EXTRACTED)/$(1).spice $(2) $(EXTRACTED)/$(2).spice $(OUT)/lef/$(1).lef $(firstword $(wildcard $(OUT)/lib/$(LIB_$(3)).lib) lib/$(LIB_$(3)).lib)
+	cp $$(dir $$@)$(3).result $$@
+endef
+$(foreach pair,$(COMPARED),$(foreach corner,tt ss,$(eval $(call COMPARISON_RUN,$(firstword $(subst :, ,$(pair))),$(lastword $(subst :, ,$(pair))),$(corner)))))
 
 comparison: check-env
-	$(MAKE) --no-print-directory -j2 $(COMPARISON)/tt/result $(COMPARISON)/ss/result OUT=$(OUT)
-	tclsh tools/comparison.tcl doc doc/comparison.rst "make comparison OUT=$(OUT)" $(COMPARISON)/tt/result $(COMPARISON)/ss/result
+	tclsh tools/comparison.tcl pairs $(COMPARED)
+	$(MAKE) --no-print-directory -j2 $(COMPARISON_RUNS) OUT=$(OUT)
+	tclsh tools/comparison.tcl doc doc/comparison.rst "make comparison OUT=$(OUT)" $(COMPARISON_RUNS)
 
 # pin access by the project's reader and by OpenROAD on the same LEF files
 pins:

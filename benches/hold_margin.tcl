@@ -78,6 +78,13 @@ proc margin::gate_states {cell definition} {
     if {![acorn::char::sets $definition $pins]} {
         fail "$cell is not set with every input DATA"
     }
+
+    # every input sets the gate alone, so it has no hold network and no
+    # holding state
+    if {![acorn::network::holds $definition]} {
+        return {}
+    }
+
     set states {}
     foreach held {1 0} {
         foreach high [high_sets $pins] {

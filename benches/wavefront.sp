@@ -1,4 +1,4 @@
-* wavefront bench: th22_1, th23_1, th34w2_1, thand0_1, th24comp_1 through DATA and NULL wavefronts
+* wavefront bench: th22_1, th23_1, th34w2_1, thand0_1, th24comp_1, th12_1, th13_1, th33_1 through DATA and NULL wavefronts
 * written by benches/wavefront.tcl from the gate table; do not edit
 * hold steps of 15 ns: three times the longest flip time of Zb, 4.983 ns in th34w2_1
 *@ hold 15
@@ -396,11 +396,129 @@ vd_th24comp_1 d_th24comp_1 0 pwl(0 0 35n 0 35.05n {vdd} 73n {vdd} 73.05n 0 107n 
 xth24comp_1 a_th24comp_1 b_th24comp_1 c_th24comp_1 d_th24comp_1 z_th24comp_1 vpwr vgnd th24comp_1
 cz_th24comp_1 z_th24comp_1 0 5f
 ihold_th24comp_1 0 xth24comp_1.zb pwl(0 0 1.3n 0 1.35n -2e-6 15.95n -2e-6 16n 0 16.3n 0 16.35n -2e-6 30.95n -2e-6 31n 0 43.3n 0 43.35n 2e-6 57.95n 2e-6 58n 0 58.3n 0 58.35n 2e-6 72.95n 2e-6 73n 0 77.3n 0 77.35n -2e-6 91.95n -2e-6 92n 0 92.3n 0 92.35n -2e-6 106.95n -2e-6 107n 0 119.3n 0 119.35n 2e-6 133.95n 2e-6 134n 0 134.3n 0 134.35n 2e-6 148.95n 2e-6 149n 0 153.3n 0 153.35n -2e-6 167.95n -2e-6 168n 0 188.3n 0 188.35n 2e-6 202.95n 2e-6 203n 0 207.3n 0 207.35n -2e-6 221.95n -2e-6 222n 0 242.3n 0 242.35n 2e-6 256.95n 2e-6 257n 0 261.3n 0 261.35n -2e-6 275.95n -2e-6 276n 0 288.3n 0 288.35n 2e-6 302.95n 2e-6 303n 0 307.3n 0 307.35n -2e-6 321.95n -2e-6 322n 0 322.3n 0 322.35n -2e-6 336.95n -2e-6 337n 0 345.3n 0 345.35n 2e-6 359.95n 2e-6 360n 0 364.3n 0 364.35n -2e-6 378.95n -2e-6 379n 0 391.3n 0 391.35n 2e-6 405.95n 2e-6 406n 0 410.3n 0 410.35n -2e-6 424.95n -2e-6 425n 0 425.3n 0 425.35n -2e-6 439.95n -2e-6 440n 0 448.3n 0 448.35n 2e-6 462.95n 2e-6 463n 0 467.3n 0 467.35n -2e-6 481.95n -2e-6 482n 0 494.3n 0 494.35n 2e-6 508.95n 2e-6 509n 0 513.3n 0 513.35n -2e-6 527.95n -2e-6 528n 0 536.3n 0 536.35n 2e-6 550.95n 2e-6 551n 0 551.3n 0 551.35n 2e-6 565.95n 2e-6 566n 0 570.3n 0 570.35n -2e-6 584.95n -2e-6 585n 0 597.3n 0 597.35n 2e-6 611.95n 2e-6 612n 0 616.3n 0 616.35n -2e-6 630.95n -2e-6 631n 0 639.3n 0 639.35n 2e-6 653.95n 2e-6 654n 0 654.3n 0 654.35n 2e-6 668.95n 2e-6 669n 0 673.3n 0 673.35n -2e-6 687.95n -2e-6 688n 0 688.3n 0 688.35n -2e-6 702.95n -2e-6 703n 0 703.3n 0 703.35n -2e-6 717.95n -2e-6 718n 0 722.3n 0 722.35n -2e-6 736.95n -2e-6 737n 0 737.3n 0 737.35n -2e-6 751.95n -2e-6 752n 0 752.3n 0 752.35n -2e-6 766.95n -2e-6 767n 0 771.3n 0 771.35n -2e-6 785.95n -2e-6 786n 0 786.3n 0 786.35n -2e-6 800.95n -2e-6 801n 0 801.3n 0 801.35n -2e-6 815.95n -2e-6 816n 0 820.3n 0 820.35n -2e-6 834.95n -2e-6 835n 0 835.3n 0 835.35n -2e-6 849.95n -2e-6 850n 0 850.3n 0 850.35n -2e-6 864.95n -2e-6 865n 0)
+*@ step th12_1 0 1n 5n A 1 0
+*@ step th12_1 1 5n 9n B 1 0
+*@ step th12_1 2 9n 13n A 0 0
+*@ step th12_1 3 13n 17n B 0 0
+*@ step th12_1 4 17n 21n B 1 0
+*@ step th12_1 5 21n 25n A 1 0
+*@ step th12_1 6 25n 29n B 0 0
+*@ step th12_1 7 29n 33n A 0 0
+* th12_1
+va_th12_1 a_th12_1 0 pwl(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0 21n 0 21.05n {vdd} 29n {vdd} 29.05n 0)
+vb_th12_1 b_th12_1 0 pwl(0 0 5n 0 5.05n {vdd} 13n {vdd} 13.05n 0 17n 0 17.05n {vdd} 25n {vdd} 25.05n 0)
+xth12_1 a_th12_1 b_th12_1 z_th12_1 vpwr vgnd th12_1
+cz_th12_1 z_th12_1 0 5f
+ihold_th12_1 0 xth12_1.zb pwl(0 0)
+*@ step th13_1 0 1n 5n A 1 0
+*@ step th13_1 1 5n 9n B 1 0
+*@ step th13_1 2 9n 13n C 1 0
+*@ step th13_1 3 13n 17n A 0 0
+*@ step th13_1 4 17n 21n B 0 0
+*@ step th13_1 5 21n 25n C 0 0
+*@ step th13_1 6 25n 29n B 1 0
+*@ step th13_1 7 29n 33n C 1 0
+*@ step th13_1 8 33n 37n A 1 0
+*@ step th13_1 9 37n 41n B 0 0
+*@ step th13_1 10 41n 45n C 0 0
+*@ step th13_1 11 45n 49n A 0 0
+*@ step th13_1 12 49n 53n C 1 0
+*@ step th13_1 13 53n 57n A 1 0
+*@ step th13_1 14 57n 61n B 1 0
+*@ step th13_1 15 61n 65n C 0 0
+*@ step th13_1 16 65n 69n A 0 0
+*@ step th13_1 17 69n 73n B 0 0
+*@ step th13_1 18 73n 77n C 1 0
+*@ step th13_1 19 77n 81n B 1 0
+*@ step th13_1 20 81n 85n C 0 0
+*@ step th13_1 21 85n 89n B 0 0
+*@ step th13_1 22 89n 93n A 1 0
+*@ step th13_1 23 93n 97n C 1 0
+*@ step th13_1 24 97n 101n A 0 0
+*@ step th13_1 25 101n 105n C 0 0
+*@ step th13_1 26 105n 109n B 1 0
+*@ step th13_1 27 109n 113n A 1 0
+*@ step th13_1 28 113n 117n B 0 0
+*@ step th13_1 29 117n 121n A 0 0
+* th13_1
+va_th13_1 a_th13_1 0 pwl(0 0 1n 0 1.05n {vdd} 13n {vdd} 13.05n 0 33n 0 33.05n {vdd} 45n {vdd} 45.05n 0 53n 0 53.05n {vdd} 65n {vdd} 65.05n 0 89n 0 89.05n {vdd} 97n {vdd} 97.05n 0 109n 0 109.05n {vdd} 117n {vdd} 117.05n 0)
+vb_th13_1 b_th13_1 0 pwl(0 0 5n 0 5.05n {vdd} 17n {vdd} 17.05n 0 25n 0 25.05n {vdd} 37n {vdd} 37.05n 0 57n 0 57.05n {vdd} 69n {vdd} 69.05n 0 77n 0 77.05n {vdd} 85n {vdd} 85.05n 0 105n 0 105.05n {vdd} 113n {vdd} 113.05n 0)
+vc_th13_1 c_th13_1 0 pwl(0 0 9n 0 9.05n {vdd} 21n {vdd} 21.05n 0 29n 0 29.05n {vdd} 41n {vdd} 41.05n 0 49n 0 49.05n {vdd} 61n {vdd} 61.05n 0 73n 0 73.05n {vdd} 81n {vdd} 81.05n 0 93n 0 93.05n {vdd} 101n {vdd} 101.05n 0)
+xth13_1 a_th13_1 b_th13_1 c_th13_1 z_th13_1 vpwr vgnd th13_1
+cz_th13_1 z_th13_1 0 5f
+ihold_th13_1 0 xth13_1.zb pwl(0 0)
+*@ step th33_1 0 1n 16n A 1 1
+*@ step th33_1 1 16n 31n B 1 1
+*@ step th33_1 2 31n 35n C 1 0
+*@ step th33_1 3 35n 50n A 0 1
+*@ step th33_1 4 50n 65n B 0 1
+*@ step th33_1 5 65n 69n C 0 0
+*@ step th33_1 6 69n 84n B 1 1
+*@ step th33_1 7 84n 99n C 1 1
+*@ step th33_1 8 99n 103n A 1 0
+*@ step th33_1 9 103n 118n B 0 1
+*@ step th33_1 10 118n 133n C 0 1
+*@ step th33_1 11 133n 137n A 0 0
+*@ step th33_1 12 137n 152n C 1 1
+*@ step th33_1 13 152n 167n A 1 1
+*@ step th33_1 14 167n 171n B 1 0
+*@ step th33_1 15 171n 186n C 0 1
+*@ step th33_1 16 186n 201n A 0 1
+*@ step th33_1 17 201n 205n B 0 0
+*@ step th33_1 18 205n 220n C 1 1
+*@ step th33_1 19 220n 235n B 1 1
+*@ step th33_1 20 235n 250n B 0 1
+*@ step th33_1 21 250n 254n C 0 0
+*@ step th33_1 22 254n 269n A 1 1
+*@ step th33_1 23 269n 284n C 1 1
+*@ step th33_1 24 284n 299n C 0 1
+*@ step th33_1 25 299n 303n A 0 0
+*@ step th33_1 26 303n 318n B 1 1
+*@ step th33_1 27 318n 333n A 1 1
+*@ step th33_1 28 333n 348n A 0 1
+*@ step th33_1 29 348n 352n B 0 0
+*@ step th33_1 30 352n 367n B 1 1
+*@ step th33_1 31 367n 382n C 1 1
+*@ step th33_1 32 382n 397n C 0 1
+*@ step th33_1 33 397n 401n B 0 0
+*@ step th33_1 34 401n 416n A 1 1
+*@ step th33_1 35 416n 431n C 1 1
+*@ step th33_1 36 431n 446n A 0 1
+*@ step th33_1 37 446n 450n C 0 0
+*@ step th33_1 38 450n 465n A 1 1
+*@ step th33_1 39 465n 480n B 1 1
+*@ step th33_1 40 480n 495n B 0 1
+*@ step th33_1 41 495n 499n A 0 0
+*@ step th33_1 42 499n 514n A 1 1
+*@ step th33_1 43 514n 529n B 1 1
+*@ step th33_1 44 529n 533n C 1 0
+*@ step th33_1 45 533n 548n A 0 1
+*@ step th33_1 46 548n 563n C 0 1
+*@ step th33_1 47 563n 567n B 0 0
+*@ step th33_1 48 567n 582n A 1 1
+*@ step th33_1 49 582n 597n B 1 1
+*@ step th33_1 50 597n 601n C 1 0
+*@ step th33_1 51 601n 616n B 0 1
+*@ step th33_1 52 616n 631n A 0 1
+*@ step th33_1 53 631n 635n C 0 0
+*@ step th33_1 54 635n 650n A 1 1
+*@ step th33_1 55 650n 665n B 1 1
+*@ step th33_1 56 665n 669n C 1 0
+*@ step th33_1 57 669n 684n C 0 1
+*@ step th33_1 58 684n 699n B 0 1
+*@ step th33_1 59 699n 703n A 0 0
+* th33_1
+va_th33_1 a_th33_1 0 pwl(0 0 1n 0 1.05n {vdd} 35n {vdd} 35.05n 0 99n 0 99.05n {vdd} 133n {vdd} 133.05n 0 152n 0 152.05n {vdd} 186n {vdd} 186.05n 0 254n 0 254.05n {vdd} 299n {vdd} 299.05n 0 318n 0 318.05n {vdd} 333n {vdd} 333.05n 0 401n 0 401.05n {vdd} 431n {vdd} 431.05n 0 450n 0 450.05n {vdd} 495n {vdd} 495.05n 0 499n 0 499.05n {vdd} 533n {vdd} 533.05n 0 567n 0 567.05n {vdd} 616n {vdd} 616.05n 0 635n 0 635.05n {vdd} 699n {vdd} 699.05n 0)
+vb_th33_1 b_th33_1 0 pwl(0 0 16n 0 16.05n {vdd} 50n {vdd} 50.05n 0 69n 0 69.05n {vdd} 103n {vdd} 103.05n 0 167n 0 167.05n {vdd} 201n {vdd} 201.05n 0 220n 0 220.05n {vdd} 235n {vdd} 235.05n 0 303n 0 303.05n {vdd} 348n {vdd} 348.05n 0 352n 0 352.05n {vdd} 397n {vdd} 397.05n 0 465n 0 465.05n {vdd} 480n {vdd} 480.05n 0 514n 0 514.05n {vdd} 563n {vdd} 563.05n 0 582n 0 582.05n {vdd} 601n {vdd} 601.05n 0 650n 0 650.05n {vdd} 684n {vdd} 684.05n 0)
+vc_th33_1 c_th33_1 0 pwl(0 0 31n 0 31.05n {vdd} 65n {vdd} 65.05n 0 84n 0 84.05n {vdd} 118n {vdd} 118.05n 0 137n 0 137.05n {vdd} 171n {vdd} 171.05n 0 205n 0 205.05n {vdd} 250n {vdd} 250.05n 0 269n 0 269.05n {vdd} 284n {vdd} 284.05n 0 367n 0 367.05n {vdd} 382n {vdd} 382.05n 0 416n 0 416.05n {vdd} 446n {vdd} 446.05n 0 529n 0 529.05n {vdd} 548n {vdd} 548.05n 0 597n 0 597.05n {vdd} 631n {vdd} 631.05n 0 665n 0 665.05n {vdd} 669n {vdd} 669.05n 0)
+xth33_1 a_th33_1 b_th33_1 c_th33_1 z_th33_1 vpwr vgnd th33_1
+cz_th33_1 z_th33_1 0 5f
+ihold_th33_1 0 xth33_1.zb pwl(0 0 1.3n 0 1.35n -2e-6 15.95n -2e-6 16n 0 16.3n 0 16.35n -2e-6 30.95n -2e-6 31n 0 35.3n 0 35.35n 2e-6 49.95n 2e-6 50n 0 50.3n 0 50.35n 2e-6 64.95n 2e-6 65n 0 69.3n 0 69.35n -2e-6 83.95n -2e-6 84n 0 84.3n 0 84.35n -2e-6 98.95n -2e-6 99n 0 103.3n 0 103.35n 2e-6 117.95n 2e-6 118n 0 118.3n 0 118.35n 2e-6 132.95n 2e-6 133n 0 137.3n 0 137.35n -2e-6 151.95n -2e-6 152n 0 152.3n 0 152.35n -2e-6 166.95n -2e-6 167n 0 171.3n 0 171.35n 2e-6 185.95n 2e-6 186n 0 186.3n 0 186.35n 2e-6 200.95n 2e-6 201n 0 205.3n 0 205.35n -2e-6 219.95n -2e-6 220n 0 220.3n 0 220.35n -2e-6 234.95n -2e-6 235n 0 235.3n 0 235.35n -2e-6 249.95n -2e-6 250n 0 254.3n 0 254.35n -2e-6 268.95n -2e-6 269n 0 269.3n 0 269.35n -2e-6 283.95n -2e-6 284n 0 284.3n 0 284.35n -2e-6 298.95n -2e-6 299n 0 303.3n 0 303.35n -2e-6 317.95n -2e-6 318n 0 318.3n 0 318.35n -2e-6 332.95n -2e-6 333n 0 333.3n 0 333.35n -2e-6 347.95n -2e-6 348n 0 352.3n 0 352.35n -2e-6 366.95n -2e-6 367n 0 367.3n 0 367.35n -2e-6 381.95n -2e-6 382n 0 382.3n 0 382.35n -2e-6 396.95n -2e-6 397n 0 401.3n 0 401.35n -2e-6 415.95n -2e-6 416n 0 416.3n 0 416.35n -2e-6 430.95n -2e-6 431n 0 431.3n 0 431.35n -2e-6 445.95n -2e-6 446n 0 450.3n 0 450.35n -2e-6 464.95n -2e-6 465n 0 465.3n 0 465.35n -2e-6 479.95n -2e-6 480n 0 480.3n 0 480.35n -2e-6 494.95n -2e-6 495n 0 499.3n 0 499.35n -2e-6 513.95n -2e-6 514n 0 514.3n 0 514.35n -2e-6 528.95n -2e-6 529n 0 533.3n 0 533.35n 2e-6 547.95n 2e-6 548n 0 548.3n 0 548.35n 2e-6 562.95n 2e-6 563n 0 567.3n 0 567.35n -2e-6 581.95n -2e-6 582n 0 582.3n 0 582.35n -2e-6 596.95n -2e-6 597n 0 601.3n 0 601.35n 2e-6 615.95n 2e-6 616n 0 616.3n 0 616.35n 2e-6 630.95n 2e-6 631n 0 635.3n 0 635.35n -2e-6 649.95n -2e-6 650n 0 650.3n 0 650.35n -2e-6 664.95n -2e-6 665n 0 669.3n 0 669.35n 2e-6 683.95n 2e-6 684n 0 684.3n 0 684.35n 2e-6 698.95n 2e-6 699n 0)
 .tran 0.2n 1031n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wavefront.data v(z_th22_1) v(z_th23_1) v(z_th34w2_1) v(z_thand0_1) v(z_th24comp_1)
+wrdata wavefront.data v(z_th22_1) v(z_th23_1) v(z_th34w2_1) v(z_thand0_1) v(z_th24comp_1) v(z_th12_1) v(z_th13_1) v(z_th33_1)
 .endc
 .end

@@ -473,10 +473,28 @@ proc wavefront::report {counts} {
     join $lines \n
 }
 
+# cells of the list that take hold steps; a gate that every input sets alone
+# has none, so its flip time never sets the hold step
+proc wavefront::holding {cells} {
+    set result {}
+    foreach cell $cells {
+        if {![regexp {^([a-z0-9]+)_(\d+)$} $cell -> gate]} {
+            fail "'$cell' is not a cell name"
+        }
+        foreach step [steps [acorn::network::definition $::root $gate]] {
+            if {[lindex $step 3]} {
+                lappend result $cell
+                break
+            }
+        }
+    }
+    return $result
+}
+
 # Flip times from benches/zb.tcl, lines "CELL C_fF FLIP_NS" of every corner;
-# a hold step lasts three times the longest flip time of the deck's cells,
-# rounded up to a whole ns. The typical corner's is the longer, because
-# VDD/2 grows more than Zb's capacitance shrinks.
+# a hold step lasts three times the longest flip time of the given cells,
+# rounded up to a whole ns, or 0 without cells. The typical corner's is the
+# longer, because VDD/2 grows more than Zb's capacitance shrinks.
 proc wavefront::hold_length {path cells} {
     if {![file exists $path]} {
         fail "no flip times $path"
@@ -517,9 +535,13 @@ proc wavefront::main {arguments} {
                 fail "usage: wavefront.tcl write DECK FLIP_TIMES CELL..."
             }
             set cells [lassign $arguments - path flips]
-            lassign [hold_length $flips $cells] hold longest slowest
+            lassign [hold_length $flips [holding $cells]] hold longest slowest
             set text [deck "wavefront bench: [join $cells {, }] through DATA and NULL wavefronts" $cells $hold]
-            set note "* hold steps of $hold ns: three times the longest flip time of Zb, [format %.3f $longest] ns in $slowest"
+            if {$slowest eq ""} {
+                set note "* no hold steps: every input of each cell sets it alone"
+            } else {
+                set note "* hold steps of $hold ns: three times the longest flip time of Zb, [format %.3f $longest] ns in $slowest"
+            }
             set text [join [linsert [split $text \n] 2 $note] \n]
             set handle [open $path.tmp w]
             puts $handle $text

@@ -219,9 +219,23 @@ proc zb::schedule {pins vdd} {
     list $points $time
 }
 
+# A gate holds Z when some device has its gate on Z. A gate that every input
+# sets alone (TH12, TH13) is a static OR with no hold network at all.
+proc zb::holds {netlist} {
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device g] eq "Z"} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Z-gated hold1 nfet: gate Z, one end on VGND, and its other end shared only
 # with input nfets whose other end is zb
 proc zb::hold_path {netlist} {
+    if {![holds $netlist]} {
+        fail "[dict get $netlist cell] in [dict get $netlist path] has no hold network (no device is gated by Z), so it has no hold path"
+    }
     set state [dict get $netlist state]
     set pins [inputs $netlist]
     set devices [dict get $netlist devices]
@@ -627,6 +641,9 @@ proc zb::open_session {folder deck {files {}}} {
 
 # commands
 
+# A cell without a hold network is measured like the rest, in the state that
+# its first input sets rather than holds. The wavefront bench gives it no hold
+# step, so its flip time is printed but sets nothing.
 proc zb::capacitance_command {corner paths} {
     variable runs
     set vdd [dict get [acorn::spice::corner $corner] vdd]

@@ -25,6 +25,16 @@ namespace eval acorn::char {
     }
     variable settle_margin 0.02
     variable pin_slew 0.1
+
+    # Transient step in ns. An edge of Z read between few time points reads
+    # slow, by up to 1.6 % over six steps and 30 % over one, so a measured
+    # edge (20 % to 80 %) shorter than edge_steps steps is simulated again at
+    # its slew over refined_steps. The margin between the two covers a first
+    # reading 30 % slow.
+    variable time_step 0.02
+    variable edge_steps 6
+    variable refined_steps 8
+    variable refinements 2
 }
 
 proc acorn::char::geometric {first last count} {
@@ -66,6 +76,20 @@ proc acorn::char::settle_time {corner slew load} {
     }
     set rule [dict get $settle $corner]
     expr {[ramp $slew] + [dict get $rule intrinsic] + [dict get $rule resistance] * $load}
+}
+
+# The step in ns for a run again after a run at step whose edge of Z took
+# slew ns, or empty when that edge spans edge_steps steps or more.
+proc acorn::char::finer_step {step slew} {
+    variable edge_steps
+    variable refined_steps
+    if {![string is double -strict $slew] || $slew <= 0} {
+        error "acorn: an edge of Z of '$slew' ns gives no time step"
+    }
+    if {$slew >= $edge_steps * $step} {
+        return ""
+    }
+    format %.4g [expr {double($slew) / $refined_steps}]
 }
 
 # states of a cell

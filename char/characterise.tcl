@@ -36,8 +36,11 @@ proc acorn::char::ns {value} {
     format %.6gn $value
 }
 
-# ngspice commands of one run, and the stop time
-proc acorn::char::commands {run pins corner vdd slew load} {
+# ngspice commands of one run, and the stop time; the step is in ns
+proc acorn::char::commands {run pins corner vdd slew load {step ""}} {
+    if {$step eq ""} {
+        set step $acorn::char::time_step
+    }
     lassign [schedule $run $pins $corner $slew $load] points times stop
     set commands [list "destroy all"]
     foreach pin $pins {
@@ -48,7 +51,7 @@ proc acorn::char::commands {run pins corner vdd slew load} {
         }
         lappend commands "alter @v[string tolower $pin]\[pwl\] = \[ [join $scaled { }] \]"
     }
-    lappend commands "alter cload = ${load}p" "tran 20p [ns [expr {$stop + 0.05}]]"
+    lappend commands "alter cload = ${load}p" "tran [ns $step] [ns [expr {$stop + 0.05}]]"
 
     set half [format %.6g [expr {$vdd / 2.0}]]
     set low [format %.6g [expr {$vdd * $acorn::char::slew_low}]]
@@ -103,19 +106,35 @@ proc acorn::char::describe {cell run slew load} {
     return $text
 }
 
+# A DATA or NULL run is made again at a finer step while its edge of Z is
+# too short for the step, at most refinements times.
 proc acorn::char::simulate {sessionVar cell run pins corner vdd slew load} {
     upvar 1 $sessionVar session
-    lassign [commands $run $pins $corner $vdd $slew $load] commands window
+    variable time_step
+    variable refinements
     set name [describe $cell $run $slew $load]
-    set values [acorn::session::measures [acorn::session::ask session $commands] $name]
-    check_run $name $values $vdd [dict get $run before] [dict get $run after]
     switch -- [dict get $run kind] {
         data - null {set wanted {m_delay m_slew m_charge}}
         pin {set wanted {m_qrise m_qfall}}
         leakage {set wanted {m_zb}}
     }
-    acorn::session::complete $values $wanted $name
+    set step $time_step
+    for {set made 0} {1} {incr made} {
+        lassign [commands $run $pins $corner $vdd $slew $load $step] commands window
+        set values [acorn::session::measures [acorn::session::ask session $commands] $name]
+        check_run $name $values $vdd [dict get $run before] [dict get $run after]
+        acorn::session::complete $values $wanted $name
+        if {[dict get $run kind] ni {data null}} break
+        set edge [expr {[dict get $values m_slew] * 1e9}]
+        set finer [finer_step $step $edge]
+        if {$finer eq ""} break
+        if {$made == $refinements} {
+            error "acorn: $name has an edge of Z of [format %.4g [expr {$edge * 1e3}]] ps, under $acorn::char::edge_steps time steps of [format %.4g [expr {$step * 1e3}]] ps after $refinements finer runs"
+        }
+        set step $finer
+    }
     dict set values window $window
+    dict set values step $step
     if {[dict get $run kind] eq "leakage"} {
         set where "$name, operating point"
         set held [acorn::session::measures [acorn::session::ask session \
@@ -155,9 +174,9 @@ proc acorn::char::operating_point {run pins vdd values} {
 # taken from done, a dict keyed by {slew load side}.
 proc acorn::char::sweep {sessionVar cell runs pins corner vdd slews loads leakage {done {}}} {
     upvar 1 $sessionVar session
-    set tables [dict create delay {} slew {} energy {} side {}]
+    set tables [dict create delay {} slew {} energy {} side {} step {}]
     foreach slew $slews {
-        set rows [dict create delay {} slew {} energy {} side {}]
+        set rows [dict create delay {} slew {} energy {} side {} step {}]
         foreach load $loads {
             set measured {}
             foreach run $runs {
@@ -179,8 +198,9 @@ proc acorn::char::sweep {sessionVar cell runs pins corner vdd slews loads leakag
             dict lappend rows energy [energy [dict get $values m_charge] $vdd \
                 [dict get $leakage $key] [dict get $values window] $load $lift]
             dict lappend rows side [dict get $run side]
+            dict lappend rows step [dict get $values step]
         }
-        foreach key {delay slew energy side} {
+        foreach key {delay slew energy side step} {
             dict lappend tables $key [dict get $rows $key]
         }
     }

@@ -65,6 +65,33 @@ proc acorn::liberty::statetable {definition} {
     return $rows
 }
 
+# Z's function: the set expression of a gate that holds nothing, else the
+# statetable's IQ
+proc acorn::liberty::output_function {definition} {
+    if {[acorn::network::holds $definition]} {
+        return IQ
+    }
+    expression [acorn::network::parse [dict get $definition set]]
+}
+
+proc acorn::liberty::expression {tree} {
+    switch -- [lindex $tree 0] {
+        var {
+            return [lindex $tree 1]
+        }
+        or {
+            return [join [lmap child [lrange $tree 1 end] {expression $child}] " | "]
+        }
+        and {
+            set parts [lmap child [lrange $tree 1 end] {
+                expr {[lindex $child 0] eq "or" ? "([expression $child])" : [expression $child]}
+            }]
+            return [join $parts " & "]
+        }
+    }
+    error "acorn: bad network tree '$tree'"
+}
+
 # The cell's leakage in nW with each input vector equally likely, from its
 # states as {when value} pairs: a vector that holds has two states, Z high and
 # Z low, named by a last term Z or !Z, which are averaged first.
@@ -140,14 +167,16 @@ proc acorn::liberty::cell {data} {
         "            pg_type : \"primary_ground\";" \
         "            voltage_name : \"VGND\";" \
         "        \}"
-    set rows [statetable $definition]
-    lappend lines "        statetable (\"[join $pins { }]\", \"IQ\") \{" \
-        "            table : \"[join $rows ", \\\n                     "]\";" \
-        "        \}" \
-        "        pin (\"IQ\") \{" \
-        "            direction : \"internal\";" \
-        "            internal_node : \"IQ\";" \
-        "        \}"
+    if {[acorn::network::holds $definition]} {
+        set rows [statetable $definition]
+        lappend lines "        statetable (\"[join $pins { }]\", \"IQ\") \{" \
+            "            table : \"[join $rows ", \\\n                     "]\";" \
+            "        \}" \
+            "        pin (\"IQ\") \{" \
+            "            direction : \"internal\";" \
+            "            internal_node : \"IQ\";" \
+            "        \}"
+    }
 
     foreach pin $pins {
         set capacitance [dict get $data capacitance $pin]
@@ -164,11 +193,11 @@ proc acorn::liberty::cell {data} {
             "        \}"
     }
 
-    # Z takes function rather than state_function, because OpenSTA leaves an
-    # output that carries only a state_function without a function.
+    # A holding Z takes function rather than state_function, because OpenSTA
+    # leaves an output that carries only a state_function without a function.
     lappend lines "        pin (\"Z\") \{" \
         "            direction : \"output\";" \
-        "            function : \"IQ\";" \
+        "            function : \"[output_function $definition]\";" \
         "            max_capacitance : [number [lindex $loads end]];" \
         "            max_transition : [number $max_transition];" \
         "            power_down_function : \"(!VPWR + VGND)\";" \

@@ -66,6 +66,92 @@ of its measured edge, the input ramp plus an intrinsic time and a resistance tim
 At the stop Z must lie within 2 % of VDD of its new rail. A run that has not settled by then
 fails and is not run again.
 
+Time step
+---------
+
+Every transient has a largest time step of 20 ps. ngspice reads a measurement between its own
+time points by straight lines, so an edge of Z that spans few of them reads slow. A DATA or
+NULL run whose measured edge of Z, 20 % to 80 %, spans fewer than six steps is therefore
+simulated again from the start at a step of an eighth of the slew it read, and the new run is
+held to the same rule. A first reading is at most 30 % slow, which the margin between six and
+eight covers, so a third run is rare, and a run that still falls short after two finer runs
+stops the job with one line. The delay, slew and energy of a table entry all come from its last
+run, and the result file keeps the step of each entry beside its side state. Leakage walks and
+pin capacitance runs keep the 20 ps step.
+
+The survey below took the first side state of every arc of the eight drawn cells at both
+corners, at the three least loads and all seven input slews, at steps of 20, 10, 5 and 2.5 ps,
+and held each slew against the same run at 1 ps. A reading is sorted by the number of its own
+steps that the edge spans:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge of Z over
+     - readings
+     - slowest
+     - fastest
+   * - fewer than 2 steps
+     - 128
+     - 29.0 % slow
+     - 4.2 % slow
+   * - 2 to 4 steps
+     - 736
+     - 17.9 % slow
+     - 0.4 % fast
+   * - 4 to 6 steps
+     - 1053
+     - 3.9 % slow
+     - 0.7 % fast
+   * - 6 to 8 steps
+     - 968
+     - 1.6 % slow
+     - 0.3 % fast
+   * - 8 steps or more
+     - 5515
+     - 0.8 % slow
+     - 0.2 % fast
+
+It was made by ``tclsh tests/cases/char/steps.tcl build/charA/build/extracted`` in the working
+tree of this change, and ``tests/char.test`` reads it (step-survey-kept and
+step-survey-short). Six steps is the least whole count that keeps the error within a third of
+sign-off's 5 %, since from five to six steps a reading was up to 2.0 % slow.
+
+The fast edges of th12_1 and th13_1 were the ones that sign-off's arcs check failed at the
+least load before the rule. The runs that the characteriser makes now, and the same deck at a
+0.25 ps step, are kept in ``tests/cases/char/`` and read by ``tests/char.test`` (fast-th12 and
+fast-th13):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - 20 ps step
+     - characteriser
+     - 0.25 ps step
+     - sign-off
+   * - th12_1 NULL arc of B, tt, 0.2823 ns, 0.5 fF
+     - 30.17 ps
+     - 25.22 ps at 3.772 ps
+     - 25.10 ps
+     - 25.07 ps
+   * - th13_1 DATA arc of C, ss, 0.02305 ns, 0.5 fF
+     - 44.07 ps
+     - 40.23 ps at 5.509 ps
+     - 40.01 ps
+     - 40.27 ps
+
+The characteriser's runs were written by ``tclsh tests/cases/char/fast_edge.tcl
+build/charA/build/extracted`` and the sign-off figures come from ``signoff run
+signoff/acorn.toml -D views=build/charA --out build/signoff-charA -j 2 --only
+liberty,logic,arcs`` after ``make corners OUT=build/charA``, both in the working tree of this
+change. In that run every liberty, logic and arcs item of the eight drawn cells passed, and
+every slew of th12_1, th13_1 and th33_1 that it simulated lay within 0.9 % of its table.
+
+A 2.5 ps step in every run would resolve a 25 ps edge as well, but with eight times as many
+time points in every run. The rule runs again only the entries whose edge is short, which lie
+at the least loads.
+
 Arcs and tables
 ---------------
 
@@ -136,28 +222,53 @@ the level that the walk gave it. Z is checked against its rail again after the o
 A vector that holds has two leakage states. Their ``when`` names the output pin, as in
 ``A&!B&!C&Z``, because OpenSTA warns on a ``when`` that names the statetable's inner node.
 
-Each cell has a ``statetable`` over its inputs and the inner node ``IQ``, one row for each
-input vector: H where the set function is true, L where every input is NULL and N (hold)
-otherwise. ``IQ`` is declared in its own ``pin`` group with ``direction : "internal"`` and
-``internal_node : "IQ"``, so OpenSTA reads it as an internal pin and Yosys leaves it out of the
-cell's ports. Z has ``function : "IQ"`` rather than ``state_function``, because OpenSTA leaves
-an output that carries only a ``state_function`` without a function. The area is the LEF width
-times the 4.08 um slice height.
+A cell that holds its output has a ``statetable`` over its inputs and the inner node ``IQ``,
+one row for each input vector: H where the set function is true, L where every input is NULL
+and N (hold) otherwise. ``IQ`` is declared in its own ``pin`` group with ``direction :
+"internal"`` and ``internal_node : "IQ"``, so OpenSTA reads it as an internal pin and Yosys
+leaves it out of the cell's ports. Z has ``function : "IQ"`` rather than ``state_function``,
+because OpenSTA leaves an output that carries only a ``state_function`` without a function.
+
+A cell that holds nothing is written as a combinational cell, with no ``statetable`` and no
+``IQ``. These are the gates in which every input sets Z alone (TH12 and TH13). The network
+code gives them no hold networks, so Z is the set function of the present inputs.
+Its ``function`` is the gate's set expression in Liberty's syntax, ``|`` for a sum and ``&``
+for a product:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - set expression
+     - ``function`` of Z
+   * - th12_1
+     - ``A+B``
+     - ``A | B``
+   * - th13_1
+     - ``A+B+C``
+     - ``A | B | C``
+
+The writer decides from the gate definition whether a cell holds, so a new gate needs no list
+of names. No vector of such a cell holds, so its leakage states carry no Z term. The area is
+the LEF width times the 4.08 um slice height.
 
 Verilog models
 --------------
 
 ``tools/verilog.tcl`` writes ``verilog/<cell>.v`` from the gate table and both Liberty files.
-Each file holds its own sequential UDP, named after the cell, with the power-up state NULL, so
-each file compiles alone and all of them compile together. The ``specify`` block gives each
-input a DATA (rise) and a NULL (fall) delay, each a min:typ:max triple at 0.1 ns input slew and
-5 fF load: the typical table's delay at that point as minimum and typical, and the slow table's
-as maximum, each interpolated bilinearly in its own table and rounded to 1 ps. A simulation
-with ``iverilog -gspecify -Ttyp`` (or ``-Tmin``) runs with the tt delay and one with ``-Tmax``
-with the ss delay. The writer takes the typical Liberty first and the slow one second, and stops
-with one line when a slow delay lies below the typical one. Each part lies inside its own
-corner's table, and sign-off's liberty check judges each part of a triple against the range
-that the corners' tables span.
+Each file holds its own UDP, named after the cell, so each file compiles alone and all of them
+compile together. A cell that holds its output has a sequential UDP (``<cell>_state``) with the
+power-up state NULL. A cell that holds nothing has a combinational UDP (``<cell>_function``)
+with one row for each input vector, as ``0 0 : 0;``, and no ``reg`` or ``initial``, so Z is
+unknown until its inputs are driven and then follows the present inputs alone. The
+``specify`` block gives each input a DATA (rise) and a NULL (fall) delay, each a min:typ:max
+triple at 0.1 ns input slew and 5 fF load: the typical table's delay at that point as minimum
+and typical, and the slow table's as maximum, each interpolated bilinearly in its own table
+and rounded to 1 ps. A simulation with ``iverilog -gspecify -Ttyp`` (or ``-Tmin``) runs with
+the tt delay and one with ``-Tmax`` with the ss delay. The writer takes the typical Liberty
+first and the slow one second, and stops with one line when a slow delay lies below the
+typical one. Each part lies inside its own corner's table, and sign-off's liberty check judges
+each part of a triple against the range that the corners' tables span.
 
 Results
 -------
@@ -190,31 +301,72 @@ layouts of ca989e5. They are the parts of the Verilog triples, typical and slow:
      - 460 ps
      - 479 ps
 
-The time of each job, model load included, in the ``.ci/run`` of 72eb849 on 2 cores
-(``taskset -c 0,1``), where two jobs ran at once. ``make lib`` took 195 s there, with the
-cells, the abutment array, fa4, fa1, extraction and the typical corner, and ``make corners``
-and ``make benches`` 222 s. Each DATA arc surveys every side state at nine points and sweeps
-the near ties, so th34w2_1 and thand0_1, with six and four side states on an input, take the
-longest.
+The time of each job, model load included, with the characteriser before the time-step rule
+and with it. Times on this machine, which other work shares, varied by as much as 40 % from
+one run to the next, so each cell and corner was characterised by both versions at the same
+time, one on each of two cores (``taskset -c 2`` and ``taskset -c 3``), and again with the
+cores swapped; the table gives the mean of the two. Each job was ``tclsh char/characterise.tcl
+CELL CORNER build/charA/build/extracted/CELL.spice build/charA/lef/CELL.lef RESULT``, with
+the ``char/`` of 8447928 and of the working tree of this change. Each DATA arc surveys
+every side state at nine points and sweeps the near ties, so th34w2_1 and thand0_1, with six
+and four side states on an input, take the longest.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - tt, 20 ps step only
      - tt
+     - ss, 20 ps step only
      - ss
    * - th22_1
-     - 19.9 s
-     - 16.9 s
+     - 12.1 s
+     - 14.9 s
+     - 15.1 s
+     - 18.9 s
    * - th23_1
-     - 39.7 s
-     - 47.7 s
+     - 23.4 s
+     - 31.7 s
+     - 45.1 s
+     - 51.3 s
    * - th34w2_1
-     - 71.3 s
-     - 102.2 s
+     - 53.2 s
+     - 72.6 s
+     - 71.7 s
+     - 73.9 s
    * - thand0_1
-     - 53.9 s
-     - 89.8 s
+     - 50.6 s
+     - 64.7 s
+     - 62.0 s
+     - 61.7 s
    * - th24comp_1
-     - 53.1 s
-     - 76.5 s
+     - 31.3 s
+     - 41.0 s
+     - 69.9 s
+     - 73.0 s
+   * - th12_1
+     - 10.1 s
+     - 11.6 s
+     - 7.9 s
+     - 9.9 s
+   * - th13_1
+     - 12.0 s
+     - 16.1 s
+     - 10.9 s
+     - 16.0 s
+   * - th33_1
+     - 17.8 s
+     - 23.0 s
+     - 33.5 s
+     - 36.7 s
+   * - all
+     - 210.5 s
+     - 275.6 s
+     - 316.0 s
+     - 341.4 s
+
+The rule adds 31 % at tt and 8 % at ss, 17 % over both, because the edges that it runs again
+lie at the least loads and are fastest at tt. Over the sixteen jobs of ``make corners
+OUT=build/charA JOBS=2`` ngspice took 3.28 million time points, against 2.59 million in the
+same sixteen jobs made by the ``char/`` of 8447928. That ``make corners``, under ``taskset -c
+2,3``, took 4 min 40 s.

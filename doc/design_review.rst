@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the library was read in two rounds of design review before the cells were drawn,
-and in a third after the core had landed.
+in a third after the core had landed, and in a fourth and a fifth on the rest of the first
+release and on the next release.
 The project carries a fix for every finding. A row names the case that fails without the fix,
 its severity, the fix, and the test or run that covers it. Where the part is not built yet,
 the row names its line in ``signoff/pending``. The sign-off run that a row cites is the last
@@ -285,8 +286,10 @@ and the landed project.
      - costs hours
      - The pull-down is derived from the threshold with the feedback weight m-1, and a network
        that set already covers is dropped.
-     - Not covered yet: it comes with TH12_1 and TH13_1, whose rows stand in
-       ``signoff/pending`` (``acorn:*:th12_1``, ``acorn:*:th13_1``).
+     - ``tests/network.test``: count-or (6 devices for TH12 and 8 for TH13), count-th33 (16),
+       count-core (the core gates keep 12, 20, 26, 22 and 20), hold-none (no hold network and
+       no state for TH12), and the complement test of every gate. The ``lvs`` check of the
+       sign-off run holds th12_1 and th13_1 against hand CDL of a static OR and its inverter.
    * - R22
      - A survey of the side states at the grid's centre and mid-edges that fails when another
        state is slower there can only stop CI, because the table holds one state; near ties
@@ -312,6 +315,114 @@ and the landed project.
        CDL with the gate table unchanged (fails logic and a one-gate TH24w2 wavefront deck).
      - Not covered yet: TH24w2 is not drawn. The two entries stand in ``signoff/pending`` as
        ``fault:th24w2_swap_ab_layout`` and ``fault:th24w2_swap_ab_cdl``.
+
+Fourth round
+------------
+
+One reviewer read steps 8 to 10 of the plan, the filler and datasheet views, the hold-margin
+bound, the budget and the repairs of the fourth review against the requirements, the sign-off
+command's help and the landed project at 90a6905.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - fill_1 is one met2 pitch wide, so in the stack shifted one pitch to the right the upper
+       cell starts where fill_1 ends, the junction finder records a corner, and
+       ``acorn::abut::required`` stops ``make lib`` once the fillers join the walks.
+     - blocks the step
+     - The walks judge every filler edge, fill_1 included, with a one-pitch cell's shifted
+       stack defined so that its rails and wells still meet, and a coverage case with fill_1
+       that must pass.
+     - Not covered yet: the fillers are not drawn. They stand in ``signoff/pending`` as
+       ``fill:fill_1`` to ``fill:fill_8``.
+   * - R25
+     - The release does not fit: the projection of 3150 s grows by fillers in the walks and by
+       a test that runs a whole ``make -jN lib``, to about 62 minutes, with runs of one tree
+       spreading by 27 to 40 %.
+     - blocks the release
+     - The make -j test checks the dependency without building, filler junctions are judged
+       at the least cost, the budget lines are make lib 7.5 minutes and corners and benches
+       8.5 minutes with the whole still 55, and step 9 starts only when the measured
+       projection after the project's own cuts is at most 55 minutes.
+     - The budget page (Budgets) holds the lines and each step's measured runs on 2 cores.
+       The budget rows of ``signoff/pending`` stand until three clean-clone runs in a row
+       meet them.
+   * - R26
+     - Datasheets cannot be rebuilt as drafted: ``signoff run`` comes last and empties its
+       folder first, so a page that needs the hold-margin results has none; TH12, TH13 and
+       the fillers have no holding state; a page that names its own commit never equals the
+       committed one.
+     - costs hours
+     - Pages are built from committed files only, with bench figures from a committed table
+       that names its run and that the hold-margin check holds against its own run. A cell
+       with no holding state says so.
+     - Not covered yet: ``view:datasheets`` in ``signoff/pending``. The hold-margin page already
+       lists th12_1 and th13_1 with no holding state.
+   * - R27
+     - Two readings give TH23w2 and TH24w2 different hold1 networks (every input, or only the
+       inputs below the threshold), the function check passes both, and a hand CDL written from
+       the other reading fails LVS.
+     - costs hours
+     - hold1 takes every input whose weight is below the threshold; an input that reaches it
+       alone is a set branch with no hold1 device. reset stays every input in series.
+     - ``tests/network.test``: hold-weighted (threshold 2, A of weight 2: hold1 is Z(B+C)),
+       hold-weight-below (threshold 3, A of weight 2 keeps its device) and hold-equation (a
+       gate given by an equation keeps every input). TH23w2_1 and TH24w2_1 are not drawn yet
+       and stand in ``signoff/pending``.
+
+Fifth round
+-----------
+
+One reviewer read the plan's section on the next release (row cells and the routed block,
+registration gates with reset, completion trees, wider slices, corners and budget). These
+parts belong to the next release, whose specification is not locked yet, so no row of this
+release's pending list names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - The registration gates' Liberty has only the ``clear`` and ``preset`` arcs, but releasing
+       reset with A = B = 1 raises th22n_1's Z, and signoff notes the missing arcs.
+     - costs hours
+     - A release arc from the reset pin with its specify path, and the pulse width as a
+       ``min_pulse_width`` timing group.
+     - Not covered: the registration gates belong to the next release.
+   * - R29
+     - As row cells, today's layouts fail signoff's abutment check, which places each cell's
+       own GDS: th22_1 beside th23_1 gave 42 nsdm.1 and 42 psdm.1 errors.
+     - costs hours
+     - The placer paints the nsdm and psdm bands over the full cell width, and the row step
+       starts with signoff's abutment check on the first release's cells.
+     - Not covered: the row form belongs to the next release. The configuration keeps
+       ``row = false``.
+   * - R30
+     - The routed block as listed leaves out row cells that signoff's ``routed`` check asks for
+       and holds cells of a later step.
+     - costs hours
+     - The block's netlist is written from the configuration's list of row cells, with a spare
+       gate for each cell that the function has no use for, and a test.
+     - Not covered: the routed block belongs to the next release.
+   * - R31
+     - The next release's budget leaves out the locked benches at every corner, the adder at
+       lv, the routed flow and the wider slices, at least 12,250 CPU-s more.
+     - blocks the mission
+     - Every item is projected from unit costs before it lands and lands only within 55
+       minutes on the machine that CI runs on; 60 minutes is never a pending row.
+     - Not covered: the next release.
 
 Cases found in the drawn core
 -----------------------------

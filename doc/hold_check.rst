@@ -4,14 +4,15 @@ Zb hold check
 Every gate keeps its state on the inner node zb, which the output inverter turns into Z. While
 Z is high and an input is asserted, the hold1 network holds zb low through the input's nfet in
 series with the nfet gated by Z (``Xhold1_z`` in ``cdl/th23_1.cdl``), and hold0 holds zb high
-while Z is low. The wavefront bench tests these paths by driving 2 uA into zb against the held
-level in every hold step. A gate without its holding path is carried to VDD/2 in about
+while Z is low. TH12 and TH13 have neither network, as described below. The wavefront bench
+tests these paths by driving 2 uA into zb against the held level in every hold step. A gate
+without its holding path is carried to VDD/2 in about
 
     t_flip = C_zb (VDD/2) / 2 uA
 
 where C_zb is the capacitance of zb in the extracted netlist, and every hold step must last at
-least three times t_flip at ss. ``benches/zb.tcl`` gives C_zb and t_flip for each cell and
-checks the formula and the held level by hand on th23_1.
+least three times t_flip at either corner. ``benches/zb.tcl`` gives C_zb and t_flip for each
+cell and checks the formula and the held level by hand on th23_1.
 
 Commands
 --------
@@ -45,7 +46,8 @@ netlist in ``open.spice``. Every folder keeps its deck and ``session.log``.
 Held state
 ----------
 
-Every measurement is taken with the first input high alone and Z high, which is a hold1 state.
+Every measurement is taken with the first input high alone and Z high, which is a hold1 state
+in every gate that has a hold network.
 From all inputs low, each input rises in port order and then every input but the first falls,
 with 0.05 ns edges 2 ns apart starting at 1 ns. For th23_1, A, B and C rise and then B and C
 fall. Two nanoseconds after the last edge, Z must lie within 10 % of VDD of VDD and zb within
@@ -80,14 +82,14 @@ zb would take their whole block, cross terms included. BSIM4 reports its intrins
 capacitances in its own orientation, which swaps drain and source when vds is negative, so for
 such a device a drain on zb takes ``css`` and a source takes ``cdd``. Overlap and junction terms
 always belong to the named terminal. The hold devices sit at a vds of about a microvolt either
-way, where the two values differ widely. X11 of th23_1, whose source is on zb, takes ``cdd`` of
+way, where the two values differ widely. X12 of th23_1, whose source is on zb, takes ``cdd`` of
 0.289 fF at tt, where ``css`` is 0.120 fF.
 
-The table was made by ``tclsh benches/zb.tcl capacitance CORNER`` with the five netlists
-``build/views/build/extracted/CELL.spice`` in the order of the table, at commit 53e1775, once
-with ss and once with tt. The netlists were extracted from layouts identical to the committed
-``mag/`` files. The session took 11 s at ss and 8 s at tt. The extracted capacitors are the same
-at both corners.
+The table was made by ``tclsh benches/zb.tcl capacitance CORNER`` with the eight netlists
+``build/dev/build/extracted/CELL.spice`` in the order of the table, in the working tree of this
+change, once with ss and once with tt. They give the same figures as the flip times that ``make
+benches OUT=build/dev`` wrote there. Each session took 12 s. The extracted capacitors are the
+same at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -99,45 +101,80 @@ at both corners.
      - t_flip tt
      - extracted capacitors
    * - th22_1
-     - 7.318 fF
-     - 2.927 ns
-     - 7.123 fF
-     - 3.205 ns
-     - 2.354 fF
+     - 7.528 fF
+     - 3.011 ns
+     - 7.335 fF
+     - 3.301 ns
+     - 2.367 fF
    * - th23_1
-     - 8.475 fF
-     - 3.390 ns
-     - 8.239 fF
-     - 3.708 ns
-     - 3.164 fF
+     - 8.682 fF
+     - 3.473 ns
+     - 8.449 fF
+     - 3.802 ns
+     - 3.174 fF
    * - th34w2_1
-     - 10.151 fF
-     - 4.060 ns
-     - 9.852 fF
-     - 4.433 ns
-     - 4.279 fF
+     - 11.531 fF
+     - 4.612 ns
+     - 11.073 fF
+     - 4.983 ns
+     - 4.216 fF
    * - thand0_1
-     - 9.666 fF
-     - 3.866 ns
-     - 9.367 fF
-     - 4.215 ns
-     - 3.795 fF
+     - 9.280 fF
+     - 3.712 ns
+     - 9.027 fF
+     - 4.062 ns
+     - 3.471 fF
    * - th24comp_1
-     - 8.782 fF
-     - 3.513 ns
-     - 8.526 fF
-     - 3.837 ns
-     - 3.169 fF
+     - 8.991 fF
+     - 3.596 ns
+     - 8.738 fF
+     - 3.932 ns
+     - 3.182 fF
+   * - th12_1
+     - 4.922 fF
+     - 1.969 ns
+     - 4.850 fF
+     - 2.182 ns
+     - 1.372 fF
+   * - th13_1
+     - 5.511 fF
+     - 2.204 ns
+     - 5.383 fF
+     - 2.422 ns
+     - 1.496 fF
+   * - th33_1
+     - 7.700 fF
+     - 3.080 ns
+     - 7.517 fF
+     - 3.383 ns
+     - 2.535 fF
 
 Note that t_flip is about 9 % longer at tt than at ss. C_zb is 3 % smaller there, but VDD/2 is
-12.5 % larger. The output inverter's gates are the largest device terms, 1.93 fF of the 8.239 fF
+12.5 % larger. The output inverter's gates are the largest device terms, 2.13 fF of the 8.449 fF
 of th23_1 at tt.
+
+Gates without a hold network
+----------------------------
+
+Any one DATA input sets TH12 and TH13, so they are drawn as a static OR with its inverter and
+have neither hold network. In the netlist this shows as no device gated by Z, and ``zb.tcl``
+decides by that rule alone.
+
+- ``capacitance`` measures such a cell like any other. The walk ends with the first input DATA
+  alone and Z high, which for TH12 and TH13 is a state that the input sets rather than holds,
+  and the same limits on Z and zb apply. The wavefront bench gives these cells no hold step, so
+  their t_flip is printed but sets no hold step.
+- ``check`` stops with one line naming the cell and saying that it has no hold network, before
+  any session starts, because there is no hold path to hold off or to measure.
+
+A netlist that has a device gated by Z but no Z-gated hold1 nfet is a hold network with a fault,
+and ``check`` stops on it with the count of Z-gated hold1 nfets that it found.
 
 Hand check
 ----------
 
 ``check`` finds the Z-gated hold1 nfet as the nfet with gate Z and one end on VGND whose other
-end connects only to input nfets that lead to zb. In th23_1 this is X9, with X4, X11 and X15
+end connects only to input nfets that lead to zb. In th23_1 this is X10, with X4, X12 and X16
 gated by B, A and C. Both comparisons walk to the held state and then start 2 uA into zb from
 a top-level current source on ``xdut.zb``, rising in 1 ps and kept on for three flip times.
 
@@ -150,7 +187,7 @@ a top-level current source on ``xdut.zb``, rising in 1 ps and kept on for three 
      - measured
      - expected, and the limits of measured / expected
    * - flip
-     - copy with the gate of X9 tied to VGND
+     - copy with the gate of X10 tied to VGND
      - time from the start of the current until zb reaches VDD/2
      - C_zb (VDD/2) / 2 uA, from 0.70 to 1.30
    * - shift
@@ -158,26 +195,27 @@ a top-level current source on ``xdut.zb``, rising in 1 ps and kept on for three 
      - zb at the end of the window less zb at the start of the current
      - R_on x 2 uA, from 0.50 to 2.00
 
-R_on is the path that holds zb low in this state, the conducting input nfet (X11, gated by A) in
-series with X9. Each is taken as 1/gds at the held operating point, where both sit at a vds of
+R_on is the path that holds zb low in this state, the conducting input nfet (X12, gated by A) in
+series with X10. Each is taken as 1/gds at the held operating point, where both sit at a vds of
 about a microvolt. At tt each reads 5.38e-4 S (1.86 kOhm).
 
 C_zb comes from the intact netlist at the same corner and in the same session as the shift,
 because the intact cell is the one whose t_flip sets the hold steps. The held-off copy has no
 held operating point, since nothing holds its zb after the walk, and the capacitance command
-stops on it. X9 has no terminal on zb, so both netlists have the same capacitors and devices on
+stops on it. X10 has no terminal on zb, so both netlists have the same capacitors and devices on
 zb.
 
-In the held-off copy zb has already risen when the current starts, to 0.180 V at ss and 0.206 V
+In the held-off copy zb has already risen when the current starts, to 0.177 V at ss and 0.202 V
 at tt. When B and C fall, the pfets that they gate connect zb to the hold0 stack, whose nodes
 were left charged high when Z rose, and the shared charge lifts zb. For that copy the check
 therefore requires only that zb lies below VDD/2 when the current starts. The measured time
-covers a swing about 23 % shorter than the formula assumes. Against that, hold1_n and set_n1
-are tied to zb through the conducting A nfets (X11 and X8) and add capacitance that C_zb does
+covers a swing about 22 % shorter than the formula assumes. Against that, hold1_n and set_n1
+are tied to zb through the conducting A nfets (X12 and X9) and add capacitance that C_zb does
 not count.
 
 The results below were made by ``tclsh benches/zb.tcl check
-build/views/build/extracted/th23_1.spice`` at commit 53e1775, in 28 s for both corners.
+build/dev/build/extracted/th23_1.spice`` in the working tree of this change, in 23 s for both
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -189,22 +227,22 @@ build/views/build/extracted/th23_1.spice`` at commit 53e1775, in 28 s for both c
      - ratio
      - result
    * - ss
-     - flip, zb from 0.180 V
-     - 3.314 ns
-     - 3.390 ns (C_zb 8.475 fF)
-     - 0.978
+     - flip, zb from 0.177 V
+     - 3.446 ns
+     - 3.473 ns (C_zb 8.682 fF)
+     - 0.992
      - PASS
    * - ss
      - shift
-     - 13.71 mV
+     - 13.70 mV
      - 13.80 mV (R_on 6.900 kOhm)
      - 0.993
      - PASS
    * - tt
-     - flip, zb from 0.206 V
-     - 3.749 ns
-     - 3.708 ns (C_zb 8.239 fF)
-     - 1.011
+     - flip, zb from 0.202 V
+     - 3.817 ns
+     - 3.802 ns (C_zb 8.449 fF)
+     - 1.004
      - PASS
    * - tt
      - shift
@@ -222,7 +260,12 @@ each limit just inside and just past in both directions, reads the hand-written 
 netlist without zb, a resistor and a capacitance that is no number), and applies the
 orientation rule with unequal ``cdd`` and ``css`` in both orders. The capacitance (8.239 fF)
 and R_on (3.719 kOhm) of th23_1 are checked from an operating point stored from a check run at
-tt, and that output fails when cut inside a number or when it carries an ngspice error. A
+tt on the extraction of 53e1775, and that output fails when cut inside a number or when it
+carries an ngspice error. The netlist of th12_1 and its operating point, stored from a
+``capacitance`` run at tt in the working tree of this change, hold the rule for a gate without
+a hold network: it has no device gated by Z, ``capacitance`` gives its 4.850 fF and 2.182 ns,
+and ``check`` stops on it with one line and writes nothing. The copy of th23_1 whose Z-gated
+nfet has its gate on VGND keeps its Z-gated pfet, and stops on the count of hold1 nfets. A
 stand-in ngspice (``fake_ngspice.tcl``) replays it in whole sessions, with a crash, a garbled
 value, a walk that leaves Z low and a slow flip that makes ``check`` exit with 1. The command
 itself is run with no arguments, a missing netlist, an unknown corner, the kit ``nokit`` and a

@@ -73,9 +73,24 @@ stays or moves to the other level.
    * - th24comp_1
      - 6
      - 6
+   * - th12_1
+     - 0
+     - 0
+   * - th13_1
+     - 0
+     - 0
+   * - th33_1
+     - 6
+     - 6
    * - sky130_fd_sc_hd__dlxtp_1
      - 2 (Q high)
      - 2 (Q low)
+
+th12_1 and th13_1 have no holding state. Any one DATA input sets them, so the set function
+is true whenever an input is DATA, and they are drawn without hold networks. The deck writer
+gives them no state, since the network code reports that they hold nothing, and the deck names
+them in its title only. th33_1 holds with one or two inputs DATA, three single inputs and three
+pairs, each with Z high and with Z low.
 
 The storage node of the latch is ``a_560_47``, the input of the inverter that drives the
 output stage, named as in the kit's netlist and kept by the extraction. Q follows its level.
@@ -83,7 +98,7 @@ output stage, named as in the kit's netlist and kept by the extraction. Q follow
 Search
 ------
 
-All 54 states run in one deck, each with its own sources, and one transient serves every state
+All 66 states run in one deck, each with its own sources, and one transient serves every state
 at once. Each state starts at the bounds 0.25 fC and 64 fC. The first run holds every state at
 its lower bound and the second at its upper bound, and then 12 bisection steps each set a state
 to the midpoint of its bracket. A run flips a state when its output lies past VDD/2 at the
@@ -111,12 +126,13 @@ cut short.
 Results
 -------
 
-The figures below come from the ``noise`` bench of ``signoff run signoff/acorn.toml`` at tt and
-ss on the layouts of ca989e5, which ``make lib OUT=build/views`` built, as the bench's post
-script printed them. The ratio is Qcrit over C (Vtrip - V0) of th23_1 at the same corner from
-the second simulation below (9.029 fC at tt, 8.834 fC at ss). It shows how
-much charge the hold network carries away during the pulse beside what a bare node of that size
-would take.
+The figures below come from the noise bench of signoff sim at tt and ss on the layouts of the
+working tree of this change (``signoff sim signoff/acorn.toml wavefront noise --corner CORNER
+-j 2`` on the views of ``make lib``, ``make corners`` and ``make benches`` with
+``OUT=build/dev``), as the bench's post script printed them. The ratio is Qcrit over C (Vtrip -
+V0) of th23_1 at the same corner from the second simulation below (9.029 fC at tt, 8.834 fC at
+ss). It shows how much charge the hold network carries away during the pulse beside what a
+bare node of that size would take.
 
 .. list-table::
    :header-rows: 1
@@ -132,15 +148,17 @@ would take.
      - 8.53 fC
      - Q high
    * - ss
-     - 16.76 fC
-     - th23_1, Z low, A DATA
+     - 16.34 fC
+     - th33_1, Z high, B DATA
      - 6.79 fC
      - Q high
 
 Every drawn gate needs more than twice the charge that upsets the kit's latch, at both
 corners. The weakest state of th23_1 is Z low with A DATA, where hold0 keeps zb high through
 four pfets in series, the B and C pfets of its first factor, the pair of its second factor and
-the Z-gated pfet. The latch holds its stored 1 through two pfet_01v8_hvt of 0.42 um in series
+the Z-gated pfet. The weakest of th33_1 at ss, and of every gate there, is Z high with B DATA,
+where hold1 keeps zb low through the B nfet alone in series with the Z-gated nfet, both of
+0.42 um. The latch holds its stored 1 through two pfet_01v8_hvt of 0.42 um in series
 (the feedback pfet and the one that GATE's inverse turns on), against the 1.0 um and 1.1 um pfets of every
 gate's hold0 network. D makes no difference
 to the latch, because its input transmission gate is off.
@@ -454,6 +472,78 @@ to the latch, because its input transmission gate is off.
      - 2.72
      - 21.32
      - 2.41
+   * - th33_1
+     - Z=1, A DATA
+     - 21.37
+     - 2.37
+     - 16.59
+     - 1.88
+   * - th33_1
+     - Z=1, B DATA
+     - 20.76
+     - 2.30
+     - 16.34
+     - 1.85
+   * - th33_1
+     - Z=1, C DATA
+     - 20.84
+     - 2.31
+     - 16.55
+     - 1.87
+   * - th33_1
+     - Z=1, AB DATA
+     - 25.35
+     - 2.81
+     - 18.91
+     - 2.14
+   * - th33_1
+     - Z=1, AC DATA
+     - 24.30
+     - 2.69
+     - 18.13
+     - 2.05
+   * - th33_1
+     - Z=1, BC DATA
+     - 23.60
+     - 2.61
+     - 17.87
+     - 2.02
+   * - th33_1
+     - Z=0, A DATA
+     - 23.78
+     - 2.63
+     - 20.22
+     - 2.29
+   * - th33_1
+     - Z=0, B DATA
+     - 25.59
+     - 2.83
+     - 21.87
+     - 2.48
+   * - th33_1
+     - Z=0, C DATA
+     - 27.38
+     - 3.03
+     - 23.39
+     - 2.65
+   * - th33_1
+     - Z=0, AB DATA
+     - 20.83
+     - 2.31
+     - 17.73
+     - 2.01
+   * - th33_1
+     - Z=0, AC DATA
+     - 20.48
+     - 2.27
+     - 17.49
+     - 1.98
+   * - th33_1
+     - Z=0, BC DATA
+     - 22.27
+     - 2.47
+     - 19.14
+     - 2.17
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=1, D=1
      - 8.53
@@ -481,7 +571,10 @@ to the latch, because its input transmission gate is off.
 
 The least Qcrit of each gate is 19.97 fC at tt and 17.04 fC at ss for th22_1, 19.24 and 16.76
 for th23_1, 22.20 and 19.56 for th34w2_1, 20.28 and 17.71 for thand0_1 (Z low with A and C
-DATA), and 20.98 and 17.59 for th24comp_1 (Z low with A DATA at tt, Z high with C DATA at ss).
+DATA), 20.98 and 17.59 for th24comp_1 (Z low with A DATA at tt, Z high with C DATA at ss), and
+20.48 and 16.34 for th33_1 (Z low with A and C DATA at tt, Z high with B DATA at ss). Every
+figure of the five older gates and of the latch equals the one that the same bench gave on the
+layouts of ca989e5.
 Before the sizes of the study in ``doc/sizing.rst``, whose larger output inverter loads zb
 more, the same bench gave 18.93 fC at tt and 16.50 fC at ss for th23_1 (at d7cc701, on the
 layouts of 0e1103a).
@@ -491,8 +584,8 @@ Second simulation
 
 The hand check runs the same search, from the same deck writer, on th23_1 in its zb.tcl held
 state (Z high with A DATA), once intact and once with the gate of the Z-gated hold1 nfet (X10
-in the extraction of ca989e5) tied to VGND, as ``doc/hold_check.rst`` describes. Held off, nothing restores zb, so the
-charge that flips Z should be C (Vtrip - V0), where
+in the extraction) tied to VGND, as ``doc/hold_check.rst`` describes. Held off, nothing
+restores zb, so the charge that flips Z should be C (Vtrip - V0), where
 
 - V0 is zb at the start of the pulse in the held-off run, from the trial log,
 - Vtrip is the output inverter's switching point, where V(Z) = V(zb) in a DC sweep of a
@@ -503,8 +596,9 @@ charge that flips Z should be C (Vtrip - V0), where
   its terminals in the group.
 
 The held-off Qcrit must lie within 20 % of C (Vtrip - V0). The results were made by ``tclsh
-benches/hold_margin.tcl hand build/views/build/extracted/th23_1.spice`` at commit ca989e5 on
-its layouts, in 54 s for both corners.
+benches/hold_margin.tcl hand build/dev/build/extracted/th23_1.spice`` in the working tree of
+this change, with ``MARGIN_RUNS`` set to a folder of its own, in 52 s for both corners. Every
+figure equals the one that the same command gave at commit ca989e5 on its layouts.
 
 .. list-table::
    :header-rows: 1
@@ -549,21 +643,23 @@ Tests
 -----
 
 ``tests/hold_margin.test`` needs neither ngspice nor a built layout. It counts the states of
-each core gate and checks that each walk ends with its set function false, writes a deck and
-reads its table back, and holds the committed deck equal to the writer's. The search cases
-write a deck table and the log that the deck's search would write for states that flip from a
-given charge up: unequal Qcrit of two states in both orders (the least is reported and named),
-a flip below the lower bound, above the upper bound and at exactly the upper bound (each
-fails), a flip just inside the upper bound (found), a run away from its midpoint, Z 9 % and 11
-% of VDD off its rail before the pulse, an output at exactly VDD/2 and just past it, a pulse
-0.9 % and 1.1 % short of its charge and one of twice its charge, a log cut short, missing,
-garbled in a value or a line, without a listed state or with an unlisted one, and a deck
-without or with a garbled table. A stored log of the held-off th23_1 at ss from the hand check
-gives 8.639 fC. The hand check's comparison is taken just inside and just past 0.80 and 1.20,
-its group capacitance on a small netlist with unequal drain and source terms and on th23_1's
-stored operating point (zb alone gives zb.tcl's 8.239 fF), and a stand-in ngspice that exits
-with an error or prints one stops it. The command is run with no arguments, without
-``SIGNOFF_DIR``, with a missing netlist and with an unknown cell, which writes nothing.
+each core gate, none for th12_1 and th13_1 and 12 for th33_1 with their walks, and 66 in the
+deck of every drawn cell. It checks that each walk ends with its set function false, writes a
+deck and reads its table back, and holds the committed deck equal to the writer's. The search
+cases write a deck table and the log that the deck's search would write for states that flip
+from a given charge up: unequal Qcrit of two states in both orders (the least is reported and
+named), a flip below the lower bound, above the upper bound and at exactly the upper bound (each
+fails), a flip just inside the upper bound (found), a run away from its midpoint, Z 9 % and 11 %
+of VDD off its rail before the pulse, an output at exactly VDD/2 and just past it, a pulse 0.9 %
+and 1.1 % short of its charge and one of twice its charge, a log cut short, missing, garbled in
+a value or a line, without a listed state or with an unlisted one, and a deck without or with a
+garbled table. A stored log of the held-off th23_1 at ss from the hand check gives 8.639 fC. The
+hand check's comparison is taken just inside and just past 0.80 and 1.20, its group capacitance
+on a small netlist with unequal drain and source terms and on th23_1's stored operating point
+(zb alone gives zb.tcl's 8.239 fF), and a stand-in ngspice that exits with an error or prints
+one stops it, and so does a netlist of th12_1, which has no hold network. The command is run
+with no arguments, without ``SIGNOFF_DIR``, with a missing netlist and with an unknown cell,
+which writes nothing.
 
 Time
 ----
@@ -574,4 +670,6 @@ first draft that walked one input a nanosecond and drew the pulse with 215 point
 points a transient, about 50 s each. With whole wavefronts in the walk and a pulse of 78 points,
 a run of the deck in ngspice 45 on the same netlists took 280 s at tt, 202 s with ngspice's KLU
 solver and 139 s when only the vectors that the check reads were also saved. The line in
-``doc/budget.rst`` comes from the ``.ci/run`` of this step.
+``doc/budget.rst`` comes from the ``.ci/run`` of this step. With the 66 states of the deck
+that holds th33_1, the noise bench of the runs in Results took 147 s at tt and 185 s at ss from
+the writing of the deck to the check's output, on two cores shared with the wavefront bench.

@@ -101,13 +101,30 @@ with the reader).
      - 5
      - 0
      - 0 in each
+   * - th12_1
+     - R0, MX, MY, R180
+     - 3
+     - 0
+     - 0 in each
+   * - th13_1
+     - R0, MX, MY, R180
+     - 4
+     - 0
+     - 0 in each
+   * - th33_1
+     - R0, MX, MY, R180
+     - 4
+     - 0
+     - 0 in each
    * - fa4
      - R0
      - 28
      - 0
      - 0
 
-The figures come from both tools run on the committed LEFs of e2bc671. The two counts agree
+The figures of the five core cells and fa4 come from both tools run on the committed LEFs of
+e2bc671, and those of th12_1, th13_1 and th33_1 from ``make pins OUT=build/dev`` on the LEFs
+of 8447928, where every other cell gave the same counts again. The two counts agree
 there, but OpenROAD is the weaker check and its count can be lower. It accepts a pin when one
 short stub or via at the pin is free of rule violations, and it does not ask whether the pin
 lies on a template track or reaches the slice edges. On copies of th23_1 with the faults of

@@ -157,6 +157,73 @@ TH24comp
 
 The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
 
+The second batch's OR gates and C-element were swept in the same way. Each input of TH12 and
+TH13 sets the gate alone, so its only side set is empty, and the slowest NULL arc is the last
+input falling through the reset chain of two or three pfets. The tables below are the output
+of ``sizing::table`` for TH12, TH13 and TH33, unedited, from their 66 points run with
+``tools/sizing.tcl GATE CORNER WN WP`` two at a time in the tree of commit 8447928. The
+same points of an earlier ``make -j6 sizing`` run over all eight gates gave the same rows.
+
+TH12
+~~~~
+
+.. csv-table:: TH12 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 102.3, 143.0, 142.2, 196.4, 196.4
+   0.42, 0.84, 105.3, 127.2, 146.7, 171.2, 171.2
+   0.42, 1.00, 107.6, 119.8, 150.4, 159.6, 159.6
+   **0.42**, **1.10**, 109.0, 115.4, 152.6, 153.6, **153.6**
+   0.50, 0.64, 96.8, 145.0, 131.6, 199.5, 199.5
+   0.50, 0.84, 99.7, 128.9, 135.4, 173.5, 173.5
+   0.50, 1.00, 101.9, 121.1, 138.3, 161.6, 161.6
+   0.50, 1.10, 103.2, 116.7, 140.2, 155.4, 155.4
+   0.60, 0.64, 91.3, 147.6, 123.2, 203.3, 203.3
+   0.60, 0.84, 93.8, 130.8, 126.3, 176.5, 176.5
+   0.60, 1.00, 95.6, 122.8, 128.6, 164.1, 164.1
+
+The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+
+TH13
+~~~~
+
+.. csv-table:: TH13 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 108.4, 200.2, 151.2, 283.9, 283.9
+   0.42, 0.84, 112.9, 175.9, 158.1, 244.6, 244.6
+   0.42, 1.00, 116.0, 164.5, 163.8, 226.7, 226.7
+   **0.42**, **1.10**, 117.9, 158.0, 167.1, 217.0, **217.0**
+   0.50, 0.64, 102.8, 204.3, 139.2, 290.2, 290.2
+   0.50, 0.84, 106.5, 179.2, 144.8, 249.5, 249.5
+   0.50, 1.00, 109.4, 167.3, 149.1, 230.8, 230.8
+   0.50, 1.10, 111.3, 160.5, 151.9, 220.7, 220.7
+   0.60, 0.64, 96.6, 209.5, 129.6, 298.2, 298.2
+   0.60, 0.84, 100.1, 183.1, 134.1, 255.5, 255.5
+   0.60, 1.00, 102.8, 170.7, 137.5, 235.9, 235.9
+
+The chosen sizes are wn = 0.42 um and wp = 1.10 um (in bold).
+
+TH33
+~~~~
+
+.. csv-table:: TH33 network sizes, slowest DATA and NULL arc in ps
+   :header: "wn (um)", "wp (um)", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss"
+
+   0.42, 0.64, 185.1, 256.1, 293.1, 381.2, 381.2
+   0.42, 0.84, 193.7, 230.4, 308.5, 339.7, 339.7
+   **0.42**, **1.00**, 200.4, 219.3, 320.9, 322.0, **322.0**
+   0.42, 1.10, 204.3, 212.8, 328.2, 311.9, 328.2
+   0.50, 0.64, 176.6, 263.4, 266.5, 392.7, 392.7
+   0.50, 0.84, 184.1, 235.2, 279.2, 346.8, 346.8
+   0.50, 1.00, 189.9, 223.4, 289.3, 328.2, 328.2
+   0.50, 1.10, 193.4, 216.6, 295.2, 317.6, 317.6
+   0.60, 0.64, 167.0, 272.6, 248.1, 407.2, 407.2
+   0.60, 0.84, 173.4, 242.4, 258.6, 357.7, 357.7
+   0.60, 1.00, 178.4, 228.5, 267.0, 335.8, 335.8
+
+The chosen sizes are wn = 0.42 um and wp = 1.00 um (in bold).
+
 Study on the extracted netlists
 -------------------------------
 
@@ -190,7 +257,7 @@ cannot be chosen. The larger inverter is the widest that routes in every core ga
 one corner and runs it with the comparison's measurement (``doc/comparison.rst``): a cycle for
 every input and side state at 0.1 ns and 5 fF, from which it takes the slowest DATA and NULL
 arc, the mean cycle energy and each pin's capacitance. ``make study OUT=build/views`` runs the
-ten decks (five cells at tt and ss) and prints the tables with ``tools/study.tcl table``. The
+decks of every drawn cell at tt and ss and prints the tables with ``tools/study.tcl table``. The
 choice for each cell is the variant that can be drawn with the least slowest arc at ss, DATA or
 NULL, provided that it is faster there than the cell as drawn and that no pin's capacitance
 rises by more than a quarter. The tables below are that command's output, unedited, from the
@@ -339,3 +406,75 @@ The slowest arc at ss of each cell before and after, from the two runs, in ps:
    th34w2_1, 716.4, 675.8, -5.7 %
    thand0_1, 651.1, 611.7, -6.1 %
    th24comp_1, 613.4, 591.2, -3.6 %
+
+Second batch
+~~~~~~~~~~~~
+
+TH12, TH13 and TH33 were drawn at the sizes of the schematic sweep with the rule table's
+inverter, so the ``inverter`` variant is their drawn cell. ``tools/study.tcl run`` ran each of
+the three cells at tt and ss on the netlists that ``signoff extract`` wrote from the layouts of
+8447928 (``make lib OUT=build/dev``), and the tables below are the output of
+``acorn::study::table`` on those six runs, unedited. No variant that can be drawn is faster at
+ss within the capacitance bound, so the three cells keep their sweep sizes. The 0.60 um nfets buy
+the slowest DATA arc 17 to 19 % at ss and slow the NULL arc, which is then the slowest arc of
+all three, and ``zb`` changes none of them.
+
+th12_1
+''''''
+
+.. csv-table:: th12_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   **base**, 135.5, 150.4, 194.8, 204.6, **204.6**, 43.8, 35.6, 2.70, 1.000
+   set60 (not drawn), 120.0, 154.1, 162.3, 210.1, 210.1, 44.3, 36.2, 2.97, 1.101
+   set80 (not drawn), 107.4, 157.7, 144.8, 215.9, 215.9, 44.9, 36.8, 3.26, 1.213
+   nfet60, 120.0, 154.1, 162.3, 210.1, 210.1, 44.3, 36.2, 2.97, 1.101
+   inverter, 135.5, 150.4, 194.8, 204.6, 204.6, 43.8, 35.6, 2.70, 1.000
+   zb, 135.5, 150.4, 194.8, 204.6, 204.6, 43.8, 35.6, 2.70, 1.000
+   inverter_zb, 135.5, 150.4, 194.8, 204.6, 204.6, 43.8, 35.6, 2.70, 1.000
+   nfet60_inverter, 120.0, 154.1, 162.3, 210.1, 210.1, 44.3, 36.2, 2.97, 1.101
+   nfet60_inverter_zb, 120.0, 154.1, 162.3, 210.1, 210.1, 44.3, 36.2, 2.97, 1.101
+   set60_inverter_zb (not drawn), 120.0, 154.1, 162.3, 210.1, 210.1, 44.3, 36.2, 2.97, 1.101
+   hvt (not drawn), 150.5, 180.7, 222.0, 258.8, 258.8, 43.5, 35.1, 2.60, 0.965
+
+No variant of th12_1 beats the drawn cell's slowest arc at ss within the capacitance bound.
+
+th13_1
+''''''
+
+.. csv-table:: th13_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   **base**, 147.7, 211.2, 215.5, 298.2, **298.2**, 47.5, 38.6, 2.81, 1.000
+   set60 (not drawn), 128.2, 219.1, 176.0, 310.6, 310.6, 48.5, 39.6, 3.07, 1.101
+   set80 (not drawn), 115.5, 227.6, 155.5, 324.0, 324.0, 49.6, 40.7, 3.37, 1.213
+   nfet60, 128.2, 219.1, 176.0, 310.6, 310.6, 48.5, 39.6, 3.07, 1.101
+   inverter, 147.7, 211.2, 215.5, 298.2, 298.2, 47.5, 38.6, 2.81, 1.000
+   zb, 147.7, 211.2, 215.5, 298.2, 298.2, 47.5, 38.6, 2.81, 1.000
+   inverter_zb, 147.7, 211.2, 215.5, 298.2, 298.2, 47.5, 38.6, 2.81, 1.000
+   nfet60_inverter, 128.2, 219.1, 176.0, 310.6, 310.6, 48.5, 39.6, 3.07, 1.101
+   nfet60_inverter_zb, 128.2, 219.1, 176.0, 310.6, 310.6, 48.5, 39.6, 3.07, 1.101
+   set60_inverter_zb (not drawn), 128.2, 219.1, 176.0, 310.6, 310.6, 48.5, 39.6, 3.07, 1.101
+   hvt (not drawn), 162.6, 256.2, 241.9, 381.7, 381.7, 46.8, 37.7, 2.71, 0.966
+
+No variant of th13_1 beats the drawn cell's slowest arc at ss within the capacitance bound.
+
+th33_1
+''''''
+
+.. csv-table:: th33_1 variants at 0.1 ns and 5 fF: slowest DATA and NULL arc in ps, cycle energy in fJ, largest pin capacitance in fF
+   :header: "variant", "DATA tt", "NULL tt", "DATA ss", "NULL ss", "worst ss", "cycle tt", "cycle ss", "pin tt", "pin ratio"
+
+   **base**, 279.8, 308.6, 460.5, 459.6, **460.5**, 67.4, 54.7, 4.57, 1.000
+   set60 (not drawn), 228.2, 310.8, 348.9, 462.9, 462.9, 68.3, 55.6, 4.80, 1.051
+   set80 (not drawn), 191.9, 313.3, 286.0, 466.7, 466.7, 69.5, 56.5, 5.06, 1.107
+   nfet60, 240.9, 320.2, 371.0, 477.9, 477.9, 70.6, 57.6, 4.94, 1.081
+   inverter, 279.8, 308.6, 460.5, 459.6, 460.5, 67.4, 54.7, 4.57, 1.000
+   zb, 279.8, 308.6, 460.5, 459.6, 460.5, 67.4, 54.7, 4.57, 1.000
+   inverter_zb, 279.8, 308.6, 460.5, 459.6, 460.5, 67.4, 54.7, 4.57, 1.000
+   nfet60_inverter, 240.9, 320.2, 371.0, 477.9, 477.9, 70.6, 57.6, 4.94, 1.081
+   nfet60_inverter_zb, 240.9, 320.2, 371.0, 477.9, 477.9, 70.6, 57.6, 4.94, 1.081
+   set60_inverter_zb (not drawn), 228.2, 310.8, 348.9, 462.9, 462.9, 68.3, 55.6, 4.80, 1.051
+   hvt (not drawn), 318.7, 360.8, 540.9, 562.1, 562.1, 66.2, 53.3, 4.38, 0.958
+
+No variant of th33_1 beats the drawn cell's slowest arc at ss within the capacitance bound.

@@ -72,18 +72,44 @@ least once. Each cycle starts and ends with every input NULL.
      - 16
      - 96
      - 44
+   * - TH12
+     - 8
+     - 2
+     - 8
+     - 0
+   * - TH13
+     - 24
+     - 6
+     - 30
+     - 0
+   * - TH33
+     - 33
+     - 12
+     - 60
+     - 42
 
 A hold step is one after which some input is asserted and the set function is false, so that
 the hold network alone keeps Z. From 0.3 ns after its input edge to the end of the step, a
 current of 2 uA is driven into Zb against the held level (into Zb when Z is high, out of it
 when Z is low) by a top-level source on the instance's ``zb`` net. An intact hold network moves
 Zb by millivolts, while a Zb with no holding path is carried past the inverter's trip point.
+The source carries no current outside the hold steps.
+
+TH12 and TH13 have no hold step, because any one asserted input sets them, and they are drawn
+without hold networks. Their sources stay at zero. TH33 keeps Z high while one or two inputs
+are still DATA in a NULL wavefront, and keeps Z low while one or two inputs are DATA in a DATA
+wavefront. A whole cycle of TH33 therefore has four hold steps of six, and a cycle of two inputs
+has three of four. Each of the six pairs needs one cycle of each kind, because a pair falls from
+Z high only after all three inputs rose and from Z low only when the third did not.
+
 A step that switches Z lasts 4 ns. A hold step lasts three times the longest flip time of the
-deck's cells, rounded up to a whole ns, where the flip time is C_zb (VDD/2) / 2 uA with C_zb
-from ``benches/zb.tcl`` (``doc/hold_check.rst``) at tt and at ss. The typical corner gives the
-longer time, because VDD/2 grows more than C_zb shrinks. The longest is th34w2_1's 4.433 ns at
-tt, so the hold steps of the whole deck last 14 ns, and th23_1's 3.708 ns gives its own deck
-12 ns.
+deck's cells with hold steps, rounded up to a whole ns, where the flip time is C_zb (VDD/2) /
+2 uA with C_zb from ``benches/zb.tcl`` (``doc/hold_check.rst``) at tt and at ss. The flip times
+of th12_1 and th13_1 therefore set nothing, and a deck of such cells alone has no hold step.
+The typical corner gives the longer time, because VDD/2 grows more than C_zb shrinks. With the
+flip times that ``make benches OUT=build/dev`` wrote in the working tree of this change, the
+longest is th34w2_1's 4.983 ns at tt, so the hold steps of the whole deck last 15 ns, and
+th23_1's 3.802 ns gives its own deck 12 ns.
 
 Comparison
 ----------
@@ -130,6 +156,23 @@ With hold steps of 13 ns and 11 ns, a little shorter than the decks now hold, a 
 53e1775 caught every fault: both hold faults gave 6 mismatches and the UDP fault 3 at each
 corner, and the intact gates gave none.
 
+``signoff sim signoff/acorn.toml wavefront noise --corner tt -j 2`` and the same at ss, on
+the layouts of the working tree of this change with the deck of every drawn cell, gave 0
+mismatches in every gate at both corners, th12_1, th13_1 and th33_1 included. The wavefront
+bench took 13 s at tt and 12 s at ss from the writing of the deck to the check's output.
+
 ``make sim CORNER=tt`` at 799df55 took 15 s of wall time on one core of this machine and
 ``make sim CORNER=ss`` 17 s, model loads included, each with 0 mismatches in every gate. The
 sign-off run's share is in ``doc/budget.rst``.
+
+Tests
+-----
+
+``tests/wavefront.test`` needs neither ngspice nor a built layout. Beside the comparison and the
+inputs of the check, it counts the steps to take, the cycles, the steps in the deck and the hold
+steps of TH12, TH13 and TH33 against the table above, checks that TH33 holds exactly while one
+or two inputs are DATA (30 hold steps with Z low and 12 with Z high), and reads the committed
+deck back. There every cell must take its gate's own steps, and the disturbance must cover each
+hold step from 0.3 ns after its edge to its end with 2 uA against Z, and no other step. The
+flip time of a cell without hold steps is shown to be unused when it is the longest and when it
+is the shortest, in either order of the file's lines, and not needed when it is missing.

@@ -93,6 +93,72 @@ test run-null {a NULL arc starts from Z high with every other input NULL} {
     list [dict get $run steps] [dict get $run before] [dict get $run after]
 } {{{A 1} {B 1} {C 1} {A 0} {C 0} {B 0}} 1 0}
 
+# time step: an edge of Z must span 6 steps, else it is run again at an
+# eighth of its slew
+
+foreach {name slew step result} {
+    at-limit 0.12 0.02 {}
+    past-limit 0.1199 0.02 0.01499
+    refined-at-limit 0.0225 0.00375 {}
+    refined-past-limit 0.0224 0.00375 0.0028
+} {
+    test edge-$name "an edge of [expr {$slew * 1e3}] ps at a [expr {$step * 1e3}] ps step [expr {$result eq {} ? {is kept} : {is run again}}]" {
+        acorn::char::finer_step $step $slew
+    } $result
+}
+
+foreach {name slew} {garbled failed zero 0.0 negative -0.01 empty {}} {
+    test edge-$name "an edge of Z of '$slew' ns fails" -body {
+        acorn::char::finer_step 0.02 $slew
+    } -returnCodes error -result "acorn: an edge of Z of '$slew' ns gives no time step"
+}
+
+# simulate on a stand-in session whose edge of Z takes edge(step) ps, both in
+# ps; returns the steps asked for, in ns, and the step and slew kept
+proc stepped_run {edge} {
+    set ::asked {}
+    rename acorn::session::ask acorn::session::ask_saved
+    proc acorn::session::ask {sessionVar commands} [string map [list @edge [list $edge]] {
+        regexp {^tran (\S+)n } [lsearch -inline -glob $commands "tran *"] -> step
+        lappend ::asked $step
+        set slew [apply @edge [expr {$step * 1e3}]]
+        list "m_zpre = 0.0" "m_zend = 1.8" "m_delay = 1.0e-10" "m_slew = [expr {$slew * 1e-12}]" \
+            "m_charge = -1.0e-14"
+    }]
+    try {
+        set run [acorn::char::data_run [gate_definition th12] B {}]
+        dict set run measured 0
+        set session {}
+        set values [acorn::char::simulate session th12_1 $run {A B} tt 1.8 0.2823108 0.0005]
+    } finally {
+        rename acorn::session::ask {}
+        rename acorn::session::ask_saved acorn::session::ask
+    }
+    list $::asked [dict get $values step] [format %.2f [expr {[dict get $values m_slew] * 1e12}]]
+}
+
+test stepped-slow {an edge of 200 ps at the 20 ps step is run once} {
+    stepped_run {{step} {expr {200.0}}}
+} {0.02 0.02 200.00}
+
+test stepped-at-limit {an edge of exactly 120 ps at the 20 ps step is run once} {
+    stepped_run {{step} {expr {120.0}}}
+} {0.02 0.02 120.00}
+
+test stepped-fast {an edge read at 30 ps between 20 ps steps, 25 ps at a fine step, is run again at 3.75 ps} {
+    stepped_run {{step} {expr {25.0 + $step / 4.0}}}
+} {{0.02 0.00375} 0.00375 25.94}
+
+test stepped-twice {an edge first read 40 % slow is run a third time} {
+    stepped_run {{step} {expr {$step > 10 ? 30.0 : 21.4}}}
+} {{0.02 0.00375 0.002675} 0.002675 21.40}
+
+# 60 ps at 20 ps, 22.5 ps at 7.5 ps, then 8.436 ps at 2.812 ps, an eighth
+# of 22.5 ps rounded to four digits
+test stepped-never {an edge that never spans 6 steps fails after two finer runs} -body {
+    stepped_run {{step} {expr {3.0 * $step}}}
+} -returnCodes error -result {acorn: th12_1 data B with {} at 0.2823 ns, 0.0005 pF has an edge of Z of 8.436 ps, under 6 time steps of 2.812 ps after 2 finer runs}
+
 # run checks, with the limits of the rail and the settle rule
 
 foreach {name zpre before result} {
@@ -151,6 +217,147 @@ test stored-leakage {the held operating point of A with Z high keeps Z and gives
     acorn::char::check_run stored $walk 1.8 1 1
     list [dict get $held m_opz] [format %.1f [expr {[dict get $held m_power] * 1e12}]]
 } {1.800000e+00 727.1}
+
+# Fast edges as the characteriser runs them, then the same deck at a 0.25 ps
+# step. th12_1's NULL arc of B at tt, 0.2823 ns and 0.5 fF, and th13_1's DATA
+# arc of C at ss, 0.02305 ns and 0.5 fF, read 30.17 ps and 44.07 ps at the 20
+# ps step alone; signoff's arcs check gave 25.19 ps and 40.28 ps there.
+proc stored_runs {name} {
+    set runs {}
+    set lines {}
+    foreach line [lrange [split [read_file [file join $::stored $name.out]] \n] 1 end] {
+        if {[regexp {^ngspice \d+ -> destroy all} $line] && [llength $lines]} {
+            lappend runs $lines
+            set lines {}
+        }
+        lappend lines $line
+    }
+    lappend runs $lines
+    lmap lines $runs {
+        if {![regexp -line {^ngspice \d+ -> tran (\S+)n } [join $lines \n] -> step]} {
+            error "a run of $name has no tran line"
+        }
+        list $step [acorn::session::measures $lines $name]
+    }
+}
+
+proc fast_edge {name} {
+    set runs [stored_runs $name]
+    set steps {}
+    set expected [list $acorn::char::time_step]
+    foreach run $runs {
+        lassign $run step values
+        lappend steps $step
+        set slew [expr {[dict get $values m_slew] * 1e9}]
+        lappend expected [acorn::char::finer_step $step $slew]
+    }
+    lassign [lindex [stored_runs ${name}_fine] 0] fine reference
+    set first [expr {[dict get [lindex $runs 0 1] m_slew] * 1e12}]
+    set kept [expr {$slew * 1e3}]
+    set fine [expr {[dict get $reference m_slew] * 1e12}]
+    list [expr {[concat $steps {{}}] eq $expected}] [llength $runs] \
+        [format %.2f $first] [format %.2f $kept] [format %.2f $fine] \
+        [expr {abs($kept / $fine - 1.0) < 0.01}] [expr {$first / $fine - 1.0 > 0.05}]
+}
+
+test fast-th12 {th12_1's NULL edge of B, more than 5 % slow at the 20 ps step, is run again at an eighth of its slew and then lies within 1 % of the fine step} {
+    fast_edge fast_th12_null_b
+} {1 2 30.17 25.22 25.10 1 1}
+
+test fast-th13 {th13_1's DATA edge of C at ss, more than 5 % slow at the 20 ps step, is run again at an eighth of its slew and then lies within 1 % of the fine step} {
+    fast_edge fast_th13_data_c
+} {1 2 44.07 40.23 40.01 1 1}
+
+test fast-garbled {a stored run without its tran line fails} -body {
+    set name fast_garbled
+    write_file [file join [scratch_dir char-fast] $name.out] "* header\nngspice 2 -> destroy all\nm_slew = 2.5e-11\n"
+    set ::stored_saved $::stored
+    set ::stored [file join $root build tests char-fast]
+    try {
+        stored_runs $name
+    } finally {
+        set ::stored $::stored_saved
+    }
+} -returnCodes error -result {a run of fast_garbled has no tran line}
+
+# The step survey of steps.tcl: each line the slews of one arc at one grid
+# point at steps of 20, 10, 5 and 2.5 ps and at the 1 ps reference.
+proc step_survey {path} {
+    if {![file exists $path]} {
+        error "step survey: no file $path"
+    }
+    set entries {}
+    foreach line [split [read_file $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} size] || $size != 11
+                || [llength [lmap slew [lrange $line 6 end] {
+                    expr {[string is double -strict $slew] && $slew > 0 ? $slew : [continue]}
+                }]] != 5} {
+            error "step survey: garbled line '[string range $line 0 40]'"
+        }
+        lappend entries [lrange $line 6 end]
+    }
+    if {[llength $entries] == 0} {
+        error "step survey: $path holds no entries"
+    }
+    return $entries
+}
+
+# greatest slow and fast deviation from the reference, in %, of readings
+# whose edge spans from `least` up to but not including `most` steps
+proc step_deviation {entries least most} {
+    set slowest -100.0
+    set fastest 100.0
+    set count 0
+    foreach slews $entries {
+        set reference [lindex $slews end]
+        foreach step {20 10 5 2.5} slew [lrange $slews 0 end-1] {
+            set span [expr {double($slew) / $step}]
+            if {$span < $least || $span >= $most} continue
+            set deviation [expr {(double($slew) / $reference - 1.0) * 100.0}]
+            set slowest [expr {max($slowest, $deviation)}]
+            set fastest [expr {min($fastest, $deviation)}]
+            incr count
+        }
+    }
+    list $count [format %.2f $slowest] [format %.2f $fastest]
+}
+
+# 120 ps over 20 ps steps is six steps and counts, 119.9 ps does not; the
+# greatest and least deviation are found in either order
+test step-deviation-limits {a reading of exactly six steps counts, one just under does not} {
+    list [step_deviation {{120 50 50 50 100} {119.9 50 50 50 100}} 6 1e9] \
+        [step_deviation {{119.9 50 50 50 100} {120 50 50 50 100}} 6 1e9] \
+        [step_deviation {{120 50 50 50 100}} 0 6]
+} {{5 20.00 -50.00} {5 20.00 -50.00} {1 -50.00 -50.00}}
+
+set surveyed [file join $stored steps.txt]
+
+test step-survey-count {the survey holds every arc of the drawn cells at three loads and seven slews, at tt and ss} {
+    set arcs 0
+    foreach cell $acorn::drawn {
+        incr arcs [expr {2 * [llength [dict get [gate_definition [regsub {_[0-9]+$} $cell {}]] pins]]}]
+    }
+    list [llength [step_survey $surveyed]] [expr {2 * $arcs * 21}]
+} {2100 2100}
+
+test step-survey-kept {an edge over six steps or more reads within 1.6 % of the 1 ps step, and never more than 0.5 % fast} {
+    step_deviation [step_survey $surveyed] $acorn::char::edge_steps 1e9
+} {6483 1.55 -0.34}
+
+test step-survey-short {an edge over fewer than two steps reads up to 30 % slow} {
+    step_deviation [step_survey $surveyed] 0 2
+} {128 28.97 4.18}
+
+test step-survey-garbled {a survey line with a slew that is no number fails} -body {
+    set path [file join [scratch_dir char-steps] garbled.txt]
+    write_file $path "th12_1 tt data A 0 0 30.2 26.3 failed 25.2 25.1\n"
+    step_survey $path
+} -returnCodes error -result {step survey: garbled line 'th12_1 tt data A 0 0 30.2 26.3 failed 25.'}
+
+test step-survey-missing {a missing survey fails} -body {
+    step_survey [file join $stored nothere.txt]
+} -returnCodes error -match glob -result {step survey: no file */nothere.txt}
 
 test measures-garbled {a measurement that is no number fails} -body {
     acorn::session::measures {{m_delay = nan(ind)}} garbled
@@ -252,7 +459,7 @@ proc standin_arc {} {
     proc acorn::char::simulate {sessionVar cell run pins corner vdd slew load} [string map \
         [list @slews [list $slews] @loads [list $loads]] {
         set delay [standin_delay [dict get $run side] $slew $load @slews @loads]
-        dict create m_delay $delay m_slew 1e-10 m_charge -1e-14 m_zpre 0.0 m_zend $vdd window 1.0
+        dict create m_delay $delay m_slew 1e-10 m_charge -1e-14 m_zpre 0.0 m_zend $vdd window 1.0 step 0.02
     }]
     set leakage [dict create {{A B} 1} 0.0 {{A C} 1} 0.0]
     set session {}
@@ -378,11 +585,53 @@ test liberty-internal-node {the cell declares the statetable's IQ as an internal
         [expr {[string first $group $text] >= 0}] [regexp -all {\n {12}function : "IQ";} $text]
 } {1 1 1 1}
 
-# the stand-in as a one-cell Liberty
-proc standin_liberty {name} {
+# cells that hold nothing
+
+test liberty-function-th12 {TH12's Z is the OR of its set expression} {
+    acorn::liberty::output_function [gate_definition th12]
+} {A | B}
+
+test liberty-function-th13 {TH13's Z is the OR of its three inputs} {
+    acorn::liberty::output_function [gate_definition th13]
+} {A | B | C}
+
+test liberty-function-holding {a holding gate's Z follows IQ, not its set expression} {
+    lmap gate {th22 th33 th23} {acorn::liberty::output_function [gate_definition $gate]}
+} {IQ IQ IQ}
+
+test liberty-expression-nested {a sum inside a product is bracketed, a sum inside a sum is not} {
+    list [acorn::liberty::expression [acorn::network::parse {A*(B+C)}]] \
+        [acorn::liberty::expression [acorn::network::parse {(A+B)+C*D}]]
+} {{A & (B | C)} {A | B | C & D}}
+
+test liberty-function-garbled {a garbled set expression stops the writer} -body {
+    acorn::liberty::output_function [read_file [file join $cases garbled_expression.gate]]
+} -returnCodes error -result {acorn: set expression 'A*(B+' ends early}
+
+test liberty-function-foreign {a set expression naming a pin the gate lacks stops the writer} -body {
+    acorn::liberty::output_function [dict replace [gate_definition th12] set {A+C}]
+} -returnCodes error -result {acorn: th12 set expression names 'C', which is not a pin}
+
+test liberty-function-tree {a tree of an unknown kind fails} -body {
+    acorn::liberty::expression {xor {var A} {var B}}
+} -returnCodes error -result {acorn: bad network tree 'xor {var A} {var B}'}
+
+set stateless [acorn::liberty::read_result [file join $stored th12_1_standin.result]]
+
+test liberty-stateless {th12_1 is written with Z's function and without statetable or IQ} {
+    set text [acorn::liberty::cell $stateless]
+    list [regexp -all {statetable} $text] [regexp -all {IQ} $text] \
+        [regexp -all {\n {12}function : "A \| B";} $text] [regexp -all {when : "[^"]*Z"} $text]
+} {0 0 1 0}
+
+# the stand-ins as one Liberty
+proc standin_liberty {name {cells {}}} {
+    if {[llength $cells] == 0} {
+        set cells [list $::standin $::stateless]
+    }
     set folder [scratch_dir char-$name]
     set path [file join $folder acorn_tt_025C_1v80.lib]
-    write_file $path "[acorn::liberty::library tt [list $::standin]]\n"
+    write_file $path "[acorn::liberty::library tt $cells]\n"
     list $folder $path
 }
 
@@ -394,22 +643,30 @@ proc tool_run {command} {
     list $status [lsearch -all -inline -regexp -nocase $lines {^\s*(warning|error)}] $lines
 }
 
-test liberty-opensta {OpenSTA reads the written cell with no warning, IQ internal and Z's function IQ} {
+test liberty-opensta {OpenSTA reads both written cells with no warning: th22_1 with IQ internal and Z's function IQ, th12_1 with no IQ and Z's function A+B} {
     lassign [standin_liberty opensta] folder path
     set script [file join $folder read.tcl]
-    write_file $script "read_liberty {$path}\nreport_lib_cell acorn_tt_025C_1v80/th22_1\n"
+    write_file $script "read_liberty {$path}\nreport_lib_cell acorn_tt_025C_1v80/th22_1\nreport_lib_cell acorn_tt_025C_1v80/th12_1\n"
     lassign [tool_run [list sta -no_init -exit $script]] status warnings lines
-    list $status $warnings [lmap line [lsearch -all -inline -regexp $lines {^ (IQ|Z) }] {string trim $line}]
-} {0 {} {{IQ internal} {Z output function=IQ}}}
+    list $status $warnings [lmap line [lsearch -all -inline -regexp $lines {^(Cell th|\s(IQ|Z) )}] {string trim $line}]
+} {0 {} {{Cell th22_1} {IQ internal} {Z output function=IQ} {Cell th12_1} {Z output function=A+B}}}
 
-test liberty-yosys {Yosys reads the written cell as a blackbox with no warning, and IQ is no port} {
+test liberty-yosys {Yosys reads both written cells as blackboxes with no warning, and IQ is no port} {
     lassign [standin_liberty yosys] folder path
     set verilog [file join $folder blackbox.v]
     lassign [tool_run [list yosys -p "read_liberty -lib $path; write_verilog -blackboxes -noattr $verilog"]] \
         status warnings
-    set module [expr {[file exists $verilog] ? [lsearch -inline -regexp [split [read_file $verilog] \n] {^module }] : ""}]
-    list $status $warnings $module
-} {0 {} {module th22_1(A, B, Z);}}
+    set modules [expr {[file exists $verilog] ? [lsearch -all -inline -regexp [split [read_file $verilog] \n] {^module }] : ""}]
+    list $status $warnings $modules
+} {0 {} {{module th12_1(A, B, Z);} {module th22_1(A, B, Z);}}}
+
+test liberty-yosys-function {Yosys reads th12_1 as logic, not as a blackbox, with Z the OR of A and B} {
+    lassign [standin_liberty yosys-function [list $stateless]] folder path
+    set verilog [file join $folder logic.v]
+    lassign [tool_run [list yosys -p "read_liberty $path; write_verilog -noattr $verilog"]] status warnings
+    set assigns [expr {[file exists $verilog] ? [lsearch -all -inline -regexp [split [read_file $verilog] \n] {^\s*assign }] : ""}]
+    list $status $warnings [lmap line $assigns {regsub -all {_[0-9]+_} [string trim $line] N}]
+} {0 {} {{assign N = A | B;} {assign Z = N;}}}
 
 # th22_1 at tt as characterised on the layouts of ca989e5, in nW: the mean
 # over the four input vectors, each holding vector's two states averaged

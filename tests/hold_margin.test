@@ -96,9 +96,38 @@ test states-count {every holding state of each core gate, and the latch's four} 
     }
 } -result {4 6 14 14 12}
 
+# TH12 and TH13 are set by any one input, so they hold nothing. TH33 holds
+# with one or two inputs DATA: three single inputs and three pairs, each with
+# Z high and with Z low.
+test states-new-gates {the new gates' holding states: none for TH12 and TH13, 12 for TH33} -body {
+    lmap cell {th12_1 th13_1 th33_1} {
+        llength [margin::states [list $cell] 0]
+    }
+} -result {0 0 12}
+
+test states-th33 {TH33's states and walks: all rise and the rest fall for Z high, the set rises for Z low} -body {
+    lmap state [margin::states {th33_1} 0] {
+        list [dict get $state tag] [dict get $state walk]
+    }
+} -result {{th33_1_z1_a {{{A 1} {B 1} {C 1}} {{B 0} {C 0}}}} {th33_1_z1_b {{{A 1} {B 1} {C 1}} {{A 0} {C 0}}}} {th33_1_z1_c {{{A 1} {B 1} {C 1}} {{A 0} {B 0}}}} {th33_1_z1_ab {{{A 1} {B 1} {C 1}} {{C 0}}}} {th33_1_z1_ac {{{A 1} {B 1} {C 1}} {{B 0}}}} {th33_1_z1_bc {{{A 1} {B 1} {C 1}} {{A 0}}}} {th33_1_z0_a {{{A 1}}}} {th33_1_z0_b {{{B 1}}}} {th33_1_z0_c {{{C 1}}}} {th33_1_z0_ab {{{A 1} {B 1}}}} {th33_1_z0_ac {{{A 1} {C 1}}}} {th33_1_z0_bc {{{B 1} {C 1}}}}}
+
+test states-drawn {the deck of every drawn cell holds 66 states: 62 of the gates and the latch's 4} -body {
+    set states [margin::states $acorn::drawn]
+    set cells {}
+    foreach state $states {
+        dict incr cells [dict get $state cell]
+    }
+    list [llength $states] [dict exists $cells th12_1] [dict exists $cells th13_1] [dict get $cells th33_1]
+} -result {66 0 0 12}
+
+test hand-static {the hand check of a gate without a hold network stops with one line} -body {
+    set netlist [zb::read_netlist [file join $cases zb th12_1.spice]]
+    margin::hand_corner $netlist [read_file [file join $cases zb th12_1.spice]] tt
+} -returnCodes error -match glob -result {zb: th12_1 in */th12_1.spice has no hold network (no device is gated by Z), so it has no hold path}
+
 test states-held {the walk of each state leaves its inputs high and its set function false} -body {
     set wrong {}
-    foreach state [margin::states {th23_1 th34w2_1 thand0_1 th24comp_1}] {
+    foreach state [margin::states {th23_1 th34w2_1 thand0_1 th24comp_1 th33_1}] {
         set levels [dict create]
         foreach moves [dict get $state walk] {
             foreach move $moves {

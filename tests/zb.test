@@ -226,6 +226,25 @@ test held-off {the copy ties X9's gate to VGND and changes no other line} {
     set changed
 } {{X9 VGND VGND hold1_n VGND sky130_fd_pr__nfet_01v8 ad=0.0609 pd=0.71 as=0.0609 ps=0.71 w=0.42 l=0.15}}
 
+# gates without a hold network
+
+test holds-th23 {th23_1 has devices gated by Z, so it holds} {
+    zb::holds [case_netlist th23_1]
+} 1
+
+test holds-th12 {th12_1, a static OR, has no device gated by Z} {
+    zb::holds [case_netlist th12_1]
+} 0
+
+test hold-static {a netlist without a hold network has no hold path, and says so} -body {
+    zb::hold_path [case_netlist th12_1]
+} -returnCodes error -result "zb: th12_1 in [file join $stored th12_1.spice] has no hold network (no device is gated by Z), so it has no hold path"
+
+test hold-z-pfet-only {a netlist with a Z-gated pfet but no Z-gated hold1 nfet is a broken hold network} -body {
+    set text [read_file [file join $stored th23_1.spice]]
+    zb::hold_path [zb::parse_netlist [string map {"X9 VGND Z hold1_n" "X9 VGND VGND hold1_n"} $text] text]
+} -returnCodes error -result {zb: text has 0 Z-gated hold1 nfets, expected one}
+
 # sessions with a stand-in ngspice
 
 test fake-capacitance {the capacitance command prints cell, C in fF and t_flip in ns} {
@@ -246,6 +265,15 @@ test fake-check-fail {a slow flip prints FAIL and the command exits 1} -body {
         zb::main [list check [file join $stored th23_1.spice]]
     }
 } -result 1 -match glob -output {*tt flip: 5.000 ns*ratio 1.349, limits 0.70 to 1.30, FAIL*}
+
+test fake-static {the capacitance command measures th12_1 in the state that A sets} {
+    set acorn::session::command [list [info nameofexecutable] $::fake \
+        [file join $::stored th12_1_tt_op.out] ok 3.7]
+    set zb::runs [scratch_dir zb-runs]
+    set status [catch {zb::capacitance_command tt [list [file join $stored th12_1.spice]]} result]
+    set acorn::session::command {ngspice -p}
+    list $status $result
+} {0 {th12_1 4.850 2.182}}
 
 test fake-flipped {a walk that does not leave Z high fails} -body {
     with_fake flipped 3.7 {
@@ -289,5 +317,10 @@ test cli-no-ngspice {without ngspice on the path the command fails} {
     lassign [run_bench {PATH=/nonexistent} capacitance tt [file join $stored th23_1.spice]] code output errors
     list $code $output [string match "zb: ngspice did not start in *" $errors]
 } {1 {} 1}
+
+test cli-check-static {check on a gate without a hold network prints one line, exits 1 and runs nothing} {
+    lassign [run_bench {} check [file join $stored th12_1.spice]] code output errors
+    list $code $output $errors [file exists [file join $root build tests zb-cli runs]]
+} [list 1 {} "zb: th12_1 in [file join $stored th12_1.spice] has no hold network (no device is gated by Z), so it has no hold path" 0]
 
 cleanupTests

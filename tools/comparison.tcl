@@ -1,14 +1,23 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
-namespace eval acorn {}
+source [file join $root tcl acorn.tcl]
 source [file join $root char characterise.tcl]
 
 namespace eval acorn::compare {
-    # drawn cell and the kit cell a user would otherwise pick
-    variable pairs {th23_1 sky130_fd_sc_hd__maj3_1}
+    # The kit cells a drawn cell can be set beside, each with the reason a
+    # user would pick it. The kit has no C-element, so TH33 meets the AND of
+    # its set function.
     variable kit_functions {
-        sky130_fd_sc_hd__maj3_1 {pins {A B C} output X set {A*B+A*C+B*C}}
-        sky130_fd_sc_hd__or2_1 {pins {A B} output X set {A+B}}
+        sky130_fd_sc_hd__maj3_1 {pins {A B C} output X set {A*B+A*C+B*C}
+            reason {the kit gate that a user would otherwise pick for a majority of three}}
+        sky130_fd_sc_hd__or2_1 {pins {A B} output X set {A+B}
+            reason {the kit gate that a user would otherwise pick for an OR of two}}
+        sky130_fd_sc_hd__or3_1 {pins {A B C} output X set {A+B+C}
+            reason {the kit gate that a user would otherwise pick for an OR of three}}
+        sky130_fd_sc_hd__and3_1 {pins {A B C} output X set {A*B*C}
+            reason {the combinational gate with the same set function. The kit has no\
+C-element, and the AND of three is what a user would place for the same DATA function\
+without the hold networks, so the figures show what the hysteresis costs}}
     }
 
     # slew in ns (20 % to 80 %) and load in pF; the first point is the one
@@ -74,14 +83,59 @@ proc acorn::compare::cell {id name netlist {gate {}}} {
         definition $definition pins [dict get $definition pins] output $output
 }
 
+# A pair is a drawn cell and a kit cell with the same pins and set function.
+proc acorn::compare::check_pair {drawn kit} {
+    variable kit_functions
+    if {$drawn ni $acorn::drawn} {
+        error "acorn: '$drawn' in the comparison is not a drawn cell (drawn: [join $acorn::drawn {, }])"
+    }
+    if {![dict exists $kit_functions $kit]} {
+        error "acorn: '$kit' is not a kit cell of the comparison (kit cells: [join [dict keys $kit_functions] {, }])"
+    }
+    regexp {^([a-z0-9]+)_\d+$} $drawn -> gate
+    set definition [acorn::network::definition $::root $gate]
+    set pins [dict get $definition pins]
+    set spec [dict get $kit_functions $kit]
+    if {[dict get $spec pins] ne $pins} {
+        error "acorn: $drawn has inputs [join $pins {, }] and $kit [join [dict get $spec pins] {, }]"
+    }
+    set function [dict create name $kit pins $pins set [dict get $spec set] equation [dict get $spec set]]
+    foreach values [acorn::network::vectors $pins] {
+        if {[acorn::network::reference_true $definition $values] != [acorn::network::reference_true $function $values]} {
+            error "acorn: $kit does not compute the set function of $drawn ([dict get $definition set])"
+        }
+    }
+}
+
+# pairs written drawn:kit, as make passes them; returns {drawn kit ...}
+proc acorn::compare::read_pairs {words} {
+    if {[llength $words] == 0} {
+        error "acorn: no pairs to compare"
+    }
+    set pairs {}
+    foreach word $words {
+        if {![regexp {^([^:]+):([^:]+)$} $word -> drawn kit]} {
+            error "acorn: '$word' is not a pair written DRAWN:KIT"
+        }
+        if {[dict exists $pairs $drawn]} {
+            error "acorn: $drawn is compared twice"
+        }
+        check_pair $drawn $kit
+        dict set pairs $drawn $kit
+    }
+    return $pairs
+}
+
 proc acorn::compare::value {cell high} {
     acorn::char::sets [dict get $cell definition] $high
 }
 
 # Cycles of a cell, each a list of steps {pin level measure}. A threshold
 # gate raises the side state and the input (DATA), lowers the side state
-# (Z holds) and lowers the input last (NULL). A kit gate raises the side
-# state and the input (rise), lowers the input (fall) and then the side.
+# (Z holds) and lowers the input last (NULL). A gate without hold networks
+# has an empty side state, so its cycle is the input's rise and fall. A kit
+# gate raises the side state and the input (rise), lowers the input (fall)
+# and then the side.
 proc acorn::compare::cycles {cell} {
     set definition [dict get $cell definition]
     set cycles {}
@@ -653,8 +707,35 @@ proc acorn::compare::area {name lef liberty} {
     expr {[acorn::char::lef_width $lef $name] * [acorn::rules::height]}
 }
 
-# one corner: deck, run, figures and the Liberty check
+# pfet models of a subcircuit, for the page
+proc acorn::compare::pfets {netlist name} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set models {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [string match .ends* $line]} {
+            break
+        } elseif {$inside && [regexp {^[XxMm]\S*\s.*\s(sky130_fd_pr__pfet\w*)\s} $line -> model]} {
+            lappend models $model
+        }
+    }
+    if {!$inside} {
+        error "acorn: $netlist has no subcircuit $name"
+    }
+    set models [lsort -unique $models]
+    if {[llength $models] == 0} {
+        error "acorn: subcircuit $name in $netlist has no pfet"
+    }
+    return $models
+}
+
+# one pair at one corner: deck, run, figures and the Liberty checks
 proc acorn::compare::run {folder corner drawn drawnNetlist kit kitNetlist lef drawnLiberty} {
+    check_pair $drawn $kit
     set cells [list [cell c0 $drawn $drawnNetlist] [cell c1 $kit $kitNetlist]]
     lassign [deck $cells $corner] text plans
     set values [acorn::spice::run $folder $text]
@@ -670,6 +751,7 @@ proc acorn::compare::run {folder corner drawn drawnNetlist kit kitNetlist lef dr
     dict set result kit_balance [balance [dict get $result kit] $corner]
     dict set result area [dict create $drawn [area $drawn $lef {}] \
         $kit [area $kit {} [liberty_file $corner]]]
+    dict set result pfets [dict create $drawn [pfets $drawnNetlist $drawn] $kit [pfets $kitNetlist $kit]]
     return $result
 }
 
@@ -680,25 +762,32 @@ proc acorn::compare::read_result {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {[catch {dict size $text}] || ![dict exists $text corner] || ![dict exists $text drawn]
-            || ![dict exists $text kit] || ![dict exists $text liberty] || ![dict exists $text own]
-            || ![dict exists $text drawn_balance] || ![dict exists $text kit_balance]
-            || ![dict exists $text area]} {
+    if {[catch {dict size $text}]} {
         error "acorn: $path is not a comparison result"
+    }
+    foreach key {corner drawn kit liberty own drawn_balance kit_balance area pfets} {
+        if {![dict exists $text $key]} {
+            error "acorn: $path is not a comparison result (no $key)"
+        }
     }
     return $text
 }
 
 # document
 
-proc acorn::compare::commit {} {
+# The tree the runs were made in: a commit, or the working tree when
+# tracked files differ from it, since the page is then committed with them.
+proc acorn::compare::tree {} {
     if {[catch {exec git -C $::root rev-parse --short HEAD} commit]} {
         error "acorn: cannot read the commit of $::root"
     }
-    if {![catch {exec git -C $::root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
-        append commit " with uncommitted changes"
+    if {[catch {exec git -C $::root status --porcelain --untracked-files=no} changes]} {
+        error "acorn: cannot read the state of the tree of $::root"
     }
-    return $commit
+    if {$changes ne ""} {
+        return "the working tree of this change"
+    }
+    return "the tree of commit $commit"
 }
 
 proc acorn::compare::fixed {value {digits 1}} {
@@ -708,6 +797,34 @@ proc acorn::compare::fixed {value {digits 1}} {
 proc acorn::compare::side_text {side} {
     if {[llength $side] == 0} {return "none"}
     join $side ", "
+}
+
+# the largest input capacitance of a cell, rise or fall, as {pin value}
+proc acorn::compare::largest_capacitance {figures} {
+    set best {}
+    dict for {pin pair} [dict get $figures capacitance] {
+        foreach value $pair {
+            if {![string is double -strict $value]} {
+                error "acorn: capacitance '$value' of [dict get $figures name] pin $pin is not a number"
+            }
+            if {$best eq "" || $value > [lindex $best 1]} {
+                set best [list $pin $value]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "acorn: [dict get $figures name] has no input capacitance"
+    }
+    return $best
+}
+
+proc acorn::compare::holds {name} {
+    regexp {^([a-z0-9]+)_\d+$} $name -> gate
+    acorn::network::holds [acorn::network::definition $::root $gate]
+}
+
+proc acorn::compare::heading {title mark} {
+    list $title [string repeat $mark [string length $title]] ""
 }
 
 proc acorn::compare::arc {figures index kind pin side} {
@@ -723,7 +840,14 @@ proc acorn::compare::arc {figures index kind pin side} {
 proc acorn::compare::csv {header rows} {
     set lines [list ".. csv-table::" "   :header: [join [lmap item $header {format {"%s"} $item}] {, }]" ""]
     foreach row $rows {
-        lappend lines "   [join $row {, }]"
+        set cells {}
+        foreach item $row {
+            if {[string first , $item] >= 0} {
+                set item "\"$item\""
+            }
+            lappend cells $item
+        }
+        lappend lines "   [join $cells {, }]"
     }
     lappend lines ""
     return $lines
@@ -737,8 +861,7 @@ proc acorn::compare::corner_text {result} {
     set kit [dict get $result kit]
     set ours [dict get $drawn name]
     set theirs [dict get $kit name]
-    set title "[string toupper $corner] ([dict get $setting vdd] V, [dict get $setting temp] C)"
-    set lines [list $title [string repeat - [string length $title]] ""]
+    set lines [heading "$ours at [string toupper $corner] ([dict get $setting vdd] V, [dict get $setting temp] C)" ~]
 
     # arcs at the first point, paired by pin and side state
     lassign [lindex $points 0] slew load
@@ -766,9 +889,14 @@ proc acorn::compare::corner_text {result} {
 state, at [fixed $slew 2] ns and [expr {$load * 1e3}] fF. Delays and slews are in ps, energies in fJ." ""
     lappend lines {*}[csv [list pin "side state" "DATA delay" "rise delay" "DATA slew" "rise slew" \
         "DATA energy" "rise energy"] $rows]
-    lappend lines "The NULL arc of $ours has no side state, because Z falls only when the last input\
+    if {[holds $ours]} {
+        lappend lines "The NULL arc of $ours has no side state, because Z falls only when the last input\
 falls. Each row holds the NULL arc that ended the same cycle as the row above, against the fall of\
 $theirs with that side state held." ""
+    } else {
+        lappend lines "The NULL arc of $ours is the fall of the input that set it, with every other\
+input low, against the fall of $theirs with the same input." ""
+    }
     lappend lines {*}[csv [list pin "side state" "NULL delay" "fall delay" "NULL slew" "fall slew" \
         "NULL energy" "fall energy"] $nulls]
 
@@ -843,80 +971,188 @@ outside 0.85 to 1.15 fails the comparison." ""
     return $lines
 }
 
-proc acorn::compare::write_doc {file command results} {
+# Results grouped by drawn cell in the order given. Every pair must have
+# results at the corners of the first pair, in the same order.
+proc acorn::compare::group {results} {
     if {[llength $results] == 0} {
         error "acorn: no comparison results to write"
     }
-    set first [lindex $results 0]
-    set ours [dict get $first drawn name]
-    set theirs [dict get $first kit name]
+    set groups [dict create]
     foreach result $results {
-        if {[dict get $result drawn name] ne $ours || [dict get $result kit name] ne $theirs} {
-            error "acorn: the results compare different cells"
+        set drawn [dict get $result drawn name]
+        set kit [dict get $result kit name]
+        check_pair $drawn $kit
+        if {[dict exists $groups $drawn]} {
+            set earlier [dict get $groups $drawn]
+            if {[dict get [lindex $earlier 0] kit name] ne $kit} {
+                error "acorn: $drawn is compared with both [dict get [lindex $earlier 0] kit name] and $kit"
+            }
+            if {[dict get $result corner] in [lmap item $earlier {dict get $item corner}]} {
+                error "acorn: $drawn has two results at [dict get $result corner]"
+            }
+        }
+        dict lappend groups $drawn $result
+    }
+    set corners [lmap item [lindex [dict values $groups] 0] {dict get $item corner}]
+    dict for {drawn items} $groups {
+        set these [lmap item $items {dict get $item corner}]
+        if {$these ne $corners} {
+            error "acorn: $drawn has results at [join $these {, }], the first pair at [join $corners {, }]"
         }
     }
-    set area [dict get $first area]
-    set lines [list "Kit comparison" "==============" ""]
-    lappend lines \
-"$ours is set beside $theirs, the kit gate that a user would otherwise pick for a majority of three.\
-Both netlists are extracted by ``signoff extract`` from their layouts, the drawn cell from\
-``build/views`` and the kit cell from the kit's own layout. The figures are a report and not a\
-limit. $ours holds its output between DATA and NULL and $theirs does not, so $ours carries the\
-hold networks and the larger area." "" \
-"One ngspice deck for each corner holds both cells, each with its own supply, inputs and load,\
-and both start with every input low. Each cell runs one cycle for every input and every side\
-state that lets the input complete the function, with every edge at the point's input slew\
-(20 % to 80 %) and each step as long as the characteriser's settle time. A cycle of $ours raises\
-the side state and then the input (the DATA arc), lowers the side state while Z holds, and lowers\
-the input last (the NULL arc). A cycle of $theirs raises the side state and the input (rise),\
-lowers the input (fall) and then the side state. The run fails unless Z ends every step within 2 %\
-of VDD of its rail and starts every measured arc within 10 % of the other rail." "" \
-"Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. The energy\
-of an arc is the supply's energy over its step, less the energy that the supply delivers into the\
-load on a rising output (C VDD times the output's swing in the step), so it is the cell's internal\
-energy with its leakage over the step. The cycle energy is the supply's energy over a whole\
-cycle with the load included. Input capacitance is the charge of the input's source over its\
-swing, with the other inputs low. Leakage is the supply's power at the operating point. The\
-kit cell's slowest delays at the first point are held against the kit's own Liberty within 15 %,\
-which is the second method for the delays." "" \
-"The pages below were written by ``$command`` from the runs of the tree of commit\
-[commit]." ""
-    lappend lines "Summary" "-------" ""
-    set sentences {}
-    foreach result $results {
+    return $groups
+}
+
+proc acorn::compare::names {items} {
+    if {[llength $items] < 2} {
+        return [lindex $items 0]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc acorn::compare::pair_text {items} {
+    variable kit_functions
+    set first [lindex $items 0]
+    set ours [dict get $first drawn name]
+    set theirs [dict get $first kit name]
+    set lines [heading "$ours against $theirs" -]
+    set sentences [list "$ours is set beside $theirs, [dict get $kit_functions $theirs reason]."]
+    if {[holds $ours]} {
+        lappend sentences "$ours holds its output between DATA and NULL and $theirs does not, so $ours\
+carries the hold networks and the larger area."
+    } else {
+        lappend sentences "$ours has no hold networks, because each input sets it alone, so it is a\
+static OR with its output inverter, as $theirs is."
+    }
+    foreach result $items {
         set drawn [dict get $result drawn]
         set kit [dict get $result kit]
         set data [worst $drawn data 0]
         set rise [worst $kit data 0]
         set null [worst $drawn null 0]
         set fall [worst $kit null 0]
+        set side [dict get $data side]
+        set how [expr {[llength $side] ? "with [names $side]" : "alone"}]
         lappend sentences "At [dict get $result corner], 0.1 ns and 5 fF, the slowest DATA arc of $ours\
-takes [fixed [dict get $data delay]] ps ([dict get $data pin] with [side_text [dict get $data side]])\
-against [fixed [dict get $rise delay]] ps for the slowest rise of $theirs\
+takes [fixed [dict get $data delay]] ps ([dict get $data pin] $how) against\
+[fixed [dict get $rise delay]] ps for the slowest rise of $theirs\
 ([fixed [expr {[dict get $data delay] / [dict get $rise delay]}] 2] times), and its slowest NULL\
 arc [fixed [dict get $null delay]] ps against [fixed [dict get $fall delay]] ps for the slowest\
 fall. A cycle takes [fixed [dict get $drawn cycle 0]] fJ against [fixed [dict get $kit cycle 0]] fJ."
     }
-    set most 0
-    dict for {pin pair} [dict get $first drawn capacitance] {
-        set most [expr {max($most, [tcl::mathfunc::max {*}$pair])}]
-    }
-    set kitMost 0
-    dict for {pin pair} [dict get $first kit capacitance] {
-        set kitMost [expr {max($kitMost, [tcl::mathfunc::max {*}$pair])}]
-    }
-    lappend sentences "The largest input capacitance at [dict get $first corner] is [fixed $most 2] fF\
-against [fixed $kitMost 2] fF, and with every input low $ours leaks\
-[fixed [expr {[dict get $first drawn leakage 0_low] / [dict get $first kit leakage 0_low]}] 0] times\
-as much as $theirs at gmin 1e-15 S. Its pfets are pfet_01v8 and those of the kit cell\
-pfet_01v8_hvt."
+    set pfets [dict get $first pfets]
+    lappend sentences "The pfets of $ours are [names [dict get $pfets $ours]] and those of $theirs\
+[names [dict get $pfets $theirs]]."
     lappend lines [join $sentences " "] ""
-    lappend lines "Area" "----" ""
-    lappend lines {*}[csv [list cell "area (um2)" ratio] [list \
-        [list $ours [fixed [dict get $area $ours] 2] [fixed [expr {[dict get $area $ours] / [dict get $area $theirs]}] 2]] \
-        [list $theirs [fixed [dict get $area $theirs] 2] 1.00]]]
-    foreach result $results {
+    foreach result $items {
         lappend lines {*}[corner_text $result]
+    }
+    return $lines
+}
+
+proc acorn::compare::write_doc {file command results} {
+    variable kit_functions
+    set groups [group $results]
+    set lines [heading "Kit comparison" =]
+    lappend lines "Each drawn cell below is set beside a cell of the kit's sky130_fd_sc_hd library\
+that computes its set function, and the two are simulated together at each corner. Both netlists\
+are extracted by ``signoff extract`` from their layouts, the drawn cell from the views under test\
+and the kit cell from the kit's own layout. The figures are a report and not a limit." ""
+    set rows {}
+    set steady {}
+    dict for {drawn items} $groups {
+        set kit [dict get [lindex $items 0] kit name]
+        lappend rows [list $drawn $kit "``[dict get $kit_functions $kit set]``" \
+            [expr {[holds $drawn] ? "yes" : "none"}]]
+        if {![holds $drawn]} {
+            lappend steady $drawn
+        }
+    }
+    lappend lines {*}[csv [list "drawn cell" "kit cell" "set function" "hold networks"] $rows]
+
+    lappend lines \
+"One ngspice deck for each pair and corner holds both cells, each with its own supply, inputs and\
+load, and both start with every input low. Each cell runs one cycle for every input and every side\
+state that lets the input complete the function, with every edge at the point's input slew\
+(20 % to 80 %) and each step as long as the characteriser's settle time. A cycle of a drawn cell\
+with hold networks raises the side state and then the input (the DATA arc), lowers the side state\
+while Z holds, and lowers the input last (the NULL arc). A cycle of a kit cell raises the side\
+state and the input (rise), lowers the input (fall) and then the side state. The run fails unless\
+Z ends every step within 2 % of VDD of its rail and starts every measured arc within 10 % of the\
+other rail." ""
+    if {[llength $steady]} {
+        lappend lines "[names $steady] [expr {[llength $steady] > 1 ? "have" : "has"}] no hold\
+networks, because each input sets the gate alone. The side state of every DATA arc is then empty,\
+and a cycle has no hold step. The input rises with every other input low (the DATA arc, Z rising)\
+and falls again (the NULL arc, Z falling as the last input falls)." ""
+    }
+    lappend lines \
+"Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 %. The energy\
+of an arc is the supply's energy over its step, less the energy that the supply delivers into the\
+load on a rising output (C VDD times the output's swing in the step), so it is the cell's internal\
+energy with its leakage over the step. The cycle energy is the supply's energy over a whole cycle\
+with the load included, averaged over the cycles of the run. Input capacitance is the charge of\
+the input's source over its swing, with the other inputs low. Where the input sets the cell alone,\
+the output switches during that swing, and the charge includes the output's coupling back to the\
+input. Leakage is the supply's power at the operating point." "" \
+"The second method holds the kit cell's slowest rise and fall of each input at 0.1 ns and 5 fF\
+against the kit's own Liberty for the corner, and every figure of the drawn cell at that point\
+against the project's Liberty, within 15 %. The load term of the cycle energy is checked by hand at\
+the corners of the grid. A figure outside its bound fails ``make comparison`` after the page is\
+written, and the page shows the row." "" \
+"This page was written by ``$command`` (tools/comparison.tcl) from the runs of [tree]." ""
+
+    lappend lines {*}[heading Summary -]
+    set rows {}
+    dict for {drawn items} $groups {
+        set area [dict get [lindex $items 0] area]
+        set kit [dict get [lindex $items 0] kit name]
+        lappend rows [list $drawn [fixed [dict get $area $drawn] 2] $kit [fixed [dict get $area $kit] 2] \
+            [fixed [expr {[dict get $area $drawn] / [dict get $area $kit]}] 2]]
+    }
+    lappend lines "Area in um2, from the drawn cell's LEF and the kit's Liberty." ""
+    lappend lines {*}[csv [list "drawn cell" area "kit cell" area ratio] $rows]
+
+    set delays {}
+    set costs {}
+    set leaks {}
+    dict for {drawn items} $groups {
+        foreach result $items {
+            set corner [dict get $result corner]
+            set ours [dict get $result drawn]
+            set theirs [dict get $result kit]
+            set row [list $drawn $corner]
+            foreach kind {data null} {
+                set ourArc [worst $ours $kind 0]
+                set kitArc [worst $theirs $kind 0]
+                lappend row [fixed [dict get $ourArc delay]] [fixed [dict get $kitArc delay]] \
+                    [fixed [expr {[dict get $ourArc delay] / [dict get $kitArc delay]}] 2]
+            }
+            lappend delays $row
+            lassign [largest_capacitance $ours] ourPin ourCapacitance
+            lassign [largest_capacitance $theirs] kitPin kitCapacitance
+            lappend costs [list $drawn $corner [fixed [dict get $ours cycle 0]] \
+                [fixed [dict get $theirs cycle 0]] "[fixed $ourCapacitance 2] ($ourPin)" \
+                "[fixed $kitCapacitance 2] ($kitPin)"]
+            lappend leaks [list $drawn $corner \
+                {*}[lmap key {0_low 1_low} {format %.4f [dict get $ours leakage $key]}] \
+                {*}[lmap key {0_low 1_low} {format %.4f [dict get $theirs leakage $key]}]]
+        }
+    }
+    lappend lines "The slowest DATA and NULL arc of each drawn cell over every input and side state\
+against the slowest rise and fall of its kit cell, at 0.1 ns and 5 fF, in ps." ""
+    lappend lines {*}[csv [list "drawn cell" corner DATA rise ratio NULL fall ratio] $delays]
+    lappend lines "The cycle energy at the same point in fJ, and the largest input capacitance,\
+rise or fall, in fF with its pin." ""
+    lappend lines {*}[csv [list "drawn cell" corner cycle "kit cycle" "largest input" \
+        "kit largest input"] $costs]
+    lappend lines "Leakage in nW from VPWR at the operating point with every input low and with\
+every input high, at gmin 1e-15 S (the tables of each corner give it at the default gmin too)." ""
+    lappend lines {*}[csv [list "drawn cell" corner "all low" "all high" "kit all low" \
+        "kit all high"] $leaks]
+
+    dict for {drawn items} $groups {
+        lappend lines {*}[pair_text $items]
     }
     set handle [open $file.tmp w]
     puts -nonewline $handle [join $lines \n]
@@ -925,9 +1161,12 @@ pfet_01v8_hvt."
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "comparison: usage: comparison.tcl run FOLDER CORNER DRAWN NETLIST KIT NETLIST LEF LIBERTY | doc FILE COMMAND RESULT..."
+    set usage "comparison: usage: comparison.tcl pairs DRAWN:KIT... | run FOLDER CORNER DRAWN NETLIST KIT NETLIST LEF LIBERTY | doc FILE COMMAND RESULT..."
     if {[catch {
         switch -- [lindex $argv 0] {
+            pairs {
+                acorn::compare::read_pairs [lrange $argv 1 end]
+            }
             run {
                 if {[llength $argv] != 9} {error $usage}
                 lassign $argv - folder corner drawn drawnNetlist kit kitNetlist lef liberty

@@ -428,6 +428,24 @@ proc verilog::rows {definition} {
     return $rows
 }
 
+# Z from the present inputs alone, for a gate that holds nothing. Every
+# input sets it alone, so one row for each input asserted with the others
+# left open keeps Z at 1 while another input is still unknown.
+proc verilog::function_rows {definition} {
+    foreach row [rows $definition] {
+        if {[lindex $row 1] eq "-"} {
+            fail "[dict get $definition name] holds at [join [lindex $row 0] {}], so it has no combinational table"
+        }
+    }
+    set pins [dict get $definition pins]
+    set result {}
+    foreach pin $pins {
+        lappend result [list [lmap other $pins {expr {$other eq $pin ? 1 : "?"}}] 1]
+    }
+    lappend result [list [lrepeat [llength $pins] 0] 0]
+    return $result
+}
+
 proc verilog::model {cell liberties} {
     variable arcs
     variable slew
@@ -456,18 +474,35 @@ proc verilog::model {cell liberties} {
     lappend lines "// Specify delays are min:typ:max at $slew ns input slew and $load pF load: minimum and typical from [lindex $tails 0], maximum from [lindex $tails 1], each interpolated bilinearly in its table and rounded to 1 ps."
     lappend lines "`timescale 1ns/1ps"
     lappend lines ""
-    lappend lines "primitive ${cell}_state (Z, [join $pins {, }]);"
-    lappend lines "    output Z;"
-    lappend lines "    input [join $pins {, }];"
-    lappend lines "    reg Z;"
-    lappend lines ""
-    lappend lines "    initial Z = 1'b0;"
-    lappend lines ""
-    lappend lines "    table"
-    lappend lines "    // [join $pins { }] : Z : Z+"
-    foreach row [rows $definition] {
-        lassign $row inputs next
-        lappend lines "       [join $inputs { }] : ? : $next;"
+    if {[acorn::network::holds $definition]} {
+        set primitive ${cell}_state
+        set instance state
+        lappend lines "primitive $primitive (Z, [join $pins {, }]);"
+        lappend lines "    output Z;"
+        lappend lines "    input [join $pins {, }];"
+        lappend lines "    reg Z;"
+        lappend lines ""
+        lappend lines "    initial Z = 1'b0;"
+        lappend lines ""
+        lappend lines "    table"
+        lappend lines "    // [join $pins { }] : Z : Z+"
+        foreach row [rows $definition] {
+            lassign $row inputs next
+            lappend lines "       [join $inputs { }] : ? : $next;"
+        }
+    } else {
+        set primitive ${cell}_function
+        set instance function_table
+        lappend lines "primitive $primitive (Z, [join $pins {, }]);"
+        lappend lines "    output Z;"
+        lappend lines "    input [join $pins {, }];"
+        lappend lines ""
+        lappend lines "    table"
+        lappend lines "    // [join $pins { }] : Z"
+        foreach row [function_rows $definition] {
+            lassign $row inputs next
+            lappend lines "       [join $inputs { }] : $next;"
+        }
     }
     lappend lines "    endtable"
     lappend lines "endprimitive"
@@ -477,7 +512,7 @@ proc verilog::model {cell liberties} {
     lappend lines "    input [join $pins {, }];"
     lappend lines "    output Z;"
     lappend lines ""
-    lappend lines "    ${cell}_state state (Z, [join $pins {, }]);"
+    lappend lines "    $primitive $instance (Z, [join $pins {, }]);"
     lappend lines ""
     lappend lines "    specify"
     lappend lines {*}$paths

@@ -1,7 +1,8 @@
 # Stand-in for ngspice -p in tests/zb.test. Instance values come from a
-# stored operating point of th23_1 (instance xdut), whatever the instance is
-# called in the deck. Measures follow the held state: Z at VDD, zb at 1 mV,
-# then 8.5 mV with the current on, and the flip after a given time in ns.
+# stored operating point (of th23_1 as xdut, or th12_1 as xth12_1), whatever
+# the instance is called in the deck. Measures follow the held state: Z at
+# VDD, zb at 1 mV, then 8.5 mV with the current on, and the flip after a given
+# time in ns.
 lassign $argv stored mode flip deck
 fconfigure stdout -buffering line
 
@@ -15,7 +16,7 @@ close $handle
 set values [dict create]
 set handle [open $stored r]
 foreach line [split [read $handle] \n] {
-    if {[regexp {^@m\.xdut\.(\S+)\s*=\s*(\S+)} $line -> name value]} {
+    if {[regexp {^@m\.[^.]+\.(\S+)\s*=\s*(\S+)} $line -> name value]} {
         dict set values $name $value
     }
 }

@@ -33,10 +33,12 @@ hold-margin bench's second simulation on th23_1. `make signoff` runs
 `signoff run signoff/acorn.toml`, and `make -j6 sizing` runs the network sizing sweep of
 `doc/sizing.rst`. After `make lib OUT=build/views` and `make corners OUT=build/views`, `make study
 OUT=build/views` runs the sizing study of `doc/sizing.rst` on the extracted netlists of the
-drawn cells and prints its tables, and `make comparison OUT=build/views` extracts the kit's sky130_fd_sc_hd__maj3_1 with
-`signoff extract`, sets th23_1 beside it at tt and ss and writes `doc/comparison.rst`. It
-fails when a delay of the kit cell lies more than 15 % from the kit's own Liberty, or a figure
-of th23_1 from the project's Liberty, and the page then shows the row.
+drawn cells and prints its tables, and `make comparison OUT=build/views` extracts the kit cells with `signoff extract`, sets
+th23_1 beside sky130_fd_sc_hd__maj3_1, th12_1 beside sky130_fd_sc_hd__or2_1, th13_1 beside
+sky130_fd_sc_hd__or3_1 and th33_1 beside sky130_fd_sc_hd__and3_1 at tt and ss, two runs at a
+time, and writes `doc/comparison.rst`. It fails when a delay of a kit cell lies more than 15 %
+from the kit's own Liberty, or a figure of a drawn cell from the project's Liberty, and the page
+then shows the row.
 `tclsh tools/pin_access.tcl build/views` counts the pins that are off
 their track or unreachable in the LEF views, as `doc/pin_access.rst` describes, and
 `make pins` runs it with OpenROAD's pin access on the same LEF files.
