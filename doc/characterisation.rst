@@ -112,8 +112,8 @@ steps that the edge spans:
      - 0.8 % slow
      - 0.2 % fast
 
-It was made by ``tclsh tests/cases/char/steps.tcl build/charA/build/extracted`` in the working
-tree of this change, and ``tests/char.test`` reads it (step-survey-kept and
+It was made by ``tclsh tests/cases/char/steps.tcl build/charA/build/extracted`` with the
+characteriser of 81dad4e on the layouts of 8447928, and ``tests/char.test`` reads it (step-survey-kept and
 step-survey-short). Six steps is the least whole count that keeps the error within a third of
 sign-off's 5 %, since from five to six steps a reading was up to 2.0 % slow.
 
@@ -167,8 +167,8 @@ The drive's limit is the last load of the grid and the cell's ``max_capacitance`
 no transition table of either corner reaches 1.5 ns at or below the limit: on the grid that
 ended at 0.15 pF, the ss rise transitions of the cells of ca989e5 with a 1.5 ns input slew were
 1.54 to 1.55 ns at 0.15 pF and reached 1.5 ns at 0.145 to 0.146 pF, taken linearly between the
-last two loads. At 0.14 pF the greatest ss transition of the five cells is 1.451 ns (th34w2_1,
-in the Liberty of 844cfbf, on the cells of ca989e5). The Liberty writer checks every transition
+last two loads. At 0.14 pF the greatest ss transition of the eight drawn cells is 1.451 ns (th34w2_1,
+in the Liberty of 81dad4e), and th33_1's is 1.449 ns. The Liberty writer checks every transition
 entry of its corner and stops with one line, naming the cell, pin, table and grid point, when
 one passes 1.5 ns, so a load limit that lets the slew pass max_transition cannot be written.
 
@@ -307,7 +307,7 @@ one run to the next, so each cell and corner was characterised by both versions 
 time, one on each of two cores (``taskset -c 2`` and ``taskset -c 3``), and again with the
 cores swapped; the table gives the mean of the two. Each job was ``tclsh char/characterise.tcl
 CELL CORNER build/charA/build/extracted/CELL.spice build/charA/lef/CELL.lef RESULT``, with
-the ``char/`` of 8447928 and of the working tree of this change. Each DATA arc surveys
+the ``char/`` of 8447928 and of 81dad4e. Each DATA arc surveys
 every side state at nine points and sweeps the near ties, so th34w2_1 and thand0_1, with six
 and four side states on an input, take the longest.
 

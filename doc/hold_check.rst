@@ -214,7 +214,7 @@ are tied to zb through the conducting A nfets (X12 and X9) and add capacitance t
 not count.
 
 The results below were made by ``tclsh benches/zb.tcl check
-build/dev/build/extracted/th23_1.spice`` in the working tree of this change, in 23 s for both
+build/dev/build/extracted/th23_1.spice`` with the bench code of 81dad4e on the layouts of 8447928, in 23 s for both
 corners.
 
 .. list-table::
@@ -262,7 +262,7 @@ orientation rule with unequal ``cdd`` and ``css`` in both orders. The capacitanc
 and R_on (3.719 kOhm) of th23_1 are checked from an operating point stored from a check run at
 tt on the extraction of 53e1775, and that output fails when cut inside a number or when it
 carries an ngspice error. The netlist of th12_1 and its operating point, stored from a
-``capacitance`` run at tt in the working tree of this change, hold the rule for a gate without
+``capacitance`` run at tt on the layouts of 8447928, hold the rule for a gate without
 a hold network: it has no device gated by Z, ``capacitance`` gives its 4.850 fF and 2.182 ns,
 and ``check`` stops on it with one line and writes nothing. The copy of th23_1 whose Z-gated
 nfet has its gate on VGND keeps its Z-gated pfet, and stops on the count of hold1 nfets. A

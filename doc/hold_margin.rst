@@ -126,8 +126,8 @@ cut short.
 Results
 -------
 
-The figures below come from the noise bench of signoff sim at tt and ss on the layouts of the
-working tree of this change (``signoff sim signoff/acorn.toml wavefront noise --corner CORNER
+The figures below come from the noise bench of signoff sim at tt and ss on the layouts of
+8447928 with the bench code of 81dad4e (``signoff sim signoff/acorn.toml wavefront noise --corner CORNER
 -j 2`` on the views of ``make lib``, ``make corners`` and ``make benches`` with
 ``OUT=build/dev``), as the bench's post script printed them. The ratio is Qcrit over C (Vtrip -
 V0) of th23_1 at the same corner from the second simulation below (9.029 fC at tt, 8.834 fC at
@@ -596,8 +596,8 @@ restores zb, so the charge that flips Z should be C (Vtrip - V0), where
   its terminals in the group.
 
 The held-off Qcrit must lie within 20 % of C (Vtrip - V0). The results were made by ``tclsh
-benches/hold_margin.tcl hand build/dev/build/extracted/th23_1.spice`` in the working tree of
-this change, with ``MARGIN_RUNS`` set to a folder of its own, in 52 s for both corners. Every
+benches/hold_margin.tcl hand build/dev/build/extracted/th23_1.spice`` with the bench code of
+81dad4e on the layouts of 8447928, with ``MARGIN_RUNS`` set to a folder of its own, in 52 s for both corners. Every
 figure equals the one that the same command gave at commit ca989e5 on its layouts.
 
 .. list-table::

@@ -1,0 +1,2 @@
+include = "signoff/acorn.limits.toml"
+name = "acorn"
