@@ -103,6 +103,12 @@ test comparison-deck-no-hold {a TH12 deck measures every step it walks} -body {
         [regexp -line {^xc1 a_c1 b_c1 0 0 pwr_c1 pwr_c1 x_c1 sky130_fd_sc_hd__or2_1$} $text]
 } -result {40 20 0 1 1}
 
+test comparison-step {every transient of a deck steps at most 2.5 ps, eight steps over the fastest edges} -body {
+    set cells [list [case_cell c0 th12_1] [case_cell c1 sky130_fd_sc_hd__or2_1]]
+    lassign [acorn::compare::deck $cells tt] text plans
+    lsort -unique [regexp -all -inline -line {^tran \S+} $text]
+} -result {{tran 0.0025n}}
+
 test comparison-figures-no-hold {figures of a settled TH12 run} -body {
     set cells [list [case_cell c0 th12_1] [case_cell c1 sky130_fd_sc_hd__or2_1]]
     lassign [acorn::compare::deck $cells tt] text plans

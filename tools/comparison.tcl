@@ -24,6 +24,11 @@ without the hold networks, so the figures show what the hysteresis costs}}
     # the kit's Liberty is held against, the rest are the grid's corners
     variable points {{0.1 0.005} {0.01 0.0005} {0.01 0.15} {1.5 0.0005} {1.5 0.15}}
     variable liberty_bound 0.15
+
+    # Transient step in ns. The fastest output edges of the grid's first
+    # points take about 25 ps, and an edge read over fewer than eight steps
+    # reads slow (doc/characterisation.rst, Time step).
+    variable time_step 0.0025
     variable liberty_names {tt sky130_fd_sc_hd__tt_025C_1v80 ss sky130_fd_sc_hd__ss_100C_1v60}
 }
 
@@ -243,7 +248,7 @@ proc acorn::compare::transient {cells point index corner vdd} {
         }
         lappend commands "alter cload_[dict get $cell id] = ${load}p"
     }
-    lappend commands "tran [ns [expr {min(0.02, $ramp / 4)}]] [ns [expr {$stop + 0.05}]]"
+    lappend commands "tran [ns [expr {min($acorn::compare::time_step, $ramp / 4)}]] [ns [expr {$stop + 0.05}]]"
 
     set half [expr {$vdd / 2.0}]
     set low [expr {$vdd * 0.2}]
@@ -301,7 +306,7 @@ proc acorn::compare::pin_transient {cells corner vdd} {
         set stop [expr {max($stop, $time)}]
         lappend commands "alter cload_[dict get $cell id] = ${load}p"
     }
-    lappend commands "tran [ns [expr {min(0.02, $ramp / 4)}]] [ns [expr {$stop + 0.05}]]"
+    lappend commands "tran [ns [expr {min($acorn::compare::time_step, $ramp / 4)}]] [ns [expr {$stop + 0.05}]]"
     concat $commands $measures
 }
 
@@ -1079,7 +1084,8 @@ with hold networks raises the side state and then the input (the DATA arc), lowe
 while Z holds, and lowers the input last (the NULL arc). A cycle of a kit cell raises the side\
 state and the input (rise), lowers the input (fall) and then the side state. The run fails unless\
 Z ends every step within 2 % of VDD of its rail and starts every measured arc within 10 % of the\
-other rail." ""
+other rail. The transient steps at most [expr {$acorn::compare::time_step * 1e3}] ps, so that the fastest output edges, about\
+25 ps, span eight steps or more." ""
     if {[llength $steady]} {
         lappend lines "[names $steady] [expr {[llength $steady] > 1 ? "have" : "has"}] no hold\
 networks, because each input sets the gate alone. The side state of every DATA arc is then empty,\
