@@ -19,7 +19,7 @@ Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 
 
 The second method holds the kit cell's slowest rise and fall of each input at 0.1 ns and 5 fF against the kit's own Liberty for the corner, and every figure of the drawn cell at that point against the project's Liberty, within 15 %. The load term of the cycle energy is checked by hand at the corners of the grid. A figure outside its bound fails ``make comparison`` after the page is written, and the page shows the row.
 
-This page was written by ``make comparison OUT=.`` (tools/comparison.tcl) from the runs of the working tree of this change.
+This page was written by ``make comparison OUT=.`` (tools/comparison.tcl) from the runs of the tree of commit d9a9f5e.
 
 Summary
 -------
