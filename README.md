@@ -57,6 +57,7 @@ and holds them against a `.ci/run` log, as `doc/budget.rst` describes.
 | KLayout | the kit's DRC deck, inside `signoff` | the machine image |
 | Tcl 8.6 with tcltest | the package, the characteriser, the tests and the tools | Debian (`tcl`), installed by `.ci/run` when missing |
 | Icarus Verilog | the tests of the Verilog models | the machine image; Debian (`iverilog`), installed by `.ci/run` when missing |
+| GNU patch | the test that holds every planted fault to the tree | Debian (`patch`), installed by `.ci/run` when missing |
 | OpenSTA and Yosys | the tests that read a written Liberty cell | the machine image (`/usr/local/bin/sta`, `/usr/local/bin/yosys`) |
 | `signoff` | the project's sign-off | the machine image |
 
