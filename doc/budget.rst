@@ -2,8 +2,9 @@ Budgets
 =======
 
 CI must end within 60 minutes on 2 cores, and the plan keeps it within 55. Each line of the
-plan's budget table is held against two ``.ci/run`` runs on clean clones under the project's
-folder, with an empty HOME, on 2 cores of this machine (``taskset -c 0,1``). The run of ed8d9cf
+plan's budget table is held against ``.ci/run`` runs on clean clones under the project's
+folder, with an empty HOME, on 2 cores of this machine (``taskset -c 0,1``), and a line is met
+when three such runs in a row meet it. The run of ed8d9cf
 gives the unit costs below. The run of 72eb849 followed the cuts of CI time (the adder decks'
 solver and saved vectors, the one-bit bench for the slice fault, the smaller abutment array and
 a shorter ``make test``). Both built and signed off the five drawn cells and fa4 at tt and ss.
@@ -25,12 +26,12 @@ the CPU-seconds come from the shell's ``times``.
      - 150 s, 157 CPU-s
      - 201 s, past the budget
    * - ``make lib``, cells and fa4 at tt
-     - 6 min
+     - 7.5 min
      - 183 s, 274 CPU-s
      - 195 s, 298 CPU-s
      - 425 s, past the budget
    * - ``make corners`` and ``make benches``
-     - 10 min
+     - 8.5 min
      - 201 s, 341 CPU-s
      - 222 s, 357 CPU-s
      - 455 s
@@ -217,6 +218,120 @@ one Magic session among its refused calls and builds the extreme cells once more
 (150 s against 221 s), and the abutment array has 140 instances instead of 350. The run of
 72eb849 came in at 1630 s and 2895 CPU-s against 2464 s and 4254 CPU-s.
 
+TH12, TH13 and TH33
+-------------------
+
+The three cells of the second batch's first step were measured with ``.ci/run`` before and
+after, on clean clones under the project's folder with an empty HOME, on 2 cores
+(``taskset -c 0,1``) and on all 8 cores of this machine. The run of 811ef9e signs off the five
+core cells and the one of 39436c3 eight; da19b5d adds only a line of the README to 39436c3. The
+characteriser of 39436c3 also simulates a measured edge again at a finer step when it spans
+fewer than six time steps (Characterisation, section Time step). In paired runs that change
+alone cost 31 % at tt and 8 % at ss. Each entry gives the wall time and the CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 15 15
+
+   * - work
+     - budget
+     - 811ef9e, 2 cores
+     - 39436c3, 2 cores
+     - 811ef9e, 8 cores
+     - da19b5d, 8 cores
+   * - installation and ``make test``
+     - 3 min
+     - 113 s, 115
+     - 103 s, 106
+     - 72 s, 76
+     - 111 s, 121
+   * - ``make lib``
+     - 7.5 min
+     - 131 s, 198
+     - 212 s, 393
+     - 55 s, 148
+     - 104 s, 358
+   * - ``make corners`` and ``make benches``
+     - 8.5 min
+     - 185 s, 293
+     - 175 s, 310
+     - 75 s, 208
+     - 116 s, 419
+   * - ``signoff run signoff/acorn.toml``
+     - 35 min
+     - 545 s, 1062
+     - 695 s, 1342
+     - 210 s, 1125
+     - 269 s, 1399
+   * - ``.ci/run`` whole
+     - 55 min
+     - 974 s, 1668
+     - 1185 s, 2151
+     - 412 s, 1557
+     - 600 s, 2297
+
+During the 2-core run of 811ef9e the other six cores were busy with the sizing sweep and the
+builds of this step, and during the one of 39436c3 they were idle. The 8-core runs had the
+machine to themselves. Within the sign-off run of 39436c3 on 2 cores, logic took 425 s, arcs
+526 s, spec 595 s and faults 99 s, against 330 s, 352 s, 479 s and 65 s at 811ef9e. The
+characterisation jobs of 39436c3 took 353 CPU-s at tt and 289 at ss, of which th12_1, th13_1
+and th33_1 took 69 and 54.
+
+Installation and ``make test`` took 159 s, 113 s and 103 s in the clean-clone runs of 90a6905,
+811ef9e and 39436c3 on 2 cores, three runs in a row under the 3 minutes of the budget.
+
+Projection after TH12, TH13 and TH33
+------------------------------------
+
+This is a projection, not a measurement. It takes the 2-core run of 39436c3 and adds
+th23w2_1, th24w2_1, thxor0_1 and th24w2_2, the four fillers, the two TH24w2 faults and the
+larger abutment array. Each new gate is taken at the means of the three four-input core cells
+in that run (a build of 5.3 s, made twice, and characterisation of 77.4 CPU-s at tt and 60.1 at
+ss) and at the unit costs above for its checks (33 CPU-s), the hold-margin bench (94) and the
+wavefront bench (15). The array of twelve cells and four fillers holds 1356 instances against
+348 now, and is taken at 830 CPU-s of lvs and pex, the twelve-cell figure of the projection
+below with the design review's 151 s for the fillers in each check, against 250 now. The four
+faults that rebuild every cell grow by 29 CPU-s each, the two TH24w2 faults take 130 and 95
+CPU-s, and the fillers 40 in all. Parallel parts are divided by the cores that the run kept
+busy (2 for characterisation, 1.93 for ``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 40
+
+   * - line
+     - projected
+     - a third more
+     - sum
+   * - installation and ``make test``
+     - 129 s
+     - 172 s
+     - 103 s and four cells built once more in ``tests/gate.test`` with their tests (26 s)
+   * - ``make lib``
+     - 398 s
+     - 531 s, past the budget
+     - 212 s, four builds and the larger array (31 s), and 310 CPU-s of tt characterisation
+       on 2 cores (155 s)
+   * - ``make corners`` and ``make benches``
+     - 300 s
+     - 400 s
+     - 175 s, 240 CPU-s of ss characterisation on 2 cores (120 s) and the decks (5 s)
+   * - ``signoff run``
+     - 1488 s
+     - 1984 s
+     - 1342 CPU-s and 1529 more (per-cell checks 132, hold margin 376, wavefront 60, the
+       array 580, faults 341, fillers 40), 2871 CPU-s on 1.93 cores
+   * - ``.ci/run`` whole
+     - 2315 s (38.6 min)
+     - 3087 s (51.4 min)
+     - under the 55 minutes of the plan, also with a third added for the spread of runs
+
+``make lib`` is the one line that a third more would take past its budget, so it stands in
+``signoff/pending`` as ``budget:make_lib``. Its largest growing part is the tt
+characterisation, and the cuts that the plan names for step 9 (faults that rebuild only the
+faulted cell, the hold-margin bisection at the resolution its bound needs, ``make test``'s
+files two at a time) do not touch it.
+
 Projection for the first release
 --------------------------------
 
@@ -294,7 +409,8 @@ folder, so its ``lock`` check found no locked files to compare and was not appli
 The kit comparison and the sizing study on the extracted netlists came in with 41a8956 and
 db26653, and the cells were resized by the study in ca989e5 without a change of width. Neither
 tool runs in CI. ``make comparison OUT=build/views`` took 27 s to 31 s of wall time with its two
-corners side by side, and ``make study OUT=build/views JOBS=8`` 48 s for its ten decks on eight
+corners side by side when it held th23_1 alone. With four pairs in eight decks at a step of at
+most 2.5 ps, ``make comparison`` took 112 s of wall time and 201 CPU-s on 2 cores at 39436c3, and ``make study OUT=build/views JOBS=8`` 48 s for its ten decks on eight
 cores. Their tests take under a second of ``make test``. The ``.ci/run`` of de9d5a7 on a clean clone
 under the project's folder with an empty HOME on 2 cores took 1709 s and 2950 CPU-seconds (test
 115 s, lib 179 s, corners and benches 221 s, signoff 1194 s, in which ``spec`` took 918 s and

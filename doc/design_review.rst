@@ -27,7 +27,7 @@ First round
      - costs days
      - During every hold step the wavefront bench drives 2 uA into Zb against the held level.
        Zb is a named net in every CDL and a label on the feed-through in every layout.
-     - The ``wavefront_match`` row of the sign-off run on the five drawn cells at tt and ss,
+     - The ``wavefront_match`` row of the sign-off run on the eight drawn cells at tt and ss,
        and the planted faults ``th23_hold1_cut_cdl`` and ``th23_hold1_z_removed``, caught by
        ``spec:wavefront_th23`` in its ``faults`` check (``doc/wavefront.rst``).
        ``tests/wavefront.test``: steps-held, compare-glitch, compare-flipped. The Zb label is
@@ -69,9 +69,9 @@ First round
        next to their rails, the reset chain A to D from Zb to VPWR. The network code and
        every CDL follow it.
      - ``tests/network.test`` (order-1, order-2, dual-1, and complement over every gate,
-       input vector and feedback state). The ``lvs`` check of the sign-off run on the five
-       drawn cells th22_1, th23_1, th34w2_1, thand0_1 and th24comp_1 against their
-       hand-written CDL. The planted fault ``th23_hold1_cut``, caught by ``lvs:th23_1`` in
+       input vector and feedback state). The ``lvs`` check of the sign-off run on the eight
+       drawn cells th22_1, th23_1, th34w2_1, thand0_1, th24comp_1, th12_1, th13_1 and th33_1
+       against their hand-written CDL. The planted fault ``th23_hold1_cut``, caught by ``lvs:th23_1`` in
        the ``faults`` check of the same run.
    * - R6
      - ``make sim CORNER=tt`` named a corner that the plan called ``tt_025C_1v80``.
@@ -91,7 +91,7 @@ First round
        edge. ``tests/char.test``: walk-held-high, walk-held-low, walk-impossible, run-null,
        rail-low-inside and rail-low-past, rail-high-inside and rail-high-past (10 % of VDD),
        stored-wrong-state (a stored th23_1 run whose side state had already set Z). The
-       ``arcs`` check of the sign-off run on the five drawn cells at tt and ss. The sizing
+       ``arcs`` check of the sign-off run on the eight drawn cells at tt and ss. The sizing
        sweep does the same, and ``tests/sizing.test`` holds its rail check at each bound.
        The wavefront bench walks every gate from all NULL and compares Z with the model from
        the first sample on. The hold-margin bench walks every holding state from all NULL
@@ -120,7 +120,7 @@ First round
      - The ``drc`` and ``lvs`` checks of the sign-off run on ``abut_all``. It held the five
        drawn cells in 175 arrangements of two, and since the smaller array of the template page
        (Slice template, section Abutment array) it holds the same junctions in one row and one
-       column walk, 140 instances, with ``tests/abut.test`` (coverage-seven, coverage-drawn,
+       column walk, 140 instances for the five core cells and 348 for the eight drawn now, with ``tests/abut.test`` (coverage-seven, coverage-drawn,
        coverage-no-pair). ``tests/views.test`` (abut-1 to abut-6) and
        ``tests/wire.test`` (pins-2, and pins-edge at 0.065 um and 0.070 um from each edge).
        The pin-access reader is pending (``acorn:spec:pins_on_track``).
@@ -474,7 +474,8 @@ tests build every drawn cell once and the narrowest and widest cells a second ti
 ``make benches`` too, and the sign-off run holds the wavefront benches and their faults.
 From 8ea7a63 ``make lib`` holds fa4, ``make benches`` the adder decks, and the sign-off run
 the adder and pin-access benches and their faults. From 72eb849 ``make lib`` holds fa1 and
-the sign-off run its bench, which the S0/S1 fault replays. ``doc/budget.rst`` holds the runs
+the sign-off run its bench, which the S0/S1 fault replays. From 39436c3 the library holds TH12, TH13
+and TH33 as well. ``doc/budget.rst`` holds the runs
 against the plan's budgets.
 
 .. list-table::
@@ -579,3 +580,17 @@ against the plan's budgets.
      - 222 s
      - 1063 s
      - 5, fa4 and fa1
+   * - 811ef9e
+     - 974 s
+     - 113 s
+     - 131 s
+     - 185 s
+     - 545 s
+     - 5, fa4 and fa1
+   * - 39436c3
+     - 1185 s
+     - 103 s
+     - 212 s
+     - 175 s
+     - 695 s
+     - 8, fa4 and fa1
