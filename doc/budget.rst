@@ -277,8 +277,11 @@ machine to themselves. Within the sign-off run of 39436c3 on 2 cores, logic took
 characterisation jobs of 39436c3 took 353 CPU-s at tt and 289 at ss, of which th12_1, th13_1
 and th33_1 took 69 and 54.
 
-Installation and ``make test`` took 159 s, 113 s and 103 s in the clean-clone runs of 90a6905,
-811ef9e and 39436c3 on 2 cores, three runs in a row under the 3 minutes of the budget.
+The ``.ci/run`` of 76a8140, which adds documents and the pending list to da19b5d, took 1136 s
+and 2044 CPU-s on 2 cores with the other cores idle (test 124 s, lib 169 s, corners and benches
+205 s, signoff 638 s). Installation and ``make test`` took 159 s, 113 s, 103 s and 124 s in the
+clean-clone runs of 90a6905, 811ef9e, 39436c3 and 76a8140 on 2 cores, four runs in a row under
+the 3 minutes of the budget.
 
 Projection after TH12, TH13 and TH33
 ------------------------------------

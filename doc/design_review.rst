@@ -594,3 +594,10 @@ against the plan's budgets.
      - 175 s
      - 695 s
      - 8, fa4 and fa1
+   * - 76a8140
+     - 1136 s
+     - 124 s
+     - 169 s
+     - 205 s
+     - 638 s
+     - 8, fa4 and fa1
