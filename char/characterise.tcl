@@ -262,9 +262,7 @@ proc acorn::char::characterise {cell corner netlist lef folder} {
     set width [lef_width $lef $cell]
     set height [acorn::rules::height]
 
-    set ports [acorn::session::ports $netlist $cell]
-    variable state_node [acorn::session::state_node $netlist $cell]
-    set session [acorn::session::start $folder [acorn::session::deck $cell $netlist $ports $pins $corner]]
+    set session [acorn::session::open_cell $folder $cell $netlist $pins $corner]
     set least [lindex $loads 0]
 
     # leakage in nW, each state walked from NULL

@@ -82,6 +82,14 @@ proc acorn::session::start {folder deck} {
     return $session
 }
 
+# A session on a cell's extracted netlist, with the characteriser pointed at
+# the cell's state node
+proc acorn::session::open_cell {folder cell netlist pins corner} {
+    set ports [ports $netlist $cell]
+    set ::acorn::char::state_node [state_node $netlist $cell]
+    start $folder [deck $cell $netlist $ports $pins $corner]
+}
+
 # Send commands and read up to a marker. ngspice echoes each command after
 # its prompt, so the marker counts only on a line of its own.
 proc acorn::session::ask {sessionVar commands} {

@@ -38,11 +38,9 @@ foreach {name cell corner kind pin side slew load} {
     set definition [acorn::network::definition $root $gate]
     set pins [dict get $definition pins]
     set netlist [file join $extracted $cell.spice]
-    set ports [acorn::session::ports $netlist $cell]
-    set acorn::char::state_node [acorn::session::state_node $netlist $cell]
     set vdd [dict get [acorn::spice::corner $corner] vdd]
     set folder [file join $root build tests char-fast-$name]
-    set session [acorn::session::start $folder [acorn::session::deck $cell $netlist $ports $pins $corner]]
+    set session [acorn::session::open_cell $folder $cell $netlist $pins $corner]
     if {$kind eq "data"} {
         set run [acorn::char::data_run $definition $pin $side]
     } else {

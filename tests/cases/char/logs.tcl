@@ -12,10 +12,8 @@ source [file join $root char characterise.tcl]
 
 set netlist [lindex $argv 0]
 set definition [acorn::network::definition $root th23]
-set ports [acorn::session::ports $netlist th23_1]
-set acorn::char::state_node [acorn::session::state_node $netlist th23_1]
 set folder [file join $root build tests char-logs]
-set session [acorn::session::start $folder [acorn::session::deck th23_1 $netlist $ports {A B C} tt]]
+set session [acorn::session::open_cell $folder th23_1 $netlist {A B C} tt]
 
 proc store {name lines} {
     set handle [open [file join $::here $name.out] w]

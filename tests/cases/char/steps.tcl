@@ -21,11 +21,9 @@ proc survey {extracted cell corner} {
     set definition [acorn::network::definition $root $gate]
     set pins [dict get $definition pins]
     set netlist [file join $extracted $cell.spice]
-    set ports [acorn::session::ports $netlist $cell]
-    set acorn::char::state_node [acorn::session::state_node $netlist $cell]
     set vdd [dict get [acorn::spice::corner $corner] vdd]
     set folder [file join $root build tests char-steps-$cell-$corner]
-    set session [acorn::session::start $folder [acorn::session::deck $cell $netlist $ports $pins $corner]]
+    set session [acorn::session::open_cell $folder $cell $netlist $pins $corner]
     set slews [acorn::char::slew_index]
     set loads [lrange [acorn::char::load_index $drive] 0 2]
     foreach pin $pins {
