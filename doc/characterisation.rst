@@ -144,8 +144,7 @@ fast-th13):
 The characteriser's runs were written by ``tclsh tests/cases/char/fast_edge.tcl
 build/charA/build/extracted`` and the sign-off figures come from ``signoff run
 signoff/acorn.toml -D views=build/charA --out build/signoff-charA -j 2 --only
-liberty,logic,arcs`` after ``make corners OUT=build/charA``, both in the working tree of this
-change. In that run every liberty, logic and arcs item of the eight drawn cells passed, and
+liberty,logic,arcs`` after ``make corners OUT=build/charA``, both with the characteriser of 81dad4e on the layouts of 8447928. In that run every liberty, logic and arcs item of the eight drawn cells passed, and
 every slew of th12_1, th13_1 and th33_1 that it simulated lay within 0.9 % of its table.
 
 A 2.5 ps step in every run would resolve a 25 ps edge as well, but with eight times as many

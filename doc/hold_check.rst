@@ -86,8 +86,7 @@ way, where the two values differ widely. X12 of th23_1, whose source is on zb, t
 0.289 fF at tt, where ``css`` is 0.120 fF.
 
 The table was made by ``tclsh benches/zb.tcl capacitance CORNER`` with the eight netlists
-``build/dev/build/extracted/CELL.spice`` in the order of the table, in the working tree of this
-change, once with ss and once with tt. They give the same figures as the flip times that ``make
+``build/dev/build/extracted/CELL.spice`` in the order of the table, with the bench code of 81dad4e on the layouts of 8447928, once with ss and once with tt. They give the same figures as the flip times that ``make
 benches OUT=build/dev`` wrote there. Each session took 12 s. The extracted capacitors are the
 same at both corners.
 
