@@ -102,13 +102,14 @@ benches: $(DRAWN:%=$(EXTRACTED)/%.spice)
 	tclsh benches/wavefront.tcl write $(OUT)/benches/wavefront.sp $(OUT)/build/benches/flips.txt $(DRAWN)
 	tclsh benches/wavefront.tcl write $(OUT)/benches/wavefront_th23.sp $(OUT)/build/benches/flips.txt th23_1
 	tclsh benches/hold_margin.tcl write $(OUT)/benches/hold_margin.sp $(DRAWN)
+	tclsh benches/null_wait.tcl write $(OUT)/benches/null_wait.sp $(DRAWN)
 	tclsh benches/adder.tcl write $(OUT)/benches $(foreach corner,tt ss,$(firstword $(wildcard $(OUT)/lib/$(LIB_$(corner)).lib) lib/$(LIB_$(corner)).lib))
 	tclsh benches/fa1.tcl write $(OUT)/benches/fa1.sp $(foreach corner,tt ss,$(firstword $(wildcard $(OUT)/lib/$(LIB_$(corner)).lib) lib/$(LIB_$(corner)).lib))
 
 # Benches at one corner on the extracted netlists of build/views, which the
 # configuration reads. Those views come from make lib, make corners and make
 # benches with OUT=build/views, not from the set-up's make lib.
-SIM_BENCHES = wavefront noise adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0 adder_ci1_a1 fa1
+SIM_BENCHES = wavefront noise null_wait adder_chain adder_ci0_a0 adder_ci0_a1 adder_ci1_a0 adder_ci1_a1 fa1
 SIM_VIEWS = $(foreach cell,$(DRAWN) fa4 fa1,build/views/mag/$(cell).mag build/views/lef/$(cell).lef) \
 	$(foreach corner,tt ss,build/views/lib/$(LIB_$(corner)).lib) $(DRAWN:%=build/views/verilog/%.v)
 

@@ -1,0 +1,91 @@
+NULL-wait bench
+===============
+
+A NULL arc of the Liberty is taken from Z high with every other input already NULL. In use
+those inputs may have been NULL for any time before the last one falls, so the bench holds
+every NULL arc against its table after the other inputs have been NULL for 1 us. It runs on
+the netlists that ``signoff extract`` writes, at tt and ss, as the bench ``null_wait`` of the
+sign-off run, and its row ``null_wait`` (``null_wait.misses``) counts the arcs that lie more
+than 5 % or 2 ps from the committed Liberty of the corner, whichever is larger, with a limit of
+0. The row ``null_wait_worst`` (``null_wait.worst_pct``) reports the arc furthest from its
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - command
+     - output
+   * - ``make benches``
+     - ``benches/null_wait.sp`` (``tclsh benches/null_wait.tcl write DECK CELL...``) from the
+       gate table, with the other bench decks; a ``[[rebuilt]]`` entry holds the committed
+       deck equal to the one that CI writes under ``build/views``
+   * - ``make sim CORNER=tt`` (or ``ss``)
+     - the bench through ``signoff sim``, among the other benches
+   * - ``tclsh benches/null_wait.tcl check DECK``
+     - the check that signoff runs after each run of the deck (``post``): it reads
+       ``null_wait.arcs`` in ``$SIGNOFF_DIR`` and prints a line for each arc, ``misses`` and
+       ``worst_pct``
+
+Runs
+----
+
+Every input of every drawn gate has an arc at two points, 0.01 ns with 0.5 fF and 0.1 ns with
+5 fF. Each arc is the characteriser's NULL run (``doc/characterisation.rst``): from every input
+NULL, every input rises in pin order and the others fall in pin order, one settle spacing apart
+with 0.05 ns edges, and the input falls as a straight ramp of slew / 0.6 into a lumped load on
+Z. Only the time from the start of the last walking edge to the start of the measured one is
+changed, from one settle spacing to 1 us. TH12 and TH13 are set by one input, so their walk is
+that input's rise alone.
+
+All arcs of a corner run in one transient. Each walk starts as much later as it is shorter, so
+every measured edge starts at the same time and the walks start from the same NULL state. Two
+sources of zeros with a corner every 50 ps over the walks and every 5 ps over the measured
+edges bound the solver's step there, and the hold takes steps of up to 10 ns. At both corners no
+delay moved by more than 0.1 ps against 20 ps walk ticks, 2.5 ps edge ticks and a 1 ns hold
+step (a run of the bench's own code with each of those values). The deck tells the corners
+apart by the supply and runs nothing at another.
+
+The check fails, with one line, when the results file is missing, names another corner, holds a
+line or a value that it cannot read, lacks an arc of the deck, holds one twice or holds one that
+the deck does not list, when Z lies more than 10 % of VDD from VDD before the edge or more than
+2 % from ground at the stop, and when the Liberty lacks the cell or its ``cell_fall`` table. The
+table is interpolated bilinearly at 0.1 ns and 5 fF, which lie between grid points.
+
+The bench's delay of th34w2_1's A at tt, 0.1 ns and 5 fF was held against a plain deck of the
+same arc written out by hand and run at 20 ps steps throughout (``tests/cases/null_wait/second.tcl``),
+and the two agree within 1 % (``tests/null_wait.test``, second-simulation).
+
+Results
+-------
+
+On the layouts of 05dd73d, with ``signoff sim signoff/acorn.toml null_wait --corner CORNER`` on
+the views of ``make lib``, ``make corners`` and ``make benches`` with ``OUT=build/views``, 11 of
+the 50 arcs at tt and 13 at ss lie outside the bound, all of them slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - misses
+     - furthest arc
+     - after 1 us
+     - Liberty
+   * - tt
+     - 11
+     - th34w2_1 A, 0.01 ns, 0.5 fF
+     - 331.1 ps
+     - 296.5 ps (+11.7 %)
+   * - ss
+     - 13
+     - th34w2_1 A, 0.01 ns, 0.5 fF
+     - 510.4 ps
+     - 462.7 ps (+10.3 %)
+
+The arcs outside the bound are A and D of th34w2_1 and thand0_1 and C and D of th24comp_1, at
+both corners and at both points but for thand0_1's A at tt, 0.1 ns and 5 fF, and th23_1's A at
+ss, 0.1 ns and 5 fF. With Z high and only the measured input DATA, the inner nodes of the hold-0
+network, and of the reset chain between zb and the measured input, are joined to zb, which is
+low, only through the pfets of the NULL inputs. Those pull the nodes down to about a threshold
+voltage and then let them leak on toward zb, so the longer the wait, the more charge zb must
+give them when it rises.

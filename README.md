@@ -20,10 +20,10 @@ characterisation sessions in `build/char/` and the work folders in `build/work/`
 root. `make corners` writes the Liberty of every corner (tt and ss) and the Verilog models
 again, reusing results that are up to date; `doc/characterisation.rst` describes the method.
 `make benches` writes the bench decks in `benches/`: the wavefront decks from the gate table
-and the flip times of Zb in the extracted netlists, the hold-margin deck from the gate table,
+and the flip times of Zb in the extracted netlists, the hold-margin and NULL-wait decks from the gate table,
 and the adder decks from fa4's schematic and the Liberty files. `make sim CORNER=tt` (or `ss`)
 runs the wavefront bench of `doc/wavefront.rst`, the hold-margin bench of
-`doc/hold_margin.rst`, the adder benches of `doc/adder.rst` and the one-bit bench of
+`doc/hold_margin.rst`, the NULL-wait bench of `doc/null_wait.rst`, the adder benches of `doc/adder.rst` and the one-bit bench of
 `doc/fa_bit.rst` through `signoff sim`, one after the other, and prints their figures. It simulates the views in `build/views`, so
 `make lib OUT=build/views`, `make corners OUT=build/views` and `make benches OUT=build/views`
 come first; without them it stops with one line naming the first file it lacks. A second
