@@ -1,17 +1,17 @@
 * adder_chain: fa4 through the additions whose carry ripples through every bit
 * written by benches/adder.tcl from the Liberty files; do not edit
-* tt DATA phase 3 ns: 1.3 times the Liberty DATA path to S1[3], 2.115 ns
-* tt NULL phase 3 ns: 1.3 times the Liberty NULL path to S1[3], 2.266 ns
-* ss DATA phase 4.5 ns: 1.3 times the Liberty DATA path to S1[3], 3.329 ns
-* ss NULL phase 5 ns: 1.3 times the Liberty NULL path to S1[3], 3.480 ns
+* tt DATA phase 3 ns: 1.3 times the Liberty DATA path to S1[3], 2.121 ns
+* tt NULL phase 2.5 ns: 1.3 times the Liberty NULL path to S1[3], 1.795 ns
+* ss DATA phase 4.5 ns: 1.3 times the Liberty DATA path to S1[3], 3.349 ns
+* ss NULL phase 3.5 ns: 1.3 times the Liberty NULL path to S1[3], 2.635 ns
 * data_ns, null_ns: from the middle of the input edge until the last output crosses VDD/2, rising after DATA and falling after NULL
 * cycle_ns: data_ns plus null_ns of one addition; energy_fj: VPWR charge from one DATA edge to the next times VDD
 * each figure is the largest over the additions; inputs ramp in 50 ps, outputs load 10 fF
 * addition k: DATA edge at null_phase + k cycles, NULL edge at k + 1 cycles
-*@ corner tt 1.8 3 3
-*@ corner ss 1.6 4.5 5
+*@ corner tt 1.8 3 2.5
+*@ corner ss 1.6 4.5 3.5
 .param data_phase = {vdd > 1.7 ? 3n : 4.5n}
-.param null_phase = {vdd > 1.7 ? 3n : 5n}
+.param null_phase = {vdd > 1.7 ? 2.5n : 3.5n}
 .param cycle = {data_phase + null_phase}
 .param ramp = 50p
 vpwr vpwr 0 {vdd}

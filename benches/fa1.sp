@@ -1,15 +1,15 @@
 * fa1: the fa bit through every input combination in every order of arrival and of departure, DATA and NULL alternating
 * written by benches/fa1.tcl from the Liberty files; do not edit
-* tt DATA spacing 1.5 ns: 1.3 times the Liberty DATA path CI0 to CO0 to S1[0] and its last transition, 0.692 + 0.133 ns
-* tt NULL spacing 1.5 ns: 1.3 times the Liberty NULL path CI0 to CO0 to S1[0] and its last transition, 0.840 + 0.148 ns
-* ss DATA spacing 2 ns: 1.3 times the Liberty DATA path CI0 to CO0 to S1[0] and its last transition, 1.090 + 0.183 ns
-* ss NULL spacing 2 ns: 1.3 times the Liberty NULL path CI0 to CO0 to S1[0] and its last transition, 1.300 + 0.238 ns
+* tt DATA spacing 1.5 ns: 1.3 times the Liberty DATA path CI0 to CO0 to S1[0] and its last transition, 0.683 + 0.125 ns
+* tt NULL spacing 1.5 ns: 1.3 times the Liberty NULL path B0[0] to CO0 to S1[0] and its last transition, 0.667 + 0.102 ns
+* ss DATA spacing 2 ns: 1.3 times the Liberty DATA path CI0 to CO0 to S1[0] and its last transition, 1.079 + 0.171 ns
+* ss NULL spacing 1.5 ns: 1.3 times the Liberty NULL path B0[0] to CO0 to S1[0] and its last transition, 0.982 + 0.149 ns
 * inputs ramp in 50 ps, outputs load 10 fF
 * walk k: the inputs arrive in order from null_spacing + k cycles, one data_spacing apart, then leave in order one null_spacing apart
 *@ corner tt 1.8 1.5 1.5
-*@ corner ss 1.6 2 2
+*@ corner ss 1.6 2 1.5
 .param data_spacing = {vdd > 1.7 ? 1.5n : 2n}
-.param null_spacing = {vdd > 1.7 ? 1.5n : 2n}
+.param null_spacing = {vdd > 1.7 ? 1.5n : 1.5n}
 .param cycle = {3*data_spacing + 3*null_spacing}
 .param ramp = 50p
 vpwr vpwr 0 {vdd}

@@ -1,54 +1,54 @@
 * wavefront bench: th23_1 through DATA and NULL wavefronts
 * written by benches/wavefront.tcl from the gate table; do not edit
-* hold steps of 12 ns: three times the longest flip time of Zb, 3.802 ns in th23_1
-*@ hold 12
+* hold steps of 11 ns: three times the longest flip time of Zb, 3.382 ns in th23_1
+*@ hold 11
 *@ switch 4.0
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
-*@ step th23_1 0 1n 13n A 1 1
-*@ step th23_1 1 13n 17n B 1 0
-*@ step th23_1 2 17n 21n C 1 0
-*@ step th23_1 3 21n 25n A 0 0
-*@ step th23_1 4 25n 37n B 0 1
-*@ step th23_1 5 37n 41n C 0 0
-*@ step th23_1 6 41n 53n B 1 1
-*@ step th23_1 7 53n 57n C 1 0
-*@ step th23_1 8 57n 61n A 1 0
-*@ step th23_1 9 61n 65n B 0 0
-*@ step th23_1 10 65n 77n C 0 1
-*@ step th23_1 11 77n 81n A 0 0
-*@ step th23_1 12 81n 93n C 1 1
-*@ step th23_1 13 93n 97n A 1 0
-*@ step th23_1 14 97n 101n B 1 0
-*@ step th23_1 15 101n 105n C 0 0
-*@ step th23_1 16 105n 117n A 0 1
-*@ step th23_1 17 117n 121n B 0 0
-*@ step th23_1 18 121n 133n C 1 1
-*@ step th23_1 19 133n 137n B 1 0
-*@ step th23_1 20 137n 149n C 0 1
-*@ step th23_1 21 149n 153n B 0 0
-*@ step th23_1 22 153n 165n A 1 1
-*@ step th23_1 23 165n 169n C 1 0
-*@ step th23_1 24 169n 181n A 0 1
-*@ step th23_1 25 181n 185n C 0 0
-*@ step th23_1 26 185n 197n B 1 1
-*@ step th23_1 27 197n 201n A 1 0
-*@ step th23_1 28 201n 213n B 0 1
-*@ step th23_1 29 213n 217n A 0 0
-*@ step th23_1 30 217n 229n C 1 1
-*@ step th23_1 31 229n 233n C 0 0
-*@ step th23_1 32 233n 245n B 1 1
-*@ step th23_1 33 245n 249n B 0 0
-*@ step th23_1 34 249n 261n A 1 1
-*@ step th23_1 35 261n 265n A 0 0
+*@ step th23_1 0 1n 12n A 1 1
+*@ step th23_1 1 12n 16n B 1 0
+*@ step th23_1 2 16n 20n C 1 0
+*@ step th23_1 3 20n 24n A 0 0
+*@ step th23_1 4 24n 35n B 0 1
+*@ step th23_1 5 35n 39n C 0 0
+*@ step th23_1 6 39n 50n B 1 1
+*@ step th23_1 7 50n 54n C 1 0
+*@ step th23_1 8 54n 58n A 1 0
+*@ step th23_1 9 58n 62n B 0 0
+*@ step th23_1 10 62n 73n C 0 1
+*@ step th23_1 11 73n 77n A 0 0
+*@ step th23_1 12 77n 88n C 1 1
+*@ step th23_1 13 88n 92n A 1 0
+*@ step th23_1 14 92n 96n B 1 0
+*@ step th23_1 15 96n 100n C 0 0
+*@ step th23_1 16 100n 111n A 0 1
+*@ step th23_1 17 111n 115n B 0 0
+*@ step th23_1 18 115n 126n C 1 1
+*@ step th23_1 19 126n 130n B 1 0
+*@ step th23_1 20 130n 141n C 0 1
+*@ step th23_1 21 141n 145n B 0 0
+*@ step th23_1 22 145n 156n A 1 1
+*@ step th23_1 23 156n 160n C 1 0
+*@ step th23_1 24 160n 171n A 0 1
+*@ step th23_1 25 171n 175n C 0 0
+*@ step th23_1 26 175n 186n B 1 1
+*@ step th23_1 27 186n 190n A 1 0
+*@ step th23_1 28 190n 201n B 0 1
+*@ step th23_1 29 201n 205n A 0 0
+*@ step th23_1 30 205n 216n C 1 1
+*@ step th23_1 31 216n 220n C 0 0
+*@ step th23_1 32 220n 231n B 1 1
+*@ step th23_1 33 231n 235n B 0 0
+*@ step th23_1 34 235n 246n A 1 1
+*@ step th23_1 35 246n 250n A 0 0
 * th23_1
-va_th23_1 a_th23_1 0 pwl(0 0 1n 0 1.05n {vdd} 21n {vdd} 21.05n 0 57n 0 57.05n {vdd} 77n {vdd} 77.05n 0 93n 0 93.05n {vdd} 105n {vdd} 105.05n 0 153n 0 153.05n {vdd} 169n {vdd} 169.05n 0 197n 0 197.05n {vdd} 213n {vdd} 213.05n 0 249n 0 249.05n {vdd} 261n {vdd} 261.05n 0)
-vb_th23_1 b_th23_1 0 pwl(0 0 13n 0 13.05n {vdd} 25n {vdd} 25.05n 0 41n 0 41.05n {vdd} 61n {vdd} 61.05n 0 97n 0 97.05n {vdd} 117n {vdd} 117.05n 0 133n 0 133.05n {vdd} 149n {vdd} 149.05n 0 185n 0 185.05n {vdd} 201n {vdd} 201.05n 0 233n 0 233.05n {vdd} 245n {vdd} 245.05n 0)
-vc_th23_1 c_th23_1 0 pwl(0 0 17n 0 17.05n {vdd} 37n {vdd} 37.05n 0 53n 0 53.05n {vdd} 65n {vdd} 65.05n 0 81n 0 81.05n {vdd} 101n {vdd} 101.05n 0 121n 0 121.05n {vdd} 137n {vdd} 137.05n 0 165n 0 165.05n {vdd} 181n {vdd} 181.05n 0 217n 0 217.05n {vdd} 229n {vdd} 229.05n 0)
+va_th23_1 a_th23_1 0 pwl(0 0 1n 0 1.05n {vdd} 20n {vdd} 20.05n 0 54n 0 54.05n {vdd} 73n {vdd} 73.05n 0 88n 0 88.05n {vdd} 100n {vdd} 100.05n 0 145n 0 145.05n {vdd} 160n {vdd} 160.05n 0 186n 0 186.05n {vdd} 201n {vdd} 201.05n 0 235n 0 235.05n {vdd} 246n {vdd} 246.05n 0)
+vb_th23_1 b_th23_1 0 pwl(0 0 12n 0 12.05n {vdd} 24n {vdd} 24.05n 0 39n 0 39.05n {vdd} 58n {vdd} 58.05n 0 92n 0 92.05n {vdd} 111n {vdd} 111.05n 0 126n 0 126.05n {vdd} 141n {vdd} 141.05n 0 175n 0 175.05n {vdd} 190n {vdd} 190.05n 0 220n 0 220.05n {vdd} 231n {vdd} 231.05n 0)
+vc_th23_1 c_th23_1 0 pwl(0 0 16n 0 16.05n {vdd} 35n {vdd} 35.05n 0 50n 0 50.05n {vdd} 62n {vdd} 62.05n 0 77n 0 77.05n {vdd} 96n {vdd} 96.05n 0 115n 0 115.05n {vdd} 130n {vdd} 130.05n 0 156n 0 156.05n {vdd} 171n {vdd} 171.05n 0 205n 0 205.05n {vdd} 216n {vdd} 216.05n 0)
 xth23_1 a_th23_1 b_th23_1 c_th23_1 z_th23_1 vpwr vgnd th23_1
 cz_th23_1 z_th23_1 0 5f
-ihold_th23_1 0 xth23_1.zb pwl(0 0 1.3n 0 1.35n -2e-6 12.95n -2e-6 13n 0 25.3n 0 25.35n 2e-6 36.95n 2e-6 37n 0 41.3n 0 41.35n -2e-6 52.95n -2e-6 53n 0 65.3n 0 65.35n 2e-6 76.95n 2e-6 77n 0 81.3n 0 81.35n -2e-6 92.95n -2e-6 93n 0 105.3n 0 105.35n 2e-6 116.95n 2e-6 117n 0 121.3n 0 121.35n -2e-6 132.95n -2e-6 133n 0 137.3n 0 137.35n 2e-6 148.95n 2e-6 149n 0 153.3n 0 153.35n -2e-6 164.95n -2e-6 165n 0 169.3n 0 169.35n 2e-6 180.95n 2e-6 181n 0 185.3n 0 185.35n -2e-6 196.95n -2e-6 197n 0 201.3n 0 201.35n 2e-6 212.95n 2e-6 213n 0 217.3n 0 217.35n -2e-6 228.95n -2e-6 229n 0 233.3n 0 233.35n -2e-6 244.95n -2e-6 245n 0 249.3n 0 249.35n -2e-6 260.95n -2e-6 261n 0)
-.tran 0.2n 266n
+ihold_th23_1 0 xth23_1.zb pwl(0 0 1.3n 0 1.35n -2e-6 11.95n -2e-6 12n 0 24.3n 0 24.35n 2e-6 34.95n 2e-6 35n 0 39.3n 0 39.35n -2e-6 49.95n -2e-6 50n 0 62.3n 0 62.35n 2e-6 72.95n 2e-6 73n 0 77.3n 0 77.35n -2e-6 87.95n -2e-6 88n 0 100.3n 0 100.35n 2e-6 110.95n 2e-6 111n 0 115.3n 0 115.35n -2e-6 125.95n -2e-6 126n 0 130.3n 0 130.35n 2e-6 140.95n 2e-6 141n 0 145.3n 0 145.35n -2e-6 155.95n -2e-6 156n 0 160.3n 0 160.35n 2e-6 170.95n 2e-6 171n 0 175.3n 0 175.35n -2e-6 185.95n -2e-6 186n 0 190.3n 0 190.35n 2e-6 200.95n 2e-6 201n 0 205.3n 0 205.35n -2e-6 215.95n -2e-6 216n 0 220.3n 0 220.35n -2e-6 230.95n -2e-6 231n 0 235.3n 0 235.35n -2e-6 245.95n -2e-6 246n 0)
+.tran 0.2n 251n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,5 @@
 * th22_1: TH22, the C-element, drive 1
-* set AB; hold1 (A+B)Z; reset A'B'; hold0 (A'+B')Z'; output inverter
+* set AB; hold1 (A+B)Z; reset A'B'; hold0 Z'(A'+B'); output inverter
 .subckt th22_1 A B Z VPWR VGND
 Xset1 Zb A set_n1 VGND sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 Xset2 set_n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
@@ -8,9 +8,9 @@ Xhold1_b Zb B hold1_n VGND sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 Xhold1_z hold1_n Z VGND VGND sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 Xreset1 Zb A reset_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 Xreset2 reset_n1 B VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-Xhold0_a Zb A hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-Xhold0_b Zb B hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
-Xhold0_z hold0_n Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+Xhold0_z Zb Z hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+Xhold0_a hold0_n A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+Xhold0_b hold0_n B VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 .ends th22_1

@@ -1,5 +1,5 @@
 * th24comp_1: TH24comp, set AC+BC+AD+BD, drive 1
-* set (A+B)(C+D); hold1 (A+B+C+D)Z; reset A'B'C'D'; hold0 (A'B'+C'D')Z'; output inverter
+* set (A+B)(C+D); hold1 (A+B+C+D)Z; reset A'B'C'D'; hold0 Z'(A'B'+C'D'); output inverter
 .subckt th24comp_1 A B C D Z VPWR VGND
 Xset1 Zb A set_n1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xset2 Zb B set_n1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -14,11 +14,11 @@ Xreset1 Zb A reset_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xreset2 reset_n1 B reset_n2 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xreset3 reset_n2 C reset_n3 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xreset4 reset_n3 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xhold0_a Zb A hold0_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xhold0_b hold0_n1 B hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xhold0_c Zb C hold0_n2 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xhold0_d hold0_n2 D hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-Xhold0_z hold0_n Z VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xhold0_z Zb Z hold0_n VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xhold0_a hold0_n A hold0_n1 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xhold0_b hold0_n1 B VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xhold0_c hold0_n C hold0_n2 VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+Xhold0_d hold0_n2 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 Xinv_n Z Zb VGND VGND sky130_fd_pr__nfet_01v8 w=0.80 l=0.15
 Xinv_p Z Zb VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 .ends th24comp_1

@@ -41,9 +41,9 @@ that input's rise alone.
 All arcs of a corner run in one transient. Each walk starts as much later as it is shorter, so
 every measured edge starts at the same time and the walks start from the same NULL state. Two
 sources of zeros with a corner every 50 ps over the walks and every 5 ps over the measured
-edges bound the solver's step there, and the hold takes steps of up to 10 ns. At both corners no
-delay moved by more than 0.1 ps against 20 ps walk ticks, 2.5 ps edge ticks and a 1 ns hold
-step (a run of the bench's own code with each of those values). The deck tells the corners
+edges bound the solver's step there, and the hold takes steps of up to 10 ns. Against 20 ps walk ticks, 2.5
+ps edge ticks and a 1 ns hold step together, no delay moved by more than 0.2 ps at tt and 0.1 ps
+at ss (the same deck written with those values, on the netlists of 05dd73d). The deck tells the corners
 apart by the supply and runs nothing at another.
 
 The check fails, with one line, when the results file is missing, names another corner, holds a

@@ -153,44 +153,44 @@ rect 983 799 1041 833
 rect 1075 799 1133 833
 rect 1167 799 1196 833
 rect 0 768 1196 799
-rect 39 561 73 697
-rect 215 663 249 691
-rect 215 561 249 629
+rect 39 663 73 691
+rect 39 561 73 629
+rect 127 561 161 697
+rect 215 561 249 768
 rect 303 561 337 697
-rect 567 561 601 768
-rect 655 595 689 691
-rect 743 663 777 691
-rect 743 561 777 629
-rect 831 595 865 691
+rect 479 663 513 691
+rect 479 561 513 629
+rect 567 561 601 697
+rect 831 561 865 768
 rect 171 459 205 475
-rect 171 391 205 425
+rect 171 409 205 425
+rect 435 459 469 475
+rect 435 409 469 425
 rect 83 323 117 339
 rect 83 273 117 289
-rect 259 323 293 493
-rect 435 459 469 475
-rect 435 323 469 425
-rect 611 459 645 475
-rect 611 409 645 425
-rect 787 459 821 475
-rect 523 323 557 357
+rect 259 323 293 357
 rect 259 273 293 289
+rect 523 323 557 493
+rect 611 459 645 475
+rect 787 459 821 475
+rect 611 323 645 425
+rect 699 323 733 425
+rect 787 391 821 425
 rect 523 273 557 289
-rect 699 323 733 357
-rect 787 323 821 425
+rect 699 273 733 289
 rect 919 323 953 697
 rect 1007 512 1041 768
 rect 1095 512 1129 697
 rect 1051 459 1085 475
 rect 1051 323 1085 425
-rect 699 273 733 289
 rect 39 86 73 153
-rect 127 48 161 178
-rect 215 86 249 153
-rect 303 119 337 178
+rect 127 119 161 178
+rect 303 48 337 178
 rect 391 86 425 153
-rect 479 119 513 178
+rect 479 48 513 178
 rect 567 86 601 153
-rect 655 48 689 178
+rect 655 119 689 178
+rect 743 86 777 153
 rect 831 119 865 178
 rect 919 119 953 289
 rect 1007 48 1041 254
@@ -225,30 +225,29 @@ rect 857 799 891 833
 rect 949 799 983 833
 rect 1041 799 1075 833
 rect 1133 799 1167 833
-rect 39 697 73 731
+rect 127 697 161 731
+rect 39 629 73 663
 rect 303 697 337 731
-rect 215 629 249 663
+rect 567 697 601 731
+rect 479 629 513 663
 rect 919 697 953 731
-rect 655 561 689 595
-rect 743 629 777 663
-rect 831 561 865 595
-rect 259 493 293 527
-rect 171 357 205 391
+rect 523 493 557 527
+rect 171 425 205 459
+rect 435 425 469 459
+rect 259 357 293 391
 rect 83 289 117 323
-rect 611 425 645 459
-rect 435 289 469 323
-rect 523 357 557 391
-rect 699 357 733 391
-rect 787 289 821 323
+rect 611 289 645 323
+rect 699 425 733 459
+rect 787 357 821 391
 rect 1095 697 1129 731
 rect 919 289 953 323
 rect 1051 289 1085 323
 rect 39 153 73 187
-rect 215 153 249 187
-rect 303 85 337 119
+rect 127 85 161 119
 rect 391 153 425 187
-rect 479 85 513 119
 rect 567 153 601 187
+rect 655 85 689 119
+rect 743 153 777 187
 rect 831 85 865 119
 rect 919 85 953 119
 rect 1095 85 1129 119
@@ -282,21 +281,25 @@ rect 983 799 1041 833
 rect 1075 799 1133 833
 rect 1167 799 1196 833
 rect 0 768 1196 799
-rect 27 731 85 737
-rect 27 697 39 731
-rect 73 728 85 731
+rect 115 731 173 737
+rect 115 697 127 731
+rect 161 728 173 731
 rect 291 731 349 737
 rect 291 728 303 731
-rect 73 700 303 728
-rect 73 697 85 700
-rect 27 691 85 697
+rect 161 700 303 728
+rect 161 697 173 700
+rect 115 691 173 697
 rect 291 697 303 700
-rect 337 728 349 731
+rect 337 697 349 731
+rect 291 691 349 697
+rect 555 731 613 737
+rect 555 697 567 731
+rect 601 728 613 731
 rect 907 731 965 737
 rect 907 728 919 731
-rect 337 700 919 728
-rect 337 697 349 700
-rect 291 691 349 697
+rect 601 700 919 728
+rect 601 697 613 700
+rect 555 691 613 697
 rect 907 697 919 700
 rect 953 697 965 731
 rect 907 691 965 697
@@ -307,89 +310,73 @@ rect 1084 697 1095 731
 rect 1129 697 1141 731
 rect 1084 691 1141 697
 rect 1084 688 1090 691
-rect 203 663 261 669
-rect 203 629 215 663
-rect 249 660 261 663
-rect 731 663 789 669
-rect 731 660 743 663
-rect 249 632 743 660
-rect 249 629 261 632
-rect 203 623 261 629
-rect 731 629 743 632
-rect 777 629 789 663
-rect 731 623 789 629
-rect 643 595 701 601
-rect 643 561 655 595
-rect 689 592 701 595
-rect 819 595 877 601
-rect 819 592 831 595
-rect 689 564 831 592
-rect 689 561 701 564
-rect 643 555 701 561
-rect 819 561 831 564
-rect 865 561 877 595
-rect 819 555 877 561
-rect 106 484 112 536
-rect 164 524 170 536
-rect 247 527 305 533
-rect 247 524 259 527
-rect 164 496 259 524
-rect 164 484 170 496
-rect 247 493 259 496
-rect 293 493 305 527
-rect 247 487 305 493
-rect 599 459 657 465
-rect 599 425 611 459
-rect 645 456 657 459
-rect 1026 456 1032 468
-rect 645 428 1032 456
-rect 645 425 657 428
-rect 599 419 657 425
-rect 1026 416 1032 428
-rect 1084 416 1090 468
-rect 198 397 204 400
-rect 159 391 204 397
-rect 159 357 171 391
-rect 256 388 262 400
-rect 511 391 569 397
-rect 511 388 523 391
-rect 256 360 523 388
-rect 159 351 204 357
-rect 198 348 204 351
-rect 256 348 262 360
-rect 511 357 523 360
-rect 557 388 569 391
-rect 687 391 745 397
-rect 687 388 699 391
-rect 557 360 699 388
-rect 557 357 569 360
-rect 511 351 569 357
-rect 687 357 699 360
-rect 733 357 745 391
-rect 687 351 745 357
-rect 71 323 129 329
+rect 27 663 85 669
+rect 27 629 39 663
+rect 73 660 85 663
+rect 467 663 525 669
+rect 467 660 479 663
+rect 73 632 479 660
+rect 73 629 85 632
+rect 27 623 85 629
+rect 467 629 479 632
+rect 513 629 525 663
+rect 467 623 525 629
+rect 511 527 569 533
+rect 511 493 523 527
+rect 557 524 569 527
+rect 1026 524 1032 536
+rect 557 496 1032 524
+rect 557 493 569 496
+rect 511 487 569 493
+rect 1026 484 1032 496
+rect 1084 484 1090 536
+rect 159 459 217 465
+rect 159 425 171 459
+rect 205 456 217 459
+rect 382 456 388 468
+rect 440 465 446 468
+rect 440 459 481 465
+rect 205 428 388 456
+rect 205 425 217 428
+rect 159 419 217 425
+rect 382 416 388 428
+rect 469 456 481 459
+rect 687 459 745 465
+rect 687 456 699 459
+rect 469 428 699 456
+rect 469 425 481 428
+rect 440 419 481 425
+rect 687 425 699 428
+rect 733 425 745 459
+rect 687 419 745 425
+rect 440 416 446 419
+rect 290 397 296 400
+rect 247 391 296 397
+rect 247 357 259 391
+rect 293 357 296 391
+rect 247 351 296 357
+rect 290 348 296 351
+rect 348 388 354 400
+rect 775 391 833 397
+rect 775 388 787 391
+rect 348 360 787 388
+rect 348 348 354 360
+rect 775 357 787 360
+rect 821 357 833 391
+rect 775 351 833 357
+rect 106 329 112 332
+rect 71 323 112 329
 rect 71 289 83 323
-rect 117 320 129 323
-rect 290 320 296 332
-rect 117 292 296 320
-rect 117 289 129 292
-rect 71 283 129 289
-rect 290 280 296 292
-rect 348 320 354 332
-rect 423 323 481 329
-rect 423 320 435 323
-rect 348 292 435 320
-rect 348 280 354 292
-rect 423 289 435 292
-rect 469 320 481 323
-rect 775 323 833 329
-rect 775 320 787 323
-rect 469 292 787 320
-rect 469 289 481 292
-rect 423 283 481 289
-rect 775 289 787 292
-rect 821 289 833 323
-rect 775 283 833 289
+rect 164 320 170 332
+rect 599 323 657 329
+rect 599 320 611 323
+rect 164 292 611 320
+rect 71 283 112 289
+rect 106 280 112 283
+rect 164 280 170 292
+rect 599 289 611 292
+rect 645 289 657 323
+rect 599 283 657 289
 rect 907 323 965 329
 rect 907 289 919 323
 rect 953 320 965 323
@@ -404,40 +391,40 @@ rect 1039 283 1097 289
 rect 27 187 85 193
 rect 27 153 39 187
 rect 73 184 85 187
-rect 203 187 261 193
-rect 203 184 215 187
-rect 73 156 215 184
+rect 379 187 437 193
+rect 379 184 391 187
+rect 73 156 391 184
 rect 73 153 85 156
 rect 27 147 85 153
-rect 203 153 215 156
-rect 249 153 261 187
-rect 203 147 261 153
-rect 379 187 437 193
-rect 379 153 391 187
-rect 425 184 437 187
-rect 555 187 613 193
-rect 555 184 567 187
-rect 425 156 567 184
-rect 425 153 437 156
+rect 379 153 391 156
+rect 425 153 437 187
 rect 379 147 437 153
-rect 555 153 567 156
-rect 601 153 613 187
+rect 555 187 613 193
+rect 555 153 567 187
+rect 601 184 613 187
+rect 731 187 789 193
+rect 731 184 743 187
+rect 601 156 743 184
+rect 601 153 613 156
 rect 555 147 613 153
-rect 291 119 349 125
-rect 291 85 303 119
-rect 337 116 349 119
-rect 467 119 525 125
-rect 467 116 479 119
-rect 337 88 479 116
-rect 337 85 349 88
-rect 291 79 349 85
-rect 467 85 479 88
-rect 513 116 525 119
+rect 731 153 743 156
+rect 777 153 789 187
+rect 731 147 789 153
+rect 115 119 173 125
+rect 115 85 127 119
+rect 161 116 173 119
+rect 643 119 701 125
+rect 643 116 655 119
+rect 161 88 655 116
+rect 161 85 173 88
+rect 115 79 173 85
+rect 643 85 655 88
+rect 689 116 701 119
 rect 819 119 877 125
 rect 819 116 831 119
-rect 513 88 831 116
-rect 513 85 525 88
-rect 467 79 525 85
+rect 689 88 831 116
+rect 689 85 701 88
+rect 643 79 701 85
 rect 819 85 831 88
 rect 865 116 877 119
 rect 907 119 965 125
@@ -473,64 +460,67 @@ rect 1167 -17 1196 17
 rect 0 -48 1196 -17
 << via1 >>
 rect 1032 688 1084 740
-rect 112 484 164 536
-rect 1032 416 1084 468
-rect 204 391 256 400
-rect 204 357 205 391
-rect 205 357 256 391
-rect 204 348 256 357
-rect 296 280 348 332
+rect 1032 484 1084 536
+rect 388 459 440 468
+rect 388 425 435 459
+rect 435 425 440 459
+rect 388 416 440 425
+rect 296 348 348 400
+rect 112 323 164 332
+rect 112 289 117 323
+rect 117 289 164 323
+rect 112 280 164 289
 rect 1032 76 1084 128
 << metal2 >>
 rect 1032 740 1084 746
-rect 112 536 164 542
-rect 112 310 164 484
-rect 204 400 256 506
-rect 204 310 256 348
-rect 296 332 348 506
-rect 296 274 348 280
-rect 1032 468 1084 688
-rect 1032 128 1084 416
+rect 1032 536 1084 688
+rect 112 332 164 506
+rect 296 400 348 506
+rect 296 310 348 348
+rect 388 468 440 506
+rect 388 310 440 416
+rect 112 274 164 280
+rect 1032 128 1084 484
 rect 1032 70 1084 76
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_1
 timestamp 0
-transform 1 0 276 0 1 626
+transform 1 0 100 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_2
 timestamp 0
-transform 1 0 100 0 1 626
+transform 1 0 452 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_3
 timestamp 0
-transform 1 0 188 0 1 626
+transform 1 0 364 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_4
 timestamp 0
-transform 1 0 804 0 1 626
+transform 1 0 188 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_5
 timestamp 0
-transform 1 0 716 0 1 626
+transform 1 0 276 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_z
 timestamp 0
-transform 1 0 628 0 1 626
+transform 1 0 540 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
 timestamp 0
-transform 1 0 364 0 1 132
+transform 1 0 628 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
 timestamp 0
-transform 1 0 452 0 1 132
+transform 1 0 716 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_3
 timestamp 0
-transform 1 0 540 0 1 132
+transform 1 0 804 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
-transform 1 0 628 0 1 132
+transform 1 0 540 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_SHBA9N  inv_n
 timestamp 0
@@ -542,42 +532,42 @@ transform 1 0 1068 0 1 621
 box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset1
 timestamp 0
-transform 1 0 364 0 1 626
+transform 1 0 628 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset2
 timestamp 0
-transform 1 0 452 0 1 626
+transform 1 0 716 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset3
 timestamp 0
-transform 1 0 540 0 1 626
+transform 1 0 804 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__nfet_01v8_BCBAZS  set1
 timestamp 0
-transform 1 0 276 0 1 132
+transform 1 0 100 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set2
 timestamp 0
-transform 1 0 100 0 1 132
+transform 1 0 452 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set3
 timestamp 0
-transform 1 0 188 0 1 132
+transform 1 0 364 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set4
 timestamp 0
-transform 1 0 804 0 1 132
+transform 1 0 188 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set5
 timestamp 0
-transform 1 0 716 0 1 132
+transform 1 0 276 0 1 132
 box -73 -68 73 68
 << labels >>
-rlabel metal2 112 310 164 542 0 A
+rlabel metal2 112 274 164 506 0 A
 port 1 nsew signal input
-rlabel metal2 296 274 348 506 0 B
+rlabel metal2 388 310 440 506 0 B
 port 2 nsew signal input
-rlabel metal2 204 310 256 506 0 C
+rlabel metal2 296 310 348 506 0 C
 port 3 nsew signal input
 rlabel metal2 1032 70 1084 746 0 Z
 port 4 nsew signal output

@@ -169,36 +169,34 @@ rect 1259 799 1317 833
 rect 1351 799 1380 833
 rect 0 768 1380 799
 rect 39 561 73 768
-rect 391 561 425 697
-rect 523 663 557 671
-rect 523 561 557 629
-rect 699 561 733 697
-rect 875 663 909 671
-rect 875 561 909 629
-rect 963 561 997 768
+rect 215 663 249 671
+rect 215 561 249 629
+rect 391 561 425 768
+rect 523 561 557 768
+rect 875 561 909 697
+rect 963 663 997 671
+rect 963 561 997 629
 rect 171 459 205 475
 rect 171 409 205 425
 rect 347 459 381 493
 rect 347 409 381 425
-rect 655 459 689 493
-rect 831 459 865 475
+rect 655 459 689 475
 rect 655 409 689 425
 rect 83 323 117 339
 rect 83 273 117 289
 rect 259 323 293 357
 rect 259 273 293 289
-rect 567 323 601 357
+rect 567 323 601 339
 rect 567 273 601 289
-rect 743 323 777 425
-rect 831 323 865 425
-rect 919 323 953 425
-rect 743 273 777 289
-rect 919 273 953 289
-rect 1051 323 1085 697
+rect 743 323 777 493
+rect 831 459 865 475
+rect 831 391 865 425
+rect 1051 459 1085 697
 rect 1139 512 1173 768
 rect 1227 512 1261 697
-rect 1183 459 1217 475
-rect 1183 323 1217 425
+rect 743 273 777 289
+rect 919 323 953 339
+rect 919 273 953 289
 rect 39 86 73 153
 rect 127 48 161 178
 rect 215 86 249 153
@@ -210,7 +208,9 @@ rect 699 86 733 153
 rect 787 119 821 178
 rect 875 86 909 153
 rect 963 48 997 178
-rect 1051 119 1085 289
+rect 1051 119 1085 425
+rect 1183 459 1217 475
+rect 1183 409 1217 425
 rect 1139 48 1173 254
 rect 1227 119 1261 254
 rect 0 17 1380 48
@@ -247,23 +247,21 @@ rect 1041 799 1075 833
 rect 1133 799 1167 833
 rect 1225 799 1259 833
 rect 1317 799 1351 833
-rect 391 697 425 731
-rect 699 697 733 731
-rect 523 629 557 663
-rect 875 629 909 663
+rect 215 629 249 663
+rect 875 697 909 731
 rect 1051 697 1085 731
+rect 963 629 997 663
 rect 347 493 381 527
 rect 171 425 205 459
-rect 655 493 689 527
-rect 743 425 777 459
+rect 743 493 777 527
+rect 655 425 689 459
 rect 259 357 293 391
 rect 83 289 117 323
-rect 567 357 601 391
-rect 831 289 865 323
-rect 919 425 953 459
+rect 567 289 601 323
+rect 831 357 865 391
 rect 1227 697 1261 731
-rect 1051 289 1085 323
-rect 1183 289 1217 323
+rect 1051 425 1085 459
+rect 919 289 953 323
 rect 39 153 73 187
 rect 215 153 249 187
 rect 303 85 337 119
@@ -273,6 +271,7 @@ rect 611 85 645 119
 rect 699 153 733 187
 rect 787 85 821 119
 rect 875 153 909 187
+rect 1183 425 1217 459
 rect 1051 85 1085 119
 rect 1227 85 1261 119
 rect 29 -17 63 17
@@ -309,37 +308,30 @@ rect 1167 799 1225 833
 rect 1259 799 1317 833
 rect 1351 799 1380 833
 rect 0 768 1380 799
-rect 379 731 437 737
-rect 379 697 391 731
-rect 425 728 437 731
-rect 687 731 745 737
-rect 687 728 699 731
-rect 425 700 699 728
-rect 425 697 437 700
-rect 379 691 437 697
-rect 687 697 699 700
-rect 733 728 745 731
+rect 863 731 921 737
+rect 863 697 875 731
+rect 909 728 921 731
 rect 1039 731 1097 737
 rect 1039 728 1051 731
-rect 733 700 1051 728
-rect 733 697 745 700
-rect 687 691 745 697
+rect 909 700 1051 728
+rect 909 697 921 700
+rect 863 691 921 697
 rect 1039 697 1051 700
 rect 1085 697 1097 731
 rect 1039 691 1097 697
 rect 1210 688 1216 740
 rect 1268 688 1274 740
-rect 511 663 569 669
-rect 511 629 523 663
-rect 557 660 569 663
-rect 863 663 921 669
-rect 863 660 875 663
-rect 557 632 875 660
-rect 557 629 569 632
-rect 511 623 569 629
-rect 863 629 875 632
-rect 909 629 921 663
-rect 863 623 921 629
+rect 203 663 261 669
+rect 203 629 215 663
+rect 249 660 261 663
+rect 951 663 1009 669
+rect 951 660 963 663
+rect 249 632 963 660
+rect 249 629 261 632
+rect 203 623 261 629
+rect 951 629 963 632
+rect 997 629 1009 663
+rect 951 623 1009 629
 rect 382 533 388 536
 rect 335 527 388 533
 rect 335 493 347 527
@@ -347,35 +339,40 @@ rect 381 493 388 527
 rect 335 487 388 493
 rect 382 484 388 487
 rect 440 524 446 536
-rect 643 527 701 533
-rect 643 524 655 527
-rect 440 496 655 524
+rect 731 527 789 533
+rect 731 524 743 527
+rect 440 496 743 524
 rect 440 484 446 496
-rect 643 493 655 496
-rect 689 493 701 527
-rect 643 487 701 493
-rect 750 465 756 468
+rect 731 493 743 496
+rect 777 493 789 527
+rect 731 487 789 493
 rect 159 459 217 465
 rect 159 425 171 459
 rect 205 456 217 459
-rect 731 459 756 465
-rect 731 456 743 459
-rect 205 428 743 456
+rect 474 456 480 468
+rect 205 428 480 456
 rect 205 425 217 428
 rect 159 419 217 425
-rect 731 425 743 428
-rect 731 419 756 425
-rect 750 416 756 419
-rect 808 416 814 468
-rect 907 459 965 465
-rect 907 425 919 459
-rect 953 456 965 459
-rect 1210 456 1216 468
-rect 953 428 1216 456
-rect 953 425 965 428
-rect 907 419 965 425
-rect 1210 416 1216 428
-rect 1268 416 1274 468
+rect 474 416 480 428
+rect 532 456 538 468
+rect 643 459 701 465
+rect 643 456 655 459
+rect 532 428 655 456
+rect 532 416 538 428
+rect 643 425 655 428
+rect 689 425 701 459
+rect 643 419 701 425
+rect 1039 459 1097 465
+rect 1039 425 1051 459
+rect 1085 456 1097 459
+rect 1171 459 1229 465
+rect 1171 456 1183 459
+rect 1085 428 1183 456
+rect 1085 425 1097 428
+rect 1039 419 1097 425
+rect 1171 425 1183 428
+rect 1217 425 1229 459
+rect 1171 419 1229 425
 rect 290 397 296 400
 rect 247 391 296 397
 rect 247 357 259 391
@@ -383,37 +380,35 @@ rect 293 357 296 391
 rect 247 351 296 357
 rect 290 348 296 351
 rect 348 388 354 400
-rect 555 391 613 397
-rect 555 388 567 391
-rect 348 360 567 388
+rect 819 391 877 397
+rect 819 388 831 391
+rect 348 360 831 388
 rect 348 348 354 360
-rect 555 357 567 360
-rect 601 357 613 391
-rect 555 351 613 357
+rect 819 357 831 360
+rect 865 357 877 391
+rect 819 351 877 357
 rect 106 329 112 332
 rect 71 323 112 329
 rect 71 289 83 323
 rect 164 320 170 332
-rect 819 323 877 329
-rect 819 320 831 323
-rect 164 292 831 320
+rect 555 323 613 329
+rect 555 320 567 323
+rect 164 292 567 320
 rect 71 283 112 289
 rect 106 280 112 283
 rect 164 280 170 292
-rect 819 289 831 292
-rect 865 289 877 323
-rect 819 283 877 289
-rect 1039 323 1097 329
-rect 1039 289 1051 323
-rect 1085 320 1097 323
-rect 1171 323 1229 329
-rect 1171 320 1183 323
-rect 1085 292 1183 320
-rect 1085 289 1097 292
-rect 1039 283 1097 289
-rect 1171 289 1183 292
-rect 1217 289 1229 323
-rect 1171 283 1229 289
+rect 555 289 567 292
+rect 601 289 613 323
+rect 555 283 613 289
+rect 907 323 965 329
+rect 907 289 919 323
+rect 953 320 965 323
+rect 1210 320 1216 332
+rect 953 292 1216 320
+rect 953 289 965 292
+rect 907 283 965 289
+rect 1210 280 1216 292
+rect 1268 280 1274 332
 rect 27 187 85 193
 rect 27 153 39 187
 rect 73 184 85 187
@@ -502,16 +497,13 @@ rect 1227 697 1261 731
 rect 1261 697 1268 731
 rect 1216 688 1268 697
 rect 388 484 440 536
-rect 756 459 808 468
-rect 756 425 777 459
-rect 777 425 808 459
-rect 756 416 808 425
-rect 1216 416 1268 468
+rect 480 416 532 468
 rect 296 348 348 400
 rect 112 323 164 332
 rect 112 289 117 323
 rect 117 289 164 323
 rect 112 280 164 289
+rect 1216 280 1268 332
 rect 1216 119 1268 128
 rect 1216 85 1227 119
 rect 1227 85 1261 119
@@ -524,27 +516,27 @@ rect 112 332 164 506
 rect 296 400 348 506
 rect 296 310 348 348
 rect 388 310 440 484
-rect 756 468 808 506
-rect 756 310 808 416
-rect 1216 468 1268 688
+rect 480 468 532 506
+rect 480 310 532 416
+rect 1216 332 1268 688
 rect 112 274 164 280
-rect 1216 128 1268 416
+rect 1216 128 1268 280
 rect 1216 70 1268 76
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_1
 timestamp 0
-transform 1 0 672 0 1 616
+transform 1 0 276 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_2
 timestamp 0
-transform 1 0 584 0 1 616
+transform 1 0 364 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_3
 timestamp 0
-transform 1 0 760 0 1 616
+transform 1 0 188 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_4
 timestamp 0
-transform 1 0 848 0 1 616
+transform 1 0 100 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_z
 timestamp 0
@@ -552,19 +544,19 @@ transform 1 0 936 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
 timestamp 0
-transform 1 0 672 0 1 132
+transform 1 0 848 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
 timestamp 0
-transform 1 0 584 0 1 132
+transform 1 0 760 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_3
 timestamp 0
-transform 1 0 760 0 1 132
+transform 1 0 672 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_4
 timestamp 0
-transform 1 0 848 0 1 132
+transform 1 0 584 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
@@ -580,27 +572,27 @@ transform 1 0 1200 0 1 621
 box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_W84D6D  reset1
 timestamp 0
-transform 1 0 364 0 1 616
+transform 1 0 848 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset2
 timestamp 0
-transform 1 0 276 0 1 616
+transform 1 0 760 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset3
 timestamp 0
-transform 1 0 188 0 1 616
+transform 1 0 672 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset4
 timestamp 0
-transform 1 0 100 0 1 616
+transform 1 0 584 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__nfet_01v8_BCBAZS  set1
 timestamp 0
-transform 1 0 364 0 1 132
+transform 1 0 276 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set2
 timestamp 0
-transform 1 0 276 0 1 132
+transform 1 0 364 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set3
 timestamp 0
@@ -611,11 +603,11 @@ timestamp 0
 transform 1 0 100 0 1 132
 box -73 -68 73 68
 << labels >>
-rlabel metal2 388 310 440 542 0 A
+rlabel metal2 296 310 348 506 0 A
 port 1 nsew signal input
-rlabel metal2 296 310 348 506 0 B
+rlabel metal2 388 310 440 542 0 B
 port 2 nsew signal input
-rlabel metal2 756 310 808 506 0 C
+rlabel metal2 480 310 532 506 0 C
 port 3 nsew signal input
 rlabel metal2 112 274 164 506 0 D
 port 4 nsew signal input

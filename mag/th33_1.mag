@@ -75,45 +75,50 @@ rect 73 273 127 289
 rect 85 187 115 273
 rect 173 187 203 409
 rect 261 339 291 513
-rect 349 339 379 513
-rect 437 475 467 513
-rect 425 459 479 475
-rect 425 425 435 459
-rect 469 425 479 459
-rect 425 409 479 425
-rect 249 323 391 339
+rect 349 475 379 513
+rect 337 459 391 475
+rect 337 425 347 459
+rect 381 425 391 459
+rect 337 409 391 425
+rect 249 323 303 339
 rect 249 289 259 323
-rect 293 289 391 323
-rect 249 273 391 289
+rect 293 289 303 323
+rect 249 273 303 289
 rect 261 187 291 273
-rect 349 187 379 273
-rect 437 187 467 409
-rect 525 339 555 513
-rect 613 475 643 513
+rect 349 187 379 409
+rect 437 339 467 513
+rect 525 475 555 513
+rect 513 459 567 475
+rect 513 425 523 459
+rect 557 425 567 459
+rect 513 409 567 425
+rect 425 323 479 339
+rect 425 289 435 323
+rect 469 289 479 323
+rect 425 273 479 289
+rect 437 187 467 273
+rect 525 187 555 409
+rect 613 339 643 513
 rect 877 475 907 503
-rect 601 459 655 475
-rect 601 425 611 459
-rect 645 425 655 459
-rect 601 409 655 425
 rect 865 459 919 475
 rect 865 425 875 459
 rect 909 425 919 459
 rect 865 409 919 425
-rect 513 323 567 339
-rect 513 289 523 323
-rect 557 289 567 323
-rect 513 273 567 289
-rect 525 187 555 273
-rect 613 187 643 409
+rect 601 323 655 339
+rect 601 289 611 323
+rect 645 289 655 323
+rect 601 273 655 289
+rect 613 187 643 273
 rect 877 263 907 409
 << polycont >>
 rect 171 425 205 459
 rect 83 289 117 323
-rect 435 425 469 459
+rect 347 425 381 459
 rect 259 289 293 323
-rect 611 425 645 459
+rect 523 425 557 459
+rect 435 289 469 323
 rect 875 425 909 459
-rect 523 289 557 323
+rect 611 289 645 323
 << locali >>
 rect 0 833 1012 864
 rect 0 799 29 833
@@ -129,26 +134,29 @@ rect 799 799 857 833
 rect 891 799 949 833
 rect 983 799 1012 833
 rect 0 768 1012 799
-rect 39 561 73 768
-rect 303 561 337 697
-rect 391 663 425 691
-rect 391 561 425 629
-rect 479 561 513 697
-rect 567 663 601 691
-rect 567 561 601 629
-rect 655 561 689 768
+rect 39 663 73 691
+rect 39 561 73 629
+rect 127 561 161 768
+rect 215 663 249 691
+rect 215 561 249 629
+rect 303 561 337 768
+rect 567 561 601 697
+rect 655 663 689 691
+rect 655 561 689 629
 rect 171 459 205 475
 rect 171 409 205 425
-rect 435 459 469 475
-rect 435 409 469 425
-rect 611 459 645 475
-rect 611 409 645 425
+rect 347 459 381 475
+rect 523 459 557 475
 rect 83 323 117 339
 rect 83 273 117 289
-rect 259 323 293 339
-rect 259 255 293 289
-rect 523 323 557 339
-rect 523 273 557 289
+rect 259 323 293 357
+rect 347 323 381 425
+rect 435 323 469 425
+rect 523 391 557 425
+rect 259 273 293 289
+rect 435 273 469 289
+rect 611 323 645 493
+rect 611 273 645 289
 rect 743 323 777 697
 rect 831 512 865 768
 rect 919 512 953 697
@@ -189,20 +197,21 @@ rect 673 799 707 833
 rect 765 799 799 833
 rect 857 799 891 833
 rect 949 799 983 833
-rect 303 697 337 731
-rect 479 697 513 731
-rect 391 629 425 663
-rect 567 629 601 663
+rect 39 629 73 663
+rect 215 629 249 663
+rect 567 697 601 731
 rect 743 697 777 731
+rect 655 629 689 663
+rect 611 493 645 527
 rect 171 425 205 459
-rect 435 425 469 459
-rect 611 425 645 459
+rect 259 357 293 391
 rect 83 289 117 323
-rect 523 289 557 323
+rect 347 289 381 323
+rect 435 425 469 459
+rect 523 357 557 391
 rect 919 697 953 731
 rect 743 289 777 323
 rect 875 289 909 323
-rect 259 221 293 255
 rect 303 85 337 119
 rect 391 153 425 187
 rect 479 85 513 119
@@ -235,21 +244,14 @@ rect 799 799 857 833
 rect 891 799 949 833
 rect 983 799 1012 833
 rect 0 768 1012 799
-rect 291 731 349 737
-rect 291 697 303 731
-rect 337 728 349 731
-rect 467 731 525 737
-rect 467 728 479 731
-rect 337 700 479 728
-rect 337 697 349 700
-rect 291 691 349 697
-rect 467 697 479 700
-rect 513 728 525 731
+rect 555 731 613 737
+rect 555 697 567 731
+rect 601 728 613 731
 rect 731 731 789 737
 rect 731 728 743 731
-rect 513 700 743 728
-rect 513 697 525 700
-rect 467 691 525 697
+rect 601 700 743 728
+rect 601 697 613 700
+rect 555 691 613 697
 rect 731 697 743 700
 rect 777 697 789 731
 rect 731 691 789 697
@@ -260,52 +262,73 @@ rect 900 697 919 731
 rect 953 697 965 731
 rect 900 691 965 697
 rect 900 688 907 691
-rect 379 663 437 669
-rect 379 629 391 663
-rect 425 660 437 663
-rect 555 663 613 669
-rect 555 660 567 663
-rect 425 632 567 660
-rect 425 629 437 632
-rect 379 623 437 629
-rect 555 629 567 632
-rect 601 629 613 663
-rect 555 623 613 629
-rect 198 465 204 468
-rect 159 459 204 465
+rect 27 663 85 669
+rect 27 629 39 663
+rect 73 660 85 663
+rect 203 663 261 669
+rect 203 660 215 663
+rect 73 632 215 660
+rect 73 629 85 632
+rect 27 623 85 629
+rect 203 629 215 632
+rect 249 660 261 663
+rect 643 663 701 669
+rect 643 660 655 663
+rect 249 632 655 660
+rect 249 629 261 632
+rect 203 623 261 629
+rect 643 629 655 632
+rect 689 629 701 663
+rect 643 623 701 629
+rect 599 527 657 533
+rect 599 493 611 527
+rect 645 524 657 527
+rect 842 524 848 536
+rect 645 496 848 524
+rect 645 493 657 496
+rect 599 487 657 493
+rect 842 484 848 496
+rect 900 484 906 536
+rect 159 459 217 465
 rect 159 425 171 459
-rect 256 456 262 468
-rect 423 459 481 465
-rect 423 456 435 459
-rect 256 428 435 456
-rect 159 419 204 425
-rect 198 416 204 419
-rect 256 416 262 428
-rect 423 425 435 428
+rect 205 456 217 459
+rect 382 456 388 468
+rect 440 465 446 468
+rect 440 459 481 465
+rect 205 428 388 456
+rect 205 425 217 428
+rect 159 419 217 425
+rect 382 416 388 428
 rect 469 425 481 459
-rect 423 419 481 425
-rect 599 459 657 465
-rect 599 425 611 459
-rect 645 456 657 459
-rect 842 456 848 468
-rect 645 428 848 456
-rect 645 425 657 428
-rect 599 419 657 425
-rect 842 416 848 428
-rect 900 416 906 468
+rect 440 419 481 425
+rect 440 416 446 419
+rect 566 397 572 400
+rect 247 391 305 397
+rect 247 357 259 391
+rect 293 388 305 391
+rect 511 391 572 397
+rect 511 388 523 391
+rect 293 360 523 388
+rect 293 357 305 360
+rect 247 351 305 357
+rect 511 357 523 360
+rect 557 357 572 391
+rect 511 351 572 357
+rect 566 348 572 351
+rect 624 348 630 400
 rect 106 329 112 332
 rect 71 323 112 329
 rect 71 289 83 323
 rect 164 320 170 332
-rect 511 323 569 329
-rect 511 320 523 323
-rect 164 292 523 320
+rect 335 323 393 329
+rect 335 320 347 323
+rect 164 292 347 320
 rect 71 283 112 289
 rect 106 280 112 283
 rect 164 280 170 292
-rect 511 289 523 292
-rect 557 289 569 323
-rect 511 283 569 289
+rect 335 289 347 292
+rect 381 289 393 323
+rect 335 283 393 289
 rect 731 323 789 329
 rect 731 289 743 323
 rect 777 320 789 323
@@ -317,13 +340,6 @@ rect 731 283 789 289
 rect 863 289 875 292
 rect 909 289 921 323
 rect 863 283 921 289
-rect 290 261 296 264
-rect 247 255 296 261
-rect 247 221 259 255
-rect 293 221 296 255
-rect 247 215 296 221
-rect 290 212 296 215
-rect 348 212 354 264
 rect 379 187 437 193
 rect 379 153 391 187
 rect 425 184 437 187
@@ -376,39 +392,39 @@ rect 983 -17 1012 17
 rect 0 -48 1012 -17
 << via1 >>
 rect 848 688 900 740
-rect 204 459 256 468
-rect 204 425 205 459
-rect 205 425 256 459
-rect 204 416 256 425
-rect 848 416 900 468
+rect 848 484 900 536
+rect 388 459 440 468
+rect 388 425 435 459
+rect 435 425 440 459
+rect 388 416 440 425
+rect 572 348 624 400
 rect 112 323 164 332
 rect 112 289 117 323
 rect 117 289 164 323
 rect 112 280 164 289
-rect 296 212 348 264
 rect 848 76 900 128
 << metal2 >>
 rect 848 740 900 746
+rect 848 536 900 688
 rect 112 332 164 506
-rect 204 468 256 506
-rect 204 310 256 416
+rect 388 468 440 506
+rect 388 310 440 416
+rect 572 400 624 506
+rect 572 310 624 348
 rect 112 274 164 280
-rect 296 264 348 506
-rect 296 206 348 212
-rect 848 468 900 688
-rect 848 128 900 416
+rect 848 128 900 484
 rect 848 70 900 76
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_1
 timestamp 0
-transform 1 0 364 0 1 626
+transform 1 0 276 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_2
 timestamp 0
-transform 1 0 452 0 1 626
+transform 1 0 188 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_3
 timestamp 0
-transform 1 0 540 0 1 626
+transform 1 0 100 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  hold0_z
 timestamp 0
@@ -416,7 +432,7 @@ transform 1 0 628 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
 timestamp 0
-transform 1 0 364 0 1 132
+transform 1 0 540 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
 timestamp 0
@@ -424,7 +440,7 @@ transform 1 0 452 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_3
 timestamp 0
-transform 1 0 540 0 1 132
+transform 1 0 364 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
@@ -440,15 +456,15 @@ transform 1 0 892 0 1 621
 box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset1
 timestamp 0
-transform 1 0 276 0 1 626
+transform 1 0 540 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset2
 timestamp 0
-transform 1 0 188 0 1 626
+transform 1 0 452 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__pfet_01v8_CASE8Q  reset3
 timestamp 0
-transform 1 0 100 0 1 626
+transform 1 0 364 0 1 626
 box -109 -162 109 162
 use sky130_fd_pr__nfet_01v8_BCBAZS  set1
 timestamp 0
@@ -463,9 +479,9 @@ timestamp 0
 transform 1 0 100 0 1 132
 box -73 -68 73 68
 << labels >>
-rlabel metal2 296 206 348 506 0 A
+rlabel metal2 572 310 624 506 0 A
 port 1 nsew signal input
-rlabel metal2 204 310 256 506 0 B
+rlabel metal2 388 310 440 506 0 B
 port 2 nsew signal input
 rlabel metal2 112 274 164 506 0 C
 port 3 nsew signal input

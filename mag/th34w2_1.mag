@@ -88,29 +88,29 @@ rect 1501 799 1535 833
 << poly >>
 rect 85 339 115 493
 rect 173 475 203 493
-rect 161 459 215 475
+rect 261 475 291 493
+rect 161 459 303 475
 rect 161 425 171 459
-rect 205 425 215 459
-rect 161 409 215 425
+rect 205 425 303 459
+rect 161 409 303 425
 rect 73 323 127 339
 rect 73 289 83 323
 rect 117 289 127 323
 rect 73 273 127 289
 rect 85 223 115 273
 rect 173 223 203 409
-rect 261 339 291 493
-rect 349 475 379 493
+rect 261 223 291 409
+rect 349 339 379 493
 rect 437 475 467 493
-rect 337 459 479 475
-rect 337 425 347 459
-rect 381 425 479 459
-rect 337 409 479 425
-rect 249 323 303 339
-rect 249 289 259 323
-rect 293 289 303 323
-rect 249 273 303 289
-rect 261 223 291 273
-rect 349 223 379 409
+rect 425 459 479 475
+rect 425 425 435 459
+rect 469 425 479 459
+rect 425 409 479 425
+rect 337 323 391 339
+rect 337 289 347 323
+rect 381 289 391 323
+rect 337 273 391 289
+rect 349 223 379 273
 rect 437 223 467 409
 rect 525 339 555 493
 rect 613 475 643 493
@@ -163,8 +163,8 @@ rect 1449 263 1479 409
 << polycont >>
 rect 171 425 205 459
 rect 83 289 117 323
-rect 347 425 381 459
-rect 259 289 293 323
+rect 435 425 469 459
+rect 347 289 381 323
 rect 611 425 645 459
 rect 523 289 557 323
 rect 919 425 953 459
@@ -194,49 +194,48 @@ rect 1351 799 1409 833
 rect 1443 799 1501 833
 rect 1535 799 1564 833
 rect 0 768 1564 799
-rect 39 663 73 671
-rect 39 561 73 629
-rect 127 561 161 697
-rect 391 663 425 671
-rect 391 561 425 629
-rect 479 595 513 671
-rect 567 663 601 671
-rect 567 561 601 629
-rect 655 595 689 671
-rect 787 561 821 697
-rect 1139 561 1173 768
-rect 1227 595 1261 671
+rect 39 561 73 697
+rect 127 561 161 768
+rect 215 561 249 697
+rect 479 663 513 671
+rect 479 561 513 629
+rect 567 561 601 697
+rect 655 561 689 768
+rect 787 561 821 768
+rect 1139 561 1173 697
+rect 1227 663 1261 671
+rect 1227 561 1261 629
 rect 171 459 205 475
 rect 171 409 205 425
-rect 347 459 381 493
-rect 347 409 381 425
+rect 435 459 469 475
+rect 435 391 469 425
+rect 83 323 117 339
+rect 83 273 117 289
+rect 347 323 381 339
+rect 347 273 381 289
+rect 523 323 557 493
 rect 611 459 645 475
-rect 611 409 645 425
 rect 919 459 953 475
-rect 919 409 953 425
+rect 611 391 645 425
+rect 523 273 557 289
+rect 831 323 865 425
+rect 919 323 953 425
 rect 1095 459 1129 493
 rect 1095 409 1129 425
 rect 1315 459 1349 697
 rect 1403 512 1437 768
 rect 1491 512 1525 697
-rect 83 323 117 339
-rect 83 273 117 289
-rect 259 323 293 357
-rect 259 273 293 289
-rect 523 323 557 357
-rect 523 273 557 289
-rect 831 323 865 339
-rect 831 273 865 289
 rect 1007 323 1041 357
+rect 831 273 865 289
 rect 1007 273 1041 289
 rect 1183 323 1217 339
 rect 1183 273 1217 289
-rect 39 119 73 187
+rect 39 48 73 187
 rect 127 113 161 153
 rect 215 48 249 187
-rect 303 113 337 153
-rect 391 48 425 187
-rect 655 119 689 187
+rect 479 119 513 187
+rect 567 113 601 153
+rect 655 48 689 187
 rect 787 113 821 153
 rect 875 119 909 187
 rect 963 113 997 153
@@ -286,32 +285,29 @@ rect 1225 799 1259 833
 rect 1317 799 1351 833
 rect 1409 799 1443 833
 rect 1501 799 1535 833
-rect 127 697 161 731
-rect 39 629 73 663
-rect 787 697 821 731
-rect 391 629 425 663
-rect 479 561 513 595
-rect 567 629 601 663
-rect 655 561 689 595
+rect 39 697 73 731
+rect 215 697 249 731
+rect 567 697 601 731
+rect 479 629 513 663
+rect 1139 697 1173 731
 rect 1315 697 1349 731
-rect 1227 561 1261 595
-rect 347 493 381 527
+rect 1227 629 1261 663
+rect 523 493 557 527
 rect 171 425 205 459
+rect 435 357 469 391
+rect 83 289 117 323
+rect 347 289 381 323
 rect 1095 493 1129 527
-rect 611 425 645 459
-rect 919 425 953 459
+rect 611 357 645 391
+rect 831 425 865 459
 rect 1491 697 1525 731
 rect 1315 425 1349 459
-rect 259 357 293 391
-rect 83 289 117 323
-rect 523 357 557 391
+rect 919 289 953 323
 rect 1007 357 1041 391
-rect 831 289 865 323
 rect 1183 289 1217 323
-rect 39 85 73 119
 rect 127 153 161 187
-rect 303 153 337 187
-rect 655 85 689 119
+rect 479 85 513 119
+rect 567 153 601 187
 rect 787 153 821 187
 rect 875 85 909 119
 rect 963 153 997 187
@@ -359,21 +355,32 @@ rect 1443 799 1501 833
 rect 1535 799 1564 833
 rect 0 768 1564 799
 rect 1486 737 1492 740
-rect 115 731 173 737
-rect 115 697 127 731
-rect 161 728 173 731
-rect 775 731 833 737
-rect 775 728 787 731
-rect 161 700 787 728
-rect 161 697 173 700
-rect 115 691 173 697
-rect 775 697 787 700
-rect 821 728 833 731
+rect 27 731 85 737
+rect 27 697 39 731
+rect 73 728 85 731
+rect 203 731 261 737
+rect 203 728 215 731
+rect 73 700 215 728
+rect 73 697 85 700
+rect 27 691 85 697
+rect 203 697 215 700
+rect 249 728 261 731
+rect 555 731 613 737
+rect 555 728 567 731
+rect 249 700 567 728
+rect 249 697 261 700
+rect 203 691 261 697
+rect 555 697 567 700
+rect 601 697 613 731
+rect 555 691 613 697
+rect 1127 731 1185 737
+rect 1127 697 1139 731
+rect 1173 728 1185 731
 rect 1303 731 1361 737
 rect 1303 728 1315 731
-rect 821 700 1315 728
-rect 821 697 833 700
-rect 775 691 833 697
+rect 1173 700 1315 728
+rect 1173 697 1185 700
+rect 1127 691 1185 697
 rect 1303 697 1315 700
 rect 1349 697 1361 731
 rect 1303 691 1361 697
@@ -382,77 +389,44 @@ rect 1479 697 1491 731
 rect 1479 691 1492 697
 rect 1486 688 1492 691
 rect 1544 688 1550 740
-rect 27 663 85 669
-rect 27 629 39 663
-rect 73 660 85 663
-rect 379 663 437 669
-rect 379 660 391 663
-rect 73 632 391 660
-rect 73 629 85 632
-rect 27 623 85 629
-rect 379 629 391 632
-rect 425 660 437 663
-rect 555 663 613 669
-rect 555 660 567 663
-rect 425 632 567 660
-rect 425 629 437 632
-rect 379 623 437 629
-rect 555 629 567 632
-rect 601 629 613 663
-rect 555 623 613 629
-rect 467 595 525 601
-rect 467 561 479 595
-rect 513 592 525 595
-rect 643 595 701 601
-rect 643 592 655 595
-rect 513 564 655 592
-rect 513 561 525 564
-rect 467 555 525 561
-rect 643 561 655 564
-rect 689 592 701 595
-rect 1215 595 1273 601
-rect 1215 592 1227 595
-rect 689 564 1227 592
-rect 689 561 701 564
-rect 643 555 701 561
-rect 1215 561 1227 564
-rect 1261 561 1273 595
-rect 1215 555 1273 561
-rect 382 533 388 536
-rect 335 527 388 533
-rect 335 493 347 527
-rect 381 493 388 527
-rect 335 487 388 493
-rect 382 484 388 487
-rect 440 524 446 536
+rect 467 663 525 669
+rect 467 629 479 663
+rect 513 660 525 663
+rect 1215 663 1273 669
+rect 1215 660 1227 663
+rect 513 632 1227 660
+rect 513 629 525 632
+rect 467 623 525 629
+rect 1215 629 1227 632
+rect 1261 629 1273 663
+rect 1215 623 1273 629
+rect 566 533 572 536
+rect 511 527 572 533
+rect 511 493 523 527
+rect 557 493 572 527
+rect 511 487 572 493
+rect 566 484 572 487
+rect 624 524 630 536
 rect 1083 527 1141 533
 rect 1083 524 1095 527
-rect 440 496 1095 524
-rect 440 484 446 496
+rect 624 496 1095 524
+rect 624 484 630 496
 rect 1083 493 1095 496
 rect 1129 493 1141 527
 rect 1083 487 1141 493
-rect 658 465 664 468
-rect 159 459 217 465
+rect 198 465 204 468
+rect 159 459 204 465
 rect 159 425 171 459
-rect 205 456 217 459
-rect 599 459 664 465
-rect 599 456 611 459
-rect 205 428 611 456
-rect 205 425 217 428
-rect 159 419 217 425
-rect 599 425 611 428
-rect 645 425 664 459
-rect 599 419 664 425
-rect 658 416 664 419
-rect 716 456 722 468
-rect 907 459 965 465
-rect 907 456 919 459
-rect 716 428 919 456
-rect 716 416 722 428
-rect 907 425 919 428
-rect 953 425 965 459
-rect 907 419 965 425
+rect 256 456 262 468
+rect 819 459 877 465
+rect 819 456 831 459
+rect 256 428 831 456
+rect 159 419 204 425
+rect 198 416 204 419
+rect 256 416 262 428
+rect 819 425 831 428
+rect 865 425 877 459
+rect 819 419 877 425
 rect 1303 459 1361 465
 rect 1303 425 1315 459
 rect 1349 456 1361 459
@@ -464,24 +438,24 @@ rect 1303 419 1361 425
 rect 1435 425 1447 428
 rect 1481 425 1493 459
 rect 1435 419 1493 425
-rect 290 397 296 400
-rect 247 391 296 397
-rect 247 357 259 391
-rect 293 357 296 391
-rect 247 351 296 357
-rect 290 348 296 351
-rect 348 388 354 400
-rect 511 391 569 397
-rect 511 388 523 391
-rect 348 360 523 388
-rect 348 348 354 360
-rect 511 357 523 360
-rect 557 388 569 391
+rect 474 397 480 400
+rect 423 391 480 397
+rect 423 357 435 391
+rect 469 357 480 391
+rect 423 351 480 357
+rect 474 348 480 351
+rect 532 388 538 400
+rect 599 391 657 397
+rect 599 388 611 391
+rect 532 360 611 388
+rect 532 348 538 360
+rect 599 357 611 360
+rect 645 388 657 391
 rect 995 391 1053 397
 rect 995 388 1007 391
-rect 557 360 1007 388
-rect 557 357 569 360
-rect 511 351 569 357
+rect 645 360 1007 388
+rect 645 357 657 360
+rect 599 351 657 357
 rect 995 357 1007 360
 rect 1041 357 1053 391
 rect 995 351 1053 357
@@ -489,15 +463,22 @@ rect 106 329 112 332
 rect 71 323 112 329
 rect 71 289 83 323
 rect 164 320 170 332
-rect 819 323 877 329
-rect 819 320 831 323
-rect 164 292 831 320
+rect 335 323 393 329
+rect 335 320 347 323
+rect 164 292 347 320
 rect 71 283 112 289
 rect 106 280 112 283
 rect 164 280 170 292
-rect 819 289 831 292
-rect 865 289 877 323
-rect 819 283 877 289
+rect 335 289 347 292
+rect 381 320 393 323
+rect 907 323 965 329
+rect 907 320 919 323
+rect 381 292 919 320
+rect 381 289 393 292
+rect 335 283 393 289
+rect 907 289 919 292
+rect 953 289 965 323
+rect 907 283 965 289
 rect 1171 323 1229 329
 rect 1171 289 1183 323
 rect 1217 320 1229 323
@@ -510,14 +491,14 @@ rect 1544 280 1550 332
 rect 115 187 173 193
 rect 115 153 127 187
 rect 161 184 173 187
-rect 291 187 349 193
-rect 291 184 303 187
-rect 161 156 303 184
+rect 555 187 613 193
+rect 555 184 567 187
+rect 161 156 567 184
 rect 161 153 173 156
 rect 115 147 173 153
-rect 291 153 303 156
-rect 337 153 349 187
-rect 291 147 349 153
+rect 555 153 567 156
+rect 601 153 613 187
+rect 555 147 613 153
 rect 775 187 833 193
 rect 775 153 787 187
 rect 821 184 833 187
@@ -537,21 +518,14 @@ rect 1127 153 1139 156
 rect 1173 153 1185 187
 rect 1127 147 1185 153
 rect 1486 125 1492 128
-rect 27 119 85 125
-rect 27 85 39 119
-rect 73 116 85 119
-rect 643 119 701 125
-rect 643 116 655 119
-rect 73 88 655 116
-rect 73 85 85 88
-rect 27 79 85 85
-rect 643 85 655 88
-rect 689 116 701 119
+rect 467 119 525 125
+rect 467 85 479 119
+rect 513 116 525 119
 rect 863 119 921 125
 rect 863 116 875 119
-rect 689 88 875 116
-rect 689 85 701 88
-rect 643 79 701 85
+rect 513 88 875 116
+rect 513 85 525 88
+rect 467 79 525 85
 rect 863 85 875 88
 rect 909 116 921 119
 rect 1039 119 1097 125
@@ -599,9 +573,12 @@ rect 1492 731 1544 740
 rect 1492 697 1525 731
 rect 1525 697 1544 731
 rect 1492 688 1544 697
-rect 388 484 440 536
-rect 664 416 716 468
-rect 296 348 348 400
+rect 572 484 624 536
+rect 204 459 256 468
+rect 204 425 205 459
+rect 205 425 256 459
+rect 204 416 256 425
+rect 480 348 532 400
 rect 112 323 164 332
 rect 112 289 117 323
 rect 117 289 164 323
@@ -613,32 +590,32 @@ rect 1525 85 1544 119
 rect 1492 76 1544 85
 << metal2 >>
 rect 1492 740 1544 746
-rect 388 536 440 542
+rect 572 536 624 542
 rect 112 332 164 506
-rect 296 400 348 506
-rect 296 310 348 348
-rect 388 310 440 484
-rect 664 468 716 506
-rect 664 310 716 416
+rect 204 468 256 506
+rect 204 310 256 416
+rect 480 400 532 506
+rect 480 310 532 348
+rect 572 310 624 484
 rect 1492 332 1544 688
 rect 112 274 164 280
 rect 1492 128 1544 280
 rect 1492 70 1544 76
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_1
 timestamp 0
-transform 1 0 100 0 1 616
+transform 1 0 540 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_2
 timestamp 0
-transform 1 0 188 0 1 616
+transform 1 0 452 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_3
 timestamp 0
-transform 1 0 276 0 1 616
+transform 1 0 364 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_4
 timestamp 0
-transform 1 0 364 0 1 616
+transform 1 0 276 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_5
 timestamp 0
@@ -646,11 +623,11 @@ transform 1 0 628 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_6
 timestamp 0
-transform 1 0 540 0 1 616
+transform 1 0 100 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_7
 timestamp 0
-transform 1 0 452 0 1 616
+transform 1 0 188 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_z
 timestamp 0
@@ -658,19 +635,19 @@ transform 1 0 1200 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_1
 timestamp 0
-transform 1 0 848 0 1 150
+transform 1 0 1112 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_2
 timestamp 0
-transform 1 0 936 0 1 150
+transform 1 0 1024 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_3
 timestamp 0
-transform 1 0 1024 0 1 150
+transform 1 0 936 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_4
 timestamp 0
-transform 1 0 1112 0 1 150
+transform 1 0 848 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  hold1_z
 timestamp 0
@@ -686,56 +663,56 @@ transform 1 0 1464 0 1 621
 box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_W84D6D  reset1
 timestamp 0
-transform 1 0 848 0 1 616
+transform 1 0 1112 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset2
 timestamp 0
-transform 1 0 936 0 1 616
+transform 1 0 1024 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset3
 timestamp 0
-transform 1 0 1024 0 1 616
+transform 1 0 936 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset4
 timestamp 0
-transform 1 0 1112 0 1 616
+transform 1 0 848 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set1
 timestamp 0
-transform 1 0 100 0 1 150
+transform 1 0 540 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set2
 timestamp 0
-transform 1 0 188 0 1 150
+transform 1 0 628 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set3
 timestamp 0
-transform 1 0 276 0 1 150
+transform 1 0 100 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set4
 timestamp 0
-transform 1 0 364 0 1 150
+transform 1 0 188 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set5
 timestamp 0
-transform 1 0 628 0 1 150
+transform 1 0 452 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set6
 timestamp 0
-transform 1 0 540 0 1 150
+transform 1 0 364 0 1 150
 box -73 -86 73 86
 use sky130_fd_pr__nfet_01v8_QZQ5GQ  set7
 timestamp 0
-transform 1 0 452 0 1 150
+transform 1 0 276 0 1 150
 box -73 -86 73 86
 << labels >>
-rlabel metal2 112 274 164 506 0 A
+rlabel metal2 572 310 624 542 0 A
 port 1 nsew signal input
-rlabel metal2 664 310 716 506 0 B
+rlabel metal2 480 310 532 506 0 B
 port 2 nsew signal input
-rlabel metal2 296 310 348 506 0 C
+rlabel metal2 112 274 164 506 0 C
 port 3 nsew signal input
-rlabel metal2 388 310 440 542 0 D
+rlabel metal2 204 310 256 506 0 D
 port 4 nsew signal input
 rlabel metal2 1492 70 1544 746 0 Z
 port 5 nsew signal output

@@ -183,51 +183,51 @@ rect 0 768 1472 799
 rect 39 663 73 671
 rect 39 561 73 629
 rect 215 561 249 697
-rect 303 663 337 671
-rect 303 561 337 629
-rect 391 595 425 671
+rect 303 561 337 768
+rect 391 561 425 697
 rect 479 663 513 671
 rect 479 561 513 629
-rect 611 561 645 697
-rect 963 561 997 768
-rect 1051 595 1085 671
+rect 611 561 645 768
+rect 963 561 997 697
+rect 1051 663 1085 671
+rect 1051 561 1085 629
 rect 171 459 205 475
 rect 171 409 205 425
+rect 347 459 381 475
 rect 83 323 117 339
 rect 83 273 117 289
-rect 259 323 293 493
-rect 347 459 381 475
-rect 347 409 381 425
-rect 259 273 293 289
-rect 435 323 469 357
-rect 435 273 469 289
-rect 655 323 689 493
+rect 259 323 293 357
+rect 347 323 381 425
+rect 435 323 469 493
 rect 743 459 777 475
-rect 743 409 777 425
-rect 919 459 953 475
-rect 655 273 689 289
-rect 831 323 865 357
-rect 919 323 953 425
-rect 1007 323 1041 425
-rect 831 273 865 289
-rect 1007 273 1041 289
-rect 1139 323 1173 697
+rect 259 273 293 289
+rect 435 273 469 289
+rect 655 323 689 425
+rect 743 391 777 425
+rect 919 459 953 493
+rect 919 409 953 425
+rect 1139 459 1173 697
 rect 1227 512 1261 768
 rect 1315 512 1349 697
-rect 1271 459 1305 475
-rect 1271 323 1305 425
-rect 39 86 73 153
-rect 127 48 161 178
-rect 215 86 249 153
-rect 303 119 337 178
-rect 479 48 513 178
+rect 655 273 689 289
+rect 831 323 865 339
+rect 831 273 865 289
+rect 1007 323 1041 339
+rect 1007 273 1041 289
+rect 39 48 73 178
+rect 127 86 161 153
+rect 215 48 249 178
+rect 391 119 425 178
+rect 479 86 513 153
 rect 611 86 645 153
 rect 699 119 733 178
 rect 787 86 821 153
 rect 875 119 909 178
 rect 963 86 997 153
 rect 1051 48 1085 178
-rect 1139 119 1173 289
+rect 1139 119 1173 425
+rect 1271 459 1305 475
+rect 1271 409 1305 425
 rect 1227 48 1261 254
 rect 1315 119 1349 254
 rect 0 17 1472 48
@@ -268,33 +268,32 @@ rect 1317 799 1351 833
 rect 1409 799 1443 833
 rect 215 697 249 731
 rect 39 629 73 663
-rect 611 697 645 731
-rect 303 629 337 663
-rect 391 561 425 595
+rect 391 697 425 731
 rect 479 629 513 663
+rect 963 697 997 731
 rect 1139 697 1173 731
-rect 1051 561 1085 595
-rect 259 493 293 527
+rect 1051 629 1085 663
+rect 435 493 469 527
 rect 171 425 205 459
+rect 259 357 293 391
 rect 83 289 117 323
-rect 655 493 689 527
-rect 347 425 381 459
-rect 435 357 469 391
-rect 743 425 777 459
-rect 831 357 865 391
-rect 919 289 953 323
-rect 1007 425 1041 459
+rect 347 289 381 323
+rect 919 493 953 527
+rect 655 425 689 459
 rect 1315 697 1349 731
-rect 1139 289 1173 323
-rect 1271 289 1305 323
-rect 39 153 73 187
-rect 215 153 249 187
-rect 303 85 337 119
+rect 1139 425 1173 459
+rect 743 357 777 391
+rect 831 289 865 323
+rect 1007 289 1041 323
+rect 127 153 161 187
+rect 391 85 425 119
+rect 479 153 513 187
 rect 611 153 645 187
 rect 699 85 733 119
 rect 787 153 821 187
 rect 875 85 909 119
 rect 963 153 997 187
+rect 1271 425 1305 459
 rect 1139 85 1173 119
 rect 1315 85 1349 119
 rect 29 -17 63 17
@@ -336,18 +335,22 @@ rect 0 768 1472 799
 rect 203 731 261 737
 rect 203 697 215 731
 rect 249 728 261 731
-rect 599 731 657 737
-rect 599 728 611 731
-rect 249 700 611 728
+rect 379 731 437 737
+rect 379 728 391 731
+rect 249 700 391 728
 rect 249 697 261 700
 rect 203 691 261 697
-rect 599 697 611 700
-rect 645 728 657 731
+rect 379 697 391 700
+rect 425 697 437 731
+rect 379 691 437 697
+rect 951 731 1009 737
+rect 951 697 963 731
+rect 997 728 1009 731
 rect 1127 731 1185 737
 rect 1127 728 1139 731
-rect 645 700 1139 728
-rect 645 697 657 700
-rect 599 691 657 697
+rect 997 700 1139 728
+rect 997 697 1009 700
+rect 951 691 1009 697
 rect 1127 697 1139 700
 rect 1173 697 1185 731
 rect 1127 691 1185 697
@@ -356,131 +359,118 @@ rect 1360 688 1366 740
 rect 27 663 85 669
 rect 27 629 39 663
 rect 73 660 85 663
-rect 291 663 349 669
-rect 291 660 303 663
-rect 73 632 303 660
-rect 73 629 85 632
-rect 27 623 85 629
-rect 291 629 303 632
-rect 337 660 349 663
 rect 467 663 525 669
 rect 467 660 479 663
-rect 337 632 479 660
-rect 337 629 349 632
-rect 291 623 349 629
+rect 73 632 479 660
+rect 73 629 85 632
+rect 27 623 85 629
 rect 467 629 479 632
-rect 513 629 525 663
+rect 513 660 525 663
+rect 1039 663 1097 669
+rect 1039 660 1051 663
+rect 513 632 1051 660
+rect 513 629 525 632
 rect 467 623 525 629
-rect 379 595 437 601
-rect 379 561 391 595
-rect 425 592 437 595
-rect 1039 595 1097 601
-rect 1039 592 1051 595
-rect 425 564 1051 592
-rect 425 561 437 564
-rect 379 555 437 561
-rect 1039 561 1051 564
-rect 1085 561 1097 595
-rect 1039 555 1097 561
-rect 247 527 305 533
-rect 247 493 259 527
-rect 293 524 305 527
-rect 474 524 480 536
-rect 293 496 480 524
-rect 293 493 305 496
-rect 247 487 305 493
-rect 474 484 480 496
-rect 532 524 538 536
-rect 643 527 701 533
-rect 643 524 655 527
-rect 532 496 655 524
-rect 532 484 538 496
-rect 643 493 655 496
-rect 689 493 701 527
-rect 643 487 701 493
-rect 14 416 20 468
-rect 72 456 78 468
+rect 1039 629 1051 632
+rect 1085 629 1097 663
+rect 1039 623 1097 629
+rect 423 527 481 533
+rect 423 493 435 527
+rect 469 524 481 527
+rect 750 524 756 536
+rect 469 496 756 524
+rect 469 493 481 496
+rect 423 487 481 493
+rect 750 484 756 496
+rect 808 524 814 536
+rect 907 527 965 533
+rect 907 524 919 527
+rect 808 496 919 524
+rect 808 484 814 496
+rect 907 493 919 496
+rect 953 493 965 527
+rect 907 487 965 493
 rect 159 459 217 465
-rect 159 456 171 459
-rect 72 428 171 456
-rect 72 416 78 428
-rect 159 425 171 428
+rect 159 425 171 459
 rect 205 456 217 459
-rect 335 459 393 465
-rect 335 456 347 459
-rect 205 428 347 456
+rect 566 456 572 468
+rect 205 428 572 456
 rect 205 425 217 428
 rect 159 419 217 425
-rect 335 425 347 428
-rect 381 456 393 459
-rect 731 459 789 465
-rect 731 456 743 459
-rect 381 428 743 456
-rect 381 425 393 428
-rect 335 419 393 425
-rect 731 425 743 428
-rect 777 425 789 459
-rect 731 419 789 425
-rect 995 459 1053 465
-rect 995 425 1007 459
-rect 1041 456 1053 459
-rect 1302 456 1308 468
-rect 1041 428 1308 456
-rect 1041 425 1053 428
-rect 995 419 1053 425
-rect 1302 416 1308 428
-rect 1360 416 1366 468
-rect 423 391 481 397
-rect 423 357 435 391
-rect 469 388 481 391
-rect 566 388 572 400
-rect 469 360 572 388
-rect 469 357 481 360
-rect 423 351 481 357
-rect 566 348 572 360
-rect 624 388 630 400
-rect 819 391 877 397
-rect 819 388 831 391
-rect 624 360 831 388
-rect 624 348 630 360
-rect 819 357 831 360
-rect 865 357 877 391
-rect 819 351 877 357
+rect 566 416 572 428
+rect 624 465 643 468
+rect 624 459 701 465
+rect 624 425 655 459
+rect 689 425 701 459
+rect 624 419 701 425
+rect 1127 459 1185 465
+rect 1127 425 1139 459
+rect 1173 456 1185 459
+rect 1259 459 1317 465
+rect 1259 456 1271 459
+rect 1173 428 1271 456
+rect 1173 425 1185 428
+rect 1127 419 1185 425
+rect 1259 425 1271 428
+rect 1305 425 1317 459
+rect 1259 419 1317 425
+rect 624 416 643 419
+rect 247 391 305 397
+rect 247 357 259 391
+rect 293 388 305 391
+rect 474 388 480 400
+rect 293 360 480 388
+rect 293 357 305 360
+rect 247 351 305 357
+rect 474 348 480 360
+rect 532 388 538 400
+rect 731 391 789 397
+rect 731 388 743 391
+rect 532 360 743 388
+rect 532 348 538 360
+rect 731 357 743 360
+rect 777 357 789 391
+rect 731 351 789 357
 rect 106 329 112 332
 rect 71 323 112 329
 rect 71 289 83 323
 rect 164 320 170 332
-rect 907 323 965 329
-rect 907 320 919 323
-rect 164 292 919 320
+rect 335 323 393 329
+rect 335 320 347 323
+rect 164 292 347 320
 rect 71 283 112 289
 rect 106 280 112 283
 rect 164 280 170 292
-rect 907 289 919 292
-rect 953 289 965 323
-rect 907 283 965 289
-rect 1127 323 1185 329
-rect 1127 289 1139 323
-rect 1173 320 1185 323
-rect 1259 323 1317 329
-rect 1259 320 1271 323
-rect 1173 292 1271 320
-rect 1173 289 1185 292
-rect 1127 283 1185 289
-rect 1259 289 1271 292
-rect 1305 289 1317 323
-rect 1259 283 1317 289
-rect 27 187 85 193
-rect 27 153 39 187
-rect 73 184 85 187
-rect 203 187 261 193
-rect 203 184 215 187
-rect 73 156 215 184
-rect 73 153 85 156
-rect 27 147 85 153
-rect 203 153 215 156
-rect 249 153 261 187
-rect 203 147 261 153
+rect 335 289 347 292
+rect 381 320 393 323
+rect 819 323 877 329
+rect 819 320 831 323
+rect 381 292 831 320
+rect 381 289 393 292
+rect 335 283 393 289
+rect 819 289 831 292
+rect 865 289 877 323
+rect 819 283 877 289
+rect 995 323 1053 329
+rect 995 289 1007 323
+rect 1041 320 1053 323
+rect 1302 320 1308 332
+rect 1041 292 1308 320
+rect 1041 289 1053 292
+rect 995 283 1053 289
+rect 1302 280 1308 292
+rect 1360 280 1366 332
+rect 115 187 173 193
+rect 115 153 127 187
+rect 161 184 173 187
+rect 467 187 525 193
+rect 467 184 479 187
+rect 161 156 479 184
+rect 161 153 173 156
+rect 115 147 173 153
+rect 467 153 479 156
+rect 513 153 525 187
+rect 467 147 525 153
 rect 599 187 657 193
 rect 599 153 611 187
 rect 645 184 657 187
@@ -499,14 +489,14 @@ rect 775 147 833 153
 rect 951 153 963 156
 rect 997 153 1009 187
 rect 951 147 1009 153
-rect 291 119 349 125
-rect 291 85 303 119
-rect 337 116 349 119
+rect 379 119 437 125
+rect 379 85 391 119
+rect 425 116 437 119
 rect 687 119 745 125
 rect 687 116 699 119
-rect 337 88 699 116
-rect 337 85 349 88
-rect 291 79 349 85
+rect 425 88 699 116
+rect 425 85 437 88
+rect 379 79 437 85
 rect 687 85 699 88
 rect 733 116 745 119
 rect 863 119 921 125
@@ -551,14 +541,14 @@ rect 1308 697 1315 731
 rect 1315 697 1349 731
 rect 1349 697 1360 731
 rect 1308 688 1360 697
-rect 480 484 532 536
-rect 20 416 72 468
-rect 1308 416 1360 468
-rect 572 348 624 400
+rect 756 484 808 536
+rect 572 416 624 468
+rect 480 348 532 400
 rect 112 323 164 332
 rect 112 289 117 323
 rect 117 289 164 323
 rect 112 280 164 289
+rect 1308 280 1360 332
 rect 1308 119 1360 128
 rect 1308 85 1315 119
 rect 1315 85 1349 119
@@ -566,28 +556,28 @@ rect 1349 85 1360 119
 rect 1308 76 1360 85
 << metal2 >>
 rect 1308 740 1360 746
-rect 480 536 532 542
-rect 20 468 72 506
-rect 20 310 72 416
+rect 756 536 808 542
 rect 112 332 164 506
-rect 480 310 532 484
-rect 572 400 624 506
-rect 572 310 624 348
-rect 1308 468 1360 688
+rect 480 400 532 506
+rect 480 310 532 348
+rect 572 468 624 506
+rect 572 310 624 416
+rect 756 310 808 484
+rect 1308 332 1360 688
 rect 112 274 164 280
-rect 1308 128 1360 416
+rect 1308 128 1360 280
 rect 1308 70 1360 76
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_1
 timestamp 0
-transform 1 0 276 0 1 616
+transform 1 0 452 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_2
 timestamp 0
-transform 1 0 188 0 1 616
+transform 1 0 100 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_3
 timestamp 0
-transform 1 0 100 0 1 616
+transform 1 0 188 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_4
 timestamp 0
@@ -595,7 +585,7 @@ transform 1 0 364 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_5
 timestamp 0
-transform 1 0 452 0 1 616
+transform 1 0 276 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  hold0_z
 timestamp 0
@@ -603,19 +593,19 @@ transform 1 0 1024 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_1
 timestamp 0
-transform 1 0 672 0 1 132
+transform 1 0 936 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_2
 timestamp 0
-transform 1 0 760 0 1 132
+transform 1 0 848 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_3
 timestamp 0
-transform 1 0 848 0 1 132
+transform 1 0 760 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_4
 timestamp 0
-transform 1 0 936 0 1 132
+transform 1 0 672 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  hold1_z
 timestamp 0
@@ -631,31 +621,31 @@ transform 1 0 1288 0 1 621
 box -109 -167 109 167
 use sky130_fd_pr__pfet_01v8_W84D6D  reset1
 timestamp 0
-transform 1 0 672 0 1 616
+transform 1 0 936 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset2
 timestamp 0
-transform 1 0 760 0 1 616
+transform 1 0 848 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset3
 timestamp 0
-transform 1 0 848 0 1 616
+transform 1 0 760 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__pfet_01v8_W84D6D  reset4
 timestamp 0
-transform 1 0 936 0 1 616
+transform 1 0 672 0 1 616
 box -109 -172 109 172
 use sky130_fd_pr__nfet_01v8_BCBAZS  set1
 timestamp 0
-transform 1 0 276 0 1 132
+transform 1 0 452 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set2
 timestamp 0
-transform 1 0 188 0 1 132
+transform 1 0 100 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set3
 timestamp 0
-transform 1 0 100 0 1 132
+transform 1 0 188 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set4
 timestamp 0
@@ -663,16 +653,16 @@ transform 1 0 364 0 1 132
 box -73 -68 73 68
 use sky130_fd_pr__nfet_01v8_BCBAZS  set5
 timestamp 0
-transform 1 0 452 0 1 132
+transform 1 0 276 0 1 132
 box -73 -68 73 68
 << labels >>
-rlabel metal2 480 310 532 542 0 A
+rlabel metal2 756 310 808 542 0 A
 port 1 nsew signal input
-rlabel metal2 20 310 72 506 0 B
+rlabel metal2 112 274 164 506 0 B
 port 2 nsew signal input
-rlabel metal2 572 310 624 506 0 C
+rlabel metal2 480 310 532 506 0 C
 port 3 nsew signal input
-rlabel metal2 112 274 164 506 0 D
+rlabel metal2 572 310 624 506 0 D
 port 4 nsew signal input
 rlabel metal2 1308 70 1360 746 0 Z
 port 5 nsew signal output

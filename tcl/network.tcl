@@ -272,6 +272,11 @@ proc acorn::network::hold_inputs {definition tree} {
 # upper and lower, upper being the node nearer Zb. The pull-down is the set
 # function with Z fed back at weight m-1, so a gate whose every input sets it
 # alone (m = 1) has no hold networks and is a static OR.
+#
+# hold0's Z-gated pfet lies next to Zb. With Z high it then cuts the network
+# off from Zb, whose NULL inputs hold every inner node at VPWR instead of
+# joining them to a low Zb, where they would leak down for as long as the
+# gate waits and slow its NULL edge by that much.
 proc acorn::network::build {definition} {
     set tree [check $definition]
     set pins [dict get $definition pins]
@@ -303,8 +308,8 @@ proc acorn::network::build {definition} {
     if {[llength $holdOne] > 0} {
         lappend holdOne [dict create name hold1_z gate Z upper h1 lower VGND type n]
         set state {devices 0 nodes 0}
-        set holdZero [typed [realise [dual $tree] Zb h0 hold0_ state] p]
-        lappend holdZero [dict create name hold0_z gate Z upper h0 lower VPWR type p]
+        set holdZero [list [dict create name hold0_z gate Z upper Zb lower h0 type p]]
+        lappend holdZero {*}[typed [realise [dual $tree] h0 VPWR hold0_ state] p]
     }
 
     dict create tree $tree set $setDevices hold1 $holdOne reset $resetDevices hold0 $holdZero

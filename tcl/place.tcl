@@ -219,7 +219,8 @@ proc acorn::place::R {key} {
 
 # Orders by what they ask of the template: nets that fill or pass the tracks
 # of each band first, then chains, then Zb contacts (each is a diffusion on
-# the state node), then the densest band, then wire length.
+# the state node), then reset nodes split over two diffusions, then the
+# densest band, then wire length.
 # A band that is exactly full counts as one over. The gate band shares
 # tracks 3 and 7 with the device rows, so a full band seldom routes, and with
 # full bands ranked as fitting, make cells chose the same five layouts but
@@ -233,13 +234,14 @@ proc acorn::place::ranked {order_list gates} {
         incr index
     }
     set sorted $scored
-    foreach key {5 4 3 2 1 0} {
+    foreach key {6 5 4 3 2 1 0} {
         set sorted [lsort -integer -index $key $sorted]
     }
-    lmap item $sorted {lindex $item 6}
+    lmap item $sorted {lindex $item 7}
 }
 
-# the ranking keys of one order: over, chains, Zb contacts, peak, length
+# the ranking keys of one order: over, chains, Zb contacts, split reset
+# nodes, peak, length
 proc acorn::place::score {order gates} {
     set capacity [list [llength [acorn::rules::get tracks_n]] \
                       [llength [acorn::rules::get tracks_p]] \
@@ -249,7 +251,24 @@ proc acorn::place::score {order gates} {
     foreach peak [list $nPeak $pPeak $gPeak] limit $capacity {
         incr over [expr {max(0, $peak - $limit + 1)}]
     }
-    list $over [llength $order] [zb_contacts $order] [expr {max($nPeak, $pPeak, $gPeak)}] $total
+    list $over [llength $order] [zb_contacts $order] [split_reset $order] \
+        [expr {max($nPeak, $pPeak, $gPeak)}] $total
+}
+
+# Diffusions past the first of each inner node of the reset chain. A split
+# node carries a second junction and the wire between them, and when the
+# last input to fall lies beyond it on the chain the node hangs on a low Zb
+# through the NULL inputs' pfets and leaks toward it while the gate waits,
+# so its charge slows the NULL edge by an amount that grows with the wait.
+proc acorn::place::split_reset {order} {
+    set nodes [join [row_contacts $order p]]
+    set count 0
+    foreach node [lsort -unique $nodes] {
+        if {[string match reset_n* $node]} {
+            incr count [expr {[llength [lsearch -all -exact $nodes $node]] - 1}]
+        }
+    }
+    return $count
 }
 
 proc acorn::place::zb_contacts {order} {

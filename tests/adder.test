@@ -341,7 +341,7 @@ test phase-loads {the carry nets carry three inputs and the wire, the carry out 
 
 # The DATA path of the committed tt Liberty as a hand calculation from the
 # table values, written out below. Loads: a carry net holds th23_1 B
-# (6.808222 fF), th34w2_1 B (7.521278 fF), th34w2_1 A (4.873714 fF) and 8 fF
+# (6.767583 fF), th34w2_1 B (7.515333 fF), th34w2_1 A (5.087336 fF) and 8 fF
 # of wire; the carry out, which runs to the last sum gate, th34w2_1 A, the
 # wire and the 10 fF output load; S[3], which runs to no cell, the output
 # load alone. The first input slew is 0.6 times the 50 ps ramp. The first
@@ -352,29 +352,29 @@ test phase-loads {the carry nets carry three inputs and the wire, the carry out 
 # low load), (low slew, high load), (high slew, low load), (high slew, high
 # load).
 test liberty-hand {the tt DATA path of the committed Liberty agrees with a hand calculation} {
-    set carry [expr {0.006808222 + 0.007521278 + 0.004873714 + 0.008}]
-    set out [expr {0.004873714 + 0.008 + 0.010}]
+    set carry [expr {0.006767583 + 0.007515333 + 0.005087336 + 0.008}]
+    set out [expr {0.005087336 + 0.008 + 0.010}]
     set far 0.010
     set low {0.1224745 0.2823108 0.02139975 0.05473541}
 
     # th23_1 B cell_rise and rise_transition
     set first {0.02305058 0.05313293 0.02139975 0.05473541}
-    set delay1 [bilinear 0.03 $carry {*}$first 0.3623719 0.54021 0.3730741 0.5508697]
-    set slew1 [bilinear 0.03 $carry {*}$first 0.2162736 0.4677195 0.2158845 0.4675771]
-    set delay2 [bilinear $slew1 $carry {*}$low 0.3966394 0.5743192 0.4509482 0.6284817]
-    set slew2 [bilinear $slew1 $carry {*}$low 0.2160282 0.4675115 0.2160069 0.4674806]
-    set delay3 [bilinear $slew2 $carry {*}$low 0.3966394 0.5743192 0.4509482 0.6284817]
-    set slew3 [bilinear $slew2 $carry {*}$low 0.2160282 0.4675115 0.2160069 0.4674806]
-    set delay4 [bilinear $slew3 $out {*}$low 0.3966394 0.5743192 0.4509482 0.6284817]
-    set slew4 [bilinear $slew3 $out {*}$low 0.2160282 0.4675115 0.2160069 0.4674806]
+    set delay1 [bilinear 0.03 $carry {*}$first 0.3665533 0.545793 0.3774479 0.5566723]
+    set slew1 [bilinear 0.03 $carry {*}$first 0.2132174 0.4654376 0.2131178 0.4653805]
+    set delay2 [bilinear $slew1 $carry {*}$low 0.4009908 0.5801994 0.455116 0.6341329]
+    set slew2 [bilinear $slew1 $carry {*}$low 0.2132997 0.4653011 0.2133478 0.4653199]
+    set delay3 [bilinear $slew2 $carry {*}$low 0.4009908 0.5801994 0.455116 0.6341329]
+    set slew3 [bilinear $slew2 $carry {*}$low 0.2132997 0.4653011 0.2133478 0.4653199]
+    set delay4 [bilinear $slew3 $out {*}$low 0.4009908 0.5801994 0.455116 0.6341329]
+    set slew4 [bilinear $slew3 $out {*}$low 0.2132997 0.4653011 0.2133478 0.4653199]
 
     # th34w2_1 A cell_rise
-    set delay5 [bilinear $slew4 $far 0.1224745 0.2823108 0.0083666 0.02139975 0.2734853 0.3477441 0.3299044 0.4039406]
+    set delay5 [bilinear $slew4 $far 0.1224745 0.2823108 0.0083666 0.02139975 0.2594795 0.3342153 0.3153599 0.3897667]
 
     set hand [expr {$delay1 + $delay2 + $delay3 + $delay4 + $delay5}]
     set found [lindex [adder::longest [adder::liberty $::typical] [adder::circuits] fa4 DATA] 0]
     list [format %.4f $hand] [format %.4f $delay5] [expr {abs($found - $hand) < 1e-9}]
-} {2.1151 0.3197 1}
+} {2.1205 0.3050 1}
 
 test liberty-missing {a missing Liberty file fails} -body {
     adder::liberty [file join $stored nothere.lib]

@@ -119,7 +119,7 @@ test write-spacings {each corner's spacings are 1.3 times its longest Liberty pa
     dict map {name entry} [fa1::spacings [list $typical $slow]] {
         list [dict get $entry data] [dict get $entry null] [dict get $entry data_nets] [dict get $entry null_nets]
     }
-} {tt {1.5 1.5 {CI0 CO0 {S1[0]}} {CI0 CO0 {S1[0]}}} ss {2 2 {CI0 CO0 {S1[0]}} {CI0 CO0 {S1[0]}}}}
+} {tt {1.5 1.5 {CI0 CO0 {S1[0]}} {{B0[0]} CO0 {S1[0]}}} ss {2 1.5 {CI0 CO0 {S1[0]}} {{B0[0]} CO0 {S1[0]}}}}
 
 # spacings on flat.lib, whose tables are flat: the carry path takes 0.65 ns
 # DATA with a last transition of 0.12 ns, 1.3 times 0.77 ns being 1.001 ns

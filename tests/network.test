@@ -53,17 +53,17 @@ test check-6 {moving A's weight to B changes the function and is refused} -body 
     acorn::network::check $definition
 } -returnCodes error -match glob -result {acorn: th34w2 set expression * gives 0 at A=0 B=1 C=0 D=1, the gate?s function gives 1}
 
-test order-1 {TH22: the first factor next to Zb, Z devices next to their rails, reset from A to VPWR} {
+test order-1 {TH22: the first factor next to Zb, hold1's Z device next to VGND and hold0's next to Zb, reset from A to VPWR} {
     set networks [acorn::network::build [gate_definition th22]]
     list [device_rows [dict get $networks set]] [device_rows [dict get $networks hold1]] \
         [device_rows [dict get $networks reset]] [device_rows [dict get $networks hold0]]
-} {{{A Zb setn1} {B setn1 VGND}} {{A Zb h1} {B Zb h1} {Z h1 VGND}} {{A Zb reset_n1} {B reset_n1 VPWR}} {{A Zb h0} {B Zb h0} {Z h0 VPWR}}}
+} {{{A Zb setn1} {B setn1 VGND}} {{A Zb h1} {B Zb h1} {Z h1 VGND}} {{A Zb reset_n1} {B reset_n1 VPWR}} {{Z Zb h0} {A h0 VPWR} {B h0 VPWR}}}
 
-test order-2 {TH23: set A*(B+C)+B*C, and hold0 its dual (A+B*C)*(B+C)} {
+test order-2 {TH23: set A*(B+C)+B*C, and hold0 its dual (A+B*C)*(B+C) below the Z device} {
     set networks [acorn::network::build [gate_definition th23]]
     list [device_rows [dict get $networks set]] [device_rows [dict get $networks hold0]] \
         [device_rows [dict get $networks reset]]
-} {{{A Zb setn1} {B setn1 VGND} {C setn1 VGND} {B Zb setn2} {C setn2 VGND}} {{A Zb hold0_n1} {B Zb hold0_n2} {C hold0_n2 hold0_n1} {B hold0_n1 h0} {C hold0_n1 h0} {Z h0 VPWR}} {{A Zb reset_n1} {B reset_n1 reset_n2} {C reset_n2 VPWR}}}
+} {{{A Zb setn1} {B setn1 VGND} {C setn1 VGND} {B Zb setn2} {C setn2 VGND}} {{Z Zb h0} {A h0 hold0_n1} {B h0 hold0_n2} {C hold0_n2 hold0_n1} {B hold0_n1 VPWR} {C hold0_n1 VPWR}} {{A Zb reset_n1} {B reset_n1 reset_n2} {C reset_n2 VPWR}}}
 
 test dual-1 {the dual swaps and with or and keeps the factor order} {
     acorn::network::format_tree [acorn::network::dual [acorn::network::parse {A*(B+C+D)+B*C*D}]]

@@ -79,6 +79,17 @@ test zb-contacts {Zb contacts are counted in both rows, a shared one once} {
     acorn::place::zb_contacts $order
 } 4
 
+test split-reset {a reset node in two diffusions counts once past the first, a Zb or hold node not at all} {
+    set split {
+        {{0 Zb set_n1 0 Zb reset_n1} {1 set_n1 VGND 1 reset_n1 reset_n2}}
+        {{2 Zb hold1_n 2 reset_n2 VPWR} {3 hold1_n Zb 3 VPWR Zb}}
+    }
+    set whole {
+        {{0 Zb set_n1 0 Zb reset_n1} {1 set_n1 VGND 1 reset_n1 reset_n2} {2 VGND hold1_n 2 reset_n2 VPWR}}
+    }
+    list [acorn::place::split_reset $split] [acorn::place::split_reset $whole]
+} {1 0}
+
 # keys compared as lists of integers, the first that differs decides
 proc keys_before {a b} {
     foreach x $a y $b {
@@ -105,6 +116,24 @@ test ranked-zb {THand0's orders come by band fit, chains and then Zb contacts, i
     }
     set zb [lsort -integer -unique [lmap order $orders {acorn::place::zb_contacts $order}]]
     list $found [expr {[llength $zb] > 1}]
-} -result {{1 5 1 5} 1}
+} -result {{1 4 1 4} 1}
+
+test ranked-split {THand0's orders with equal fit, chains and Zb contacts come by split reset nodes, in either input order} -body {
+    lassign [networks_of thand0] nDevices pDevices
+    set orders [lrange [acorn::place::orders $nDevices $pDevices] 0 199]
+    set found {}
+    foreach list [list $orders [lreverse $orders]] {
+        set previous {}
+        set sorted 1
+        foreach order [acorn::place::ranked $list $nDevices] {
+            set keys [lrange [acorn::place::score $order $nDevices] 0 3]
+            if {$previous ne "" && ![keys_before $previous $keys]} {set sorted 0}
+            set previous $keys
+        }
+        lappend found $sorted
+    }
+    set split [lsort -integer -unique [lmap order $orders {acorn::place::split_reset $order}]]
+    list $found [expr {[llength $split] > 1}]
+} -result {{1 1} 1}
 
 cleanupTests
