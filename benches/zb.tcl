@@ -292,28 +292,62 @@ proc zb::held_off {text device} {
 
 # capacitance
 
-proc zb::wire_capacitance {netlist} {
+# zb and the nets that devices conducting in the held state join to it, short
+# of a rail. The held state has the first input alone high, Z high and zb
+# low. A gate without its holding path carries these nets along with zb (the
+# nodes behind the first input's nfets), so they count in its capacitance.
+proc zb::group {netlist} {
     set state [dict get $netlist state]
+    set levels [held_levels [inputs $netlist]]
+    dict set levels Z 1
+    dict set levels VPWR 1
+    dict set levels VGND 0
+    dict set levels $state 0
+    set group [list $state]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device [dict get $netlist devices] {
+            set gate [dict get $device g]
+            if {![dict exists $levels $gate]} continue
+            if {[dict get $levels $gate] != ([dict get $device type] eq "n")} continue
+            set drain [dict get $device d]
+            set source [dict get $device s]
+            foreach {from to} [list $drain $source $source $drain] {
+                if {$from in $group && $to ni $group && $to ni {VPWR VGND}} {
+                    lappend group $to
+                    set grown 1
+                }
+            }
+        }
+    }
+    return $group
+}
+
+proc zb::wire_capacitance {netlist} {
+    set group [group $netlist]
     set sum 0.0
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor name a b farads
-        if {($a eq $state) != ($b eq $state)} {
+        if {($a in $group) != ($b in $group)} {
             set sum [expr {$sum + $farads}]
         }
     }
     return $sum
 }
 
-# devices with a terminal on zb, each with those terminals among d, g, s
+# devices with a terminal on zb or its group, each with those terminals
+# among d, g, s
 proc zb::state_devices {netlist} {
     set state [dict get $netlist state]
+    set group [group $netlist]
     set found {}
     foreach device [dict get $netlist devices] {
         set terminals [lmap terminal {g d s} {
-            expr {[dict get $device $terminal] eq $state ? $terminal : [continue]}
+            expr {[dict get $device $terminal] in $group ? $terminal : [continue]}
         }]
-        if {[dict get $device b] eq $state} {
-            fail "[dict get $netlist path] has [dict get $device name] with its body on zb"
+        if {[dict get $device b] in $group} {
+            fail "[dict get $netlist path] has [dict get $device name] with its body on [dict get $device b]"
         }
         if {[llength $terminals] > 0} {
             lappend found [dict get $device name] $terminals
@@ -396,8 +430,9 @@ proc zb::device_values {values instance where} {
     dict get $values $instance
 }
 
-# C of zb: the extracted capacitors from zb to any other net and the device
-# capacitances at the held operating point, as {total terms}
+# C of zb and its group: the extracted capacitors from the group to any other
+# net and the device capacitances at the held operating point, as
+# {total terms}
 proc zb::capacitance {netlist prefix values where} {
     set wire [wire_capacitance $netlist]
     set terms [list wire $wire]

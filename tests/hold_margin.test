@@ -340,11 +340,13 @@ test joined-th23 {the A and B nfets join hold1_n and a set node to zb} -body {
     list [margin::joined_nets $netlist A] [margin::joined_nets $netlist B]
 } -result {{hold1_n set_n1} {hold1_n set_n2}}
 
-test group-zb {zb alone as a group gives zb.tcl's 8.239 fF from the stored operating point} -body {
+test group-zb {zb with the nets that A's nfets join to it gives zb.tcl's 10.549 fF from the stored operating point} -body {
     set netlist [zb::read_netlist [file join $cases zb th23_1.spice]]
     set values [zb::instance_values [split [read_file [file join $cases zb th23_1_tt_op.out]] \n] stored]
-    format %.3f [expr {[margin::group_capacitance $netlist {zb} xdut $values stored] * 1e15}]
-} -result 8.239
+    set group [list zb {*}[margin::joined_nets $netlist A]]
+    list [format %.3f [expr {[margin::group_capacitance $netlist $group xdut $values stored] * 1e15}]] \
+        [format %.3f [expr {[lindex [zb::capacitance $netlist xdut $values stored] 0] * 1e15}]]
+} -result {10.549 10.549}
 
 # Device values with unequal drain and source terms, so that a swapped or
 # dropped term shows in the sum.

@@ -119,17 +119,26 @@ test netlist-ports {a cell without a VGND port fails} -body {
     zb::inputs [zb::parse_netlist ".subckt cut A Z VPWR\nCw0 zb A 1f\n.ends\n" text]
 } -returnCodes error -result {zb: cut in text has no port VGND}
 
-test wire-sum {every capacitor with one end on zb counts, with suffixes and a continued line} {
+test group-small {hold1_n joins zb through X2, which A holds on, and reset_n1 stays out behind X4, which A holds off} {
+    zb::group [case_netlist small]
+} {zb hold1_n}
+
+test group-rail {the group stops at a rail: X3, on with Z high, does not bring VGND in} {
+    expr {"VGND" in [zb::group [case_netlist small]]}
+} 0
+
+test wire-sum {every capacitor with one end in zb's group counts, with suffixes and a continued line, and one inside it does not} {
     format %.4f [expr {[zb::wire_capacitance [case_netlist small]] * 1e15}]
-} {0.4250}
+} {0.4000}
 
-test wire-th23 {th23_1 has 3.164 fF of extracted capacitance on zb} {
-    format %.3f [expr {[zb::wire_capacitance [case_netlist th23_1]] * 1e15}]
-} {3.164}
+test wire-th23 {th23_1 has 2.752 fF of extracted capacitance on zb, set_n1 and hold1_n} {
+    list [zb::group [case_netlist th23_1]] \
+        [format %.3f [expr {[zb::wire_capacitance [case_netlist th23_1]] * 1e15}]]
+} {{zb set_n1 hold1_n} 2.752}
 
-test state-devices {devices on zb with the terminals that touch it} {
+test state-devices {devices on zb's group with the terminals that touch it} {
     zb::state_devices [case_netlist small]
-} {X0 g X1 g X2 d X4 s}
+} {X0 g X1 g X2 {d s} X3 d X4 s}
 
 test instance-name {a device's ngspice name inside the kit's subcircuit} {
     zb::instance xdut [case_netlist small] X4
@@ -171,21 +180,22 @@ test device-missing {a device value that ngspice did not give fails} -body {
 
 # stored operating point of th23_1 at tt
 
-test stored-capacitance {zb of th23_1 at tt holds 8.239 fF, 3.164 fF of it extracted} {
+test stored-capacitance {zb of th23_1 at tt holds 10.549 fF with set_n1 and hold1_n, 2.752 fF of it extracted} {
     lassign [zb::capacitance [case_netlist th23_1] xdut [stored_values th23_1_tt_op] stored] total terms
     list [format %.3f [expr {$total * 1e15}]] [format %.3f [expr {[dict get $terms wire] * 1e15}]] \
-        [format %.4f [expr {[dict get $terms {X18 g}] * 1e15}]] [expr {[llength $terms] / 2}]
-} {8.239 3.164 1.3615 11}
+        [format %.4f [expr {[dict get $terms {X6 g}] * 1e15}]] [format %.4f [expr {[dict get $terms {X10 ds}] * 1e15}]] \
+        [expr {[llength $terms] / 2}]
+} {10.549 2.752 1.4293 1.1203 13}
 
-test stored-resistance {the hold path of th23_1 at tt is X11 and X9 in series, 3.719 kOhm} {
+test stored-resistance {the hold path of th23_1 at tt is X10 and X16 in series, 3.720 kOhm} {
     set netlist [case_netlist th23_1]
     format %.3f [expr {1e-3 * [zb::hold_resistance $netlist [zb::hold_path $netlist] \
         [zb::held_levels {A B C}] xdut [stored_values th23_1_tt_op] stored]}]
-} {3.719}
+} {3.720}
 
 test stored-cut {output cut inside a number fails} -body {
     stored_values th23_1_tt_op_cut
-} -returnCodes error -result {zb: th23_1_tt_op_cut reads '4.535009e-' for m.xdut.x19.msky130_fd_pr__nfet_01v8 capbs}
+} -returnCodes error -result {zb: th23_1_tt_op_cut reads '5.532383e-' for m.xdut.x19.msky130_fd_pr__nfet_01v8 capbs}
 
 test stored-error {an ngspice error in the output fails} -body {
     stored_values th23_1_tt_op_error
@@ -206,25 +216,25 @@ test walk-levels {A alone is held high} {
     zb::held_levels {A B C}
 } {A 1 B 0 C 0}
 
-test hold-th23 {th23_1's Z-gated hold1 nfet is X9 with the three input branches} {
+test hold-th23 {th23_1's Z-gated hold1 nfet is X16 with the three input branches} {
     set path [zb::hold_path [case_netlist th23_1]]
     list [dict get $path device] [dict get $path node] [dict get $path branches]
-} {X9 hold1_n {{X4 B} {X11 A} {X15 C}}}
+} {X16 hold1_n {{X0 B} {X5 C} {X10 A}}}
 
 test hold-shared {a hold1 node shared with another device leaves no hold path} -body {
     set text [read_file [file join $stored small.spice]]
     zb::hold_path [zb::parse_netlist [string map {".ends" "X6 hold1_n A VPWR VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"} $text] text]
 } -returnCodes error -result {zb: text has 0 Z-gated hold1 nfets, expected one}
 
-test held-off {the copy ties X9's gate to VGND and changes no other line} {
+test held-off {the copy ties X16's gate to VGND and changes no other line} {
     set text [read_file [file join $stored th23_1.spice]]
-    set copy [zb::held_off $text X9]
+    set copy [zb::held_off $text X16]
     set changed {}
     foreach old [split $text \n] new [split $copy \n] {
         if {$old ne $new} {lappend changed $new}
     }
     set changed
-} {{X9 VGND VGND hold1_n VGND sky130_fd_pr__nfet_01v8 ad=0.0609 pd=0.71 as=0.0609 ps=0.71 w=0.42 l=0.15}}
+} {{X16 hold1_n VGND VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0609 pd=0.71 as=0.0609 ps=0.71 w=0.42 l=0.15}}
 
 # gates without a hold network
 
@@ -242,7 +252,7 @@ test hold-static {a netlist without a hold network has no hold path, and says so
 
 test hold-z-pfet-only {a netlist with a Z-gated pfet but no Z-gated hold1 nfet is a broken hold network} -body {
     set text [read_file [file join $stored th23_1.spice]]
-    zb::hold_path [zb::parse_netlist [string map {"X9 VGND Z hold1_n" "X9 VGND VGND hold1_n"} $text] text]
+    zb::hold_path [zb::parse_netlist [string map {"X16 hold1_n Z VGND" "X16 hold1_n VGND VGND"} $text] text]
 } -returnCodes error -result {zb: text has 0 Z-gated hold1 nfets, expected one}
 
 # sessions with a stand-in ngspice
@@ -251,20 +261,20 @@ test fake-capacitance {the capacitance command prints cell, C in fF and t_flip i
     with_fake ok 3.7 {
         zb::capacitance_command tt [list [file join $stored th23_1.spice]]
     }
-} {th23_1 8.239 3.708}
+} {th23_1 10.549 4.747}
 
 test fake-check {the check prints both comparisons at ss and tt} {
-    with_fake ok 3.7 {
+    with_fake ok 4.7 {
         lassign [zb::check_command [file join $stored th23_1.spice]] text pass
         list {*}[split $text \n] $pass
     }
-} {{th23_1 ss flip: 3.700 ns with X9 held off from zb at 0.001 V, C*(VDD/2)/I 3.296 ns (C 8.239 fF), ratio 1.123, limits 0.70 to 1.30, PASS} {th23_1 ss shift: 7.50 mV intact, R_on*I 7.44 mV (R_on 3.719 kOhm), ratio 1.008, limits 0.50 to 2.00, PASS} {th23_1 tt flip: 3.700 ns with X9 held off from zb at 0.001 V, C*(VDD/2)/I 3.708 ns (C 8.239 fF), ratio 0.998, limits 0.70 to 1.30, PASS} {th23_1 tt shift: 7.50 mV intact, R_on*I 7.44 mV (R_on 3.719 kOhm), ratio 1.008, limits 0.50 to 2.00, PASS} 1}
+} {{th23_1 ss flip: 4.700 ns with X16 held off from zb at 0.001 V, C*(VDD/2)/I 4.220 ns (C 10.549 fF), ratio 1.114, limits 0.70 to 1.30, PASS} {th23_1 ss shift: 7.50 mV intact, R_on*I 7.44 mV (R_on 3.720 kOhm), ratio 1.008, limits 0.50 to 2.00, PASS} {th23_1 tt flip: 4.700 ns with X16 held off from zb at 0.001 V, C*(VDD/2)/I 4.747 ns (C 10.549 fF), ratio 0.990, limits 0.70 to 1.30, PASS} {th23_1 tt shift: 7.50 mV intact, R_on*I 7.44 mV (R_on 3.720 kOhm), ratio 1.008, limits 0.50 to 2.00, PASS} 1}
 
 test fake-check-fail {a slow flip prints FAIL and the command exits 1} -body {
-    with_fake ok 5.0 {
+    with_fake ok 6.2 {
         zb::main [list check [file join $stored th23_1.spice]]
     }
-} -result 1 -match glob -output {*tt flip: 5.000 ns*ratio 1.349, limits 0.70 to 1.30, FAIL*}
+} -result 1 -match glob -output {*tt flip: 6.200 ns*ratio 1.306, limits 0.70 to 1.30, FAIL*}
 
 test fake-static {the capacitance command measures th12_1 in the state that A sets} {
     set acorn::session::command [list [info nameofexecutable] $::fake \
@@ -285,7 +295,7 @@ test fake-garbled {a garbled value in the session fails} -body {
     with_fake garbled 3.7 {
         zb::capacitance_command tt [list [file join $stored th23_1.spice]]
     }
-} -returnCodes error -match glob -result {zb: capacitance at tt, operating point reads '*' for m.xth23_1.x4.msky130_fd_pr__nfet_01v8 capbs}
+} -returnCodes error -match glob -result {zb: capacitance at tt, operating point reads '*' for m.xth23_1.x0.msky130_fd_pr__nfet_01v8 capbs}
 
 test fake-crash {an ngspice that stops fails} -body {
     with_fake crash 3.7 {
