@@ -277,18 +277,18 @@ takes its phases from the supply.
      - Liberty NULL path
      - NULL phase
    * - tt
-     - 2.115 ns
+     - 2.121 ns
      - 3.0 ns
-     - 2.266 ns
-     - 3.0 ns
+     - 1.795 ns
+     - 2.5 ns
    * - ss
-     - 3.329 ns
+     - 3.349 ns
      - 4.5 ns
-     - 3.480 ns
-     - 5.0 ns
+     - 2.635 ns
+     - 3.5 ns
 
-These are the phases of the committed decks, written by ``make benches OUT=build/views`` from
-the Liberty files of 844cfbf (the cells of ca989e5). Until 844cfbf the sum bit also took the
+These are the phases of the committed decks, written by ``make benches OUT=build/v2`` from
+the Liberty files of d10139e. Until 844cfbf the sum bit also took the
 8 fF of wire, which on these files made the last stage of the tt DATA path 0.365 ns instead
 of 0.320 ns and the tt NULL path 2.323 ns, a 3.5 ns phase (``benches/adder.tcl`` with its
 earlier load rule, run on the committed Liberty files).
@@ -439,23 +439,25 @@ figures that the sign-off tool does not judge.
      - deviation
      - energy
    * - tt
-     - 2.241 ns
-     - 2.242 ns
-     - 4.482 ns
-     - 4.381 ns
-     - 2.30 %
-     - 1138 fJ
+     - 2.227 ns
+     - 1.813 ns
+     - 4.040 ns
+     - 3.916 ns
+     - 3.16 %
+     - 1040 fJ
    * - ss
-     - 3.560 ns
-     - 3.433 ns
-     - 6.993 ns
-     - 6.809 ns
-     - 2.70 %
-     - 914 fJ
+     - 3.545 ns
+     - 2.668 ns
+     - 6.213 ns
+     - 5.983 ns
+     - 3.84 %
+     - 834 fJ
 
-These figures come from the ``adder_chain`` bench of ``signoff run signoff/acorn.toml`` at tt
-and ss on the build of 844cfbf (the cells of ca989e5), in which all four quarters gave
-``errors = 0`` at tt and ss with the phases above. On the build of 99c88b1, before the resize
+These figures come from the ``adder_chain`` bench of the sign-off run of a clean clone of
+d10139e (``.ci/run``), in which all four quarters and the fa1 bench gave ``errors = 0`` at tt
+and ss with the phases above. On the build of 844cfbf (the cells of ca989e5), whose hold-0
+networks still had their Z-gated pfet next to VPWR, the cycle was 4.482 ns at tt and 6.993 ns
+at ss with 1138 fJ and 914 fJ, and the NULL half 2.242 ns and 3.433 ns. On the build of 99c88b1, before the resize
 and with the wire on the sum bit, the cycle was 4.665 ns at tt and 7.313 ns at ss, 0.77 % and
 0.15 % below the Liberty sums of that build. The same build of 99c88b1 gave ``errors = 0`` in ``adder_ci0_a0`` at tt and ss. With
 S0 and S1 exchanged (the planted fault ``fa_s0_s1_swap``) the quarter gave

@@ -166,8 +166,8 @@ The drive's limit is the last load of the grid and the cell's ``max_capacitance`
 no transition table of either corner reaches 1.5 ns at or below the limit: on the grid that
 ended at 0.15 pF, the ss rise transitions of the cells of ca989e5 with a 1.5 ns input slew were
 1.54 to 1.55 ns at 0.15 pF and reached 1.5 ns at 0.145 to 0.146 pF, taken linearly between the
-last two loads. At 0.14 pF the greatest ss transition of the eight drawn cells is 1.451 ns (th34w2_1,
-in the Liberty of 81dad4e), and th33_1's is 1.449 ns. The Liberty writer checks every transition
+last two loads. At 0.14 pF the greatest ss transition of the eight drawn cells is 1.443 ns (th33_1,
+in the Liberty of d10139e), and th34w2_1's is 1.439 ns. The Liberty writer checks every transition
 entry of its corner and stops with one line, naming the cell, pin, table and grid point, when
 one passes 1.5 ns, so a load limit that lets the slew pass max_transition cannot be written.
 
@@ -183,8 +183,13 @@ that were left out: at each surveyed point the table must hold every surveyed st
 state left out is more than 2 ps faster than the slowest at all nine points; between them the
 table is that of the swept states, and a state left out that overtook them between surveyed
 points by more than 2 ps would not be seen. A NULL arc has one state: Z high with every other
-input already NULL. No ``when`` is written on an arc, so each table is that of the slowest side
-state.
+input already NULL, the last of them having fallen one settle spacing before the measured edge
+(0.70 ns at tt and 0.5 fF). Its tables hold for that wait, and a longer wait is slower. After
+1 us the NULL-wait bench (``doc/null_wait.rst``) finds every NULL arc within 5 % of its table
+at ss and all but two at tt, where the last input of a four-input reset chain at 0.01 ns and
+0.5 fF is up to 5.5 % slower (thand0_1 D, 295.3 ps against 280.0 ps, in the sign-off run of a
+clean clone of d10139e). No ``when`` is written on an arc, so each table is that of the slowest
+side state.
 
 .. list-table::
    :header-rows: 1
@@ -272,9 +277,9 @@ each part of a triple against the range that the corners' tables span.
 Results
 -------
 
-TH23 at 0.1 ns input slew and 5 fF, interpolated in the committed Liberty files of 844cfbf,
-which were written by ``make lib OUT=build/views`` and ``make corners OUT=build/views`` on the
-layouts of ca989e5. They are the parts of the Verilog triples, typical and slow:
+TH23 at 0.1 ns input slew and 5 fF, interpolated in the committed Liberty files of d10139e,
+which were written by ``make lib OUT=build/v2`` and ``make corners OUT=build/v2`` on the
+layouts of that commit. They are the parts of the Verilog triples, typical and slow:
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +290,20 @@ layouts of ca989e5. They are the parts of the Verilog triples, typical and slow:
      - DATA ss
      - NULL ss
    * - A
-     - 254 ps
-     - 286 ps
-     - 405 ps
-     - 428 ps
+     - 261 ps
+     - 253 ps
+     - 421 ps
+     - 360 ps
    * - B
-     - 293 ps
-     - 322 ps
-     - 480 ps
-     - 481 ps
-   * - C
+     - 296 ps
      - 279 ps
-     - 319 ps
-     - 460 ps
-     - 479 ps
+     - 488 ps
+     - 397 ps
+   * - C
+     - 283 ps
+     - 280 ps
+     - 472 ps
+     - 400 ps
 
 The time of each job, model load included, with the characteriser before the time-step rule
 and with it. Times on this machine, which other work shares, varied by as much as 40 % from

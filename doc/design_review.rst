@@ -65,9 +65,9 @@ First round
      - Netgen does not permute series devices, so a hand CDL and the layout could realise one
        function with different series orders.
      - costs hours per cell
-     - One series-order rule: the first factor of a product next to Zb, the Z-gated devices
-       next to their rails, the reset chain A to D from Zb to VPWR. The network code and
-       every CDL follow it.
+     - One series-order rule: the first factor of a product next to Zb, hold1's Z-gated nfet
+       next to VGND and hold0's Z-gated pfet next to Zb, the reset chain A to D from Zb to
+       VPWR. The network code and every CDL follow it.
      - ``tests/network.test`` (order-1, order-2, dual-1, and complement over every gate,
        input vector and feedback state). The ``lvs`` check of the sign-off run on the eight
        drawn cells th22_1, th23_1, th34w2_1, thand0_1, th24comp_1, th12_1, th13_1 and th33_1
@@ -459,6 +459,11 @@ Cases found in the drawn core
        pitch to the right between every ordered pair of cells (earlier the arrangements
        ``r0_mx_shift`` and ``mx_r0_shift``), and ``tests/abut.test``, which holds the shifted
        stacks among the required junctions.
+   * - 3
+     - NULL arcs ran up to 11.7 % past their tables after the other inputs stayed NULL 1 us.
+     - costs days
+     - hold0's Z-gated pfet next to zb; reset chains whole.
+     - Row ``null_wait``; two tt arcs pending.
 
 Run times
 ---------

@@ -10,8 +10,9 @@ without its holding path is carried to VDD/2 in about
 
     t_flip = C_zb (VDD/2) / 2 uA
 
-where C_zb is the capacitance of zb in the extracted netlist, and every hold step must last at
-least three times t_flip at either corner. ``benches/zb.tcl`` gives C_zb and t_flip for each
+where C_zb is the capacitance of zb in the extracted netlist together with the nets that
+conducting devices join to zb in the held state, and every hold step must last at least three
+times t_flip at either corner. ``benches/zb.tcl`` gives C_zb and t_flip for each
 cell and checks the formula and the held level by hand on th23_1.
 
 Commands
@@ -58,7 +59,12 @@ zb low, and it is checked in the same way.
 Capacitance of zb
 -----------------
 
-C_zb is the sum of the terms below. The device terms are the BSIM4 instance values at the held
+A gate without its holding path carries along with zb every net that a device conducting in
+the held state joins to it, short of a rail: in th23_1 the nets set_n1 and hold1_n behind the
+nfets that A holds on. The group is found from the held levels (the first input high, the rest
+low, Z high, zb low) by joining the drain and source of each nfet whose gate is high and each
+pfet whose gate is low. The reset and hold-0 networks join nothing to zb there, because A and
+Z hold off the pfets next to it. C_zb is the sum of the terms below over the group. The device terms are the BSIM4 instance values at the held
 operating point. Ngspice names each instance after the device inside the kit's subcircuit, for
 example ``@m.xth23_1.x11.msky130_fd_pr__nfet_01v8[cdd]``.
 
@@ -66,10 +72,10 @@ example ``@m.xth23_1.x11.msky130_fd_pr__nfet_01v8[cdd]``.
    :header-rows: 1
    :widths: 35 65
 
-   * - connection to zb
+   * - connection to the group
      - terms
    * - extracted capacitor
-     - every capacitor with one end on zb and the other on any other net
+     - every capacitor with one end in the group and the other outside it
    * - drain
      - intrinsic self-capacitance ``cdd``, overlap ``cgdo`` and junction ``capbd``
    * - source
@@ -77,18 +83,18 @@ example ``@m.xth23_1.x11.msky130_fd_pr__nfet_01v8[cdd]``.
    * - gate (output inverter)
      - ``cgg`` and the overlaps ``cgdo``, ``cgso`` and ``cgbo``
 
-These are the diagonal entries that ngspice stamps for the node. A device with two terminals on
-zb would take their whole block, cross terms included. BSIM4 reports its intrinsic
-capacitances in its own orientation, which swaps drain and source when vds is negative, so for
-such a device a drain on zb takes ``css`` and a source takes ``cdd``. Overlap and junction terms
-always belong to the named terminal. The hold devices sit at a vds of about a microvolt either
-way, where the two values differ widely. X12 of th23_1, whose source is on zb, takes ``cdd`` of
-0.289 fF at tt, where ``css`` is 0.120 fF.
+These are the diagonal entries that ngspice stamps for the node. A device with two terminals in
+the group, such as an A nfet between zb and set_n1, takes their whole block, cross terms
+included. BSIM4 reports its intrinsic capacitances in its own orientation, which swaps drain
+and source when vds is negative, so for such a device a drain in the group takes ``css`` and a
+source takes ``cdd``. Overlap and junction terms always belong to the named terminal. The hold
+devices sit at a vds of a few microvolts either way. X15 of th23_1, whose source is on zb at a
+vds of -2.5 uV, takes ``cdd`` of 0.0049 fF at tt, where ``css`` is -0.0009 fF.
 
-The table was made by ``tclsh benches/zb.tcl capacitance CORNER`` with the eight netlists
-``build/dev/build/extracted/CELL.spice`` in the order of the table, with the bench code of 81dad4e on the layouts of 8447928, once with ss and once with tt. They give the same figures as the flip times that ``make
-benches OUT=build/dev`` wrote there. Each session took 12 s. The extracted capacitors are the
-same at both corners.
+The table was made by ``make benches OUT=build/v2`` on the layouts of d10139e with the bench
+code of 2109610, which runs ``tclsh benches/zb.tcl capacitance CORNER`` on the eight netlists
+in the order of the table, once with tt and once with ss. The extracted capacitors are those
+between the group and the rest, the same at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -100,35 +106,35 @@ same at both corners.
      - t_flip tt
      - extracted capacitors
    * - th22_1
-     - 7.528 fF
-     - 3.011 ns
-     - 7.335 fF
-     - 3.301 ns
-     - 2.367 fF
+     - 9.824 fF
+     - 3.930 ns
+     - 9.456 fF
+     - 4.255 ns
+     - 2.136 fF
    * - th23_1
-     - 8.682 fF
-     - 3.473 ns
-     - 8.449 fF
-     - 3.802 ns
-     - 3.174 fF
+     - 10.987 fF
+     - 4.395 ns
+     - 10.549 fF
+     - 4.747 ns
+     - 2.752 fF
    * - th34w2_1
-     - 11.531 fF
-     - 4.612 ns
-     - 11.073 fF
-     - 4.983 ns
-     - 4.216 fF
+     - 14.722 fF
+     - 5.889 ns
+     - 13.914 fF
+     - 6.261 ns
+     - 2.825 fF
    * - thand0_1
-     - 9.280 fF
-     - 3.712 ns
-     - 9.027 fF
-     - 4.062 ns
-     - 3.471 fF
+     - 11.615 fF
+     - 4.646 ns
+     - 11.110 fF
+     - 5.000 ns
+     - 2.669 fF
    * - th24comp_1
-     - 8.991 fF
-     - 3.596 ns
-     - 8.738 fF
-     - 3.932 ns
-     - 3.182 fF
+     - 12.056 fF
+     - 4.822 ns
+     - 11.501 fF
+     - 5.175 ns
+     - 2.657 fF
    * - th12_1
      - 4.922 fF
      - 1.969 ns
@@ -142,15 +148,16 @@ same at both corners.
      - 2.422 ns
      - 1.496 fF
    * - th33_1
-     - 7.700 fF
-     - 3.080 ns
-     - 7.517 fF
-     - 3.383 ns
-     - 2.535 fF
+     - 9.400 fF
+     - 3.760 ns
+     - 9.073 fF
+     - 4.083 ns
+     - 2.094 fF
 
-Note that t_flip is about 9 % longer at tt than at ss. C_zb is 3 % smaller there, but VDD/2 is
-12.5 % larger. The output inverter's gates are the largest device terms, 2.13 fF of the 8.449 fF
-of th23_1 at tt.
+Note that t_flip is about 8 % longer at tt than at ss. C_zb is 4 % smaller there, but VDD/2 is
+12.5 % larger. The output inverter's gates are the largest device terms, 2.13 fF of the 10.549
+fF of th23_1 at tt, and set_n1 and hold1_n add 3.0 fF to zb's own 7.5 fF. th12_1 and th13_1
+join nothing to zb, because the first input's nfet runs straight to VGND.
 
 Gates without a hold network
 ----------------------------
@@ -173,8 +180,8 @@ Hand check
 ----------
 
 ``check`` finds the Z-gated hold1 nfet as the nfet with gate Z and one end on VGND whose other
-end connects only to input nfets that lead to zb. In th23_1 this is X10, with X4, X12 and X16
-gated by B, A and C. Both comparisons walk to the held state and then start 2 uA into zb from
+end connects only to input nfets that lead to zb. In th23_1 this is X16, with X0, X5 and X10
+gated by B, C and A. Both comparisons walk to the held state and then start 2 uA into zb from
 a top-level current source on ``xdut.zb``, rising in 1 ps and kept on for three flip times.
 
 .. list-table::
@@ -186,7 +193,7 @@ a top-level current source on ``xdut.zb``, rising in 1 ps and kept on for three 
      - measured
      - expected, and the limits of measured / expected
    * - flip
-     - copy with the gate of X10 tied to VGND
+     - copy with the gate of X16 tied to VGND
      - time from the start of the current until zb reaches VDD/2
      - C_zb (VDD/2) / 2 uA, from 0.70 to 1.30
    * - shift
@@ -194,27 +201,24 @@ a top-level current source on ``xdut.zb``, rising in 1 ps and kept on for three 
      - zb at the end of the window less zb at the start of the current
      - R_on x 2 uA, from 0.50 to 2.00
 
-R_on is the path that holds zb low in this state, the conducting input nfet (X12, gated by A) in
-series with X10. Each is taken as 1/gds at the held operating point, where both sit at a vds of
-about a microvolt. At tt each reads 5.38e-4 S (1.86 kOhm).
+R_on is the path that holds zb low in this state, the conducting input nfet (X10, gated by A) in
+series with X16. Each is taken as 1/gds at the held operating point, where both sit at a vds of
+a few microvolts. At tt each reads 5.38e-4 S (1.86 kOhm).
 
 C_zb comes from the intact netlist at the same corner and in the same session as the shift,
 because the intact cell is the one whose t_flip sets the hold steps. The held-off copy has no
 held operating point, since nothing holds its zb after the walk, and the capacitance command
-stops on it. X10 has no terminal on zb, so both netlists have the same capacitors and devices on
-zb.
+stops on it. Tying X16's gate to VGND leaves its drain on hold1_n, so both netlists hold the
+same devices and capacitors on the group.
 
-In the held-off copy zb has already risen when the current starts, to 0.177 V at ss and 0.202 V
-at tt. When B and C fall, the pfets that they gate connect zb to the hold0 stack, whose nodes
-were left charged high when Z rose, and the shared charge lifts zb. For that copy the check
-therefore requires only that zb lies below VDD/2 when the current starts. The measured time
-covers a swing about 22 % shorter than the formula assumes. Against that, hold1_n and set_n1
-are tied to zb through the conducting A nfets (X12 and X9) and add capacitance that C_zb does
-not count.
+In the held-off copy zb lies below ground when the current starts, at -0.106 V at ss and
+-0.121 V at tt, because the falls of B and C couple into a zb that nothing holds, and the Z-gated
+pfet of hold0 keeps that network's charge away from it. For that copy the check therefore
+requires only that zb lies below VDD/2 when the current starts. The measured time covers a swing
+about 13 % longer than the formula assumes.
 
 The results below were made by ``tclsh benches/zb.tcl check
-build/dev/build/extracted/th23_1.spice`` with the bench code of 81dad4e on the layouts of 8447928, in 23 s for both
-corners.
+build/v2/build/extracted/th23_1.spice`` with the bench code of 2109610 on the layouts of d10139e.
 
 .. list-table::
    :header-rows: 1
@@ -226,28 +230,28 @@ corners.
      - ratio
      - result
    * - ss
-     - flip, zb from 0.177 V
-     - 3.446 ns
-     - 3.473 ns (C_zb 8.682 fF)
-     - 0.992
+     - flip, zb from -0.106 V
+     - 4.679 ns
+     - 4.395 ns (C_zb 10.987 fF)
+     - 1.065
      - PASS
    * - ss
      - shift
-     - 13.70 mV
-     - 13.80 mV (R_on 6.900 kOhm)
-     - 0.993
+     - 15.71 mV
+     - 13.80 mV (R_on 6.901 kOhm)
+     - 1.139
      - PASS
    * - tt
-     - flip, zb from 0.202 V
-     - 3.817 ns
-     - 3.802 ns (C_zb 8.449 fF)
-     - 1.004
+     - flip, zb from -0.121 V
+     - 5.146 ns
+     - 4.747 ns (C_zb 10.549 fF)
+     - 1.084
      - PASS
    * - tt
      - shift
-     - 8.34 mV
-     - 7.44 mV (R_on 3.719 kOhm)
-     - 1.121
+     - 9.23 mV
+     - 7.44 mV (R_on 3.720 kOhm)
+     - 1.241
      - PASS
 
 Tests
@@ -257,10 +261,11 @@ Tests
 each limit just inside and just past in both directions, reads the hand-written netlists in
 ``tests/cases/zb/`` (capacitors with unit suffixes and a continued line, a missing netlist, a
 netlist without zb, a resistor and a capacitance that is no number), and applies the
-orientation rule with unequal ``cdd`` and ``css`` in both orders. The capacitance (8.239 fF)
-and R_on (3.719 kOhm) of th23_1 are checked from an operating point stored from a check run at
-tt on the extraction of 53e1775, and that output fails when cut inside a number or when it
-carries an ngspice error. The netlist of th12_1 and its operating point, stored from a
+orientation rule with unequal ``cdd`` and ``css`` in both orders. The group of zb in a small
+hand-written netlist, a rail that stops it, and the capacitance (10.549 fF, with set_n1 and
+hold1_n) and R_on (3.720 kOhm) of th23_1 are checked from an operating point stored from a
+check run at tt on the extraction of d10139e, and that output fails when cut inside a number
+or when it carries an ngspice error. The netlist of th12_1 and its operating point, stored from a
 ``capacitance`` run at tt on the layouts of 8447928, hold the rule for a gate without
 a hold network: it has no device gated by Z, ``capacitance`` gives its 4.850 fF and 2.182 ns,
 and ``check`` stops on it with one line and writes nothing. The copy of th23_1 whose Z-gated

@@ -126,11 +126,9 @@ cut short.
 Results
 -------
 
-The figures below come from the noise bench of signoff sim at tt and ss on the layouts of
-8447928 with the bench code of 81dad4e (``signoff sim signoff/acorn.toml wavefront noise --corner CORNER
--j 2`` on the views of ``make lib``, ``make corners`` and ``make benches`` with
-``OUT=build/dev``), as the bench's post script printed them. The ratio is Qcrit over C (Vtrip -
-V0) of th23_1 at the same corner from the second simulation below (9.029 fC at tt, 8.834 fC at
+The figures below come from the noise bench of the sign-off run of a clean clone of d10139e
+(``.ci/run``), as the bench's post script printed them. The ratio is Qcrit over C (Vtrip - V0)
+of th23_1 at the same corner from the second simulation below (11.647 fC at tt, 11.292 fC at
 ss). It shows how much charge the hold network carries away during the pulse beside what a
 bare node of that size would take.
 
@@ -143,24 +141,25 @@ bare node of that size would take.
      - least Qcrit of the latch
      - state
    * - tt
-     - 19.24 fC
+     - 16.31 fC
      - th23_1, Z low, A DATA
      - 8.53 fC
      - Q high
    * - ss
-     - 16.34 fC
+     - 14.02 fC
      - th33_1, Z high, B DATA
      - 6.79 fC
      - Q high
 
 Every drawn gate needs more than twice the charge that upsets the kit's latch, at both
 corners. The weakest state of th23_1 is Z low with A DATA, where hold0 keeps zb high through
-four pfets in series, the B and C pfets of its first factor, the pair of its second factor and
-the Z-gated pfet. The weakest of th33_1 at ss, and of every gate there, is Z high with B DATA,
+four pfets in series, the Z-gated pfet, the B and C pfets of its first factor and the pair of
+its second factor. The weakest of th33_1 at ss, and of every gate there, is Z high with B DATA,
 where hold1 keeps zb low through the B nfet alone in series with the Z-gated nfet, both of
-0.42 um. The latch holds its stored 1 through two pfet_01v8_hvt of 0.42 um in series
-(the feedback pfet and the one that GATE's inverse turns on), against the 1.0 um and 1.1 um pfets of every
-gate's hold0 network. D makes no difference
+0.42 um. With Z high the Z-gated pfet cuts the hold-0 network off from zb, so none of its
+capacitance helps zb in a state that hold1 keeps. The latch holds its stored 1 through two
+pfet_01v8_hvt of 0.42 um in series (the feedback pfet and the one that GATE's inverse turns
+on), against the 1.0 um and 1.1 um pfets of every gate's hold0 network. D makes no difference
 to the latch, because its input transmission gate is off.
 
 .. list-table::
@@ -174,416 +173,411 @@ to the latch, because its input transmission gate is off.
      - ratio ss
    * - th22_1
      - Z=1, A DATA
-     - 22.62
-     - 2.50
-     - 17.60
-     - 1.99
+     - 21.25
+     - 1.82
+     - 16.02
+     - 1.42
    * - th22_1
      - Z=1, B DATA
-     - 21.82
-     - 2.42
-     - 17.23
-     - 1.95
+     - 20.47
+     - 1.76
+     - 15.69
+     - 1.39
    * - th22_1
      - Z=0, A DATA
-     - 19.97
-     - 2.21
-     - 17.04
-     - 1.93
+     - 18.18
+     - 1.56
+     - 15.52
+     - 1.37
    * - th22_1
      - Z=0, B DATA
-     - 21.67
-     - 2.40
-     - 18.60
-     - 2.11
+     - 19.89
+     - 1.71
+     - 17.09
+     - 1.51
    * - th23_1
      - Z=1, A DATA
-     - 22.62
-     - 2.50
-     - 17.59
-     - 1.99
+     - 20.86
+     - 1.79
+     - 15.64
+     - 1.39
    * - th23_1
      - Z=1, B DATA
-     - 22.54
-     - 2.50
-     - 17.85
-     - 2.02
-   * - th23_1
-     - Z=1, C DATA
-     - 21.98
-     - 2.43
-     - 17.73
-     - 2.01
-   * - th23_1
-     - Z=0, A DATA
-     - 19.24
-     - 2.13
-     - 16.76
-     - 1.90
-   * - th23_1
-     - Z=0, B DATA
-     - 22.37
-     - 2.48
-     - 19.52
-     - 2.21
-   * - th23_1
-     - Z=0, C DATA
-     - 25.04
-     - 2.77
-     - 21.91
-     - 2.48
-   * - th34w2_1
-     - Z=1, A DATA
-     - 30.79
-     - 3.41
-     - 24.64
-     - 2.79
-   * - th34w2_1
-     - Z=1, B DATA
-     - 30.66
-     - 3.40
-     - 25.03
-     - 2.83
-   * - th34w2_1
-     - Z=1, C DATA
-     - 29.77
-     - 3.30
-     - 24.75
-     - 2.80
-   * - th34w2_1
-     - Z=1, D DATA
-     - 29.84
-     - 3.30
-     - 24.95
-     - 2.82
-   * - th34w2_1
-     - Z=1, BC DATA
-     - 37.01
-     - 4.10
-     - 29.31
-     - 3.32
-   * - th34w2_1
-     - Z=1, BD DATA
-     - 35.53
-     - 3.94
-     - 28.16
-     - 3.19
-   * - th34w2_1
-     - Z=1, CD DATA
-     - 34.48
-     - 3.82
-     - 27.72
-     - 3.14
-   * - th34w2_1
-     - Z=0, A DATA
-     - 22.20
-     - 2.46
-     - 19.56
-     - 2.21
-   * - th34w2_1
-     - Z=0, B DATA
-     - 29.04
-     - 3.22
-     - 25.42
-     - 2.88
-   * - th34w2_1
-     - Z=0, C DATA
-     - 32.11
-     - 3.56
-     - 28.16
-     - 3.19
-   * - th34w2_1
-     - Z=0, D DATA
-     - 34.68
-     - 3.84
-     - 30.29
-     - 3.43
-   * - th34w2_1
-     - Z=0, BC DATA
-     - 27.55
-     - 3.05
-     - 24.14
-     - 2.73
-   * - th34w2_1
-     - Z=0, BD DATA
-     - 26.20
-     - 2.90
-     - 23.00
-     - 2.60
-   * - th34w2_1
-     - Z=0, CD DATA
-     - 29.93
-     - 3.31
-     - 26.35
-     - 2.98
-   * - thand0_1
-     - Z=1, A DATA
-     - 23.35
-     - 2.59
-     - 18.29
-     - 2.07
-   * - thand0_1
-     - Z=1, B DATA
-     - 23.33
-     - 2.58
-     - 18.65
-     - 2.11
-   * - thand0_1
-     - Z=1, C DATA
-     - 22.94
-     - 2.54
-     - 18.79
-     - 2.13
-   * - thand0_1
-     - Z=1, D DATA
-     - 22.85
-     - 2.53
-     - 18.68
-     - 2.11
-   * - thand0_1
-     - Z=1, AC DATA
-     - 26.82
-     - 2.97
-     - 20.42
-     - 2.31
-   * - thand0_1
-     - Z=1, BD DATA
-     - 26.71
-     - 2.96
-     - 20.70
-     - 2.34
-   * - thand0_1
-     - Z=1, CD DATA
-     - 26.16
-     - 2.90
-     - 20.67
-     - 2.34
-   * - thand0_1
-     - Z=0, A DATA
-     - 20.93
-     - 2.32
-     - 18.26
-     - 2.07
-   * - thand0_1
-     - Z=0, B DATA
-     - 24.48
-     - 2.71
-     - 21.37
-     - 2.42
-   * - thand0_1
-     - Z=0, C DATA
-     - 28.97
-     - 3.21
-     - 25.28
-     - 2.86
-   * - thand0_1
-     - Z=0, D DATA
-     - 30.46
-     - 3.37
-     - 26.48
-     - 3.00
-   * - thand0_1
-     - Z=0, AC DATA
-     - 20.28
-     - 2.25
-     - 17.71
-     - 2.01
-   * - thand0_1
-     - Z=0, BD DATA
-     - 23.77
-     - 2.63
-     - 20.72
-     - 2.35
-   * - thand0_1
-     - Z=0, CD DATA
-     - 27.66
-     - 3.06
-     - 24.20
-     - 2.74
-   * - th24comp_1
-     - Z=1, A DATA
-     - 23.35
-     - 2.59
-     - 18.24
-     - 2.06
-   * - th24comp_1
-     - Z=1, B DATA
-     - 24.45
-     - 2.71
-     - 19.64
-     - 2.22
-   * - th24comp_1
-     - Z=1, C DATA
-     - 21.96
-     - 2.43
-     - 17.59
-     - 1.99
-   * - th24comp_1
-     - Z=1, D DATA
-     - 22.49
-     - 2.49
-     - 18.24
-     - 2.06
-   * - th24comp_1
-     - Z=1, AB DATA
-     - 27.39
-     - 3.03
-     - 20.84
-     - 2.36
-   * - th24comp_1
-     - Z=1, CD DATA
-     - 25.29
-     - 2.80
-     - 19.63
-     - 2.22
-   * - th24comp_1
-     - Z=0, A DATA
      - 20.98
+     - 1.80
+     - 16.03
+     - 1.42
+   * - th23_1
+     - Z=1, C DATA
+     - 19.92
+     - 1.71
+     - 15.33
+     - 1.36
+   * - th23_1
+     - Z=0, A DATA
+     - 16.31
+     - 1.40
+     - 14.10
+     - 1.25
+   * - th23_1
+     - Z=0, B DATA
+     - 19.22
+     - 1.65
+     - 16.69
+     - 1.48
+   * - th23_1
+     - Z=0, C DATA
+     - 21.09
+     - 1.81
+     - 18.37
+     - 1.63
+   * - th34w2_1
+     - Z=1, A DATA
+     - 27.49
+     - 2.36
+     - 21.15
+     - 1.87
+   * - th34w2_1
+     - Z=1, B DATA
+     - 27.07
      - 2.32
-     - 18.16
-     - 2.06
+     - 21.15
+     - 1.87
+   * - th34w2_1
+     - Z=1, C DATA
+     - 25.46
+     - 2.19
+     - 20.00
+     - 1.77
+   * - th34w2_1
+     - Z=1, D DATA
+     - 25.43
+     - 2.18
+     - 19.99
+     - 1.77
+   * - th34w2_1
+     - Z=1, BC DATA
+     - 33.48
+     - 2.87
+     - 25.48
+     - 2.26
+   * - th34w2_1
+     - Z=1, BD DATA
+     - 31.97
+     - 2.74
+     - 24.36
+     - 2.16
+   * - th34w2_1
+     - Z=1, CD DATA
+     - 30.26
+     - 2.60
+     - 23.11
+     - 2.05
+   * - th34w2_1
+     - Z=0, A DATA
+     - 17.60
+     - 1.51
+     - 15.30
+     - 1.35
+   * - th34w2_1
+     - Z=0, B DATA
+     - 22.32
+     - 1.92
+     - 19.38
+     - 1.72
+   * - th34w2_1
+     - Z=0, C DATA
+     - 24.19
+     - 2.08
+     - 21.03
+     - 1.86
+   * - th34w2_1
+     - Z=0, D DATA
+     - 25.90
+     - 2.22
+     - 22.43
+     - 1.99
+   * - th34w2_1
+     - Z=0, BC DATA
+     - 22.01
+     - 1.89
+     - 19.13
+     - 1.69
+   * - th34w2_1
+     - Z=0, BD DATA
+     - 21.51
+     - 1.85
+     - 18.77
+     - 1.66
+   * - th34w2_1
+     - Z=0, CD DATA
+     - 23.56
+     - 2.02
+     - 20.59
+     - 1.82
+   * - thand0_1
+     - Z=1, A DATA
+     - 20.93
+     - 1.80
+     - 15.74
+     - 1.39
+   * - thand0_1
+     - Z=1, B DATA
+     - 20.95
+     - 1.80
+     - 16.06
+     - 1.42
+   * - thand0_1
+     - Z=1, C DATA
+     - 19.86
+     - 1.71
+     - 15.33
+     - 1.36
+   * - thand0_1
+     - Z=1, D DATA
+     - 19.84
+     - 1.70
+     - 15.33
+     - 1.36
+   * - thand0_1
+     - Z=1, AC DATA
+     - 24.37
+     - 2.09
+     - 17.84
+     - 1.58
+   * - thand0_1
+     - Z=1, BD DATA
+     - 24.37
+     - 2.09
+     - 18.18
+     - 1.61
+   * - thand0_1
+     - Z=1, CD DATA
+     - 23.21
+     - 1.99
+     - 17.39
+     - 1.54
+   * - thand0_1
+     - Z=0, A DATA
+     - 17.17
+     - 1.47
+     - 14.82
+     - 1.31
+   * - thand0_1
+     - Z=0, B DATA
+     - 20.23
+     - 1.74
+     - 17.53
+     - 1.55
+   * - thand0_1
+     - Z=0, C DATA
+     - 22.97
+     - 1.97
+     - 19.91
+     - 1.76
+   * - thand0_1
+     - Z=0, D DATA
+     - 24.44
+     - 2.10
+     - 21.09
+     - 1.87
+   * - thand0_1
+     - Z=0, AC DATA
+     - 16.89
+     - 1.45
+     - 14.60
+     - 1.29
+   * - thand0_1
+     - Z=0, BD DATA
+     - 20.30
+     - 1.74
+     - 17.57
+     - 1.56
+   * - thand0_1
+     - Z=0, CD DATA
+     - 22.51
+     - 1.93
+     - 19.55
+     - 1.73
+   * - th24comp_1
+     - Z=1, A DATA
+     - 21.28
+     - 1.83
+     - 16.00
+     - 1.42
+   * - th24comp_1
+     - Z=1, B DATA
+     - 21.88
+     - 1.88
+     - 16.76
+     - 1.48
+   * - th24comp_1
+     - Z=1, C DATA
+     - 19.89
+     - 1.71
+     - 15.35
+     - 1.36
+   * - th24comp_1
+     - Z=1, D DATA
+     - 19.86
+     - 1.71
+     - 15.33
+     - 1.36
+   * - th24comp_1
+     - Z=1, AB DATA
+     - 25.34
+     - 2.18
+     - 18.62
+     - 1.65
+   * - th24comp_1
+     - Z=1, CD DATA
+     - 23.21
+     - 1.99
+     - 17.39
+     - 1.54
+   * - th24comp_1
+     - Z=0, A DATA
+     - 17.71
+     - 1.52
+     - 15.21
+     - 1.35
    * - th24comp_1
      - Z=0, B DATA
-     - 25.32
-     - 2.80
-     - 22.04
-     - 2.49
+     - 20.67
+     - 1.77
+     - 17.87
+     - 1.58
    * - th24comp_1
      - Z=0, C DATA
-     - 24.67
-     - 2.73
-     - 21.51
-     - 2.43
+     - 21.46
+     - 1.84
+     - 18.63
+     - 1.65
    * - th24comp_1
      - Z=0, D DATA
-     - 28.03
-     - 3.10
-     - 24.41
-     - 2.76
+     - 23.42
+     - 2.01
+     - 20.30
+     - 1.80
    * - th24comp_1
      - Z=0, AB DATA
-     - 21.03
-     - 2.33
-     - 18.13
-     - 2.05
+     - 18.10
+     - 1.55
+     - 15.52
+     - 1.37
    * - th24comp_1
      - Z=0, CD DATA
-     - 24.53
-     - 2.72
-     - 21.32
-     - 2.41
+     - 21.65
+     - 1.86
+     - 18.80
+     - 1.67
    * - th33_1
      - Z=1, A DATA
-     - 21.37
-     - 2.37
-     - 16.59
-     - 1.88
+     - 19.19
+     - 1.65
+     - 14.20
+     - 1.26
    * - th33_1
      - Z=1, B DATA
-     - 20.76
-     - 2.30
-     - 16.34
-     - 1.85
+     - 18.63
+     - 1.60
+     - 14.02
+     - 1.24
    * - th33_1
      - Z=1, C DATA
-     - 20.84
-     - 2.31
-     - 16.55
-     - 1.87
+     - 18.72
+     - 1.61
+     - 14.23
+     - 1.26
    * - th33_1
      - Z=1, AB DATA
-     - 25.35
-     - 2.81
-     - 18.91
-     - 2.14
+     - 23.63
+     - 2.03
+     - 17.01
+     - 1.51
    * - th33_1
      - Z=1, AC DATA
-     - 24.30
-     - 2.69
-     - 18.13
-     - 2.05
+     - 22.55
+     - 1.94
+     - 16.23
+     - 1.44
    * - th33_1
      - Z=1, BC DATA
-     - 23.60
-     - 2.61
-     - 17.87
-     - 2.02
+     - 21.88
+     - 1.88
+     - 16.00
+     - 1.42
    * - th33_1
      - Z=0, A DATA
-     - 23.78
-     - 2.63
-     - 20.22
-     - 2.29
+     - 20.39
+     - 1.75
+     - 17.21
+     - 1.52
    * - th33_1
      - Z=0, B DATA
-     - 25.59
-     - 2.83
-     - 21.87
-     - 2.48
+     - 22.20
+     - 1.91
+     - 18.88
+     - 1.67
    * - th33_1
      - Z=0, C DATA
-     - 27.38
-     - 3.03
-     - 23.39
-     - 2.65
+     - 24.00
+     - 2.06
+     - 20.39
+     - 1.81
    * - th33_1
      - Z=0, AB DATA
-     - 20.83
-     - 2.31
-     - 17.73
-     - 2.01
+     - 18.57
+     - 1.59
+     - 15.75
+     - 1.39
    * - th33_1
      - Z=0, AC DATA
-     - 20.48
-     - 2.27
-     - 17.49
-     - 1.98
+     - 18.27
+     - 1.57
+     - 15.56
+     - 1.38
    * - th33_1
      - Z=0, BC DATA
-     - 22.27
-     - 2.47
-     - 19.14
-     - 2.17
+     - 20.08
+     - 1.72
+     - 17.23
+     - 1.53
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=1, D=1
-     - 8.53
-     - 0.94
+     - 8.55
+     - 0.73
      - 6.79
-     - 0.77
+     - 0.60
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=1, D=0
      - 8.53
-     - 0.94
+     - 0.73
      - 6.79
-     - 0.77
+     - 0.60
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=0, D=1
-     - 15.10
-     - 1.67
+     - 15.11
+     - 1.30
      - 9.26
-     - 1.05
+     - 0.82
    * - sky130_fd_sc_hd__dlxtp_1
      - Q=0, D=0
-     - 15.10
-     - 1.67
+     - 15.11
+     - 1.30
      - 9.26
-     - 1.05
+     - 0.82
 
-The least Qcrit of each gate is 19.97 fC at tt and 17.04 fC at ss for th22_1, 19.24 and 16.76
-for th23_1, 22.20 and 19.56 for th34w2_1, 20.28 and 17.71 for thand0_1 (Z low with A and C
-DATA), 20.98 and 17.59 for th24comp_1 (Z low with A DATA at tt, Z high with C DATA at ss), and
-20.48 and 16.34 for th33_1 (Z low with A and C DATA at tt, Z high with B DATA at ss). Every
-figure of the five older gates and of the latch equals the one that the same bench gave on the
-layouts of ca989e5.
-Before the sizes of the study in ``doc/sizing.rst``, whose larger output inverter loads zb
-more, the same bench gave 18.93 fC at tt and 16.50 fC at ss for th23_1 (at d7cc701, on the
-layouts of 0e1103a).
+The least Qcrit of each gate is 18.18 fC at tt and 15.52 fC at ss for th22_1, 16.31 and 14.10
+for th23_1, 17.60 and 15.30 for th34w2_1, 16.89 and 14.60 for thand0_1 (Z low with A and C
+DATA), 17.71 and 15.21 for th24comp_1, and 18.27 and 14.02 for th33_1 (Z low with A and C DATA
+at tt, Z high with B DATA at ss), each with Z low and A DATA where no other state is named.
 
 Second simulation
 -----------------
 
 The hand check runs the same search, from the same deck writer, on th23_1 in its zb.tcl held
-state (Z high with A DATA), once intact and once with the gate of the Z-gated hold1 nfet (X10
+state (Z high with A DATA), once intact and once with the gate of the Z-gated hold1 nfet (X16
 in the extraction) tied to VGND, as ``doc/hold_check.rst`` describes. Held off, nothing
 restores zb, so the charge that flips Z should be C (Vtrip - V0), where
 
@@ -596,15 +590,14 @@ restores zb, so the charge that flips Z should be C (Vtrip - V0), where
   its terminals in the group.
 
 The held-off Qcrit must lie within 20 % of C (Vtrip - V0). The results were made by ``tclsh
-benches/hold_margin.tcl hand build/dev/build/extracted/th23_1.spice`` with the bench code of
-81dad4e on the layouts of 8447928, with ``MARGIN_RUNS`` set to a folder of its own, in 52 s for both corners. Every
-figure equals the one that the same command gave at commit ca989e5 on its layouts.
+benches/hold_margin.tcl hand build/v2/build/extracted/th23_1.spice`` on the layouts of d10139e,
+with ``MARGIN_RUNS`` set to a folder of its own.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - Qcrit, X10 held off
+     - Qcrit, X16 held off
      - C
      - Vtrip
      - V0
@@ -613,31 +606,30 @@ figure equals the one that the same command gave at commit ca989e5 on its layout
      - result
      - intact Qcrit
    * - ss
-     - 8.639 fC
-     - 12.106 fF
+     - 10.802 fC
+     - 10.987 fF
      - 0.801 V
-     - 0.071 V
-     - 8.834 fC
-     - 0.978
+     - -0.227 V
+     - 11.292 fC
+     - 0.957
      - PASS
-     - 17.479 fC (1.98 times)
+     - 15.643 fC (1.39 times)
    * - tt
-     - 8.561 fC
-     - 11.630 fF
+     - 11.176 fC
+     - 10.549 fF
      - 0.851 V
-     - 0.075 V
-     - 9.029 fC
-     - 0.948
+     - -0.253 V
+     - 11.647 fC
+     - 0.960
      - PASS
-     - 22.553 fC (2.50 times)
+     - 20.857 fC (1.79 times)
 
-The first form of the check took C as zb's capacitance alone, which on these layouts is
-8.682 fF at ss and 8.449 fF at tt and gives 6.335 fC and 6.559 fC, which the held-off Qcrit
-exceeds by 1.364 and 1.305 times, a FAIL. The pulse spreads its charge over hold1_n and set_n1 as well, since the A nfets join
-them to zb for the whole swing from V0 to Vtrip, and these nets add 3.4 fF at ss and 3.2 fF at
-tt. The check prints both forms, and only the joined one is held to the 20 % limit. The intact
-Qcrit here differs from the bench's 22.615 fC at tt by 0.3 %, because the hand deck holds one
-state and starts its pulse 1 ns earlier.
+V0 lies below ground because the falls of B and C couple into zb, which nothing holds in the
+held-off copy. zb's capacitance alone, 7.711 fF at ss and 7.516 fF at tt, would give 7.925 fC
+and 8.298 fC, which the held-off Qcrit exceeds by 1.363 and 1.347 times. The pulse spreads its
+charge over hold1_n and set_n1 as well, since the A nfets join them to zb for the whole swing
+from V0 to Vtrip. The check prints both forms, and only the joined one is held to the 20 %
+limit. The intact Qcrit here equals the bench's 20.86 fC at tt to 0.01 fC.
 
 Tests
 -----
@@ -656,7 +648,7 @@ a value or a line, without a listed state or with an unlisted one, and a deck wi
 garbled table. A stored log of the held-off th23_1 at ss from the hand check gives 8.639 fC. The
 hand check's comparison is taken just inside and just past 0.80 and 1.20, its group capacitance
 on a small netlist with unequal drain and source terms and on th23_1's stored operating point
-(zb alone gives zb.tcl's 8.239 fF), and a stand-in ngspice that exits with an error or prints
+(the group of zb and the nets that A's nfets join to it gives zb.tcl's 10.549 fF), and a stand-in ngspice that exits with an error or prints
 one stops it, and so does a netlist of th12_1, which has no hold network. The command is run
 with no arguments, without ``SIGNOFF_DIR``, with a missing netlist and with an unknown cell,
 which writes nothing.

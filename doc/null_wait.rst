@@ -53,39 +53,39 @@ the deck does not list, when Z lies more than 10 % of VDD from VDD before the ed
 table is interpolated bilinearly at 0.1 ns and 5 fF, which lie between grid points.
 
 The bench's delay of th34w2_1's A at tt, 0.1 ns and 5 fF was held against a plain deck of the
-same arc written out by hand and run at 20 ps steps throughout (``tests/cases/null_wait/second.tcl``),
-and the two agree within 1 % (``tests/null_wait.test``, second-simulation).
+same arc written out by hand and run at 20 ps steps throughout (``tests/cases/null_wait/second.tcl``):
+298.9 ps against 298.6 ps (``tests/null_wait.test``, second-simulation).
 
 Results
 -------
 
-On the layouts of 05dd73d, with ``signoff sim signoff/acorn.toml null_wait --corner CORNER`` on
-the views of ``make lib``, ``make corners`` and ``make benches`` with ``OUT=build/views``, 11 of
-the 50 arcs at tt and 13 at ss lie outside the bound, all of them slow.
+The figures below come from the sign-off run of a clean clone of d10139e (``.ci/run``). At ss
+every arc lies within the bound, the furthest being thand0_1's D at 0.01 ns and 0.5 fF, 4.8 %
+slower after 1 us than its table. At tt two arcs lie outside it, both at 0.01 ns and 0.5 fF.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - misses
-     - furthest arc
+   * - arc at tt, 0.01 ns, 0.5 fF
      - after 1 us
      - Liberty
-   * - tt
-     - 11
-     - th34w2_1 A, 0.01 ns, 0.5 fF
-     - 331.1 ps
-     - 296.5 ps (+11.7 %)
-   * - ss
-     - 13
-     - th34w2_1 A, 0.01 ns, 0.5 fF
-     - 510.4 ps
-     - 462.7 ps (+10.3 %)
+   * - thand0_1 D
+     - 295.3 ps
+     - 280.0 ps (+5.5 %)
+   * - th24comp_1 D
+     - 296.1 ps
+     - 280.8 ps (+5.4 %)
+   * - th34w2_1 D
+     - 317.9 ps
+     - 302.9 ps (+5.0 %)
 
-The arcs outside the bound are A and D of th34w2_1 and thand0_1 and C and D of th24comp_1, at
-both corners and at both points but for thand0_1's A at tt, 0.1 ns and 5 fF, and th23_1's A at
-ss, 0.1 ns and 5 fF. With Z high and only the measured input DATA, the inner nodes of the hold-0
-network, and of the reset chain between zb and the measured input, are joined to zb, which is
-low, only through the pfets of the NULL inputs. Those pull the nodes down to about a threshold
-voltage and then let them leak on toward zb, so the longer the wait, the more charge zb must
-give them when it rises.
+Every arc is slower after the wait, by at most 0.8 % for an input next to zb in the reset chain
+and by more for each input further up it. With Z high and only the measured input DATA, the
+reset nodes between zb and that input are joined to zb, which is low, through the pfets of the
+NULL inputs, because every reset path holds every input. Those pfets pull the nodes down to
+about a threshold voltage and then let them leak on toward zb, so the longer the wait, the more
+charge zb must give them when it rises. The last input of a four-input chain has three such
+nodes. On th24comp_1 they cost about 15 ps at tt with the chain's pfets at 0.8, 1.0 and 1.3
+times their drawn width alike, because their charge and the chain's current both follow the
+width, and 15 ps is 5 % of a NULL arc of 300 ps. The hold-0 network takes no part: its Z-gated pfet lies next to zb and is off while Z
+is high, and the NULL inputs hold its inner nodes at VPWR.

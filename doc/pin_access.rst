@@ -122,9 +122,9 @@ with the reader).
      - 0
      - 0
 
-The figures of the five core cells and fa4 come from both tools run on the committed LEFs of
-e2bc671, and those of th12_1, th13_1 and th33_1 from ``make pins OUT=build/dev`` on the LEFs
-of 8447928, where every other cell gave the same counts again. The two counts agree
+The figures come from ``make pins OUT=build/views``, both tools on the LEFs of d10139e, the
+same counts as on the LEFs of e2bc671 (the five core cells and fa4) and of 8447928 (th12_1,
+th13_1 and th33_1) before them. The two counts agree
 there, but OpenROAD is the weaker check and its count can be lower. It accepts a pin when one
 short stub or via at the pin is free of rule violations, and it does not ask whether the pin
 lies on a template track or reaches the slice edges. On copies of th23_1 with the faults of

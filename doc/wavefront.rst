@@ -107,9 +107,9 @@ deck's cells with hold steps, rounded up to a whole ns, where the flip time is C
 2 uA with C_zb from ``benches/zb.tcl`` (``doc/hold_check.rst``) at tt and at ss. The flip times
 of th12_1 and th13_1 therefore set nothing, and a deck of such cells alone has no hold step.
 The typical corner gives the longer time, because VDD/2 grows more than C_zb shrinks. With the
-flip times that ``make benches OUT=build/dev`` wrote from the layouts of 8447928, the
-longest is th34w2_1's 4.983 ns at tt, so the hold steps of the whole deck last 15 ns, and
-th23_1's 3.802 ns gives its own deck 12 ns.
+flip times that ``make benches OUT=build/v2`` wrote from the layouts of d10139e, the
+longest is th34w2_1's 6.261 ns at tt, so the hold steps of the whole deck last 19 ns, and
+th23_1's 4.747 ns gives its own deck 15 ns.
 
 Comparison
 ----------
@@ -156,10 +156,9 @@ With hold steps of 13 ns and 11 ns, a little shorter than the decks now hold, a 
 53e1775 caught every fault: both hold faults gave 6 mismatches and the UDP fault 3 at each
 corner, and the intact gates gave none.
 
-``signoff sim signoff/acorn.toml wavefront noise --corner tt -j 2`` and the same at ss, on
-the layouts of 8447928 with the deck of every drawn cell and the models of that build, gave 0
-mismatches in every gate at both corners, th12_1, th13_1 and th33_1 included. The wavefront
-bench took 13 s at tt and 12 s at ss from the writing of the deck to the check's output.
+``signoff sim signoff/acorn.toml wavefront wavefront_th23 --corner tt`` and the same at ss, on
+the layouts of d10139e with the decks of 2109610, gave 0 mismatches in every gate at both
+corners, th12_1, th13_1 and th33_1 included.
 
 ``make sim CORNER=tt`` at 799df55 took 15 s of wall time on one core of this machine and
 ``make sim CORNER=ss`` 17 s, model loads included, each with 0 mismatches in every gate. The

@@ -176,6 +176,6 @@ test second-simulation {TH34w2's A after 1 us NULL at tt, 0.1 ns and 5 fF agrees
     set second [read_file [file join $stored second_th34w2_a.out]]
     regexp -line {^m_delay\s*=\s*(\S+)} $second -> hand
     list [expr {abs($ran / $hand - 1.0) < 0.01}] [format %.1f [expr {$ran * 1e12}]] [format %.1f [expr {$hand * 1e12}]]
-} {1 392.0 392.0}
+} {1 298.9 298.6}
 
 cleanupTests
