@@ -19,7 +19,7 @@ Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 
 
 The second method holds the kit cell's slowest rise and fall of each input at 0.1 ns and 5 fF against the kit's own Liberty for the corner, and every figure of the drawn cell at that point against the project's Liberty, within 15 %. The load term of the cycle energy is checked by hand at the corners of the grid. A figure outside its bound fails ``make comparison`` after the page is written, and the page shows the row.
 
-This page was written by ``make comparison OUT=.`` (tools/comparison.tcl) from the runs of the tree of commit d9a9f5e.
+This page was written by ``make comparison OUT=build/views`` (tools/comparison.tcl) from the runs of the tree of commit 2d20055.
 
 Summary
 -------
@@ -39,47 +39,47 @@ The slowest DATA and NULL arc of each drawn cell over every input and side state
 .. csv-table::
    :header: "drawn cell", "corner", "DATA", "rise", "ratio", "NULL", "fall", "ratio"
 
-   th23_1, tt, 293.0, 188.0, 1.56, 322.5, 407.7, 0.79
-   th23_1, ss, 480.9, 298.7, 1.61, 482.4, 687.9, 0.70
+   th23_1, tt, 296.1, 188.0, 1.57, 281.1, 407.7, 0.69
+   th23_1, ss, 489.7, 298.7, 1.64, 401.9, 687.9, 0.58
    th12_1, tt, 135.3, 130.7, 1.03, 150.1, 276.7, 0.54
    th12_1, ss, 194.4, 188.9, 1.03, 204.7, 456.9, 0.45
    th13_1, tt, 146.9, 139.2, 1.06, 211.2, 431.8, 0.49
    th13_1, ss, 215.3, 202.7, 1.06, 298.2, 747.7, 0.40
-   th33_1, tt, 279.8, 184.7, 1.51, 308.7, 216.4, 1.43
-   th33_1, ss, 460.5, 310.8, 1.48, 459.8, 330.2, 1.39
+   th33_1, tt, 300.4, 184.7, 1.63, 259.4, 216.4, 1.20
+   th33_1, ss, 502.5, 310.8, 1.62, 369.1, 330.2, 1.12
 
 The cycle energy at the same point in fJ, and the largest input capacitance, rise or fall, in fF with its pin.
 
 .. csv-table::
    :header: "drawn cell", "corner", "cycle", "kit cycle", "largest input", "kit largest input"
 
-   th23_1, tt, 80.7, 43.8, 7.18 (C), 2.88 (C)
-   th23_1, ss, 65.9, 35.3, 7.12 (C), 2.82 (C)
+   th23_1, tt, 74.0, 43.8, 6.86 (C), 2.88 (C)
+   th23_1, ss, 60.1, 35.3, 6.83 (B), 2.82 (C)
    th12_1, tt, 43.8, 36.1, 2.72 (A), 1.62 (A)
    th12_1, ss, 35.5, 29.0, 2.69 (A), 1.57 (A)
    th13_1, tt, 47.5, 37.9, 2.83 (A), 1.83 (A)
    th13_1, ss, 38.5, 30.6, 2.80 (A), 1.78 (A)
-   th33_1, tt, 67.3, 38.2, 4.58 (C), 1.45 (C)
-   th33_1, ss, 54.8, 30.7, 4.55 (C), 1.41 (C)
+   th33_1, tt, 66.5, 38.2, 4.50 (C), 1.45 (C)
+   th33_1, ss, 54.0, 30.7, 4.47 (C), 1.41 (C)
 
 Leakage in nW from VPWR at the operating point with every input low and with every input high, at gmin 1e-15 S (the tables of each corner give it at the default gmin too).
 
 .. csv-table::
    :header: "drawn cell", "corner", "all low", "all high", "kit all low", "kit all high"
 
-   th23_1, tt, 0.5127, 0.0122, 0.0027, 0.0124
-   th23_1, ss, 2.8301, 0.2827, 0.0072, 0.0129
+   th23_1, tt, 0.5127, 0.0105, 0.0027, 0.0124
+   th23_1, ss, 2.8301, 0.3184, 0.0072, 0.0129
    th12_1, tt, 0.5128, 0.0074, 0.0028, 0.0043
    th12_1, ss, 2.8269, 0.2267, 0.0055, 0.0093
    th13_1, tt, 0.5128, 0.0047, 0.0029, 0.0043
    th13_1, ss, 2.8287, 0.1220, 0.0070, 0.0094
-   th33_1, tt, 0.5127, 0.0172, 0.0027, 0.0124
-   th33_1, ss, 2.8283, 0.3695, 0.0054, 0.0125
+   th33_1, tt, 0.5127, 0.0200, 0.0027, 0.0124
+   th33_1, ss, 2.8283, 0.7142, 0.0054, 0.0125
 
 th23_1 against sky130_fd_sc_hd__maj3_1
 --------------------------------------
 
-th23_1 is set beside sky130_fd_sc_hd__maj3_1, the kit gate that a user would otherwise pick for a majority of three. th23_1 holds its output between DATA and NULL and sky130_fd_sc_hd__maj3_1 does not, so th23_1 carries the hold networks and the larger area. At tt, 0.1 ns and 5 fF, the slowest DATA arc of th23_1 takes 293.0 ps (B with C) against 188.0 ps for the slowest rise of sky130_fd_sc_hd__maj3_1 (1.56 times), and its slowest NULL arc 322.5 ps against 407.7 ps for the slowest fall. A cycle takes 80.7 fJ against 43.8 fJ. At ss, 0.1 ns and 5 fF, the slowest DATA arc of th23_1 takes 480.9 ps (B with C) against 298.7 ps for the slowest rise of sky130_fd_sc_hd__maj3_1 (1.61 times), and its slowest NULL arc 482.4 ps against 687.9 ps for the slowest fall. A cycle takes 65.9 fJ against 35.3 fJ. The pfets of th23_1 are sky130_fd_pr__pfet_01v8 and those of sky130_fd_sc_hd__maj3_1 sky130_fd_pr__pfet_01v8_hvt.
+th23_1 is set beside sky130_fd_sc_hd__maj3_1, the kit gate that a user would otherwise pick for a majority of three. th23_1 holds its output between DATA and NULL and sky130_fd_sc_hd__maj3_1 does not, so th23_1 carries the hold networks and the larger area. At tt, 0.1 ns and 5 fF, the slowest DATA arc of th23_1 takes 296.1 ps (B with C) against 188.0 ps for the slowest rise of sky130_fd_sc_hd__maj3_1 (1.57 times), and its slowest NULL arc 281.1 ps against 407.7 ps for the slowest fall. A cycle takes 74.0 fJ against 43.8 fJ. At ss, 0.1 ns and 5 fF, the slowest DATA arc of th23_1 takes 489.7 ps (B with C) against 298.7 ps for the slowest rise of sky130_fd_sc_hd__maj3_1 (1.64 times), and its slowest NULL arc 401.9 ps against 687.9 ps for the slowest fall. A cycle takes 60.1 fJ against 35.3 fJ. The pfets of th23_1 are sky130_fd_pr__pfet_01v8 and those of sky130_fd_sc_hd__maj3_1 sky130_fd_pr__pfet_01v8_hvt.
 
 th23_1 at TT (1.8 V, 25 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -89,44 +89,44 @@ Every DATA arc of th23_1 against the rise of sky130_fd_sc_hd__maj3_1 with the sa
 .. csv-table::
    :header: "pin", "side state", "DATA delay", "rise delay", "DATA slew", "rise slew", "DATA energy", "rise energy"
 
-   A, C, 254.4, 181.5, 97.6, 76.0, 18.68, 7.41
-   A, B, 241.4, 181.3, 99.4, 78.0, 16.56, 6.72
-   B, C, 293.0, 188.0, 98.6, 79.9, 19.70, 7.25
-   B, A, 239.5, 184.9, 99.3, 77.9, 11.43, 8.02
-   C, B, 279.1, 180.1, 98.4, 79.8, 17.51, 5.66
-   C, A, 252.1, 187.6, 97.6, 76.0, 13.56, 7.69
+   A, C, 261.6, 181.5, 93.9, 76.0, 19.21, 7.41
+   A, B, 254.6, 181.3, 95.7, 78.0, 17.82, 6.72
+   B, C, 296.1, 188.0, 95.2, 79.9, 19.90, 7.25
+   B, A, 246.8, 184.9, 95.5, 77.9, 12.13, 8.02
+   C, B, 283.8, 180.1, 95.2, 79.8, 17.54, 5.66
+   C, A, 256.8, 187.6, 93.9, 76.0, 13.57, 7.69
 
 The NULL arc of th23_1 has no side state, because Z falls only when the last input falls. Each row holds the NULL arc that ended the same cycle as the row above, against the fall of sky130_fd_sc_hd__maj3_1 with that side state held.
 
 .. csv-table::
    :header: "pin", "side state", "NULL delay", "fall delay", "NULL slew", "fall slew", "NULL energy", "fall energy"
 
-   A, C, 286.7, 368.5, 97.2, 80.7, 39.69, 19.88
-   A, B, 286.5, 401.4, 97.1, 77.7, 39.68, 20.92
-   B, C, 322.5, 362.0, 100.3, 79.9, 44.89, 18.62
-   B, A, 321.8, 327.8, 100.2, 82.5, 44.85, 17.52
-   C, B, 319.6, 407.7, 102.2, 77.7, 46.59, 21.43
-   C, A, 320.3, 328.9, 102.6, 82.5, 46.64, 18.78
+   A, C, 253.2, 368.5, 72.3, 80.7, 33.10, 19.88
+   A, B, 253.3, 401.4, 72.3, 77.7, 33.10, 20.92
+   B, C, 279.1, 362.0, 72.3, 79.9, 39.47, 18.62
+   B, A, 278.6, 327.8, 72.3, 82.5, 39.45, 17.52
+   C, B, 281.1, 407.7, 72.3, 77.7, 39.55, 21.43
+   C, A, 281.0, 328.9, 72.3, 82.5, 39.56, 18.78
 
 The slowest DATA and NULL arc of th23_1 over every input and side state against the slowest rise and fall of sky130_fd_sc_hd__maj3_1, at the first point and at the corners of the Liberty grid. The cycle energy is the mean over the cycles of the run. Delays are in ps and energies in fJ.
 
 .. csv-table::
    :header: "slew (ns)", "load (fF)", "DATA", "rise", "ratio", "NULL", "fall", "ratio", "cycle th23_1", "cycle sky130_fd_sc_hd__maj3_1"
 
-   0.10, 5.0, 293.0, 188.0, 1.56, 322.5, 407.7, 0.79, 80.7, 43.8
-   0.01, 0.5, 228.9, 115.6, 1.98, 263.5, 338.4, 0.78, 66.9, 29.7
-   0.01, 150.0, 1036.2, 1231.2, 0.84, 844.4, 912.1, 0.93, 554.3, 512.6
-   1.50, 0.5, 565.9, 325.7, 1.74, 556.5, 893.4, 0.62, 70.1, 29.0
-   1.50, 150.0, 1391.9, 1457.1, 0.96, 1187.4, 1503.7, 0.79, 554.5, 514.5
+   0.10, 5.0, 296.1, 188.0, 1.57, 281.1, 407.7, 0.69, 74.0, 43.8
+   0.01, 0.5, 231.6, 115.6, 2.00, 229.9, 338.4, 0.68, 60.0, 29.7
+   0.01, 150.0, 1043.4, 1231.2, 0.85, 676.2, 912.1, 0.74, 548.7, 512.6
+   1.50, 0.5, 580.5, 325.7, 1.78, 518.8, 893.4, 0.58, 62.0, 29.0
+   1.50, 150.0, 1408.1, 1457.1, 0.97, 999.9, 1503.7, 0.66, 548.6, 514.5
 
 Input capacitance in fF, each input rising and falling alone at the first point.
 
 .. csv-table::
    :header: "cell", "pin", "rise", "fall"
 
-   th23_1, A, 4.00, 4.11
-   th23_1, B, 6.95, 6.89
-   th23_1, C, 7.18, 7.13
+   th23_1, A, 4.39, 4.56
+   th23_1, B, 6.86, 6.85
+   th23_1, C, 6.86, 6.80
    sky130_fd_sc_hd__maj3_1, A, 2.71, 2.68
    sky130_fd_sc_hd__maj3_1, B, 2.03, 2.12
    sky130_fd_sc_hd__maj3_1, C, 2.88, 2.88
@@ -136,7 +136,7 @@ Leakage in nW from VPWR at the operating point, at ngspice's default gmin (1e-12
 .. csv-table::
    :header: "cell", "all low", "all high", "all low, gmin 1e-15", "all high, gmin 1e-15"
 
-   th23_1, 0.5323, 0.0276, 0.5127, 0.0122
+   th23_1, 0.5323, 0.0218, 0.5127, 0.0105
    sky130_fd_sc_hd__maj3_1, 0.0158, 0.0253, 0.0027, 0.0124
 
 The slowest rise and fall of each input of sky130_fd_sc_hd__maj3_1 at the first point against the kit's own Liberty for the corner, interpolated, and the same figures of th23_1 with its slews, energies, input capacitance and leakage against the project's Liberty. Units are those of the tables above. A ratio outside 0.85 to 1.15 fails the comparison.
@@ -150,40 +150,40 @@ The slowest rise and fall of each input of sky130_fd_sc_hd__maj3_1 at the first 
    sky130_fd_sc_hd__maj3_1, B cell_fall, 362, 357.3, 1.013, yes
    sky130_fd_sc_hd__maj3_1, C cell_rise, 187.6, 187.3, 1.002, yes
    sky130_fd_sc_hd__maj3_1, C cell_fall, 407.7, 378.5, 1.077, yes
-   th23_1, A cell_rise, 254.4, 254, 1.002, yes
-   th23_1, A rise_transition, 97.57, 98.3, 0.993, yes
-   th23_1, A rise_power, 18.68, 18.67, 1.000, yes
-   th23_1, A cell_fall, 286.7, 286.2, 1.002, yes
-   th23_1, A fall_transition, 97.17, 96.76, 1.004, yes
-   th23_1, A fall_power, 39.69, 39.69, 1.000, yes
-   th23_1, A rise_capacitance, 4.004, 3.955, 1.012, yes
-   th23_1, A fall_capacitance, 4.115, 4.122, 0.998, yes
-   th23_1, B cell_rise, 293, 292.6, 1.002, yes
-   th23_1, B rise_transition, 98.58, 99.49, 0.991, yes
-   th23_1, B rise_power, 19.7, 19.72, 0.999, yes
-   th23_1, B cell_fall, 322.5, 322, 1.002, yes
-   th23_1, B fall_transition, 100.3, 99.89, 1.004, yes
-   th23_1, B fall_power, 44.89, 44.89, 1.000, yes
-   th23_1, B rise_capacitance, 6.947, 6.708, 1.036, yes
-   th23_1, B fall_capacitance, 6.894, 6.908, 0.998, yes
-   th23_1, C cell_rise, 279.1, 278.6, 1.002, yes
-   th23_1, C rise_transition, 98.42, 99.04, 0.994, yes
-   th23_1, C rise_power, 17.51, 17.5, 1.001, yes
-   th23_1, C cell_fall, 320.3, 318.6, 1.005, yes
-   th23_1, C fall_transition, 102.6, 101.8, 1.008, yes
-   th23_1, C fall_power, 46.64, 46.57, 1.001, yes
-   th23_1, C rise_capacitance, 7.18, 7.003, 1.025, yes
-   th23_1, C fall_capacitance, 7.129, 7.13, 1.000, yes
+   th23_1, A cell_rise, 261.6, 261.2, 1.002, yes
+   th23_1, A rise_transition, 93.92, 94.62, 0.993, yes
+   th23_1, A rise_power, 19.21, 19.2, 1.000, yes
+   th23_1, A cell_fall, 253.3, 252.9, 1.001, yes
+   th23_1, A fall_transition, 72.32, 72.34, 1.000, yes
+   th23_1, A fall_power, 33.1, 33.11, 1.000, yes
+   th23_1, A rise_capacitance, 4.393, 4.338, 1.013, yes
+   th23_1, A fall_capacitance, 4.556, 4.564, 0.998, yes
+   th23_1, B cell_rise, 296.1, 295.6, 1.002, yes
+   th23_1, B rise_transition, 95.16, 95.99, 0.991, yes
+   th23_1, B rise_power, 19.9, 19.91, 1.000, yes
+   th23_1, B cell_fall, 279.1, 278.6, 1.002, yes
+   th23_1, B fall_transition, 72.28, 72.32, 0.999, yes
+   th23_1, B fall_power, 39.47, 39.47, 1.000, yes
+   th23_1, B rise_capacitance, 6.859, 6.674, 1.028, yes
+   th23_1, B fall_capacitance, 6.85, 6.861, 0.998, yes
+   th23_1, C cell_rise, 283.8, 283.3, 1.002, yes
+   th23_1, C rise_transition, 95.19, 95.76, 0.994, yes
+   th23_1, C rise_power, 17.54, 17.56, 0.999, yes
+   th23_1, C cell_fall, 281.1, 280.3, 1.003, yes
+   th23_1, C fall_transition, 72.26, 72.2, 1.001, yes
+   th23_1, C fall_power, 39.55, 39.54, 1.000, yes
+   th23_1, C rise_capacitance, 6.859, 6.668, 1.029, yes
+   th23_1, C fall_capacitance, 6.804, 6.808, 1.000, yes
    th23_1, leakage !A&!B&!C, 0.5323, 0.5323, 1.000, yes
-   th23_1, leakage A&B&C, 0.02762, 0.02762, 1.000, yes
+   th23_1, leakage A&B&C, 0.02177, 0.02177, 1.000, yes
 
 The load term of the energy by hand: the cycle energy at 150 fF less C VDD^2 for the load against the same at 0.5 fF, in fJ, at each slew of the grid's corners. A ratio outside 0.85 to 1.15 fails the comparison.
 
 .. csv-table::
    :header: "cell", "item", "heavy load", "light load", "ratio", "within"
 
-   th23_1, cycle at 0.01 ns, 68.3, 65.3, 1.045, yes
-   th23_1, cycle at 1.5 ns, 68.5, 68.5, 1.000, yes
+   th23_1, cycle at 0.01 ns, 62.7, 58.4, 1.074, yes
+   th23_1, cycle at 1.5 ns, 62.6, 60.4, 1.037, yes
    sky130_fd_sc_hd__maj3_1, cycle at 0.01 ns, 26.6, 28.1, 0.948, yes
    sky130_fd_sc_hd__maj3_1, cycle at 1.5 ns, 28.5, 27.4, 1.043, yes
 
@@ -195,44 +195,44 @@ Every DATA arc of th23_1 against the rise of sky130_fd_sc_hd__maj3_1 with the sa
 .. csv-table::
    :header: "pin", "side state", "DATA delay", "rise delay", "DATA slew", "rise slew", "DATA energy", "rise energy"
 
-   A, C, 406.6, 293.3, 143.7, 111.0, 15.43, 6.28
-   A, B, 379.3, 293.4, 146.9, 115.0, 13.66, 5.74
-   B, C, 480.9, 298.7, 146.8, 118.9, 16.70, 6.11
-   B, A, 380.2, 292.0, 146.9, 114.8, 9.57, 6.70
-   C, B, 461.3, 290.6, 146.0, 118.7, 14.94, 4.91
-   C, A, 408.0, 297.6, 143.7, 111.0, 11.37, 6.47
+   A, C, 422.6, 293.3, 137.4, 111.0, 15.88, 6.28
+   A, B, 406.5, 293.4, 141.2, 115.0, 14.78, 5.74
+   B, C, 489.7, 298.7, 140.0, 118.9, 16.79, 6.11
+   B, A, 397.0, 292.0, 140.4, 114.8, 10.25, 6.70
+   C, B, 472.7, 290.6, 140.1, 118.7, 14.90, 4.91
+   C, A, 419.6, 297.6, 137.3, 111.0, 11.42, 6.47
 
 The NULL arc of th23_1 has no side state, because Z falls only when the last input falls. Each row holds the NULL arc that ended the same cycle as the row above, against the fall of sky130_fd_sc_hd__maj3_1 with that side state held.
 
 .. csv-table::
    :header: "pin", "side state", "NULL delay", "fall delay", "NULL slew", "fall slew", "NULL energy", "fall energy"
 
-   A, C, 429.5, 621.4, 154.1, 128.1, 32.14, 15.85
-   A, B, 429.2, 675.4, 153.9, 121.7, 32.13, 16.65
-   B, C, 482.4, 609.6, 159.5, 126.9, 36.41, 15.06
-   B, A, 481.4, 553.2, 159.3, 132.6, 36.37, 14.20
-   C, B, 480.5, 687.9, 163.2, 121.7, 37.74, 17.21
-   C, A, 481.7, 555.9, 163.8, 132.7, 37.77, 15.09
+   A, C, 361.1, 621.3, 104.9, 128.1, 26.60, 15.85
+   A, B, 361.1, 675.4, 104.9, 121.7, 26.60, 16.65
+   B, C, 397.8, 609.6, 104.8, 126.9, 31.78, 15.06
+   B, A, 397.2, 553.2, 104.8, 132.6, 31.75, 14.20
+   C, B, 401.9, 687.9, 104.8, 121.7, 31.85, 17.21
+   C, A, 401.7, 555.9, 104.8, 132.7, 31.84, 15.09
 
 The slowest DATA and NULL arc of th23_1 over every input and side state against the slowest rise and fall of sky130_fd_sc_hd__maj3_1, at the first point and at the corners of the Liberty grid. The cycle energy is the mean over the cycles of the run. Delays are in ps and energies in fJ.
 
 .. csv-table::
    :header: "slew (ns)", "load (fF)", "DATA", "rise", "ratio", "NULL", "fall", "ratio", "cycle th23_1", "cycle sky130_fd_sc_hd__maj3_1"
 
-   0.10, 5.0, 480.9, 298.7, 1.61, 482.4, 687.9, 0.70, 65.9, 35.3
-   0.01, 0.5, 396.0, 201.8, 1.96, 397.0, 590.0, 0.67, 54.7, 23.9
-   0.01, 150.0, 1454.4, 1755.2, 0.83, 1269.5, 1477.8, 0.86, 440.1, 407.7
-   1.50, 0.5, 918.8, 621.6, 1.48, 697.4, 1240.9, 0.56, 54.4, 22.5
-   1.50, 150.0, 1993.6, 2187.2, 0.91, 1629.3, 2132.4, 0.76, 438.3, 406.6
+   0.10, 5.0, 489.7, 298.7, 1.64, 401.9, 687.9, 0.58, 60.1, 35.3
+   0.01, 0.5, 405.1, 201.8, 2.01, 334.4, 589.9, 0.57, 48.7, 23.9
+   0.01, 150.0, 1468.7, 1755.2, 0.84, 998.2, 1477.7, 0.68, 435.0, 407.7
+   1.50, 0.5, 938.3, 621.6, 1.51, 632.6, 1240.9, 0.51, 47.7, 22.5
+   1.50, 150.0, 2015.3, 2187.2, 0.92, 1330.0, 2132.4, 0.62, 433.1, 406.6
 
 Input capacitance in fF, each input rising and falling alone at the first point.
 
 .. csv-table::
    :header: "cell", "pin", "rise", "fall"
 
-   th23_1, A, 4.01, 4.11
-   th23_1, B, 6.92, 6.87
-   th23_1, C, 7.12, 7.08
+   th23_1, A, 4.40, 4.55
+   th23_1, B, 6.83, 6.82
+   th23_1, C, 6.80, 6.75
    sky130_fd_sc_hd__maj3_1, A, 2.63, 2.60
    sky130_fd_sc_hd__maj3_1, B, 2.00, 2.09
    sky130_fd_sc_hd__maj3_1, C, 2.82, 2.82
@@ -242,7 +242,7 @@ Leakage in nW from VPWR at the operating point, at ngspice's default gmin (1e-12
 .. csv-table::
    :header: "cell", "all low", "all high", "all low, gmin 1e-15", "all high, gmin 1e-15"
 
-   th23_1, 2.8455, 0.2948, 2.8301, 0.2827
+   th23_1, 2.8455, 0.3271, 2.8301, 0.3184
    sky130_fd_sc_hd__maj3_1, 0.0174, 0.0231, 0.0072, 0.0129
 
 The slowest rise and fall of each input of sky130_fd_sc_hd__maj3_1 at the first point against the kit's own Liberty for the corner, interpolated, and the same figures of th23_1 with its slews, energies, input capacitance and leakage against the project's Liberty. Units are those of the tables above. A ratio outside 0.85 to 1.15 fails the comparison.
@@ -256,40 +256,40 @@ The slowest rise and fall of each input of sky130_fd_sc_hd__maj3_1 at the first 
    sky130_fd_sc_hd__maj3_1, B cell_fall, 609.6, 780.9, 0.781, no
    sky130_fd_sc_hd__maj3_1, C cell_rise, 297.6, 337.1, 0.883, yes
    sky130_fd_sc_hd__maj3_1, C cell_fall, 687.9, 804.8, 0.855, yes
-   th23_1, A cell_rise, 406.6, 405.4, 1.003, yes
-   th23_1, A rise_transition, 143.7, 144.6, 0.994, yes
-   th23_1, A rise_power, 15.43, 15.45, 0.999, yes
-   th23_1, A cell_fall, 429.5, 428.2, 1.003, yes
-   th23_1, A fall_transition, 154.1, 153.5, 1.004, yes
-   th23_1, A fall_power, 32.14, 32.1, 1.001, yes
-   th23_1, A rise_capacitance, 4.009, 3.966, 1.011, yes
-   th23_1, A fall_capacitance, 4.11, 4.081, 1.007, yes
-   th23_1, B cell_rise, 480.9, 479.6, 1.003, yes
-   th23_1, B rise_transition, 146.8, 147.8, 0.994, yes
-   th23_1, B rise_power, 16.7, 16.75, 0.997, yes
-   th23_1, B cell_fall, 482.4, 481, 1.003, yes
-   th23_1, B fall_transition, 159.5, 158.5, 1.007, yes
-   th23_1, B fall_power, 36.41, 36.3, 1.003, yes
-   th23_1, B rise_capacitance, 6.917, 6.699, 1.033, yes
-   th23_1, B fall_capacitance, 6.867, 6.817, 1.007, yes
-   th23_1, C cell_rise, 461.3, 460.3, 1.002, yes
-   th23_1, C rise_transition, 146, 147, 0.994, yes
-   th23_1, C rise_power, 14.94, 14.99, 0.997, yes
-   th23_1, C cell_fall, 481.7, 478.7, 1.006, yes
-   th23_1, C fall_transition, 163.8, 162.2, 1.010, yes
-   th23_1, C fall_power, 37.77, 37.64, 1.003, yes
-   th23_1, C rise_capacitance, 7.124, 6.968, 1.022, yes
-   th23_1, C fall_capacitance, 7.075, 7.013, 1.009, yes
+   th23_1, A cell_rise, 422.6, 421.4, 1.003, yes
+   th23_1, A rise_transition, 137.4, 138.3, 0.993, yes
+   th23_1, A rise_power, 15.88, 15.89, 0.999, yes
+   th23_1, A cell_fall, 361.1, 360.1, 1.003, yes
+   th23_1, A fall_transition, 104.9, 105.1, 0.998, yes
+   th23_1, A fall_power, 26.6, 26.57, 1.001, yes
+   th23_1, A rise_capacitance, 4.403, 4.355, 1.011, yes
+   th23_1, A fall_capacitance, 4.554, 4.521, 1.007, yes
+   th23_1, B cell_rise, 489.7, 488.3, 1.003, yes
+   th23_1, B rise_transition, 140, 141.1, 0.992, yes
+   th23_1, B rise_power, 16.79, 16.85, 0.996, yes
+   th23_1, B cell_fall, 397.8, 396.8, 1.003, yes
+   th23_1, B fall_transition, 104.8, 105.2, 0.997, yes
+   th23_1, B fall_power, 31.78, 31.71, 1.002, yes
+   th23_1, B rise_capacitance, 6.829, 6.662, 1.025, yes
+   th23_1, B fall_capacitance, 6.821, 6.77, 1.008, yes
+   th23_1, C cell_rise, 472.7, 471.8, 1.002, yes
+   th23_1, C rise_transition, 140.1, 141.3, 0.992, yes
+   th23_1, C rise_power, 14.9, 14.97, 0.995, yes
+   th23_1, C cell_fall, 401.9, 400.5, 1.004, yes
+   th23_1, C fall_transition, 104.8, 105.2, 0.996, yes
+   th23_1, C fall_power, 31.85, 31.79, 1.002, yes
+   th23_1, C rise_capacitance, 6.803, 6.636, 1.025, yes
+   th23_1, C fall_capacitance, 6.751, 6.693, 1.009, yes
    th23_1, leakage !A&!B&!C, 2.845, 2.845, 1.000, yes
-   th23_1, leakage A&B&C, 0.2948, 0.2948, 1.000, yes
+   th23_1, leakage A&B&C, 0.3271, 0.3271, 1.000, yes
 
 The load term of the energy by hand: the cycle energy at 150 fF less C VDD^2 for the load against the same at 0.5 fF, in fJ, at each slew of the grid's corners. A ratio outside 0.85 to 1.15 fails the comparison.
 
 .. csv-table::
    :header: "cell", "item", "heavy load", "light load", "ratio", "within"
 
-   th23_1, cycle at 0.01 ns, 56.1, 53.5, 1.049, yes
-   th23_1, cycle at 1.5 ns, 54.3, 53.1, 1.022, yes
+   th23_1, cycle at 0.01 ns, 51.0, 47.5, 1.074, yes
+   th23_1, cycle at 1.5 ns, 49.1, 46.4, 1.058, yes
    sky130_fd_sc_hd__maj3_1, cycle at 0.01 ns, 23.7, 22.6, 1.050, yes
    sky130_fd_sc_hd__maj3_1, cycle at 1.5 ns, 22.6, 21.3, 1.062, yes
 
@@ -678,7 +678,7 @@ The load term of the energy by hand: the cycle energy at 150 fF less C VDD^2 for
 th33_1 against sky130_fd_sc_hd__and3_1
 --------------------------------------
 
-th33_1 is set beside sky130_fd_sc_hd__and3_1, the combinational gate with the same set function. The kit has no C-element, and the AND of three is what a user would place for the same DATA function without the hold networks, so the figures show what the hysteresis costs. th33_1 holds its output between DATA and NULL and sky130_fd_sc_hd__and3_1 does not, so th33_1 carries the hold networks and the larger area. At tt, 0.1 ns and 5 fF, the slowest DATA arc of th33_1 takes 279.8 ps (A with B and C) against 184.7 ps for the slowest rise of sky130_fd_sc_hd__and3_1 (1.51 times), and its slowest NULL arc 308.7 ps against 216.4 ps for the slowest fall. A cycle takes 67.3 fJ against 38.2 fJ. At ss, 0.1 ns and 5 fF, the slowest DATA arc of th33_1 takes 460.5 ps (B with A and C) against 310.8 ps for the slowest rise of sky130_fd_sc_hd__and3_1 (1.48 times), and its slowest NULL arc 459.8 ps against 330.2 ps for the slowest fall. A cycle takes 54.8 fJ against 30.7 fJ. The pfets of th33_1 are sky130_fd_pr__pfet_01v8 and those of sky130_fd_sc_hd__and3_1 sky130_fd_pr__pfet_01v8_hvt.
+th33_1 is set beside sky130_fd_sc_hd__and3_1, the combinational gate with the same set function. The kit has no C-element, and the AND of three is what a user would place for the same DATA function without the hold networks, so the figures show what the hysteresis costs. th33_1 holds its output between DATA and NULL and sky130_fd_sc_hd__and3_1 does not, so th33_1 carries the hold networks and the larger area. At tt, 0.1 ns and 5 fF, the slowest DATA arc of th33_1 takes 300.4 ps (A with B and C) against 184.7 ps for the slowest rise of sky130_fd_sc_hd__and3_1 (1.63 times), and its slowest NULL arc 259.4 ps against 216.4 ps for the slowest fall. A cycle takes 66.5 fJ against 38.2 fJ. At ss, 0.1 ns and 5 fF, the slowest DATA arc of th33_1 takes 502.5 ps (A with B and C) against 310.8 ps for the slowest rise of sky130_fd_sc_hd__and3_1 (1.62 times), and its slowest NULL arc 369.1 ps against 330.2 ps for the slowest fall. A cycle takes 54.0 fJ against 30.7 fJ. The pfets of th33_1 are sky130_fd_pr__pfet_01v8 and those of sky130_fd_sc_hd__and3_1 sky130_fd_pr__pfet_01v8_hvt.
 
 th33_1 at TT (1.8 V, 25 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -688,38 +688,38 @@ Every DATA arc of th33_1 against the rise of sky130_fd_sc_hd__and3_1 with the sa
 .. csv-table::
    :header: "pin", "side state", "DATA delay", "rise delay", "DATA slew", "rise slew", "DATA energy", "rise energy"
 
-   A, "B, C", 279.8, 181.2, 108.0, 78.0, 15.14, 7.48
-   B, "A, C", 278.8, 184.1, 109.1, 78.0, 14.51, 7.11
-   C, "A, B", 272.8, 184.7, 108.0, 78.0, 13.35, 7.60
+   A, "B, C", 300.4, 181.2, 103.3, 78.0, 16.81, 7.48
+   B, "A, C", 297.8, 184.1, 104.0, 78.0, 16.09, 7.11
+   C, "A, B", 291.1, 184.7, 103.1, 78.0, 14.92, 7.60
 
 The NULL arc of th33_1 has no side state, because Z falls only when the last input falls. Each row holds the NULL arc that ended the same cycle as the row above, against the fall of sky130_fd_sc_hd__and3_1 with that side state held.
 
 .. csv-table::
    :header: "pin", "side state", "NULL delay", "fall delay", "NULL slew", "fall slew", "NULL energy", "fall energy"
 
-   A, "B, C", 280.9, 185.3, 93.8, 45.5, 34.54, 12.46
-   B, "A, C", 303.4, 199.6, 94.4, 46.5, 36.36, 14.42
-   C, "A, B", 308.7, 216.4, 94.1, 47.6, 37.99, 15.72
+   A, "B, C", 231.0, 185.3, 68.2, 45.5, 30.54, 12.46
+   B, "A, C", 253.2, 199.6, 68.4, 46.5, 31.67, 14.42
+   C, "A, B", 259.4, 216.4, 68.2, 47.6, 32.89, 15.72
 
 The slowest DATA and NULL arc of th33_1 over every input and side state against the slowest rise and fall of sky130_fd_sc_hd__and3_1, at the first point and at the corners of the Liberty grid. The cycle energy is the mean over the cycles of the run. Delays are in ps and energies in fJ.
 
 .. csv-table::
    :header: "slew (ns)", "load (fF)", "DATA", "rise", "ratio", "NULL", "fall", "ratio", "cycle th33_1", "cycle sky130_fd_sc_hd__and3_1"
 
-   0.10, 5.0, 279.8, 184.7, 1.51, 308.7, 216.4, 1.43, 67.3, 38.2
-   0.01, 0.5, 217.6, 119.5, 1.82, 246.5, 147.4, 1.67, 53.9, 23.8
-   0.01, 150.0, 1042.4, 1237.0, 0.84, 764.6, 653.1, 1.17, 540.6, 506.0
-   1.50, 0.5, 512.2, 281.7, 1.82, 530.6, 669.0, 0.79, 57.6, 23.7
-   1.50, 150.0, 1362.7, 1421.3, 0.96, 1101.5, 1221.8, 0.90, 541.8, 509.4
+   0.10, 5.0, 300.4, 184.7, 1.63, 259.4, 216.4, 1.20, 66.5, 38.2
+   0.01, 0.5, 236.8, 119.5, 1.98, 207.9, 147.4, 1.41, 52.9, 23.8
+   0.01, 150.0, 1064.6, 1237.0, 0.86, 647.9, 653.1, 0.99, 541.3, 506.0
+   1.50, 0.5, 557.8, 281.7, 1.98, 477.8, 669.0, 0.71, 55.6, 23.7
+   1.50, 150.0, 1403.3, 1421.3, 0.99, 953.8, 1221.8, 0.78, 541.8, 509.4
 
 Input capacitance in fF, each input rising and falling alone at the first point.
 
 .. csv-table::
    :header: "cell", "pin", "rise", "fall"
 
-   th33_1, A, 3.87, 3.97
-   th33_1, B, 4.30, 4.30
-   th33_1, C, 4.58, 4.54
+   th33_1, A, 4.35, 4.47
+   th33_1, B, 4.39, 4.40
+   th33_1, C, 4.50, 4.47
    sky130_fd_sc_hd__and3_1, A, 1.16, 1.20
    sky130_fd_sc_hd__and3_1, B, 1.25, 1.25
    sky130_fd_sc_hd__and3_1, C, 1.45, 1.42
@@ -729,7 +729,7 @@ Leakage in nW from VPWR at the operating point, at ngspice's default gmin (1e-12
 .. csv-table::
    :header: "cell", "all low", "all high", "all low, gmin 1e-15", "all high, gmin 1e-15"
 
-   th33_1, 0.5290, 0.0351, 0.5127, 0.0172
+   th33_1, 0.5290, 0.0311, 0.5127, 0.0200
    sky130_fd_sc_hd__and3_1, 0.0092, 0.0253, 0.0027, 0.0124
 
 The slowest rise and fall of each input of sky130_fd_sc_hd__and3_1 at the first point against the kit's own Liberty for the corner, interpolated, and the same figures of th33_1 with its slews, energies, input capacitance and leakage against the project's Liberty. Units are those of the tables above. A ratio outside 0.85 to 1.15 fails the comparison.
@@ -743,40 +743,40 @@ The slowest rise and fall of each input of sky130_fd_sc_hd__and3_1 at the first 
    sky130_fd_sc_hd__and3_1, B cell_fall, 199.6, 194.5, 1.026, yes
    sky130_fd_sc_hd__and3_1, C cell_rise, 184.7, 176.2, 1.048, yes
    sky130_fd_sc_hd__and3_1, C cell_fall, 216.4, 209.9, 1.031, yes
-   th33_1, A cell_rise, 279.8, 279.2, 1.002, yes
-   th33_1, A rise_transition, 108, 108.8, 0.993, yes
-   th33_1, A rise_power, 15.14, 15.23, 0.994, yes
-   th33_1, A cell_fall, 280.9, 280.1, 1.003, yes
-   th33_1, A fall_transition, 93.78, 93.26, 1.006, yes
-   th33_1, A fall_power, 34.54, 34.55, 1.000, yes
-   th33_1, A rise_capacitance, 3.874, 3.825, 1.013, yes
-   th33_1, A fall_capacitance, 3.973, 3.98, 0.998, yes
-   th33_1, B cell_rise, 278.8, 278.8, 1.000, yes
-   th33_1, B rise_transition, 109.1, 109.9, 0.992, yes
-   th33_1, B rise_power, 14.51, 14.59, 0.994, yes
-   th33_1, B cell_fall, 303.4, 302.6, 1.003, yes
-   th33_1, B fall_transition, 94.43, 93.91, 1.006, yes
-   th33_1, B fall_power, 36.36, 36.38, 1.000, yes
-   th33_1, B rise_capacitance, 4.302, 4.24, 1.015, yes
-   th33_1, B fall_capacitance, 4.303, 4.356, 0.988, yes
-   th33_1, C cell_rise, 272.8, 272.2, 1.002, yes
-   th33_1, C rise_transition, 108, 108.6, 0.994, yes
-   th33_1, C rise_power, 13.35, 13.42, 0.995, yes
-   th33_1, C cell_fall, 308.7, 307.4, 1.004, yes
-   th33_1, C fall_transition, 94.11, 93.63, 1.005, yes
-   th33_1, C fall_power, 37.99, 37.99, 1.000, yes
-   th33_1, C rise_capacitance, 4.578, 4.417, 1.036, yes
-   th33_1, C fall_capacitance, 4.543, 4.548, 0.999, yes
+   th33_1, A cell_rise, 300.4, 299.8, 1.002, yes
+   th33_1, A rise_transition, 103.3, 104, 0.993, yes
+   th33_1, A rise_power, 16.81, 16.91, 0.994, yes
+   th33_1, A cell_fall, 231, 230.8, 1.001, yes
+   th33_1, A fall_transition, 68.23, 68.16, 1.001, yes
+   th33_1, A fall_power, 30.54, 30.55, 1.000, yes
+   th33_1, A rise_capacitance, 4.346, 4.289, 1.013, yes
+   th33_1, A fall_capacitance, 4.466, 4.474, 0.998, yes
+   th33_1, B cell_rise, 297.8, 297.7, 1.000, yes
+   th33_1, B rise_transition, 104, 104.7, 0.993, yes
+   th33_1, B rise_power, 16.09, 16.21, 0.993, yes
+   th33_1, B cell_fall, 253.2, 253, 1.001, yes
+   th33_1, B fall_transition, 68.42, 68.41, 1.000, yes
+   th33_1, B fall_power, 31.67, 31.68, 1.000, yes
+   th33_1, B rise_capacitance, 4.394, 4.327, 1.016, yes
+   th33_1, B fall_capacitance, 4.398, 4.451, 0.988, yes
+   th33_1, C cell_rise, 291.1, 290.5, 1.002, yes
+   th33_1, C rise_transition, 103.1, 103.7, 0.994, yes
+   th33_1, C rise_power, 14.92, 15.05, 0.992, yes
+   th33_1, C cell_fall, 259.4, 258.6, 1.003, yes
+   th33_1, C fall_transition, 68.16, 68.23, 0.999, yes
+   th33_1, C fall_power, 32.89, 32.89, 1.000, yes
+   th33_1, C rise_capacitance, 4.502, 4.358, 1.033, yes
+   th33_1, C fall_capacitance, 4.467, 4.471, 0.999, yes
    th33_1, leakage !A&!B&!C, 0.529, 0.529, 1.000, yes
-   th33_1, leakage A&B&C, 0.03513, 0.03513, 1.000, yes
+   th33_1, leakage A&B&C, 0.03108, 0.03108, 1.000, yes
 
 The load term of the energy by hand: the cycle energy at 150 fF less C VDD^2 for the load against the same at 0.5 fF, in fJ, at each slew of the grid's corners. A ratio outside 0.85 to 1.15 fails the comparison.
 
 .. csv-table::
    :header: "cell", "item", "heavy load", "light load", "ratio", "within"
 
-   th33_1, cycle at 0.01 ns, 54.6, 52.3, 1.045, yes
-   th33_1, cycle at 1.5 ns, 55.8, 56.0, 0.996, yes
+   th33_1, cycle at 0.01 ns, 55.3, 51.3, 1.079, yes
+   th33_1, cycle at 1.5 ns, 55.8, 54.0, 1.034, yes
    sky130_fd_sc_hd__and3_1, cycle at 0.01 ns, 20.0, 22.1, 0.902, yes
    sky130_fd_sc_hd__and3_1, cycle at 1.5 ns, 23.4, 22.1, 1.060, yes
 
@@ -788,38 +788,38 @@ Every DATA arc of th33_1 against the rise of sky130_fd_sc_hd__and3_1 with the sa
 .. csv-table::
    :header: "pin", "side state", "DATA delay", "rise delay", "DATA slew", "rise slew", "DATA energy", "rise energy"
 
-   A, "B, C", 457.4, 293.2, 165.5, 115.3, 12.64, 6.26
-   B, "A, C", 460.5, 303.0, 167.2, 115.3, 12.08, 5.94
-   C, "A, B", 454.3, 310.8, 165.3, 115.3, 11.14, 6.34
+   A, "B, C", 502.5, 293.2, 158.2, 115.3, 14.09, 6.26
+   B, "A, C", 502.2, 303.0, 158.9, 115.3, 13.45, 5.94
+   C, "A, B", 494.5, 310.8, 157.4, 115.3, 12.50, 6.34
 
 The NULL arc of th33_1 has no side state, because Z falls only when the last input falls. Each row holds the NULL arc that ended the same cycle as the row above, against the fall of sky130_fd_sc_hd__and3_1 with that side state held.
 
 .. csv-table::
    :header: "pin", "side state", "NULL delay", "fall delay", "NULL slew", "fall slew", "NULL energy", "fall energy"
 
-   A, "B, C", 419.4, 282.6, 137.2, 70.9, 27.84, 10.02
-   B, "A, C", 448.5, 304.1, 137.9, 72.1, 29.21, 11.49
-   C, "A, B", 459.8, 330.2, 137.6, 73.7, 30.69, 12.49
+   A, "B, C", 328.1, 282.6, 99.0, 70.9, 24.49, 10.02
+   B, "A, C", 356.6, 304.1, 99.1, 72.1, 25.30, 11.49
+   C, "A, B", 369.1, 330.2, 98.9, 73.7, 26.45, 12.49
 
 The slowest DATA and NULL arc of th33_1 over every input and side state against the slowest rise and fall of sky130_fd_sc_hd__and3_1, at the first point and at the corners of the Liberty grid. The cycle energy is the mean over the cycles of the run. Delays are in ps and energies in fJ.
 
 .. csv-table::
    :header: "slew (ns)", "load (fF)", "DATA", "rise", "ratio", "NULL", "fall", "ratio", "cycle th33_1", "cycle sky130_fd_sc_hd__and3_1"
 
-   0.10, 5.0, 460.5, 310.8, 1.48, 459.8, 330.2, 1.39, 54.8, 30.7
-   0.01, 0.5, 374.6, 214.6, 1.75, 376.2, 242.6, 1.55, 43.9, 19.1
-   0.01, 150.0, 1469.0, 1770.9, 0.83, 1140.4, 1022.7, 1.12, 428.6, 402.7
-   1.50, 0.5, 835.6, 571.4, 1.46, 671.4, 924.9, 0.73, 43.6, 18.1
-   1.50, 150.0, 1955.6, 2149.7, 0.91, 1490.9, 1732.5, 0.86, 427.3, 402.1
+   0.10, 5.0, 502.5, 310.8, 1.62, 369.1, 330.2, 1.12, 54.0, 30.7
+   0.01, 0.5, 417.6, 214.6, 1.95, 302.1, 242.6, 1.25, 43.0, 19.1
+   0.01, 150.0, 1515.0, 1770.9, 0.86, 956.9, 1022.7, 0.94, 428.9, 402.7
+   1.50, 0.5, 905.0, 571.4, 1.58, 576.0, 924.9, 0.62, 42.2, 18.1
+   1.50, 150.0, 2018.3, 2149.7, 0.94, 1266.5, 1732.5, 0.73, 427.4, 402.1
 
 Input capacitance in fF, each input rising and falling alone at the first point.
 
 .. csv-table::
    :header: "cell", "pin", "rise", "fall"
 
-   th33_1, A, 3.88, 3.97
-   th33_1, B, 4.30, 4.30
-   th33_1, C, 4.55, 4.52
+   th33_1, A, 4.35, 4.46
+   th33_1, B, 4.39, 4.40
+   th33_1, C, 4.47, 4.44
    sky130_fd_sc_hd__and3_1, A, 1.14, 1.18
    sky130_fd_sc_hd__and3_1, B, 1.24, 1.23
    sky130_fd_sc_hd__and3_1, C, 1.41, 1.38
@@ -829,7 +829,7 @@ Leakage in nW from VPWR at the operating point, at ngspice's default gmin (1e-12
 .. csv-table::
    :header: "cell", "all low", "all high", "all low, gmin 1e-15", "all high, gmin 1e-15"
 
-   th33_1, 2.8411, 0.3835, 2.8283, 0.3695
+   th33_1, 2.8411, 0.7226, 2.8283, 0.7142
    sky130_fd_sc_hd__and3_1, 0.0106, 0.0228, 0.0054, 0.0125
 
 The slowest rise and fall of each input of sky130_fd_sc_hd__and3_1 at the first point against the kit's own Liberty for the corner, interpolated, and the same figures of th33_1 with its slews, energies, input capacitance and leakage against the project's Liberty. Units are those of the tables above. A ratio outside 0.85 to 1.15 fails the comparison.
@@ -843,39 +843,39 @@ The slowest rise and fall of each input of sky130_fd_sc_hd__and3_1 at the first 
    sky130_fd_sc_hd__and3_1, B cell_fall, 304.1, 367.6, 0.827, no
    sky130_fd_sc_hd__and3_1, C cell_rise, 310.8, 343.7, 0.904, yes
    sky130_fd_sc_hd__and3_1, C cell_fall, 330.2, 396.1, 0.834, no
-   th33_1, A cell_rise, 457.4, 456.1, 1.003, yes
-   th33_1, A rise_transition, 165.5, 166, 0.997, yes
-   th33_1, A rise_power, 12.64, 12.64, 1.000, yes
-   th33_1, A cell_fall, 419.4, 417.6, 1.004, yes
-   th33_1, A fall_transition, 137.2, 137.4, 0.999, yes
-   th33_1, A fall_power, 27.84, 27.81, 1.001, yes
-   th33_1, A rise_capacitance, 3.878, 3.836, 1.011, yes
-   th33_1, A fall_capacitance, 3.97, 3.943, 1.007, yes
-   th33_1, B cell_rise, 460.5, 460.1, 1.001, yes
-   th33_1, B rise_transition, 167.2, 168, 0.995, yes
-   th33_1, B rise_power, 12.08, 12.11, 0.998, yes
-   th33_1, B cell_fall, 448.5, 446.8, 1.004, yes
-   th33_1, B fall_transition, 137.9, 137.9, 1.000, yes
-   th33_1, B fall_power, 29.21, 29.15, 1.002, yes
-   th33_1, B rise_capacitance, 4.3, 4.246, 1.013, yes
-   th33_1, B fall_capacitance, 4.301, 4.313, 0.997, yes
-   th33_1, C cell_rise, 454.3, 453.1, 1.003, yes
-   th33_1, C rise_transition, 165.3, 165.8, 0.997, yes
-   th33_1, C rise_power, 11.14, 11.18, 0.997, yes
-   th33_1, C cell_fall, 459.8, 457.6, 1.005, yes
-   th33_1, C fall_transition, 137.6, 137.7, 0.999, yes
-   th33_1, C fall_power, 30.69, 30.64, 1.002, yes
-   th33_1, C rise_capacitance, 4.55, 4.407, 1.032, yes
-   th33_1, C fall_capacitance, 4.516, 4.481, 1.008, yes
+   th33_1, A cell_rise, 502.5, 501, 1.003, yes
+   th33_1, A rise_transition, 158.2, 158.8, 0.996, yes
+   th33_1, A rise_power, 14.09, 14.09, 1.000, yes
+   th33_1, A cell_fall, 328.1, 327.3, 1.002, yes
+   th33_1, A fall_transition, 98.98, 99.16, 0.998, yes
+   th33_1, A fall_power, 24.49, 24.46, 1.001, yes
+   th33_1, A rise_capacitance, 4.352, 4.302, 1.012, yes
+   th33_1, A fall_capacitance, 4.464, 4.432, 1.007, yes
+   th33_1, B cell_rise, 502.2, 501.7, 1.001, yes
+   th33_1, B rise_transition, 158.9, 159.6, 0.996, yes
+   th33_1, B rise_power, 13.45, 13.49, 0.997, yes
+   th33_1, B cell_fall, 356.6, 355.8, 1.002, yes
+   th33_1, B fall_transition, 99.12, 99.27, 0.998, yes
+   th33_1, B fall_power, 25.3, 25.28, 1.001, yes
+   th33_1, B rise_capacitance, 4.392, 4.334, 1.013, yes
+   th33_1, B fall_capacitance, 4.396, 4.407, 0.997, yes
+   th33_1, C cell_rise, 494.5, 493.2, 1.002, yes
+   th33_1, C rise_transition, 157.4, 158.2, 0.995, yes
+   th33_1, C rise_power, 12.5, 12.54, 0.996, yes
+   th33_1, C cell_fall, 369.1, 367.7, 1.004, yes
+   th33_1, C fall_transition, 98.9, 99.03, 0.999, yes
+   th33_1, C fall_power, 26.45, 26.43, 1.001, yes
+   th33_1, C rise_capacitance, 4.472, 4.346, 1.029, yes
+   th33_1, C fall_capacitance, 4.439, 4.404, 1.008, yes
    th33_1, leakage !A&!B&!C, 2.841, 2.841, 1.000, yes
-   th33_1, leakage A&B&C, 0.3835, 0.3835, 1.000, yes
+   th33_1, leakage A&B&C, 0.7226, 0.7226, 1.000, yes
 
 The load term of the energy by hand: the cycle energy at 150 fF less C VDD^2 for the load against the same at 0.5 fF, in fJ, at each slew of the grid's corners. A ratio outside 0.85 to 1.15 fails the comparison.
 
 .. csv-table::
    :header: "cell", "item", "heavy load", "light load", "ratio", "within"
 
-   th33_1, cycle at 0.01 ns, 44.6, 42.6, 1.046, yes
-   th33_1, cycle at 1.5 ns, 43.3, 42.4, 1.021, yes
+   th33_1, cycle at 0.01 ns, 44.9, 41.7, 1.077, yes
+   th33_1, cycle at 1.5 ns, 43.4, 40.9, 1.060, yes
    sky130_fd_sc_hd__and3_1, cycle at 0.01 ns, 18.7, 17.8, 1.049, yes
    sky130_fd_sc_hd__and3_1, cycle at 1.5 ns, 18.1, 16.8, 1.080, yes
