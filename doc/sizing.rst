@@ -478,3 +478,28 @@ th33_1
    hvt (not drawn), 318.7, 360.8, 540.9, 562.1, 562.1, 66.2, 53.3, 4.38, 0.958
 
 No variant of th33_1 beats the drawn cell's slowest arc at ss within the capacitance bound.
+
+With hold0's Z-gated pfet next to Zb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both stages were run again on the present networks: ``make -j2 sizing`` on an empty
+``build/sizing`` in the tree of 2b15f44 (all eight gates, 12 min 21 s on two cores), and
+``make study OUT=build/views JOBS=6`` on the extraction of the cells of d10139e in the same tree
+(3 min 21 s on six cores). The NULL arcs no longer charge the hold-0 network through zb, so they
+are faster, and at ss the slowest arc of TH22, TH23, THand0 and TH33 is now the DATA arc. Both
+stages then choose wider network nfets for those gates than they are drawn with:
+
+.. csv-table:: drawn sizes and the choices of the two stages on the present networks, with the slowest arc at ss, 0.1 ns and 5 fF, in ps
+   :header: "gate", "drawn wn, wp (um)", "sweep's choice", "study's choice", "slowest, drawn", "slowest, study's choice"
+
+   TH22, "0.50, 1.00", "0.60, 0.84", nfet60, 326.5, 295.6
+   TH23, "0.42, 1.00", "0.60, 1.00", nfet60, 489.7, 425.4
+   TH34w2, "0.60, 1.10", "0.42, 1.10", as drawn, 518.7, 518.7
+   THand0, "0.42, 1.10", "0.50, 1.10", nfet60, 535.3, 516.5
+   TH24comp, "0.42, 1.10", "0.50, 1.10", as drawn, 489.3, 489.3
+   TH12, "0.42, 1.10", "0.42, 1.10", as drawn, 204.7, 204.7
+   TH13, "0.42, 1.10", "0.42, 1.10", as drawn, 298.2, 298.2
+   TH33, "0.42, 1.00", "0.60, 0.84", nfet60, 502.5, 395.3
+
+The cells keep the sizes that the earlier runs above chose. A resize to the new choices moves
+the hold margin, the arcs and every view, and has not been drawn or judged.
