@@ -41,10 +41,10 @@ that input's rise alone.
 All arcs of a corner run in one transient. Each walk starts as much later as it is shorter, so
 every measured edge starts at the same time and the walks start from the same NULL state. Two
 sources of zeros with a corner every 50 ps over the walks and every 5 ps over the measured
-edges bound the solver's step there, and the hold takes steps of up to 10 ns. Against 20 ps walk ticks, 2.5
-ps edge ticks and a 1 ns hold step together, no delay moved by more than 0.2 ps at tt and 0.1 ps
-at ss (the same deck written with those values, on the netlists of 05dd73d). The deck tells the corners
-apart by the supply and runs nothing at another.
+edges bound the solver's step there, and the hold takes steps of up to 10 ns. Against 20 ps
+walk ticks, 2.5 ps edge ticks and a 1 ns hold step together, no delay moved by more than 0.2 ps
+at tt and 0.1 ps at ss (the same deck written with those values, on the netlists of 05dd73d).
+The deck tells the corners apart by the supply and runs nothing at another.
 
 The check fails, with one line, when the results file is missing, names another corner, holds a
 line or a value that it cannot read, lacks an arc of the deck, holds one twice or holds one that
@@ -53,8 +53,22 @@ the deck does not list, when Z lies more than 10 % of VDD from VDD before the ed
 table is interpolated bilinearly at 0.1 ns and 5 fF, which lie between grid points.
 
 The bench's delay of th34w2_1's A at tt, 0.1 ns and 5 fF was held against a plain deck of the
-same arc written out by hand and run at 20 ps steps throughout (``tests/cases/null_wait/second.tcl``):
-298.9 ps against 298.6 ps (``tests/null_wait.test``, second-simulation).
+same arc written out by hand and run at 20 ps steps throughout
+(``tests/cases/null_wait/second.tcl``): 298.9 ps against 298.6 ps (``tests/null_wait.test``,
+second-simulation).
+
+Tests
+-----
+
+``tests/null_wait.test`` needs neither ngspice nor a built layout. It checks the arcs of a gate,
+the held walks of th34w2_1 and th12_1, that every measured edge of a corner starts at one time
+after every walk, the corner branches and the tick windows, and the committed deck against the
+writer's. The bound is taken just inside and just past 5 % in both senses and past 2 ps below
+40 ps, the furthest arc is found with a slow and a fast arc in both orders, and stored results
+against a made-up Liberty pass, miss slow and miss fast. Missing, garbled, doubled, extra and
+lacking results, another corner, Z off its rail before the edge or unsettled at the stop, a
+missing deck, Liberty or NULL table and an unknown corner each fail with one line, and so does
+the command without ``SIGNOFF_DIR``.
 
 Results
 -------
