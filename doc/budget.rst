@@ -335,6 +335,57 @@ characterisation, and the cuts that the plan names for step 9 (faults that rebui
 faulted cell, the hold-margin bisection at the resolution its bound needs, ``make test``'s
 files two at a time) do not touch it.
 
+NULL-wait bench
+---------------
+
+The NULL-wait bench (``doc/null_wait.rst``) and the hold-0 networks with their Z-gated pfet
+next to Zb came in together. ``.ci/run`` on clean clones outside the project's folder, with an
+empty HOME, on 2 cores (``taskset -c 0,1``) while the other cores ran builds of this step,
+took the times below before (05dd73d) and after (2b15f44). Each entry gives the wall time and
+the CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - work
+     - budget
+     - 05dd73d
+     - 2b15f44
+   * - installation and ``make test``
+     - 3 min
+     - 154 s, 160
+     - 143 s, 154
+   * - ``make lib``
+     - 7.5 min
+     - 342 s, 607
+     - 285 s, 513
+   * - ``make corners`` and ``make benches``
+     - 8.5 min
+     - 339 s, 613
+     - 365 s, 663
+   * - ``signoff run signoff/acorn.toml``
+     - 35 min
+     - 1163 s, 2248
+     - 1197 s, 2293
+   * - ``.ci/run`` whole
+     - 55 min
+     - 1998 s, 3628
+     - 1990 s, 3623
+
+The bench took 51 s at tt and 75 s at ss in the sign-off run of 2b15f44, each on one core, for
+the 50 arcs of the eight drawn cells in one transient a corner. Its cost grows with the arcs,
+about 1.25 CPU-s each. The zb flip time now counts the nets that the held state joins to zb, so
+the wavefront decks' hold steps grew from 15 ns to 19 ns and from 12 ns to 15 ns. The NULL
+arcs are faster without the hold-0 network on zb, which shortens the characterisation runs
+that end on a NULL edge, and the run as a whole took the same time as before.
+
+For the first release the bench holds 80 arcs (th23w2_1, th24w2_1, thxor0_1 and th24w2_2 add
+15 inputs), about 200 CPU-s a run, and the longer hold steps add about 20 CPU-s to the wavefront
+decks. On 1.93 cores that is 114 s more than the projection after TH12, TH13 and TH33 above:
+``signoff run`` 1602 s and ``.ci/run`` 2429 s (40.5 min), 3239 s (54.0 min) with a third added
+for the spread of runs, still under the 55 minutes of the plan, with 1 minute to spare.
+
 Projection for the first release
 --------------------------------
 

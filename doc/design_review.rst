@@ -480,7 +480,8 @@ tests build every drawn cell once and the narrowest and widest cells a second ti
 From 8ea7a63 ``make lib`` holds fa4, ``make benches`` the adder decks, and the sign-off run
 the adder and pin-access benches and their faults. From 72eb849 ``make lib`` holds fa1 and
 the sign-off run its bench, which the S0/S1 fault replays. From 39436c3 the library holds TH12, TH13
-and TH33 as well. ``doc/budget.rst`` holds the runs
+and TH33 as well. From 2b15f44 the sign-off run holds the NULL-wait bench, and the hold-0
+networks have their Z-gated pfet next to Zb. ``doc/budget.rst`` holds the runs
 against the plan's budgets.
 
 .. list-table::
@@ -605,4 +606,18 @@ against the plan's budgets.
      - 169 s
      - 205 s
      - 638 s
+     - 8, fa4 and fa1
+   * - 05dd73d
+     - 1998 s
+     - 154 s
+     - 342 s
+     - 339 s
+     - 1163 s
+     - 8, fa4 and fa1
+   * - 2b15f44
+     - 1990 s
+     - 143 s
+     - 285 s
+     - 365 s
+     - 1197 s
      - 8, fa4 and fa1
