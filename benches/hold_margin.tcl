@@ -634,42 +634,6 @@ proc margin::joined_nets {netlist pin} {
     lsort $nets
 }
 
-# devices with a terminal on a group of nets, each with those terminals
-proc margin::group_devices {netlist nets} {
-    set found {}
-    foreach device [dict get $netlist devices] {
-        if {[dict get $device b] in $nets} {
-            fail "[dict get $netlist path] has [dict get $device name] with its body on [dict get $device b]"
-        }
-        set terminals [lmap terminal {g d s} {
-            expr {[dict get $device $terminal] in $nets ? $terminal : [continue]}
-        }]
-        if {[llength $terminals] > 0} {
-            lappend found [dict get $device name] $terminals
-        }
-    }
-    return $found
-}
-
-# The capacitance of a group of nets, as zb.tcl takes it for zb alone: the
-# extracted capacitors to nets outside the group, and each device's block
-# over its terminals in the group, so that a device between two nets of the
-# group counts only towards the rest.
-proc margin::group_capacitance {netlist nets prefix values where} {
-    set sum 0.0
-    foreach capacitor [dict get $netlist capacitors] {
-        lassign $capacitor name a b farads
-        if {($a in $nets) != ($b in $nets)} {
-            set sum [expr {$sum + $farads}]
-        }
-    }
-    foreach {name terminals} [group_devices $netlist $nets] {
-        set device [zb::device_values $values [zb::instance $prefix $netlist $name] $where]
-        set sum [expr {$sum + [zb::device_capacitance $terminals $device]}]
-    }
-    return $sum
-}
-
 # C of zb alone and of zb with its joined nets, in fF, at the intact held
 # operating point of zb.tcl
 proc margin::hand_capacitance {netlist nets corner} {
@@ -678,7 +642,7 @@ proc margin::hand_capacitance {netlist nets corner} {
     set where "[dict get $netlist cell] at $corner"
     set group [concat [list [dict get $netlist state]] $nets]
     set queries {}
-    foreach {name terminals} [group_devices $netlist $group] {
+    foreach {name terminals} [zb::group_devices $netlist $group] {
         lappend queries [zb::instance xdut $netlist $name] $zb::parameters
     }
     set instances [list dut $netlist]
@@ -690,8 +654,8 @@ proc margin::hand_capacitance {netlist nets corner} {
     if {$status} {
         return -code error $values
     }
-    set alone [lindex [zb::capacitance $netlist xdut $values $where] 0]
-    set joined [group_capacitance $netlist $group xdut $values $where]
+    set alone [lindex [zb::group_capacitance $netlist [list [dict get $netlist state]] xdut $values $where] 0]
+    set joined [lindex [zb::group_capacitance $netlist $group xdut $values $where] 0]
     list [expr {$alone * 1e15}] [expr {$joined * 1e15}]
 }
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools comparison.tcl]
+source [file join $root char liberty.tcl]
 
 namespace eval wait {
     # time from the start of the last walking edge to the start of the
@@ -24,17 +25,11 @@ namespace eval wait {
     variable share 0.05
     variable least_ps 2.0
 
-    variable corners {tt ss}
-    variable liberty_names {tt acorn_tt_025C_1v80 ss acorn_ss_100C_1v60}
     variable results null_wait.arcs
 }
 
 proc wait::fail {message} {
     return -code error "wait: $message"
-}
-
-proc wait::ns {value} {
-    format %.6gn $value
 }
 
 # A source of zeros with a corner every step ns from first to last, so that
@@ -128,7 +123,7 @@ proc wait::corner_lines {arcs corner} {
         dict for {pin values} $points {
             set shifted [list 0 0]
             foreach {time level} [lrange $values 2 end] {
-                lappend shifted [ns [expr {$time + $offset}]] [format %.6g [expr {$level * $vdd}]]
+                lappend shifted [acorn::char::ns [expr {$time + $offset}]] [format %.6g [expr {$level * $vdd}]]
             }
             lappend lines "alter @v[string tolower $pin]_$name\[pwl\] = \[ [join $shifted { }] \]"
         }
@@ -138,7 +133,7 @@ proc wait::corner_lines {arcs corner} {
             step [list $walk_step $edge_step] {
         lappend lines {*}[ticks $source $first $last $step]
     }
-    lappend lines "tran [ns $walk_step] [ns $end] 0 [ns $hold_step]" \
+    lappend lines "tran [acorn::char::ns $walk_step] [acorn::char::ns $end] 0 [acorn::char::ns $hold_step]" \
         "echo corner $corner > $results"
     set half [format %.6g [expr {$vdd / 2.0}]]
     foreach arc $arcs {
@@ -146,9 +141,9 @@ proc wait::corner_lines {arcs corner} {
         lassign [dict get $runs $name] points edge finish
         set input v([string tolower $pin]_$name)
         lappend lines \
-            "meas tran w_zpre_$name find v(z_$name) at=[ns $start]" \
-            "meas tran w_zend_$name find v(z_$name) at=[ns [expr {$finish + $start - $edge}]]" \
-            "meas tran w_delay_$name trig $input val=$half td=[ns $start] fall=1 targ v(z_$name) val=$half td=[ns $start] fall=1" \
+            "meas tran w_zpre_$name find v(z_$name) at=[acorn::char::ns $start]" \
+            "meas tran w_zend_$name find v(z_$name) at=[acorn::char::ns [expr {$finish + $start - $edge}]]" \
+            "meas tran w_delay_$name trig $input val=$half td=[acorn::char::ns $start] fall=1 targ v(z_$name) val=$half td=[acorn::char::ns $start] fall=1" \
             "echo arc $name \$&w_zpre_$name \$&w_zend_$name \$&w_delay_$name >> $results"
     }
     return $lines
@@ -156,7 +151,6 @@ proc wait::corner_lines {arcs corner} {
 
 proc wait::deck {cells} {
     variable hold
-    variable corners
     set arcs [arcs $cells]
     set lines [list "* NULL-wait bench: NULL arcs of [join $cells {, }] after [format %g $hold] ns with the other inputs NULL" \
         "* written by benches/null_wait.tcl from the gate table; do not edit" \
@@ -187,7 +181,7 @@ proc wait::deck {cells} {
         lassign $arc name cell pin
         lappend lines "save v(z_$name) v([string tolower $pin]_$name)"
     }
-    foreach corner $corners {
+    foreach corner [dict keys $acorn::spice::corners] {
         set vdd [dict get [acorn::spice::corner $corner] vdd]
         lappend lines "if abs(vdd_level - $vdd) < 0.001" {*}[corner_lines $arcs $corner] end
     }
@@ -340,10 +334,9 @@ proc wait::report {corner rows} {
 
 # against the committed Liberty of the corner unless another is named
 proc wait::check {deck folder corner vdd {liberty ""}} {
-    variable liberty_names
     variable results
-    if {![dict exists $liberty_names $corner]} {
-        fail "unknown corner '$corner' (corners: [join [dict keys $liberty_names] {, }])"
+    if {![dict exists $acorn::spice::corners $corner]} {
+        fail "unknown corner '$corner' (corners: [join [dict keys $acorn::spice::corners] {, }])"
     }
     if {![string is double -strict $vdd] || $vdd <= 0} {
         fail "supply '$vdd' is not a voltage"
@@ -351,7 +344,7 @@ proc wait::check {deck folder corner vdd {liberty ""}} {
     set arcs [deck_arcs $deck]
     set found [read_results [file join $folder $results] $arcs $corner]
     if {$liberty eq ""} {
-        set liberty [file join $::root lib [dict get $liberty_names $corner].lib]
+        set liberty [file join $::root lib [acorn::liberty::name $corner].lib]
     }
     report $corner [judge $arcs $found $liberty $vdd]
 }

@@ -324,31 +324,28 @@ proc zb::group {netlist} {
     return $group
 }
 
-proc zb::wire_capacitance {netlist} {
-    set group [group $netlist]
+proc zb::wire_capacitance {netlist nets} {
     set sum 0.0
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor name a b farads
-        if {($a in $group) != ($b in $group)} {
+        if {($a in $nets) != ($b in $nets)} {
             set sum [expr {$sum + $farads}]
         }
     }
     return $sum
 }
 
-# devices with a terminal on zb or its group, each with those terminals
+# devices with a terminal on a group of nets, each with those terminals
 # among d, g, s
-proc zb::state_devices {netlist} {
-    set state [dict get $netlist state]
-    set group [group $netlist]
+proc zb::group_devices {netlist nets} {
     set found {}
     foreach device [dict get $netlist devices] {
-        set terminals [lmap terminal {g d s} {
-            expr {[dict get $device $terminal] in $group ? $terminal : [continue]}
-        }]
-        if {[dict get $device b] in $group} {
+        if {[dict get $device b] in $nets} {
             fail "[dict get $netlist path] has [dict get $device name] with its body on [dict get $device b]"
         }
+        set terminals [lmap terminal {g d s} {
+            expr {[dict get $device $terminal] in $nets ? $terminal : [continue]}
+        }]
         if {[llength $terminals] > 0} {
             lappend found [dict get $device name] $terminals
         }
@@ -430,14 +427,15 @@ proc zb::device_values {values instance where} {
     dict get $values $instance
 }
 
-# C of zb and its group: the extracted capacitors from the group to any other
-# net and the device capacitances at the held operating point, as
-# {total terms}
-proc zb::capacitance {netlist prefix values where} {
-    set wire [wire_capacitance $netlist]
+# C of a group of nets at the held operating point: the extracted capacitors
+# from the group to any other net, and each device's block over its terminals
+# in the group, so that a device between two nets of the group counts only
+# towards the rest. Returns {total terms}.
+proc zb::group_capacitance {netlist nets prefix values where} {
+    set wire [wire_capacitance $netlist $nets]
     set terms [list wire $wire]
     set total $wire
-    foreach {name terminals} [state_devices $netlist] {
+    foreach {name terminals} [group_devices $netlist $nets] {
         set device [device_values $values [instance $prefix $netlist $name] $where]
         if {[catch {device_capacitance $terminals $device} farads]} {
             fail "$where, $name: [regsub {^zb: } $farads {}]"
@@ -446,6 +444,11 @@ proc zb::capacitance {netlist prefix values where} {
         set total [expr {$total + $farads}]
     }
     list $total $terms
+}
+
+# C of zb and its group, as {total terms}
+proc zb::capacitance {netlist prefix values where} {
+    group_capacitance $netlist [group $netlist] $prefix $values $where
 }
 
 proc zb::flip_time {capacitance vdd} {
@@ -631,7 +634,7 @@ proc zb::operating_point {instances vdd queries} {
 proc zb::capacitance_queries {tag netlist} {
     variable parameters
     set queries {}
-    foreach {name terminals} [state_devices $netlist] {
+    foreach {name terminals} [group_devices $netlist [group $netlist]] {
         lappend queries [instance x$tag $netlist $name] $parameters
     }
     return $queries

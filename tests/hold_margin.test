@@ -344,7 +344,7 @@ test group-zb {zb with the nets that A's nfets join to it gives zb.tcl's 10.549 
     set netlist [zb::read_netlist [file join $cases zb th23_1.spice]]
     set values [zb::instance_values [split [read_file [file join $cases zb th23_1_tt_op.out]] \n] stored]
     set group [list zb {*}[margin::joined_nets $netlist A]]
-    list [format %.3f [expr {[margin::group_capacitance $netlist $group xdut $values stored] * 1e15}]] \
+    list [format %.3f [expr {[lindex [zb::group_capacitance $netlist $group xdut $values stored] 0] * 1e15}]] \
         [format %.3f [expr {[lindex [zb::capacitance $netlist xdut $values stored] 0] * 1e15}]]
 } -result {10.549 10.549}
 
@@ -362,20 +362,20 @@ proc group_values {} {
 
 test group-joined {capacitors inside the group drop out, a device between its nets counts its whole block} -body {
     set netlist [zb::read_netlist [file join $stored group.spice]]
-    set farads [margin::group_capacitance $netlist {zb n1} xdut [group_values] case]
+    set farads [lindex [zb::group_capacitance $netlist {zb n1} xdut [group_values] case] 0]
     # wires 2f + 3f; X1 d and s 3.03e-16; X2 d 1.46e-16; X3 g 2.13e-16 + 1e-20
     close_to $farads [expr {5e-15 + 3.03e-16 + 1.46e-16 + 2.13e-16 + 1e-20}]
 } -result 1
 
 test group-alone {zb alone takes the capacitor to n1 and X1's drain only} -body {
     set netlist [zb::read_netlist [file join $stored group.spice]]
-    set farads [margin::group_capacitance $netlist {zb} xdut [group_values] case]
+    set farads [lindex [zb::group_capacitance $netlist {zb} xdut [group_values] case] 0]
     close_to $farads [expr {3e-15 + 1.46e-16 + 2.13e-16 + 1e-20}]
 } -result 1
 
 test group-missing-values {a device without instance values fails} -body {
     set netlist [zb::read_netlist [file join $stored group.spice]]
-    margin::group_capacitance $netlist {zb n1} xdut [dict remove [group_values] m.xdut.x2.msky130_fd_pr__nfet_01v8] case
+    zb::group_capacitance $netlist {zb n1} xdut [dict remove [group_values] m.xdut.x2.msky130_fd_pr__nfet_01v8] case
 } -returnCodes error -result {zb: case has no values of m.xdut.x2.msky130_fd_pr__nfet_01v8}
 
 # the hand check's comparison, just inside and just past each limit

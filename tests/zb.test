@@ -128,16 +128,18 @@ test group-rail {the group stops at a rail: X3, on with Z high, does not bring V
 } 0
 
 test wire-sum {every capacitor with one end in zb's group counts, with suffixes and a continued line, and one inside it does not} {
-    format %.4f [expr {[zb::wire_capacitance [case_netlist small]] * 1e15}]
+    set netlist [case_netlist small]
+    format %.4f [expr {[zb::wire_capacitance $netlist [zb::group $netlist]] * 1e15}]
 } {0.4000}
 
 test wire-th23 {th23_1 has 2.752 fF of extracted capacitance on zb, set_n1 and hold1_n} {
     list [zb::group [case_netlist th23_1]] \
-        [format %.3f [expr {[zb::wire_capacitance [case_netlist th23_1]] * 1e15}]]
+        [format %.3f [expr {[zb::wire_capacitance [case_netlist th23_1] [zb::group [case_netlist th23_1]]] * 1e15}]]
 } {{zb set_n1 hold1_n} 2.752}
 
 test state-devices {devices on zb's group with the terminals that touch it} {
-    zb::state_devices [case_netlist small]
+    set netlist [case_netlist small]
+    zb::group_devices $netlist [zb::group $netlist]
 } {X0 g X1 g X2 {d s} X3 d X4 s}
 
 test instance-name {a device's ngspice name inside the kit's subcircuit} {
