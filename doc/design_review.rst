@@ -463,7 +463,7 @@ Cases found in the drawn core
      - NULL arcs ran up to 11.7 % past their tables after the other inputs stayed NULL 1 us.
      - costs days
      - hold0's Z-gated pfet next to zb; reset chains whole.
-     - Row ``null_wait``; two tt arcs pending.
+     - Row ``null_wait``, two tt arcs pending; ``tests/null_wait.test``.
 
 Run times
 ---------
