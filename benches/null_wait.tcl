@@ -14,9 +14,9 @@ namespace eval wait {
     # Largest step over the hold, and the tick spacing that bounds the step
     # inside the walks and inside the measured edges, where the fastest edge
     # of Z takes about 25 ps. Every arc's run sees every tick, so the walks
-    # take 50 ps rather than the characteriser's 20 ps: at both corners no
-    # delay moved by more than 0.1 ps for it, nor for the 5 ps edge ticks
-    # against 2.5 ps and the 10 ns hold step against 1 ns.
+    # take 50 ps rather than the characteriser's 20 ps. With these three
+    # against 20 ps, 2.5 ps and 1 ns together no delay moved by more than
+    # 0.2 ps at tt and 0.1 ps at ss.
     variable hold_step 10.0
     variable walk_step 0.05
     variable edge_step 0.005
